@@ -1,0 +1,184 @@
+"""Reader for our hand-written CDL: one .subckt, X devices with full sky130_fd_pr__ model names.
+
+Errors name the file and line.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..errors import TosError
+from ..tech import check_grid, rules
+
+# Devices the library may use, and what each may be used for (invariants of the library).
+KIT_DEVICES = {
+    "sky130_fd_pr__nfet_01v8": "n",
+    "sky130_fd_pr__pfet_01v8_hvt": "p",
+    "sky130_fd_pr__nfet_01v8_lvt": "n",
+    "sky130_fd_pr__pfet_01v8_lvt": "p",
+}
+LVT = {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"}
+LVT_MIN_L = 0.35
+POWER = ("VGND", "VNB", "VPB", "VPWR")
+
+
+@dataclass
+class Device:
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+    w: float
+    l: float
+    line: int
+
+    @property
+    def kind(self) -> str:
+        return KIT_DEVICES[self.model]
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list[str]
+    devices: dict[str, Device] = field(default_factory=dict)
+    path: Path | None = None
+
+    def nets(self) -> set[str]:
+        out = set(self.ports)
+        for dv in self.devices.values():
+            out |= {dv.d, dv.g, dv.s, dv.b}
+        return out
+
+    @property
+    def signal_ports(self) -> list[str]:
+        return [p for p in self.ports if p not in POWER]
+
+
+_PARAM = re.compile(r"^(\w+)\s*=\s*([0-9.eE+-]+)(u?)$")
+
+
+def _logical_lines(text: str):
+    """Yield (first line number, joined text) with '+' continuations folded and comments dropped."""
+    cur, start = None, 0
+    for i, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("$", 1)[0].rstrip()
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if cur is None:
+                raise TosError(f"?:{i}", "continuation line with nothing to continue")
+            cur += " " + s[1:]
+            continue
+        if cur is not None:
+            yield start, cur
+        cur, start = s, i
+    if cur is not None:
+        yield start, cur
+
+
+def parse_cdl(path: Path, cell: str | None = None) -> Subckt:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise TosError(str(path), f"cannot read CDL: {e}") from e
+    sub: Subckt | None = None
+    found: list[Subckt] = []
+    for ln, s in _logical_lines(text):
+        where = f"{path}:{ln}"
+        tok = s.split()
+        key = tok[0].lower()
+        if key == ".subckt":
+            if sub is not None:
+                raise TosError(where, f".subckt {tok[1] if len(tok) > 1 else ''} inside .subckt {sub.name}")
+            if len(tok) < 2:
+                raise TosError(where, ".subckt without a name")
+            sub = Subckt(tok[1], tok[2:], path=path)
+        elif key == ".ends":
+            if sub is None:
+                raise TosError(where, ".ends without .subckt")
+            found.append(sub)
+            sub = None
+        elif key.startswith("x"):
+            if sub is None:
+                raise TosError(where, "device outside a .subckt")
+            sub.devices[tok[0]] = _device(tok, where, sub)
+        elif key.startswith("m"):
+            raise TosError(where, f"'{tok[0]}': write devices as X instances with full kit model names "
+                                  "(sky130_fd_pr__nfet_01v8 ...), not M/CDL style")
+        elif key.startswith("."):
+            if key in (".global", ".param", ".option", ".end"):
+                continue
+            raise TosError(where, f"unsupported card {tok[0]}")
+        else:
+            raise TosError(where, f"cannot parse line: {s[:60]}")
+    if sub is not None:
+        raise TosError(str(path), f".subckt {sub.name} has no .ends")
+    if cell is not None:
+        found = [f for f in found if f.name == cell]
+        if not found:
+            raise TosError(str(path), f"no .subckt {cell}")
+    if len(found) != 1:
+        raise TosError(str(path), f"expected one .subckt, found {len(found)}")
+    _check(found[0])
+    return found[0]
+
+
+def _device(tok: list[str], where: str, sub: Subckt) -> Device:
+    if len(tok) < 6:
+        raise TosError(where, f"device {tok[0]} needs 'd g s b model w= l='")
+    name, d, g, s, b, model = tok[:6]
+    if tok[0] in sub.devices:
+        raise TosError(where, f"device {name} defined twice")
+    if model not in KIT_DEVICES:
+        raise TosError(where, f"device {name}: model '{model}' is not one this library uses from the kit "
+                              f"({', '.join(sorted(KIT_DEVICES))})")
+    params = {}
+    for p in tok[6:]:
+        m = _PARAM.match(p)
+        if not m:
+            raise TosError(where, f"device {name}: cannot parse parameter '{p}'")
+        params[m.group(1).lower()] = float(m.group(2))
+    for k in ("w", "l"):
+        if k not in params:
+            raise TosError(where, f"device {name}: missing {k}=")
+    extra = set(params) - {"w", "l"}
+    if extra:
+        raise TosError(where, f"device {name}: unsupported parameters {sorted(extra)}")
+    w = check_grid(params["w"], f"{where} {name} w")
+    l = check_grid(params["l"], f"{where} {name} l")
+    check_device_size(model, w, l, f"{where} {name}")
+    bulk = "VNB" if KIT_DEVICES[model] == "n" else "VPB"
+    if b != bulk:
+        raise TosError(where, f"device {name}: body must be {bulk}, is {b}")
+    return Device(name, d, g, s, b, model, w, l, int(where.rsplit(":", 1)[1]))
+
+
+def check_device_size(model: str, w: float, l: float, where: str) -> None:
+    kind = KIT_DEVICES[model]
+    wmin = rules.difftap.w_min_stdcell if kind == "n" and model not in LVT else rules.difftap.w_min
+    if w < wmin - 1e-9:
+        raise TosError(where, f"w={w} is below the rule minimum {wmin} um for {model} (difftap.2)")
+    if l < rules.poly.width - 1e-9:
+        raise TosError(where, f"l={l} is below the minimum gate length {rules.poly.width} um (poly.1a)")
+    if model in LVT and l < LVT_MIN_L - 1e-9:
+        raise TosError(where, f"l={l}: lvt devices in this library need l >= {LVT_MIN_L} um")
+
+
+def _check(sub: Subckt) -> None:
+    where = str(sub.path)
+    for p in POWER:
+        if p not in sub.ports:
+            raise TosError(where, f".subckt {sub.name} lacks port {p}")
+    used = {n for dv in sub.devices.values() for n in (dv.d, dv.g, dv.s)}
+    for p in sub.signal_ports:
+        if p not in used:
+            raise TosError(where, f"port {p} of {sub.name} connects to no device")
+    for dv in sub.devices.values():
+        if dv.kind == "p" and dv.model not in ("sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8_lvt"):
+            raise TosError(f"{sub.path}:{dv.line}", f"{dv.name}: pull-ups must be pfet_01v8_hvt")

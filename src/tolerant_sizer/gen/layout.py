@@ -1,0 +1,365 @@
+"""Geometry: from a placement, a routing and device sizes to the rectangles of one cell.
+
+Columns are packed left to right as tight as the rules allow (every pair of shapes of
+two columns keeps its spacing rule); widths and lengths are parameters, so a resized cell
+is regenerated with no hand edit. All coordinates are on the 5 nm grid.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from ..errors import TosError
+from ..tech import CELL_H, SITE_W, grid, met1_tracks, rules, snap, snap_up
+from .cdl import LVT, Subckt
+from .placement import Placement
+from .route import RAILS, Routing, route, terminals
+
+F = grid.frame
+LC = rules.licon
+
+
+@dataclass(frozen=True)
+class R:
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    net: str | None = None
+
+    def moved(self, dx: float) -> "R":
+        return R(self.layer, snap(self.x0 + dx), self.y0, snap(self.x1 + dx), self.y1, self.net)
+
+
+@dataclass
+class CellGeom:
+    name: str
+    width: float
+    rects: list[R] = field(default_factory=list)
+    labels: list[tuple[str, str, float, float]] = field(default_factory=list)  # (layer, text, x, y)
+    access: dict[str, list[tuple[float, float]]] = field(default_factory=dict)
+
+
+# spacing between shapes of two different columns: (layer a, layer b) -> (space, same_net_exempt)
+def _space(a: R, b: R) -> float | None:
+    la, lb = sorted((a.layer, b.layer))
+    same = a.net is not None and a.net == b.net
+    if la == lb == "li1":
+        return None if same else rules.li.space
+    if la == lb == "poly":
+        return rules.poly.space
+    if (la, lb) == ("licon1", "poly"):
+        return LC.gate_space
+    if la == lb == "diff":
+        return None if same else rules.difftap.space
+    if la == lb == "mcon":
+        return None if same else rules.mcon.space
+    if la == lb == "met1":
+        return None if same else rules.met1.space
+    return None
+
+
+def _yclose(a: R, b: R, s: float) -> bool:
+    return a.y0 < b.y1 + s - 1e-9 and b.y0 < a.y1 + s - 1e-9
+
+
+def _stack(lo: float, hi: float, from_top: bool) -> list[float]:
+    """Bottom edges of licons stacked in [lo, hi] at licon pitch, starting at one end."""
+    pitch = LC.size + LC.space
+    n = int((hi - lo - LC.size) / pitch + 1e-9) + 1 if hi - lo >= LC.size - 1e-9 else 0
+    if from_top:
+        return [snap(hi - LC.size - k * pitch) for k in range(n)]
+    return [snap(lo + k * pitch) for k in range(n)]
+
+
+def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | None = None) -> CellGeom:
+    sizes = sizes or {}
+    where = f"{sub.name}/layout"
+    wl = {}
+    for name, dv in sub.devices.items():
+        w, l = sizes.get(name, (dv.w, dv.l))
+        wl[name] = (w, l)
+        if dv.model in LVT:
+            raise TosError(where, f"{name}: lvt devices are not drawn by this generator yet")
+    wmax = {"n": snap(F.nsdm[1] - rules.implant.diff_encl - F.ndiff_bottom - 0.005),
+            "p": snap(F.pdiff_top - (F.nwell[0] + rules.difftap.nwell_encl_p))}
+    wmax["n"] = snap(F.h_tracks.h2[0] - LC.poly_diff_space - F.ndiff_bottom)
+    for name, (w, l) in wl.items():
+        k = sub.devices[name].kind
+        if w > wmax[k] + 1e-9:
+            raise TosError(where, f"{name}: w={w} exceeds the {k}-row height {wmax[k]} um; use fingers")
+
+    rt: Routing = route(pl, set(sub.signal_ports))
+    acc_cols = {c for (c, _) in rt.access.values()}
+    ncol = len(pl.cols)
+
+    def row_span(r: str, w: float) -> tuple[float, float]:
+        return (F.ndiff_bottom, snap(F.ndiff_bottom + w)) if r == "n" else (snap(F.pdiff_top - w), F.pdiff_top)
+
+    def gate_w(c: int, r: str) -> float | None:
+        it = pl.cols[c][r]
+        return wl[it.dev.name][0] if it.kind == "gate" else None
+
+    def contact_w(c: int, r: str) -> float:
+        ws = [gate_w(k, r) for k in (c - 1, c + 1) if 0 <= k < ncol and gate_w(k, r)]
+        return max(ws)
+
+    # ---- per column shapes relative to x = 0
+    cols: list[list[R]] = [[] for _ in range(ncol)]
+    runs = {"n": 0, "p": 0}
+    run_id = {}
+    for c in range(ncol):
+        for r in "np":
+            it = pl.cols[c][r]
+            if it.kind in ("break", "empty"):
+                runs[r] += 1
+            run_id[(c, r)] = f"{r}{runs[r]}"
+    half_li = rules.li.width / 2
+    licon_y: dict[tuple[int, str], list[float]] = {}
+    for c in range(ncol):
+        col = pl.cols[c]
+        vert = rt.verticals.get(c, [])
+        for r in "np":
+            it = col[r]
+            if it.kind != "contact":
+                continue
+            wc = contact_w(c, r)
+            y0, y1 = row_span(r, wc)
+            ext = LC.size / 2 + LC.diff_encl
+            cols[c].append(R("diff", -ext, y0, ext, y1, run_id[(c, r)]))
+            # licons: inside the diffusion, and where this net's li1 may grow without
+            # coming within li1 space of another net in this column or under its trunks
+            lo, hi = y0 + LC.diff_encl_1dir, y1 - LC.diff_encl_1dir
+            # keep contact li1 a li1 space away from the rail li1 (rail nets merge, others must not)
+            enc = rules.li.licon_encl_1dir
+            rail_gap = grid.rail.li1_width / 2 + rules.li.space + enc
+            lo, hi = max(lo, rail_gap), min(hi, CELL_H - rail_gap)
+            mine = [v for v in vert if v[0] == it.net]
+            blocks = [(a, b) for (n, a, b) in vert if n != it.net]
+            for net, tr in rt.trunks.items():
+                if net != it.net and tr.layer == "li1" and tr.c0 <= c <= tr.c1:
+                    blocks.append((tr.y0, tr.y1))
+            for (a, b) in blocks:
+                if r == "n" and a >= y0:
+                    hi = min(hi, a - rules.li.space - enc)
+                if r == "p" and b <= y1:
+                    lo = max(lo, b + rules.li.space + enc)
+            ys = _stack(lo, hi, from_top=(r == "p"))
+            if not ys:
+                raise TosError(where, f"no room for a contact to {it.net} in column {c} ({r} row)")
+            licon_y[(c, r)] = ys
+            for yb in ys:
+                cols[c].append(R("licon1", -LC.size / 2, yb, LC.size / 2, snap(yb + LC.size), it.net))
+            ly0, ly1 = min(ys) - enc, max(ys) + LC.size + enc
+            for (n, a, b) in mine:
+                ly0, ly1 = min(ly0, a), max(ly1, b)
+            cols[c].append(R("li1", -half_li, snap(ly0), half_li, snap(ly1), it.net))
+        if pl.col_kind(c) == "gate":
+            gn = next(col[r].net for r in "np" if col[r].kind == "gate")
+            L = max(wl[col[r].dev.name][1] for r in "np" if col[r].kind == "gate")
+            pad_hw = max(LC.size / 2 + LC.poly_encl, L / 2)
+            yc = F.poly_contact_y
+            py0 = yc - LC.size / 2 - LC.poly_encl_1dir
+            py1 = yc + LC.size / 2 + LC.poly_encl_1dir
+            ys = [py0, py1]
+            for r in "np":
+                if col[r].kind == "gate":
+                    a, b = row_span(r, wl[col[r].dev.name][0])
+                    ys += [a - rules.poly.endcap, b + rules.poly.endcap]
+            cols[c].append(R("poly", -L / 2, snap(min(ys)), L / 2, snap(max(ys)), gn))
+            cols[c].append(R("poly", -pad_hw, snap(py0), pad_hw, snap(py1), gn))
+            cols[c].append(R("licon1", -LC.size / 2, snap(yc - LC.size / 2), LC.size / 2, snap(yc + LC.size / 2), gn))
+            lhw = LC.size / 2 + rules.li.licon_encl_1dir
+            h2 = F.h_tracks.h2
+            cols[c].append(R("li1", -lhw, h2[0], lhw, h2[1], gn))
+            for (n, a, b) in vert:
+                if n == gn:
+                    cols[c].append(R("li1", -half_li, a, half_li, b, gn))
+            # gate diffusion extent (for diff-to-diff spacing against other runs)
+            for r in "np":
+                if col[r].kind == "gate":
+                    a, b = row_span(r, wl[col[r].dev.name][0])
+                    cols[c].append(R("diff", -L / 2, a, L / 2, b, run_id[(c, r)]))
+        # rail branches and other li1 verticals in contact columns are covered above;
+        # verticals of nets without a contact/gate in this column cannot exist.
+    m1h = rules.mcon.size / 2
+    for (net, c, yc) in sorted(set(rt.mcons)):
+        cols[c].append(R("mcon", -m1h, snap(yc - m1h), m1h, snap(yc + m1h), net))
+        e = m1h + rules.met1.mcon_encl_1dir
+        cols[c].append(R("met1", -e, snap(yc - m1h - rules.met1.mcon_encl), e,
+                         snap(yc + m1h + rules.met1.mcon_encl), net))
+
+    # ---- pack
+    margins = {"diff": F.edge_margin_diff, "poly": F.edge_margin_poly, "li1": F.edge_margin_li1,
+               "licon1": 0.0, "mcon": rules.mcon.space / 2, "met1": rules.met1.space / 2}
+    xs = [0.0] * ncol
+    for i in range(ncol):
+        x = max([margins[s.layer] - s.x0 for s in cols[i]] + [0.0])
+        for j in range(i):
+            for a in cols[j]:
+                for b in cols[i]:
+                    s = _space(a, b)
+                    if s is not None and _yclose(a, b, s):
+                        x = max(x, xs[j] + a.x1 + s - b.x0)
+        if not cols[i]:
+            x = xs[i - 1]
+        if i in acc_cols:   # a pin's access column sits on a met1 track
+            x = met1_tracks(x - 1e-6, x + 1.0, "x")[0]
+        xs[i] = snap_up(x)
+    for c in range(ncol):   # shared-diffusion columns sit midway between their gates
+        if pl.col_kind(c) in ("shared", "empty", "break") and 0 < c < ncol - 1:
+            xs[c] = snap((xs[c - 1] + xs[c + 1]) / 2)
+    right = max(xs[c] + s.x1 + margins[s.layer] for c in range(ncol) for s in cols[c])
+    width = snap(SITE_W * max(1, -(-round(right / SITE_W, 6) // 1)))
+
+    g = CellGeom(sub.name, width)
+    for c in range(ncol):
+        g.rects += [s.moved(xs[c]) for s in cols[c] if s.layer != "diff"]
+
+    # ---- diffusion: gate rectangles span neighbour to neighbour; contact rectangles
+    for c in range(ncol):
+        for r in "np":
+            it = pl.cols[c][r]
+            if it.kind == "gate":
+                a, b = row_span(r, wl[it.dev.name][0])
+                g.rects.append(R("diff", xs[c - 1], a, xs[c + 1], b))
+            elif it.kind == "contact":
+                wc = contact_w(c, r)
+                a, b = row_span(r, wc)
+                ext = LC.size / 2 + LC.diff_encl
+                g.rects.append(R("diff", snap(xs[c] - ext), a, snap(xs[c] + ext), b))
+
+    # ---- trunks
+    for net, tr in rt.trunks.items():
+        if tr.layer == "li1":
+            x0 = xs[tr.c0] - half_li
+            x1 = xs[tr.c1] + half_li
+            g.rects.append(R("li1", snap(x0), tr.y0, snap(x1), tr.y1, net))
+        elif tr.layer == "met1":
+            yc = (tr.y0 + tr.y1) / 2
+            bh = rules.met1.width / 2
+            g.rects.append(R("met1", snap(xs[tr.c0]), snap(yc - bh), snap(xs[tr.c1]), snap(yc + bh), net))
+
+    _frame(g, sub)
+    _pins(g, sub)
+    return g
+
+
+def _frame(g: CellGeom, sub: Subckt) -> None:
+    w, h = g.width, CELL_H
+    rw, lw = grid.rail.met1_width / 2, grid.rail.li1_width / 2
+    for net, y in (("VGND", 0.0), ("VPWR", h)):
+        g.rects.append(R("met1", 0, snap(y - rw), w, snap(y + rw), net))
+        g.rects.append(R("li1", 0, snap(y - lw), w, snap(y + lw), net))
+        x = SITE_W / 2
+        while x < w:
+            g.rects.append(R("mcon", snap(x - rules.mcon.size / 2), snap(y - lw), snap(x + rules.mcon.size / 2), snap(y + lw), net))
+            x += SITE_W
+        g.labels.append(("met1", net, snap(w / 2), y))
+        g.rects.append(R("met1_pin", 0, snap(y - rw), w, snap(y + rw), net))
+    o = F.nwell_overhang
+    g.rects.append(R("nwell", -o, F.nwell[0], snap(w + o), F.nwell[1], "VPB"))
+    g.rects.append(R("nsdm", 0, F.nsdm[0], w, F.nsdm[1]))
+    g.rects.append(R("psdm", 0, F.psdm[0], w, F.psdm[1]))
+    g.rects.append(R("hvtp", 0, F.hvtp[0], w, F.hvtp[1]))
+    g.rects.append(R("npc", 0, F.npc[0], w, F.npc[1]))
+    g.rects.append(R("areaid_sc", 0, 0, w, h))
+    g.rects.append(R("prboundary", 0, 0, w, h))
+    # body pins: nwell (VPB) and pwell (VNB) pin shapes with their labels
+    g.rects.append(R("nwell_pin", 0, snap(h - 0.17), 0.17, h, "VPB"))
+    g.labels.append(("nwell", "VPB", 0.085, snap(h - 0.085)))
+    g.rects.append(R("pwell_pin", 0, 0, 0.17, 0.17, "VNB"))
+    g.labels.append(("pwell", "VNB", 0.085, 0.085))
+
+
+# ---------------------------------------------------------------- pin access
+def _inside(r: R, x0, y0, x1, y1) -> bool:
+    return r.x0 <= x0 + 1e-9 and r.y0 <= y0 + 1e-9 and r.x1 >= x1 - 1e-9 and r.y1 >= y1 - 1e-9
+
+
+def _gap_ok(a: tuple, b: R, s: float) -> bool:
+    x0, y0, x1, y1 = a
+    return x1 + s <= b.x0 + 1e-9 or b.x1 + s <= x0 + 1e-9 or y1 + s <= b.y0 + 1e-9 or b.y1 + s <= y0 + 1e-9
+
+
+def access_points(g: CellGeom, net: str) -> list[tuple[float, float]]:
+    """mcon sites on met1 track crossings wholly inside one li1 rectangle of `net`, whose mcon and
+    met1 pad keep spacing from other nets' shapes and stay in the cell."""
+    h = rules.mcon.size / 2
+    mine = [r for r in g.rects if r.layer == "li1" and r.net == net]
+    others_m1 = [r for r in g.rects if r.layer == "met1" and r.net != net]
+    others_ct = [r for r in g.rects if r.layer == "mcon" and r.net != net]
+    pts = []
+    for x in met1_tracks(0, g.width, "x"):
+        for y in met1_tracks(0.4, CELL_H - 0.4, "y"):
+            sq = (x - h, y - h, x + h, y + h)
+            if not any(_inside(r, *sq) for r in mine):
+                continue
+            if not all(_gap_ok(sq, o, rules.mcon.space) for o in others_ct):
+                continue
+            ok = False
+            for ex, ey in ((rules.met1.mcon_encl_1dir, rules.met1.mcon_encl), (rules.met1.mcon_encl, rules.met1.mcon_encl_1dir)):
+                pad = (x - h - ex, y - h - ey, x + h + ex, y + h + ey)
+                if pad[0] < 0 or pad[2] > g.width:
+                    continue
+                if all(_gap_ok(pad, o, rules.met1.space) for o in others_m1):
+                    ok = True
+                    break
+            if ok:
+                pts.append((snap(x), snap(y)))
+    return pts
+
+
+def _pins(g: CellGeom, sub: Subckt) -> None:
+    """Give every signal pin at least two access points, growing its li1 onto track crossings
+    where that keeps li1 spacing; label it there."""
+    h = rules.mcon.size / 2
+    for net in sub.signal_ports:
+        for _ in range(4):
+            pts = access_points(g, net)
+            if len(pts) >= 2:
+                break
+            if not _grow(g, net, pts):
+                break
+        pts = access_points(g, net)
+        g.access[net] = pts
+        if len(pts) < 2:
+            raise TosError(f"{sub.name}/pins", f"pin {net} has {len(pts)} access point(s); needs 2 "
+                           "(change the column order or the trunk tracks)")
+        x, y = pts[0]
+        g.labels.append(("li1", net, x, y))
+    for r in list(g.rects):
+        if r.layer == "li1" and r.net in sub.signal_ports:
+            g.rects.append(R("li1_pin", r.x0, r.y0, r.x1, r.y1, r.net))
+
+
+def _grow(g: CellGeom, net: str, have) -> bool:
+    """Add one li1 rectangle joining the net's li1 to a new access site; True if added."""
+    h = rules.mcon.size / 2
+    mine = [r for r in g.rects if r.layer == "li1" and r.net == net]
+    others = [r for r in g.rects if r.layer == "li1" and r.net != net]
+    best = None
+    for x in met1_tracks(0, g.width, "x"):
+        for y in met1_tracks(0.4, CELL_H - 0.4, "y"):
+            if (snap(x), snap(y)) in have:
+                continue
+            for r in mine:
+                # bridge: the bounding box of the mcon square and the part of r facing it
+                if r.y0 <= y - h + 1e-9 and r.y1 >= y + h - 1e-9:       # horizontal bridge
+                    cand = (min(r.x0, x - h), y - h, max(r.x1, x + h), y + h)
+                elif r.x0 <= x - h + 1e-9 and r.x1 >= x + h - 1e-9:     # vertical bridge
+                    cand = (x - h, min(r.y0, y - h), x + h, max(r.y1, y + h))
+                else:
+                    continue
+                if cand[0] < F.edge_margin_li1 - 1e-9 or cand[2] > g.width - F.edge_margin_li1 + 1e-9:
+                    continue
+                if not all(_gap_ok(cand, o, rules.li.space) for o in others):
+                    continue
+                area = (cand[2] - cand[0]) * (cand[3] - cand[1])
+                if best is None or area < best[0]:
+                    best = (area, cand)
+    if best is None:
+        return False
+    x0, y0, x1, y1 = best[1]
+    g.rects.append(R("li1", snap(x0), snap(y0), snap(x1), snap(y1), net))
+    return True

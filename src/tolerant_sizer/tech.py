@@ -1,0 +1,115 @@
+"""The one place SKY130 facts are read from: tech/*.yaml (layers, rules, grid, corners).
+
+Layout code says ``LAYER.li1`` and ``rules.li.space``; derived values are computed here,
+snapped to the 5 nm manufacturing grid.
+"""
+from __future__ import annotations
+
+import math
+import os
+from pathlib import Path
+from types import SimpleNamespace
+
+import yaml
+
+from . import ROOT
+from .errors import TosError
+
+TECH_DIR = ROOT / "tech"
+
+
+def _ns(d):
+    if isinstance(d, dict):
+        return SimpleNamespace(**{k: _ns(v) for k, v in d.items()})
+    return d
+
+
+def _load(name: str) -> dict:
+    path = TECH_DIR / name
+    try:
+        return yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise TosError(str(path), f"cannot read tech file: {e}") from e
+
+
+_layers = _load("layers.yaml")
+LAYER = SimpleNamespace(**{k: tuple(v) for k, v in _layers.items()})
+rules = _ns(_load("rules.yaml"))
+grid = _ns(_load("grid.yaml"))
+CORNERS: dict = _load("corners.yaml")
+
+MFG = grid.manufacturing
+
+
+def snap(x: float) -> float:
+    """Nearest point of the 5 nm grid."""
+    return round(round(x / MFG) * MFG, 4)
+
+
+def snap_up(x: float) -> float:
+    return round(math.ceil(round(x / MFG, 6)) * MFG, 4)
+
+
+def on_grid(x: float) -> bool:
+    return abs(x / MFG - round(x / MFG)) < 1e-6
+
+
+def check_grid(x: float, what: str) -> float:
+    if not on_grid(x):
+        raise TosError(what, f"{x} um is off the {MFG} um manufacturing grid")
+    return round(x, 4)
+
+
+SITE_W = grid.site.width
+CELL_H = grid.site.height
+
+
+def met1_tracks(lo: float, hi: float, axis: str = "x") -> list[float]:
+    t = grid.tracks.met1
+    off, pitch = (t.x_offset, t.x_pitch) if axis == "x" else (t.y_offset, t.y_pitch)
+    k0 = math.ceil((lo - off) / pitch - 1e-9)
+    out = []
+    k = k0
+    while off + k * pitch <= hi + 1e-9:
+        out.append(snap(off + k * pitch))
+        k += 1
+    return out
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    pdk = os.environ.get("PDK_NAME_OVERRIDE") or "sky130A"
+    if not root:
+        raise TosError("environment", "PDK_ROOT is not set (expected the open_pdks install, e.g. /opt/pdk)")
+    p = Path(root) / pdk
+    if not p.is_dir():
+        raise TosError("environment", f"{p} does not exist")
+    return p
+
+
+def kit_gds() -> Path:
+    return pdk_root() / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+
+
+def kit_lef() -> Path:
+    return pdk_root() / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+
+
+def kit_techlef() -> Path:
+    return pdk_root() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+
+
+def kit_spice() -> Path:
+    return pdk_root() / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def magicrc() -> Path:
+    return pdk_root() / "libs.tech/magic/sky130A.magicrc"
+
+
+def netgen_setup() -> Path:
+    return pdk_root() / "libs.tech/netgen/sky130A_setup.tcl"
+
+
+def combined_models() -> Path:
+    return pdk_root() / "libs.tech/combined/sky130.lib.spice"

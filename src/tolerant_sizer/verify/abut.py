@@ -1,0 +1,155 @@
+"""Compositions of a cell with kit neighbours, for DRC in context (klayout.db).
+
+Kit cells (tap, inv_1) are copied from the kit GDS at run time into GDS files under build/
+only; nothing of the kit is stored in the repo.
+"""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import tech
+from ..errors import TosError
+
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+INV = "sky130_fd_sc_hd__inv_1"
+
+_kit_cache: db.Layout | None = None
+
+
+def _kit() -> db.Layout:
+    global _kit_cache
+    if _kit_cache is None:
+        path = tech.kit_gds()
+        lay = db.Layout()
+        try:
+            lay.read(str(path))
+        except RuntimeError as e:
+            raise TosError(str(path), f"cannot read kit GDS: {e}") from e
+        _kit_cache = lay
+    return _kit_cache
+
+
+def read_cell(gds: Path, cell: str, step: str) -> db.Layout:
+    """Read `gds`; fail naming cell/step if it is unreadable or has no cell `cell`."""
+    lay = db.Layout()
+    try:
+        lay.read(str(gds))
+    except RuntimeError as e:
+        raise TosError(f"{cell}/{step}", f"cannot read {gds}: {e}") from e
+    if not lay.has_cell(cell):
+        raise TosError(f"{cell}/{step}", f"{gds} has no cell named {cell}")
+    return lay
+
+
+def copy_cell(dst: db.Layout, src: db.Layout, name: str) -> db.Cell:
+    """Copy cell `name` (with its hierarchy) from `src` into `dst`; returns the new cell."""
+    if src.dbu != dst.dbu:
+        raise TosError(name, f"database unit {src.dbu} differs from {dst.dbu}")
+    new = dst.create_cell(name)  # gets a unique suffix if the name is taken
+    new.copy_tree(src.cell(name))
+    return new
+
+
+def copy_kit_cell(dst: db.Layout, name: str) -> db.Cell:
+    if not _kit().has_cell(name):
+        raise TosError(str(tech.kit_gds()), f"kit GDS has no cell {name}")
+    return copy_cell(dst, _kit(), name)
+
+
+def outline(cell: db.Cell) -> db.DBox:
+    """The cell's placement outline: prBoundary if drawn, else areaid.standardc."""
+    lay = cell.layout()
+    for name in ("prboundary", "areaid_sc"):
+        li = lay.find_layer(*getattr(tech.LAYER, name))
+        if li is None:
+            continue
+        box = db.Region(cell.begin_shapes_rec(li)).bbox()
+        if not box.empty():
+            return box.to_dtype(lay.dbu)
+    raise TosError(f"{cell.name}/outline", "no prBoundary or areaid.standardc shape gives the cell outline")
+
+
+def write_atomic(lay: db.Layout, out: Path, opt: db.SaveLayoutOptions | None = None) -> None:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.name + ".part.gds")
+    lay.write(str(tmp), opt or db.SaveLayoutOptions())
+    os.replace(tmp, out)
+
+
+def _row(top: db.Cell, items: list[tuple[db.Cell, bool]], y: float, flip: bool) -> None:
+    """Place cells left to right from x=0, abutting outline to outline.
+
+    items: (cell, my) with my=True for a copy mirrored about the y axis. flip=True is the
+    standard flipped row (MX): the row occupies [y - height, y] and shares the rail at y.
+    """
+    x = 0.0
+    for cell, my in items:
+        box = outline(cell)
+        w = box.width()
+        # Transform so the outline lands on [x, x+w] x [y, y+h] (or [y-h, y] if flipped).
+        if not my and not flip:
+            t = db.DTrans(0, False, x - box.left, y - box.bottom)
+        elif my and not flip:  # mirror about the y axis: M90
+            t = db.DTrans(2, True, x + box.right, y - box.bottom)
+        elif not my and flip:  # mirror about the x axis: M0
+            t = db.DTrans(0, True, x - box.left, y + box.bottom)
+        else:  # both mirrors: R180
+            t = db.DTrans(2, False, x + box.right, y + box.bottom)
+        top.insert(db.DCellInstArray(cell.cell_index(), t))
+        x += w
+
+
+def compose_between_taps(gds: Path, cell: str, out_gds: Path) -> str:
+    """`cell` with a kit tap cell abutting each side, flattened into one top cell. Returns its name."""
+    lay = read_cell(gds, cell, "drc")
+    dut = lay.cell(cell)
+    tap = copy_kit_cell(lay, TAP)
+    top = lay.create_cell(f"{cell}__taps")
+    _row(top, [(tap, False), (dut, False), (tap, False)], outline(dut).bottom, False)
+    top.flatten(True)
+    return _write_only(lay, top, out_gds)
+
+
+def _write_only(lay: db.Layout, top: db.Cell, out_gds: Path) -> str:
+    """Write `top` and its subtree only (other cells of the input GDS are left out)."""
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(top.cell_index())
+    write_atomic(lay, out_gds, opt)
+    return top.name
+
+
+def compose_abutment(gds: Path, cell: str, out_gds: Path) -> str:
+    """Abutment composite of `cell` with itself, its mirror and kit neighbours. Returns the top name.
+
+    Rows (all start and end with a kit tap, so latch-up rules are in reach):
+      row 0, y in [0, h]       R0:  tap | inv_1 | C | C | tap        (C beside itself)
+      row -1, y in [-h, 0]     MX:  tap | C | C(MY) | inv_1 | tap    (shares VGND with row 0)
+      row +1, y in [h, 2h]     MX:  tap | C(MY) | C | inv_1 | tap    (shares VPWR with row 0)
+    so the cell abuts itself, its mirror on both sides, inv_1 on its left and right and a tap
+    on its left and right, in both row orientations.
+    """
+    lay = read_cell(gds, cell, "abutment")
+    dut = lay.cell(cell)
+    tap = copy_kit_cell(lay, TAP)
+    inv = copy_kit_cell(lay, INV)
+    box = outline(dut)
+    if abs(outline(tap).height() - box.height()) > lay.dbu / 2:
+        raise TosError(f"{cell}/abutment", f"cell height {box.height()} differs from the kit's {outline(tap).height()}")
+    h = box.height()
+    top = lay.create_cell(f"{cell}__abut")
+    _row(top, [(tap, False), (inv, False), (dut, False), (dut, False), (tap, False)], 0.0, False)
+    _row(top, [(tap, False), (dut, False), (dut, True), (inv, False), (tap, False)], 0.0, True)
+    _row(top, [(tap, False), (dut, True), (dut, False), (inv, False), (tap, False)], 2 * h, True)
+    return _write_only(lay, top, out_gds)
+
+
+def flat_copy(gds: Path, cell: str, out_gds: Path, step: str) -> str:
+    """`cell` alone, flattened, written to `out_gds` under its own name (input for Magic)."""
+    lay = read_cell(gds, cell, step)
+    top = lay.cell(cell)
+    top.flatten(True)
+    return _write_only(lay, top, out_gds)
+

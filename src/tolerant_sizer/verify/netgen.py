@@ -1,0 +1,74 @@
+"""netgen LVS of an extracted netlist against our hand-written CDL.
+
+netgen exits 0 on a mismatch, so the verdict is read from the report: a pass needs
+"Circuits match uniquely" as the final result and no property error anywhere.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import tech
+from ..errors import TosError
+
+TIMEOUT = 300
+
+# Anything of these in the report is a failure, whatever else it says.
+_FAIL = re.compile(r"Property errors|Netlists do not match|failed pin matching|\*\*Mismatch\*\*"
+                   r"|Cells have no pins in common|do not match", re.I)
+
+
+@dataclass
+class LvsResult:
+    ok: bool
+    match_uniquely: bool
+    property_errors: bool
+    summary: str
+    report: Path
+
+
+def lvs(layout_spice: Path, cdl: Path, cell: str, workdir: Path, timeout: float = TIMEOUT) -> LvsResult:
+    where = f"{cell}/lvs"
+    if not re.match(r"^[A-Za-z0-9_]+$", cell):
+        raise TosError(where, "cell name must be letters, digits and underscores")
+    workdir.mkdir(parents=True, exist_ok=True)
+    # netgen picks the reader by file extension and rejects ".cdl": work on copies with
+    # plain names (our CDL is SPICE syntax with X devices).
+    for src, dst in ((layout_spice, "layout.spice"), (cdl, "reference.spice")):
+        try:
+            shutil.copyfile(src, workdir / dst)
+        except OSError as e:
+            raise TosError(where, f"cannot read {src}: {e}") from e
+    report = workdir / f"{cell}.lvs.txt"
+    part = workdir / f"{cell}.lvs.part"
+    part.unlink(missing_ok=True)
+    cmd = ["netgen", "-batch", "lvs", f"layout.spice {cell}", f"reference.spice {cell}",
+           str(tech.netgen_setup()), part.name]
+    log = workdir / "lvs.log"
+    try:
+        proc = subprocess.run(cmd, cwd=workdir, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, errors="replace", timeout=timeout)
+    except FileNotFoundError as e:
+        raise TosError(where, "the netgen binary is not on PATH") from e
+    except subprocess.TimeoutExpired as e:
+        raise TosError(where, f"netgen timed out after {timeout} s") from e
+    log.write_text(proc.stdout)
+    text = part.read_text(errors="replace") if part.is_file() else ""
+    if proc.returncode != 0 or "LVS Done" not in proc.stdout or "Final result" not in text:
+        tail = "\n".join(proc.stdout.splitlines()[-15:])
+        raise TosError(where, f"netgen did not finish LVS (exit {proc.returncode}, log: {log}):\n{tail}")
+    part.replace(report)
+    return parse_report(report)
+
+
+def parse_report(report: Path) -> LvsResult:
+    text = report.read_text(errors="replace")
+    final = text.rsplit("Final result:", 1)[1].strip() if "Final result:" in text else ""
+    match = "Circuits match uniquely" in final
+    prop = "Property errors" in text
+    ok = match and not prop and not _FAIL.search(text)
+    summary = " ".join(final.split()) or "no final result in report"
+    return LvsResult(ok=ok, match_uniquely=match, property_errors=prop, summary=summary, report=report)

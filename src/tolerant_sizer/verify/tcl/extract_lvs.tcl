@@ -1,0 +1,13 @@
+# Netlist for LVS: devices only, no parasitics.
+gds read {{GDS}}
+if {[lsearch -exact [cellname list allcells] {{TOP}}] < 0} {
+    puts "TOS_ERROR: no cell {{TOP}} read from {{GDS}}"
+    quit -noprompt
+}
+load {{TOP}}
+select top cell
+extract all
+ext2spice lvs
+ext2spice -o {{OUT}}
+puts "TOS_DONE"
+quit -noprompt
