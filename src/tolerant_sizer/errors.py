@@ -8,3 +8,6 @@ class TosError(Exception):
         self.where = where
         self.msg = msg
         super().__init__(f"{where}: {msg}")
+
+    def __reduce__(self):   # picklable across worker processes
+        return (TosError, (self.where, self.msg))

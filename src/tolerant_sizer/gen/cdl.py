@@ -164,6 +164,11 @@ def check_device_size(model: str, w: float, l: float, where: str) -> None:
     wmin = rules.difftap.w_min_stdcell if kind == "n" and model not in LVT else rules.difftap.w_min
     if w < wmin - 1e-9:
         raise TosError(where, f"w={w} is below the rule minimum {wmin} um for {model} (difftap.2)")
+    if kind == "n" and w < rules.difftap.w_min - 1e-9 and abs(l - rules.poly.width) > 1e-9:
+        # below difftap.2's 0.42 the extracted device is special_nfet_01v8, whose models are binned
+        # for the minimum length only
+        raise TosError(where, f"w={w} < {rules.difftap.w_min} um is only simulatable at l={rules.poly.width} um "
+                              "(sky130_fd_pr__special_nfet_01v8 bins)")
     if l < rules.poly.width - 1e-9:
         raise TosError(where, f"l={l} is below the minimum gate length {rules.poly.width} um (poly.1a)")
     if model in LVT and l < LVT_MIN_L - 1e-9:

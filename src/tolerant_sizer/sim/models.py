@@ -105,6 +105,12 @@ _TOKEN = re.compile(r"[A-Za-z_][\w.]*")
 
 def _closure(devices: set[str], defs: dict[str, list[str]], where: str) -> set[str]:
     need: set[str] = set()
+    # binned models: an instance names "x__model", the library defines "x__model.0", "x__model.1", ...
+    bins: dict[str, list[str]] = {}
+    for name in defs:
+        base, dot, num = name.rpartition(".")
+        if dot and num.isdigit():
+            bins.setdefault(base, []).append(name)
     todo = [d.lower() for d in devices]
     for d in todo:
         if d not in defs:
@@ -119,6 +125,9 @@ def _closure(devices: set[str], defs: dict[str, list[str]], where: str) -> set[s
                 t = tok.lower()
                 if t in defs and t not in need:
                     todo.append(t)
+                for b in bins.get(t, ()):
+                    if b not in need:
+                        todo.append(b)
     return need
 
 

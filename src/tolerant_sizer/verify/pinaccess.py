@@ -50,6 +50,11 @@ def check_pin_access(gds: Path, cell: str) -> dict[str, list[tuple[float, float]
     ys = tech.met1_tracks(ob.bottom * dbu, ob.top * dbu, "y")
     out: dict[str, list[tuple[float, float]]] = {}
     for name, pin in sorted(cs.pins.items()):
+        # the pin's own mcons and the met1 they reach are the same net: no spacing applies to them
+        own_ct = cs.mcon.interacting(pin)
+        own_m1 = cs.met1.interacting(own_ct)
+        other_ct = cs.mcon - own_ct
+        other_m1 = cs.met1 - own_m1
         pts = []
         for x in xs:
             for y in ys:
@@ -57,10 +62,10 @@ def check_pin_access(gds: Path, cell: str) -> dict[str, list[tuple[float, float]
                 ct = _box(cx, cy, half, half)
                 if not kdb.Region(ct).not_inside(pin).is_empty():
                     continue
-                if not _clear(ct, cs.mcon, ct_space):
+                if not _clear(ct, other_ct, ct_space):
                     continue
                 pads = (ct.enlarged(encl1, encl), ct.enlarged(encl, encl1))
-                if any(ob.contains(p.p1) and ob.contains(p.p2) and _clear(p, cs.met1, m1_space) for p in pads):
+                if any(ob.contains(p.p1) and ob.contains(p.p2) and _clear(p, other_m1, m1_space) for p in pads):
                     pts.append((x, y))
         out[name] = pts
     return out
