@@ -50,7 +50,9 @@ def main(argv=None) -> int:
             print(f"[lef] library: {out}")
         if a.step == "signoff":
             from .report import write_signoff
-            path = write_signoff(list(results.values()))
+            # the committed report covers every cell; a partial run reports into build/
+            out = flow.LIBRARY / "reports" / "signoff.md" if not a.cell else flow.BUILD / "reports" / "signoff.md"
+            path = write_signoff(list(results.values()), out)
             print(f"[signoff] report: {path}")
             bad = [s for s in results.values() if not s.ok]
             for s in bad:

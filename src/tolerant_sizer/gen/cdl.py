@@ -14,12 +14,16 @@ from ..tech import check_grid, rules
 # Devices the library may use, and what each may be used for (invariants of the library).
 KIT_DEVICES = {
     "sky130_fd_pr__nfet_01v8": "n",
+    # what an nfet narrower than difftap.2's 0.42 um is under areaid.standardc: Magic extracts it
+    # as this device and the kit models it separately (binned at the minimum length only)
+    "sky130_fd_pr__special_nfet_01v8": "n",
     "sky130_fd_pr__pfet_01v8_hvt": "p",
     "sky130_fd_pr__nfet_01v8_lvt": "n",
     "sky130_fd_pr__pfet_01v8_lvt": "p",
 }
 LVT = {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"}
 LVT_MIN_L = 0.35
+SPECIAL = "sky130_fd_pr__special_nfet_01v8"
 POWER = ("VGND", "VNB", "VPB", "VPWR")
 
 
@@ -161,14 +165,17 @@ def _device(tok: list[str], where: str, sub: Subckt) -> Device:
 
 def check_device_size(model: str, w: float, l: float, where: str) -> None:
     kind = KIT_DEVICES[model]
-    wmin = rules.difftap.w_min_stdcell if kind == "n" and model not in LVT else rules.difftap.w_min
-    if w < wmin - 1e-9:
-        raise TosError(where, f"w={w} is below the rule minimum {wmin} um for {model} (difftap.2)")
-    if kind == "n" and w < rules.difftap.w_min - 1e-9 and abs(l - rules.poly.width) > 1e-9:
-        # below difftap.2's 0.42 the extracted device is special_nfet_01v8, whose models are binned
-        # for the minimum length only
-        raise TosError(where, f"w={w} < {rules.difftap.w_min} um is only simulatable at l={rules.poly.width} um "
-                              "(sky130_fd_pr__special_nfet_01v8 bins)")
+    d = rules.difftap
+    if model == SPECIAL:
+        if not (d.w_min_stdcell - 1e-9 <= w < d.w_min - 1e-9):
+            raise TosError(where, f"{model} is the standard-cell nfet for {d.w_min_stdcell} <= w < {d.w_min} um; "
+                                  f"w={w} (use sky130_fd_pr__nfet_01v8 from {d.w_min} um)")
+        if abs(l - rules.poly.width) > 1e-9:
+            raise TosError(where, f"{model} is binned for l={rules.poly.width} um only; l={l}")
+        return
+    if w < d.w_min - 1e-9:
+        hint = f" (an nfet of {d.w_min_stdcell} <= w < {d.w_min} um is {SPECIAL})" if kind == "n" else ""
+        raise TosError(where, f"w={w} is below the rule minimum {d.w_min} um for {model} (difftap.2){hint}")
     if l < rules.poly.width - 1e-9:
         raise TosError(where, f"l={l} is below the minimum gate length {rules.poly.width} um (poly.1a)")
     if model in LVT and l < LVT_MIN_L - 1e-9:

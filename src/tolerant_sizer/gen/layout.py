@@ -116,6 +116,7 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
             run_id[(c, r)] = f"{r}{runs[r]}"
     half_li = rules.li.width / 2
     licon_y: dict[tuple[int, str], list[float]] = {}
+    tall: dict[tuple[int, int], R] = {}   # (contact column, narrower gate column) -> tall diff part
     for c in range(ncol):
         col = pl.cols[c]
         vert = rt.verticals.get(c, [])
@@ -127,6 +128,14 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
             y0, y1 = row_span(r, wc)
             ext = LC.size / 2 + LC.diff_encl
             cols[c].append(R("diff", -ext, y0, ext, y1, run_id[(c, r)]))
+            ws = {k: gate_w(k, r) for k in (c - 1, c + 1) if 0 <= k < ncol and gate_w(k, r)}
+            if len(ws) == 2 and len(set(ws.values())) == 2:
+                # the part of this contact's diffusion taller than the narrower neighbour gate
+                # keeps poly.4 from that gate's poly
+                narrow = min(ws, key=ws.get)
+                a, b = row_span(r, ws[narrow])
+                t0, t1 = (b, y1) if r == "n" else (y0, a)
+                tall[(c, narrow)] = R("diff_tall", -ext, t0, ext, t1)
             # licons: inside the diffusion, and where this net's li1 may grow without
             # coming within li1 space of another net in this column or under its trunks
             lo, hi = y0 + LC.diff_encl_1dir, y1 - LC.diff_encl_1dir
@@ -201,6 +210,15 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
                     s = _space(a, b)
                     if s is not None and _yclose(a, b, s):
                         x = max(x, xs[j] + a.x1 + s - b.x0)
+        for (c, narrow), t in tall.items():     # tall contact diffusion against the narrow gate's poly
+            if i not in (c, narrow) or max(c, narrow) != i:
+                continue
+            left, right = (t, None) if c < narrow else (None, t)
+            k = min(c, narrow)
+            for a in ([left] if left else [s_ for s_ in cols[k] if s_.layer == "poly"]):
+                for b in ([right] if right else [s_ for s_ in cols[i] if s_.layer == "poly"]):
+                    if _yclose(a, b, rules.poly.diff_space):
+                        x = max(x, xs[k] + a.x1 + rules.poly.diff_space - b.x0)
         if not cols[i]:
             x = xs[i - 1]
         if i in acc_cols:   # a pin's access column sits on a met1 track

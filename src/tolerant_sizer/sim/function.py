@@ -38,6 +38,7 @@ LOAD_CELL = "sky130_fd_sc_hd__inv_1"
 HIGH, LOW = 0.8, 0.2  # logic thresholds, fractions of VDD
 PRINT_STEP = 10e-12
 MAX_STEP = 50e-12    # time-step bound during the short vectors (breakpoints at every ramp corner)
+OPTIONS = ".options method=gear"
 SUPPLY_DIRS = {"power", "ground", "nwell", "pwell"}
 
 
@@ -348,7 +349,7 @@ def check_function(cell: str, netlist: Path, corner: str, cell_def: Path | None 
         node[p] = {"power": "vpwr", "nwell": "vpwr", "ground": "0", "pwell": "0"}.get(dr, f"sig_{p.lower()}")
     lines = [f"* function bench {cell} at {corner} on {netlist}", deck_header(corner, devices),
              kit, re.sub(r"(?im)^\s*\.end\s*$", "", net_text),
-             "Vvpwr vpwr 0 {vdd}", f"Xdut {' '.join(node[p] for p in ports)} {cell}"]
+             "Vvpwr vpwr 0 {vdd}", OPTIONS, f"Xdut {' '.join(node[p] for p in ports)} {cell}"]
     times = [v.t_start for v in vectors]
     for k in cd.inputs:
         lines.append(f"V{k.lower()} sig_{k.lower()} 0 " + _pwl(times, [v.inputs[k] for v in vectors], vdd))

@@ -1,0 +1,89 @@
+"""Bad input gets a clear error naming the file and line (or the cell and step); nothing is half-written."""
+from __future__ import annotations
+
+import pytest
+
+from tolerant_sizer import flow
+from tolerant_sizer.errors import TosError
+from tolerant_sizer.gen.cdl import parse_cdl
+from tolerant_sizer.gen.placement import load_placement
+
+GOOD = (flow.cdl_path("tos_cel2i_1")).read_text()
+
+
+def _cdl(tmp_path, text):
+    p = tmp_path / "bad.cdl"
+    p.write_text(text)
+    return p
+
+
+def _line_of(text, needle):
+    return next(i for i, ln in enumerate(text.splitlines(), 1) if needle in ln)
+
+
+def test_good_cdl_parses():
+    sub = parse_cdl(flow.cdl_path("tos_cel2i_1"))
+    assert sub.signal_ports == ["A", "B", "Y"]
+
+
+def test_cdl_that_does_not_parse(tmp_path):
+    text = GOOD.replace("XMNA na A VGND VNB", "XMNA na A VGND VNB garbage(")
+    p = _cdl(tmp_path, text)
+    with pytest.raises(TosError, match=rf"bad.cdl:{_line_of(text, 'garbage(')}"):
+        parse_cdl(p)
+
+
+def test_model_not_in_kit(tmp_path):
+    text = GOOD.replace("XMNA na A VGND VNB sky130_fd_pr__nfet_01v8", "XMNA na A VGND VNB sky130_fd_pr__nfet_99v9")
+    with pytest.raises(TosError, match=rf"bad.cdl:{_line_of(text, 'nfet_99v9')}.*not one this library uses"):
+        parse_cdl(_cdl(tmp_path, text))
+
+
+def test_width_below_rule(tmp_path):
+    text = GOOD.replace("XMNA na A VGND VNB sky130_fd_pr__nfet_01v8 w=0.55", "XMNA na A VGND VNB sky130_fd_pr__nfet_01v8 w=0.30")
+    with pytest.raises(TosError, match=rf"bad.cdl:{_line_of(text, 'w=0.30')}.*below the rule minimum"):
+        parse_cdl(_cdl(tmp_path, text))
+
+
+def test_width_off_grid(tmp_path):
+    text = GOOD.replace("w=0.55", "w=0.553", 1)
+    with pytest.raises(TosError, match=r"manufacturing grid"):
+        parse_cdl(_cdl(tmp_path, text))
+
+
+def test_port_with_no_device(tmp_path):
+    text = GOOD.replace(".subckt tos_cel2i_1 A B VGND", ".subckt tos_cel2i_1 A B Z VGND")
+    with pytest.raises(TosError, match=r"port Z .*connects to no device"):
+        parse_cdl(_cdl(tmp_path, text))
+
+
+def test_placement_naming_a_missing_device(tmp_path):
+    sub = parse_cdl(flow.cdl_path("tos_maj3_1"))
+    text = (flow.cell_dir("tos_maj3_1") / "placement.yaml").read_text().replace("XMN5", "XMN9")
+    p = tmp_path / "placement.yaml"
+    p.write_text(text)
+    with pytest.raises(TosError, match=r"placement.yaml:\d+ \(row n, item \d+\).*'XMN9'"):
+        load_placement(p, sub)
+
+
+def test_placement_wrong_diffusion_neighbour(tmp_path):
+    sub = parse_cdl(flow.cdl_path("tos_maj3_1"))
+    text = (flow.cell_dir("tos_maj3_1") / "placement.yaml").read_text()
+    text = text.replace("n: [X, XMNO, VGND", "n: [X, XMNO, n1")
+    p = tmp_path / "placement.yaml"
+    p.write_text(text)
+    with pytest.raises(TosError, match=r"XMNO connects"):
+        load_placement(p, sub)
+
+
+def test_failed_generation_writes_nothing(tmp_path, monkeypatch):
+    """A generator error leaves the existing layout source untouched."""
+    out = tmp_path / "layout"
+    out.mkdir()
+    target = out / "tos_maj3_1.py"
+    target.write_text("# previous good layout\n")
+    bad_sizes = {"XMNO": (0.9, 0.15)}   # taller than the n row: the generator refuses
+    with pytest.raises(TosError, match="tos_maj3_1/layout.*XMNO"):
+        flow.write_layout_source("tos_maj3_1", sizes=bad_sizes, out_dir=out)
+    assert target.read_text() == "# previous good layout\n"
+    assert sorted(p.name for p in out.iterdir()) == ["tos_maj3_1.py"]

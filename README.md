@@ -1,0 +1,45 @@
+# tolerant-sizer
+
+```
+make        # set up (.venv with the pinned Python deps), generate the cells, GDS, LEF, sign-off report
+make test   # every sign-off check on every cell, and tests that the checks catch planted faults
+```
+
+Error-correcting (BISER) flip-flop cells for `sky130_fd_sc_hd` rows: two flops joined by an
+inverting C-element, the scan half reused. Layouts come from our own generator, sizes from an
+extraction-in-the-loop sizer (planned). Tools used where they lie: Magic 8.3 and netgen with the
+kit's set-up under `$PDK_ROOT/$PDK/libs.tech`, ngspice 45 (libngspice), OpenROAD, and the kit's
+tap and inverter cells as neighbours in checks. Nothing of the kit's is copied into this repo.
+
+## Layout of the repository
+
+| folder | what | who writes it |
+|---|---|---|
+| `cells/<cell>/` | `<cell>.cdl` (hand-written netlist, X devices, full kit model names), `placement.yaml` (column order of the two rows), `cell.yaml` (ports and function) | the designer |
+| `tech/` | SKY130 layer map, rule values (named as in the rule manual), grid, tracks, cell frame, corners | the designer, once |
+| `src/tolerant_sizer/` | `gen/` (CDL reader, placement, router, packing, gdsfactory emitter), `verify/` (magic, netgen, openroad, our pin-access checker, abutment), `sim/` (ngspice session, trimmed models, function benches), `views/` (LEF) | code |
+| `library/` | `layout/<cell>.py` (sized layout as gdsfactory source), `lef/tos.lef`, `reports/signoff.md` | the tool, committed |
+| `build/` | GDS, extraction, logs (git-ignored) | the tool |
+
+## Targets
+
+| target | does |
+|---|---|
+| `make layout [CELL=..]` | generator: `cells/` -> `library/layout/<cell>.py` |
+| `make gds` | `library/layout/<cell>.py` -> `build/gds/<cell>.gds` |
+| `make lef` | `build/lef/<cell>.lef`, `library/lef/tos.lef` |
+| `make signoff [CELL=..]` | Magic full DRC between kit taps, netgen LVS, pin access (ours and OpenROAD's, R0 and MX rows), abutment DRC, truth table on the extracted R+C netlist at tt and ss -> `library/reports/signoff.md`; exits non-zero if any cell fails |
+| `make test` | pytest: the same checks per cell (one parametrised test per check), planted-fault tests, bad-input tests |
+
+## How a cell is made
+
+1. `cells/<cell>/<cell>.cdl` is read (`gen/cdl.py`): only kit devices the library allows, widths
+   on the 5 nm grid and above difftap.2 (nfets down to 0.36 um are `special_nfet_01v8`, which is
+   what Magic extracts under `areaid.standardc`), bodies on VPB/VNB. Errors name file and line.
+2. `placement.yaml` gives the left-to-right order of items in the nfet and pfet rows (devices,
+   contacts, `~` shared diffusion, `|` break); it is checked against the CDL.
+3. `gen/route.py` picks for each net a trunk (li1 track, met1 track only where li1 cannot, or one
+   column), and for each pin an access column, by a bounded search that keeps li1/met1 spacing.
+4. `gen/layout.py` packs the columns as tight as the rules allow (every width and length is a
+   parameter), draws rails, wells, implants, npc, areaid.standardc, labels, and grows pins so each
+   has at least two on-track access points. `gen/emit.py` writes the gdsfactory source.
