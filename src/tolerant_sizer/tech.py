@@ -33,7 +33,8 @@ def _load(name: str) -> dict:
 
 
 _layers = _load("layers.yaml")
-LAYER = SimpleNamespace(**{k: tuple(v) for k, v in _layers.items()})
+LAYER = SimpleNamespace(**{k: (int(v[0]), int(v[1])) for k, v in _layers.items()})
+KIT_LAYER_NAME = {k: v[2] for k, v in _layers.items()}
 rules = _ns(_load("rules.yaml"))
 grid = _ns(_load("grid.yaml"))
 CORNERS: dict = _load("corners.yaml")

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from ..errors import TosError
 from ..tech import CELL_H, SITE_W, grid, met1_tracks, rules, snap, snap_up
 from .cdl import LVT, Subckt
-from .placement import Placement
+from .placement import Placement, neighbour
 from .route import RAILS, Routing, route, terminals
 
 F = grid.frame
@@ -100,8 +100,13 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
         it = pl.cols[c][r]
         return wl[it.dev.name][0] if it.kind == "gate" else None
 
+    rows = {r: [col[r] for col in pl.cols] for r in "np"}
+
+    def nbrs(c: int, r: str) -> list[int]:
+        return [k for k in (neighbour(rows[r], c, -1), neighbour(rows[r], c, +1)) if k is not None]
+
     def contact_w(c: int, r: str) -> float:
-        ws = [gate_w(k, r) for k in (c - 1, c + 1) if 0 <= k < ncol and gate_w(k, r)]
+        ws = [gate_w(k, r) for k in nbrs(c, r) if gate_w(k, r)]
         return max(ws)
 
     # ---- per column shapes relative to x = 0
@@ -128,7 +133,7 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
             y0, y1 = row_span(r, wc)
             ext = LC.size / 2 + LC.diff_encl
             cols[c].append(R("diff", -ext, y0, ext, y1, run_id[(c, r)]))
-            ws = {k: gate_w(k, r) for k in (c - 1, c + 1) if 0 <= k < ncol and gate_w(k, r)}
+            ws = {k: gate_w(k, r) for k in nbrs(c, r) if gate_w(k, r)}
             if len(ws) == 2 and len(set(ws.values())) == 2:
                 # the part of this contact's diffusion taller than the narrower neighbour gate
                 # keeps poly.4 from that gate's poly
@@ -225,7 +230,7 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
             x = met1_tracks(x - 1e-6, x + 1.0, "x")[0]
         xs[i] = snap_up(x)
     for c in range(ncol):   # shared-diffusion columns sit midway between their gates
-        if pl.col_kind(c) in ("shared", "empty", "break") and 0 < c < ncol - 1:
+        if pl.col_kind(c) in ("shared", "empty", "break", "pass") and 0 < c < ncol - 1:
             xs[c] = snap((xs[c - 1] + xs[c + 1]) / 2)
     right = max(xs[c] + s.x1 + margins[s.layer] for c in range(ncol) for s in cols[c])
     width = snap(SITE_W * max(1, -(-round(right / SITE_W, 6) // 1)))
@@ -240,7 +245,8 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
             it = pl.cols[c][r]
             if it.kind == "gate":
                 a, b = row_span(r, wl[it.dev.name][0])
-                g.rects.append(R("diff", xs[c - 1], a, xs[c + 1], b))
+                lft, rgt = nbrs(c, r)
+                g.rects.append(R("diff", xs[lft], a, xs[rgt], b))
             elif it.kind == "contact":
                 wc = contact_w(c, r)
                 a, b = row_span(r, wc)

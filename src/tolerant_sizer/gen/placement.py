@@ -6,9 +6,10 @@ The description lists two rows of items, left to right, one item per column:
     p: [VPWR, XMPA, ~, XMPB, X]     # pfet row (same number of items; column k of both rows align)
 
 Items: a CDL device name (a gate), a net name (a diffusion contact to that net), ``~``
-(shared diffusion between two series gates, no contact), ``.`` (nothing in this row) and
-``|`` (a diffusion break). A gate column holds the same gate net in both rows (one poly
-strip) or a gate in one row and ``.`` in the other.
+(shared diffusion between two series gates, no contact), ``=`` (diffusion passes under a
+column whose gate is in the other row: how a transmission gate's CK/CKB pair is drawn),
+``.`` (nothing in this row) and ``|`` (a diffusion break). A gate column holds the same gate
+net in both rows (one poly strip) or a gate in one row and ``.`` or ``=`` in the other.
 """
 from __future__ import annotations
 
@@ -20,7 +21,7 @@ import yaml
 from ..errors import TosError
 from .cdl import Device, Subckt
 
-SHARED, EMPTY, BREAK = "~", ".", "|"
+SHARED, EMPTY, BREAK, PASS = "~", ".", "|", "="
 
 
 @dataclass
@@ -82,6 +83,8 @@ def load_placement(path: Path, sub: Subckt) -> Placement:
                 col[r] = Item("empty")
             elif tok == BREAK:
                 col[r] = Item("break")
+            elif tok == PASS:
+                col[r] = Item("pass")
             elif tok in sub.devices:
                 dv = sub.devices[tok]
                 if dv.kind != r:
@@ -95,9 +98,12 @@ def load_placement(path: Path, sub: Subckt) -> Placement:
             else:
                 raise TosError(where, f"'{tok}' is neither a device nor a net of {sub.name}")
         kinds = {col["n"].kind, col["p"].kind}
-        if "gate" in kinds and not kinds <= {"gate", "empty"}:
+        if "gate" in kinds and not kinds <= {"gate", "empty", "pass"}:
             raise TosError(f"{path}:{_line_of(text, 'n')} (column {c})",
-                           "a gate column may hold gates or '.' only")
+                           "a gate column may hold gates, '.' or '=' only")
+        if "pass" in kinds and "gate" not in kinds:
+            raise TosError(f"{path}:{_line_of(text, 'n')} (column {c})",
+                           "'=' belongs in a column whose other row holds a gate")
         if kinds == {"gate"} and col["n"].net != col["p"].net:
             raise TosError(f"{path}:{_line_of(text, 'n')} (column {c})",
                            f"column shares one poly strip but gates are {col['n'].net} and {col['p'].net}")
@@ -110,12 +116,29 @@ def load_placement(path: Path, sub: Subckt) -> Placement:
     return pl
 
 
+def neighbour(items: list[Item], c: int, step: int) -> int | None:
+    """Index of the nearest item beside c (step -1 or +1) that is not a pass-through."""
+    k = c + step
+    while 0 <= k < len(items) and items[k].kind == "pass":
+        k += step
+    return k if 0 <= k < len(items) else None
+
+
 def _check_diffusion(pl: Placement, text: str) -> None:
     """Every gate sits between the diffusion nodes its device names (d and s, either order)."""
     for r in "np":
-        items = [col[r] for col in pl.cols]
+        allitems = [col[r] for col in pl.cols]
+        for c, it in enumerate(allitems):
+            if it.kind == "pass":
+                a, b = neighbour(allitems, c, -1), neighbour(allitems, c, +1)
+                if a is None or b is None or allitems[a].kind in ("break", "empty") or allitems[b].kind in ("break", "empty"):
+                    raise TosError(f"{pl.path}:{_line_of(text, r)} (row {r}, item {c})",
+                                   "'=' must have diffusion on both sides")
+        # judge each item against its neighbours with pass-throughs skipped
+        keep = [c for c, it in enumerate(allitems) if it.kind != "pass"]
+        items = [allitems[c] for c in keep]
         for c, it in enumerate(items):
-            where = f"{pl.path}:{_line_of(text, r)} (row {r}, item {c})"
+            where = f"{pl.path}:{_line_of(text, r)} (row {r}, item {keep[c]})"
             if it.kind == "gate":
                 if c == 0 or c == len(items) - 1:
                     raise TosError(where, f"gate {it.dev.name} at the row end has no diffusion on one side")

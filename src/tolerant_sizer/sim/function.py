@@ -37,8 +37,8 @@ LOAD_FANOUT = 4      # kit inv_1 inputs on each output
 LOAD_CELL = "sky130_fd_sc_hd__inv_1"
 HIGH, LOW = 0.8, 0.2  # logic thresholds, fractions of VDD
 PRINT_STEP = 10e-12
-MAX_STEP = 50e-12    # time-step bound during the short vectors (breakpoints at every ramp corner)
-OPTIONS = ".options method=gear"
+MAX_STEP = 1e-9      # TMAX; accuracy comes from OPTIONS (see below), breakpoints at every ramp corner
+OPTIONS = ".options trtol=1 reltol=1e-5"
 SUPPLY_DIRS = {"power", "ground", "nwell", "pwell"}
 
 
