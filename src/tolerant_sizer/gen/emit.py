@@ -17,6 +17,9 @@ def component_from(name: str, rects, labels):
     activate()
     import gdsfactory as gf
 
+    kcl = gf.kcl
+    if kcl.has_cell(name):      # a rebuilt cell (sizer step, broken copy) replaces the old one
+        kcl.delete_cell(kcl.layout_cell(name).cell_index())
     c = gf.Component(name)
     for (layer, x0, y0, x1, y1) in rects:
         c.add_polygon([(x0, y0), (x1, y0), (x1, y1), (x0, y1)], layer=getattr(LAYER, layer))

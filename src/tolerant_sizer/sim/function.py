@@ -31,14 +31,14 @@ from .ngspice import Session, deck_header
 CELLS_DIR = ROOT / "cells"
 PERIOD = 2e-9        # one vector
 SETTLE = 1e-9        # outputs are checked from this long after an input change
-HOLD_LONG = 1e-6     # long hold of a stored value with disagreeing inputs
+HOLD_LONG = 10e-3    # long hold of a stored value with disagreeing inputs (a keeper-less C-element loses it in ~0.1-1 ms)
 INPUT_RAMP = 75e-12  # 0-100 % input ramp (60 ps 10-90 %)
 LOAD_FANOUT = 4      # kit inv_1 inputs on each output
 LOAD_CELL = "sky130_fd_sc_hd__inv_1"
 HIGH, LOW = 0.8, 0.2  # logic thresholds, fractions of VDD
 PRINT_STEP = 10e-12
-MAX_STEP = 1e-9      # TMAX; accuracy comes from OPTIONS (see below), breakpoints at every ramp corner
-OPTIONS = ".options trtol=1 reltol=1e-5"
+MAX_STEP = 10e-6     # TMAX: lets quiet holds run in large steps; edges are resolved by breakpoints + OPTIONS
+OPTIONS = ".options trtol=1 reltol=1e-5 gmin=1e-15 abstol=1e-15"
 SUPPLY_DIRS = {"power", "ground", "nwell", "pwell"}
 
 
