@@ -8,10 +8,10 @@ XMPB X B pa VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XMNB X B na VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 XMNA na A VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 * keeper: forward inverter X -> XB, weak long-L feedback inverter XB -> X
-XMPK1 XB X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMNK1 XB X VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPK2 X XB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
-XMNK2 X XB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
+XMPK1 XB X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XMNK1 XB X VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMPK2 X XB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.5
+XMNK2 X XB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
 * output inverter XB -> Y (Y = X)
 XMPO Y XB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XMPO2 Y XB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15

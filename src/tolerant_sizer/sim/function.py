@@ -12,6 +12,15 @@ R+C netlist). The bench, in one ngspice session and one transient:
     combination for HOLD_LONG, so a missing or broken keeper shows up,
   * after SETTLE past each input change, checks that each output stays at its expected level
     for the rest of the vector: high > 0.8*VDD, low < 0.2*VDD.
+
+Numerics (measured on the four cells, see tests/test_sim.py): a keeper-less C-element keeps its
+value for 1-100 ms in simulation (its floating node drifts to a leakage balance), so the long
+hold is HOLD_LONG = 100 ms with gmin/abstol at 1e-15 (the defaults, 1e-12, are as large as the
+leakage). Quiet holds then run with large steps (TMAX = MAX_STEP); the short vectors stay
+accurate because every ramp corner is a breakpoint and the truncation-error control is tight
+(trtol=1, reltol=1e-5): against a 9 ps TMAX run the sampled levels agree within 10 mV. A small
+TMAX on a long run also trips an ngspice rounding problem ("timestep too small" at a breakpoint
+once TMAX*1e-11 nears the float resolution of the time).
 """
 from __future__ import annotations
 
@@ -31,13 +40,13 @@ from .ngspice import Session, deck_header
 CELLS_DIR = ROOT / "cells"
 PERIOD = 2e-9        # one vector
 SETTLE = 1e-9        # outputs are checked from this long after an input change
-HOLD_LONG = 10e-3    # long hold of a stored value with disagreeing inputs (a keeper-less C-element loses it in ~0.1-1 ms)
+HOLD_LONG = 0.1      # long hold with disagreeing inputs: a proxy for a static hold (see module doc)
 INPUT_RAMP = 75e-12  # 0-100 % input ramp (60 ps 10-90 %)
 LOAD_FANOUT = 4      # kit inv_1 inputs on each output
 LOAD_CELL = "sky130_fd_sc_hd__inv_1"
 HIGH, LOW = 0.8, 0.2  # logic thresholds, fractions of VDD
 PRINT_STEP = 10e-12
-MAX_STEP = 10e-6     # TMAX: lets quiet holds run in large steps; edges are resolved by breakpoints + OPTIONS
+MAX_STEP = HOLD_LONG / 1000  # TMAX: quiet holds run in large steps; edges are resolved by breakpoints + OPTIONS
 OPTIONS = ".options trtol=1 reltol=1e-5 gmin=1e-15 abstol=1e-15"
 SUPPLY_DIRS = {"power", "ground", "nwell", "pwell"}
 
@@ -275,6 +284,13 @@ def _kit_subckt(name: str) -> str:
     return m.group(0)
 
 
+def _fmt_t(t: float) -> str:
+    for unit, k in (("s", 1.0), ("ms", 1e-3), ("us", 1e-6), ("ns", 1e-9)):
+        if t >= k:
+            return f"{t / k:.4g} {unit}"
+    return f"{t * 1e12:.4g} ps"
+
+
 def _pwl(times: list[float], vals: list[int], vdd: float) -> str:
     pts = [(0.0, vals[0])]
     for t, a, b in zip(times[1:], vals, vals[1:]):
@@ -334,7 +350,7 @@ def check_function(cell: str, netlist: Path, corner: str, cell_def: Path | None 
         if prev_in is not None:
             lab += " (from " + " ".join(f"{k}={v}" for k, v in zip(cd.inputs, prev_in)) + ")"
         if long_:
-            lab += f" held {dur * 1e6:g} us"
+            lab += f" held {_fmt_t(dur)}"
         vectors.append(Vector(i, e, exp, t, t + dur, f"#{i} {lab}"))
         prev_in, t = vin, t + dur
     stop = t
@@ -375,10 +391,10 @@ def check_function(cell: str, netlist: Path, corner: str, cell_def: Path | None 
             y = np.concatenate([w[m], np.interp([t0, t1], tt, w)])
             lo, hi = float(y.min()), float(y.max())
             v.seen[o] = (lo, hi)
-            if want == 1 and lo <= HIGH * vdd:
-                failures.append(f"{cell} {corner} vector {v.label}: {o} expected 1 (> {HIGH * vdd:.3g} V), "
-                                f"seen {lo:.3f} V at {tt[m][np.argmin(w[m])] * 1e9 if m.any() else t1 * 1e9:.3f} ns")
-            elif want == 0 and hi >= LOW * vdd:
-                failures.append(f"{cell} {corner} vector {v.label}: {o} expected 0 (< {LOW * vdd:.3g} V), "
-                                f"seen {hi:.3f} V at {tt[m][np.argmax(w[m])] * 1e9 if m.any() else t1 * 1e9:.3f} ns")
+            if (want == 1 and lo <= HIGH * vdd) or (want == 0 and hi >= LOW * vdd):
+                bad = lo if want == 1 else hi
+                when = tt[m][np.argmin(w[m]) if want == 1 else np.argmax(w[m])] if m.any() else t1
+                limit = f"> {HIGH * vdd:.3g} V" if want == 1 else f"< {LOW * vdd:.3g} V"
+                failures.append(f"{cell} {corner} vector {v.label}: {o} expected {want} ({limit}), "
+                                f"seen {bad:.3f} V at {_fmt_t(when - v.t_start)} into the vector")
     return FunctionResult(cell, corner, netlist, vectors, failures)

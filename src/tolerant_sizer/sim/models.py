@@ -158,7 +158,8 @@ def trimmed_models(corner: str, devices: set[str], outdir: Path = MODEL_DIR) -> 
     lib = tech.combined_models()
     devs = sorted(d.lower() for d in devices)
     st = lib.stat()
-    key = hashlib.sha1(f"{lib}|{st.st_mtime_ns}|{section}|{' '.join(devs)}".encode()).hexdigest()[:12]
+    code = hashlib.sha1(Path(__file__).read_bytes()).hexdigest()  # a changed trimmer rebuilds
+    key = hashlib.sha1(f"{lib}|{st.st_mtime_ns}|{section}|{' '.join(devs)}|{code}".encode()).hexdigest()[:12]
     out = Path(outdir) / f"sky130_{section}_{key}.spice"
     if out.is_file():
         return out

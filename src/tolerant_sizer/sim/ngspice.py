@@ -251,9 +251,15 @@ class Session:
         arr = (C.c_char_p * (len(lines) + 1))(*[ln.encode() for ln in lines], None)
         rc = lib.dll.ngSpice_Circ(arr)
         out = lib.take_output()
-        if rc != 0 or lib.dead:
-            raise TosError(where, f"ngspice could not load the deck: {out[-800:]}")
-        _check_output(out, self.name, "load")
+        try:
+            if rc != 0 or lib.dead:
+                raise TosError(where, f"ngspice could not load the deck: {out[-800:]}")
+            _check_output(out, self.name, "load")
+        except TosError:
+            if not lib.dead:
+                lib.dll.ngSpice_Command(b"remcirc")  # drop the half-loaded circuit
+                lib.take_output()
+            raise
         lib.busy = True
         self._lib = lib
 
@@ -273,7 +279,7 @@ class Session:
                     time.sleep(0.01)
                 else:
                     lib.dead = True  # stuck inside a device evaluation: give up on the library
-                raise TosError(where, f"ngspice timed out after {self.timeout:.0f} s")
+                raise TosError(where, f"ngspice timed out after {self.timeout:.3g} s")
             time.sleep(0.002)
         out = lib.take_output()
         if lib.dead:
@@ -302,7 +308,7 @@ class Session:
             p = subprocess.run(["ngspice", "-b", str(deck)], cwd=self._tmp, capture_output=True,
                                text=True, timeout=self.timeout)
         except subprocess.TimeoutExpired:
-            raise TosError(where, f"ngspice timed out after {self.timeout:.0f} s") from None
+            raise TosError(where, f"ngspice timed out after {self.timeout:.3g} s") from None
         out = p.stdout + p.stderr
         _check_output(out, self.name, what)
         if not raw.is_file():

@@ -8,8 +8,8 @@ kit inv_1 and tap), and the truth table on the extracted R+C netlist at tt and s
 
 | cell | verdict | DRC errors | LVS | our access points | OpenROAD access points | OR noAP / DRVs | abutment DRC | function tt / ss | sites | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tos_cel2i_1 | PASS | 0 | match | A:2 B:2 Y:5 | A:3 B:5 Y:5 | 0 / 0 | 0 | pass / pass | 12 | 15.0144 |
-| tos_cel2i_2 | PASS | 0 | match | A:2 B:2 Y:5 | A:5 B:3 Y:4 | 0 / 0 | 0 | pass / pass | 13 | 16.2656 |
+| tos_cel2i_1 | PASS | 0 | match | A:2 B:2 Y:5 | A:5 B:3 Y:5 | 0 / 0 | 0 | pass / pass | 13 | 16.2656 |
+| tos_cel2i_2 | PASS | 0 | match | A:2 B:2 Y:5 | A:5 B:5 Y:4 | 0 / 0 | 0 | pass / pass | 15 | 18.768 |
 | tos_maj3_1 | PASS | 0 | match | A:3 B:4 C:2 X:6 | A:2 B:4 C:3 X:5 | 0 / 0 | 0 | pass / pass | 12 | 15.0144 |
 | tos_maj3_2 | PASS | 0 | match | A:3 B:4 C:2 X:5 | A:4 B:5 C:4 X:4 | 0 / 0 | 0 | pass / pass | 14 | 17.5168 |
 
