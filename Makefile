@@ -20,7 +20,7 @@ TEST_JOBS ?= $(JOBS)
 
 CELL_ARGS = $(if $(strip $(CELL)),--cell $(strip $(CELL)))
 
-.PHONY: all venv layout gds lef signoff test clean distclean help
+.PHONY: all venv layout gds lef signoff test faults clean distclean help
 
 all: signoff ## venv, layout sources, GDS, LEF and the sign-off report
 
@@ -49,6 +49,10 @@ lef: gds ## build/lef/<cell>.lef and library/lef/tos.lef
 # ---------------------------------------------------------------- sign-off
 signoff: layout lef ## DRC, LVS, pin access (ours + OpenROAD), abutment, extracted function -> library/reports/signoff.md
 	$(PY) -m tolerant_sizer signoff $(CELL_ARGS) -j $(JOBS)
+
+# ---------------------------------------------------------------- fault campaign
+faults: $(STAMP) ## plant the faults of cells/faults.yaml in copies under build/faults/ and show the checks catch them
+	$(PY) -m tolerant_sizer.faults -j $(JOBS)
 
 # ---------------------------------------------------------------- tests
 test: $(STAMP) ## every check on every cell, plus tests of the checks themselves

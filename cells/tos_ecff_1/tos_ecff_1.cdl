@@ -108,10 +108,10 @@ XMNCA cna ph1_x VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 XMPCT cx testb cpa VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XMNCT cx TEST cna VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 * keeper: forward inverter cx -> cxb, weak long-L feedback inverter cxb -> cx
-XMPK1 cxb cx VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMNK1 cxb cx VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPK2 cx cxb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
-XMNK2 cx cxb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0
+XMPK1 cxb cx VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XMNK1 cxb cx VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMPK2 cx cxb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.5
+XMNK2 cx cxb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
 * output inverter cxb -> Q
 XMPO Q cxb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XMNO Q cxb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

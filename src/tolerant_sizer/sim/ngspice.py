@@ -124,12 +124,20 @@ class _Lib:
         self.dead = False
         self.busy = False  # an open Session owns the simulator
         # keep references to the callbacks: ngspice calls them for the life of the process
-        self._cb = (_PRINT(self._print), _EXIT(self._exit), _BGRUN(lambda r, i, u: 0))
+        # the background thread reports itself: waiting on it (not polling ngSpice_running right
+        # after bg_tran, which on a loaded machine can run before the thread has started)
+        self.bg_done = threading.Event()
+        self._cb = (_PRINT(self._print), _EXIT(self._exit), _BGRUN(self._bgrun))
         self.dll.ngSpice_Init(self._cb[0], None, self._cb[1], None, None, self._cb[2], None)
 
     def _print(self, s, ident, user):
         with self.lock:
             self.out.append(s.decode(errors="replace"))
+        return 0
+
+    def _bgrun(self, noruns, ident, user):
+        if noruns:
+            self.bg_done.set()
         return 0
 
     def _exit(self, status, unload, quit_, ident, user):
@@ -267,10 +275,10 @@ class Session:
         lib, where = self._lib, f"{self.name}/{what}"
         lib.cmd("destroy all", where)
         lib.take_output()
+        lib.bg_done.clear()
         lib.cmd(f"bg_tran {args}", where)
         t0 = time.monotonic()
-        time.sleep(0.005)
-        while lib.dll.ngSpice_running():
+        while not lib.bg_done.wait(0.002) or lib.dll.ngSpice_running():
             if time.monotonic() - t0 > self.timeout:
                 lib.dll.ngSpice_Command(b"bg_halt")
                 for _ in range(500):
