@@ -85,14 +85,17 @@ def test_abutment_drc(cell, built):
     assert r.count == 0, f"{cell}: abutment DRC {r.count}: {[e[0] for e in r.errors]}"
 
 
+FUNCTION_CASES = [(c, k) for c in CELLS for k in flow.function_checks(c)]
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-@pytest.mark.parametrize("cell", CELLS)
-def test_extracted_function(cell, corner, built):
-    from tolerant_sizer.sim.function import check_function
+@pytest.mark.parametrize("cell,check", FUNCTION_CASES)
+def test_extracted_function(cell, check, corner, built):
+    """The truth table (combinational cells) or each mode (sequential cells) on the R+C netlist."""
     gds, _ = built(cell)
-    rc = magic.extract_rc(gds, cell, WORK / cell / f"rc_{corner}")
-    r = check_function(cell, rc, corner)
-    assert r.ok, f"{cell} {corner}: " + "; ".join(r.failures[:5])
+    rc = magic.extract_rc(gds, cell, WORK / cell / f"rc_{check}_{corner}")
+    r = flow.run_function_check(check, cell, rc, corner)
+    assert r.ok, f"{cell} {check} {corner}: " + "; ".join(r.failures[:5])
 
 
 @pytest.mark.parametrize("cell", CELLS)

@@ -18,6 +18,14 @@ ECFF = ("tos_ecff_1", "tos_ecff_2")
 SEQ = ("tos_lat2p_1",) + FLOPS
 
 
+@pytest.fixture
+def tmp_path(request):
+    """Generated files go under build/ (one folder per test)."""
+    d = flow.BUILD / "test_modes" / re.sub(r"[^\w.-]+", "_", request.node.name)
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
 def cdl(cell):
     return flow.CELLS_DIR / cell / f"{cell}.cdl"
 
@@ -199,7 +207,8 @@ def test_find_nets_on_extracted_rc_netlist(tmp_path):
     got = modes.find_nets(cell, rc, ["X", "XB"])
     text = rc.read_text()
     # X is the drain of the long-L keeper devices, XB their gate
-    keeper = [ln.split() for ln in text.splitlines() if ln.startswith("X") and re.search(r"\bl=1\.5\b", ln)]
+    keeper = [ln.split() for ln in text.splitlines()
+              if ln.startswith("X") and float(re.search(r"\bl=([0-9.]+)", ln).group(1)) > 0.5]
     assert keeper, "no long-L keeper device in the extraction"
     net = magic.net_of
     assert {net(t[1]) for t in keeper} | {net(t[3]) for t in keeper} >= {net(got["X"])}

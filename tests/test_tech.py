@@ -4,7 +4,7 @@ from __future__ import annotations
 import re
 
 from tolerant_sizer import tech
-from tolerant_sizer.gen.route import _access_bands, Term
+from tolerant_sizer.gen.maze import li1_bands, m1_levels
 
 
 def test_layer_numbers_match_the_kit():
@@ -46,8 +46,12 @@ def test_frame_values_are_on_grid():
     assert all(tech.on_grid(v) for v in vals)
 
 
-def test_access_bands_hold_two_mcons_on_tracks():
-    ys = set(tech.met1_tracks(0, tech.CELL_H, "y"))
-    for kind in "gnp":
-        for pair, (lo, hi) in _access_bands(Term(0, kind)):
-            assert set(pair) <= ys and hi - lo >= tech.rules.mcon.size * 2
+def test_router_levels_hold_mcons_on_met1_tracks():
+    """The li1 levels h2..h4 each hold an mcon on a met1 track, and all levels keep li.3 apart."""
+    bands, ys = li1_bands(), m1_levels()
+    assert all(tech.on_grid(v) for b in bands for v in b) and all(tech.on_grid(y) for y in ys)
+    h = tech.rules.mcon.size / 2
+    for k in (2, 3, 4):
+        assert bands[k][0] <= ys[k] - h + 1e-9 and ys[k] + h <= bands[k][1] + 1e-9
+    for a, b in zip(bands, bands[1:]):
+        assert b[0] - a[1] >= tech.rules.li.space - 1e-9

@@ -14,8 +14,8 @@ MACRO tos_cel2i_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.425 1.075 4.755 1.275 ;
-        RECT 4.505 0.765 4.675 1.075 ;
+        RECT 4.165 1.275 4.335 1.615 ;
+        RECT 4.085 1.075 4.415 1.275 ;
     END
   END A
   PIN B
@@ -23,8 +23,8 @@ MACRO tos_cel2i_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.745 1.075 4.075 1.275 ;
-        RECT 3.825 0.765 3.995 1.075 ;
+        RECT 3.485 1.275 3.655 1.615 ;
+        RECT 3.405 1.075 3.735 1.275 ;
     END
   END B
   PIN VGND
@@ -66,34 +66,47 @@ MACRO tos_cel2i_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.425 0.255 0.595 2.465 ;
+        RECT 0.345 1.575 0.675 2.425 ;
+        RECT 0.425 0.805 0.595 1.575 ;
+        RECT 0.345 0.295 0.675 0.805 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 1.185 0.085 1.355 0.585 ;
-        RECT 4.720 0.085 4.890 0.585 ;
+        RECT 4.585 0.465 4.755 0.545 ;
+        RECT 4.505 0.295 4.835 0.465 ;
+        RECT 4.585 0.085 4.755 0.295 ;
         RECT 0.000 -0.085 5.980 0.085 ;
-        RECT 0.765 1.075 1.095 1.275 ;
-        RECT 0.845 0.425 1.015 1.075 ;
-        RECT 2.055 1.075 2.385 1.275 ;
-        RECT 2.135 0.425 2.305 1.075 ;
-        RECT 3.085 0.255 3.255 1.445 ;
-        RECT 3.255 1.445 5.005 1.615 ;
-        RECT 5.005 1.275 5.175 1.615 ;
-        RECT 4.925 1.075 5.255 1.275 ;
-        RECT 3.085 1.445 3.255 2.465 ;
-        RECT 5.425 0.255 5.595 2.465 ;
-        RECT 1.185 1.795 1.355 2.635 ;
+        RECT 0.980 0.295 1.310 0.805 ;
+        RECT 1.060 0.085 1.230 0.295 ;
+        RECT 4.165 0.295 4.335 0.735 ;
+        RECT 2.960 0.465 4.165 0.545 ;
+        RECT 2.880 0.295 4.165 0.465 ;
+        RECT 4.585 0.735 4.755 1.075 ;
+        RECT 4.165 0.735 4.585 0.905 ;
+        RECT 4.585 1.075 5.255 1.275 ;
+        RECT 2.960 0.545 3.130 1.615 ;
+        RECT 2.880 2.255 3.210 2.425 ;
+        RECT 2.960 2.125 3.130 2.255 ;
+        RECT 2.010 1.275 2.180 1.785 ;
+        RECT 0.765 1.075 2.260 1.275 ;
+        RECT 2.010 1.785 5.005 1.955 ;
+        RECT 5.005 1.445 5.425 1.615 ;
+        RECT 5.005 1.615 5.175 2.175 ;
+        RECT 5.425 0.465 5.595 1.615 ;
+        RECT 5.345 0.295 5.675 0.465 ;
+        RECT 5.005 2.175 5.675 2.425 ;
+        RECT 5.345 1.915 5.675 2.175 ;
+        RECT 1.060 2.425 1.230 2.635 ;
+        RECT 0.980 1.575 1.310 2.425 ;
         RECT 0.000 2.635 5.980 2.805 ;
-        RECT 4.720 1.795 4.890 2.635 ;
+        RECT 4.585 2.425 4.755 2.635 ;
+        RECT 4.505 2.255 4.835 2.425 ;
+        RECT 4.585 2.175 4.755 2.255 ;
       LAYER met1 ;
-        RECT 0.785 0.395 1.075 0.440 ;
-        RECT 2.075 0.395 2.365 0.440 ;
-        RECT 0.785 0.580 1.075 0.625 ;
-        RECT 2.075 0.580 2.365 0.625 ;
-        RECT 0.785 0.440 5.365 0.580 ;
-        RECT 5.365 0.395 5.655 0.625 ;
+        RECT 2.900 2.095 3.190 2.325 ;
+        RECT 2.975 1.645 3.115 2.095 ;
+        RECT 2.900 1.415 3.190 1.645 ;
   END
 END tos_cel2i_1
 
@@ -109,8 +122,8 @@ MACRO tos_cel2i_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.105 1.075 5.435 1.275 ;
-        RECT 5.185 0.765 5.355 1.075 ;
+        RECT 4.845 1.275 5.015 1.615 ;
+        RECT 4.765 1.075 5.095 1.275 ;
     END
   END A
   PIN B
@@ -118,8 +131,8 @@ MACRO tos_cel2i_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.425 1.075 4.755 1.275 ;
-        RECT 4.505 0.765 4.675 1.075 ;
+        RECT 4.165 1.275 4.335 1.615 ;
+        RECT 4.085 1.075 4.415 1.275 ;
     END
   END B
   PIN VGND
@@ -161,40 +174,58 @@ MACRO tos_cel2i_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.105 0.255 1.275 2.465 ;
+        RECT 0.595 1.785 0.765 2.175 ;
+        RECT 0.345 0.735 1.025 0.905 ;
+        RECT 1.275 0.295 1.355 0.805 ;
+        RECT 1.025 0.295 1.275 0.905 ;
+        RECT 0.175 0.735 0.345 1.785 ;
+        RECT 0.175 1.785 0.595 1.955 ;
+        RECT 0.595 2.175 1.355 2.425 ;
+        RECT 1.025 1.575 1.355 2.175 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.175 0.085 0.345 0.585 ;
-        RECT 1.865 0.085 2.035 0.585 ;
-        RECT 5.400 0.085 5.570 0.585 ;
+        RECT 0.175 0.465 0.345 0.545 ;
+        RECT 0.095 0.295 0.425 0.465 ;
+        RECT 0.175 0.085 0.345 0.295 ;
+        RECT 5.265 0.465 5.435 0.545 ;
+        RECT 5.185 0.295 5.515 0.465 ;
+        RECT 5.265 0.085 5.435 0.295 ;
         RECT 0.000 -0.085 6.900 0.085 ;
-        RECT 0.435 1.075 0.765 1.275 ;
-        RECT 0.515 0.425 0.685 1.075 ;
-        RECT 1.445 1.075 1.775 1.275 ;
-        RECT 1.525 0.425 1.695 1.075 ;
-        RECT 2.735 1.075 3.065 1.275 ;
-        RECT 2.815 0.425 2.985 1.075 ;
-        RECT 3.765 0.255 3.935 1.445 ;
-        RECT 3.935 1.445 5.685 1.615 ;
-        RECT 5.685 1.275 5.855 1.615 ;
-        RECT 5.605 1.075 5.935 1.275 ;
-        RECT 3.765 1.445 3.935 2.465 ;
-        RECT 6.105 0.255 6.275 2.465 ;
-        RECT 0.175 1.795 0.345 2.635 ;
-        RECT 1.865 1.795 2.035 2.635 ;
+        RECT 1.525 0.295 1.855 0.805 ;
+        RECT 1.605 0.085 1.775 0.295 ;
+        RECT 4.845 0.295 5.015 0.735 ;
+        RECT 3.505 0.465 4.845 0.545 ;
+        RECT 3.425 0.295 4.845 0.465 ;
+        RECT 5.265 0.735 5.435 1.075 ;
+        RECT 4.845 0.735 5.265 0.905 ;
+        RECT 5.265 1.075 5.935 1.275 ;
+        RECT 3.505 0.545 3.675 1.615 ;
+        RECT 3.425 2.255 3.755 2.425 ;
+        RECT 3.505 2.125 3.675 2.255 ;
+        RECT 2.555 1.275 2.725 1.785 ;
+        RECT 0.515 1.075 2.805 1.275 ;
+        RECT 2.555 1.785 5.685 1.955 ;
+        RECT 5.685 1.445 6.105 1.615 ;
+        RECT 5.685 1.615 5.855 2.175 ;
+        RECT 6.105 0.465 6.275 1.615 ;
+        RECT 6.025 0.295 6.355 0.465 ;
+        RECT 5.685 2.175 6.355 2.425 ;
+        RECT 6.025 1.915 6.355 2.175 ;
+        RECT 0.175 2.425 0.345 2.635 ;
+        RECT 0.095 2.255 0.425 2.425 ;
+        RECT 0.175 2.175 0.345 2.255 ;
+        RECT 1.605 2.425 1.775 2.635 ;
+        RECT 1.525 1.575 1.855 2.425 ;
         RECT 0.000 2.635 6.900 2.805 ;
-        RECT 5.400 1.795 5.570 2.635 ;
+        RECT 5.265 2.425 5.435 2.635 ;
+        RECT 5.185 2.255 5.515 2.425 ;
+        RECT 5.265 2.175 5.435 2.255 ;
       LAYER met1 ;
-        RECT 0.455 0.395 0.745 0.440 ;
-        RECT 1.465 0.395 1.755 0.440 ;
-        RECT 2.755 0.395 3.045 0.440 ;
-        RECT 0.455 0.580 0.745 0.625 ;
-        RECT 1.465 0.580 1.755 0.625 ;
-        RECT 2.755 0.580 3.045 0.625 ;
-        RECT 0.455 0.440 6.045 0.580 ;
-        RECT 6.045 0.395 6.335 0.625 ;
+        RECT 3.445 2.095 3.735 2.325 ;
+        RECT 3.520 1.645 3.660 2.095 ;
+        RECT 3.445 1.415 3.735 1.645 ;
   END
 END tos_cel2i_2
 
@@ -202,7 +233,7 @@ MACRO tos_maj3_1
   CLASS CORE ;
   FOREIGN tos_maj3_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.520 BY 2.720 ;
+  SIZE 5.980 BY 2.720 ;
   SYMMETRY X Y ;
   SITE unithd ;
   PIN A
@@ -210,9 +241,15 @@ MACRO tos_maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.125 1.275 2.295 1.615 ;
-        RECT 2.045 1.075 2.375 1.275 ;
-        RECT 2.125 0.765 2.295 1.075 ;
+        RECT 2.340 1.075 2.670 1.275 ;
+        RECT 4.165 1.275 4.335 1.615 ;
+        RECT 3.915 1.075 4.415 1.275 ;
+      LAYER met1 ;
+        RECT 2.360 1.075 2.650 1.305 ;
+        RECT 2.435 0.920 2.575 1.075 ;
+        RECT 3.855 1.075 4.145 1.305 ;
+        RECT 3.930 0.780 4.070 1.075 ;
+        RECT 2.435 0.780 3.930 0.920 ;
     END
   END A
   PIN B
@@ -220,9 +257,11 @@ MACRO tos_maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.445 1.275 1.615 1.615 ;
-        RECT 1.365 1.075 1.695 1.275 ;
-        RECT 1.445 0.425 1.615 1.075 ;
+        RECT 1.785 1.275 1.955 1.785 ;
+        RECT 1.705 1.075 2.035 1.275 ;
+        RECT 4.585 1.075 5.255 1.275 ;
+        RECT 1.785 1.785 4.585 1.955 ;
+        RECT 4.585 1.275 4.755 1.955 ;
     END
   END B
   PIN C
@@ -230,8 +269,8 @@ MACRO tos_maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.145 1.275 3.315 1.615 ;
-        RECT 3.065 1.075 3.395 1.275 ;
+        RECT 3.485 1.275 3.655 1.615 ;
+        RECT 3.405 1.075 3.735 1.275 ;
     END
   END C
   PIN VGND
@@ -240,7 +279,7 @@ MACRO tos_maj3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.520 0.240 ;
+        RECT 0.000 -0.240 5.980 0.240 ;
     END
   END VGND
   PIN VNB
@@ -256,7 +295,7 @@ MACRO tos_maj3_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 5.710 2.910 ;
+        RECT -0.190 1.305 6.170 2.910 ;
     END
   END VPB
   PIN VPWR
@@ -265,7 +304,7 @@ MACRO tos_maj3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 5.520 2.960 ;
+        RECT 0.000 2.480 5.980 2.960 ;
     END
   END VPWR
   PIN X
@@ -273,42 +312,59 @@ MACRO tos_maj3_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.425 0.255 0.595 2.465 ;
+        RECT 0.345 1.575 0.675 2.425 ;
+        RECT 0.425 0.805 0.595 1.575 ;
+        RECT 0.345 0.295 0.675 0.805 ;
     END
   END X
   OBS
       LAYER li1 ;
-        RECT 1.785 0.255 1.955 0.585 ;
-        RECT 1.060 0.085 1.230 0.585 ;
-        RECT 4.200 0.085 4.370 0.585 ;
-        RECT 0.000 -0.085 5.520 0.085 ;
-        RECT 3.905 1.075 4.235 1.275 ;
-        RECT 3.985 0.765 4.155 1.075 ;
-        RECT 4.460 1.075 4.790 1.275 ;
-        RECT 4.540 0.425 4.710 1.075 ;
-        RECT 3.565 0.255 3.735 1.445 ;
-        RECT 3.565 1.445 4.960 1.615 ;
-        RECT 4.960 0.255 5.130 1.615 ;
-        RECT 1.785 2.135 1.955 2.465 ;
-        RECT 0.845 1.275 1.015 1.785 ;
+        RECT 2.000 0.465 2.170 0.545 ;
+        RECT 1.920 0.295 2.250 0.465 ;
+        RECT 1.060 0.465 1.230 0.545 ;
+        RECT 0.980 0.295 1.310 0.465 ;
+        RECT 1.060 0.085 1.230 0.295 ;
+        RECT 4.585 0.465 4.755 0.545 ;
+        RECT 4.505 0.295 4.835 0.465 ;
+        RECT 4.585 0.085 4.755 0.295 ;
+        RECT 0.000 -0.085 5.980 0.085 ;
+        RECT 4.165 0.295 4.335 0.735 ;
+        RECT 3.915 0.465 4.165 0.545 ;
+        RECT 3.835 0.295 4.165 0.465 ;
+        RECT 5.005 0.295 5.470 0.465 ;
+        RECT 5.005 0.465 5.390 0.545 ;
+        RECT 4.165 0.735 5.005 0.905 ;
+        RECT 5.005 0.545 5.175 0.905 ;
         RECT 0.765 1.075 1.095 1.275 ;
-        RECT 0.845 1.785 2.545 1.955 ;
-        RECT 2.545 0.255 2.715 2.465 ;
-        RECT 3.565 1.955 3.735 2.465 ;
-        RECT 4.960 1.785 5.130 2.465 ;
-        RECT 3.565 1.785 4.960 1.955 ;
-        RECT 1.060 2.135 1.230 2.635 ;
-        RECT 0.000 2.635 5.520 2.805 ;
-        RECT 4.200 2.135 4.370 2.635 ;
+        RECT 0.845 0.905 1.015 1.075 ;
+        RECT 2.850 0.735 3.020 1.275 ;
+        RECT 0.845 0.735 2.850 0.905 ;
+        RECT 2.590 0.295 3.100 0.465 ;
+        RECT 2.590 0.465 3.020 0.545 ;
+        RECT 2.420 0.295 2.590 0.735 ;
+        RECT 1.920 2.255 2.250 2.425 ;
+        RECT 2.000 2.175 2.170 2.255 ;
+        RECT 2.770 2.255 3.100 2.425 ;
+        RECT 2.850 2.125 3.020 2.255 ;
+        RECT 3.835 2.255 4.335 2.425 ;
+        RECT 3.915 2.175 4.165 2.255 ;
+        RECT 4.165 2.125 4.335 2.255 ;
+        RECT 5.005 2.125 5.470 2.425 ;
+        RECT 5.140 1.915 5.470 2.125 ;
+        RECT 1.060 2.425 1.230 2.635 ;
+        RECT 0.980 1.575 1.310 2.425 ;
+        RECT 0.000 2.635 5.980 2.805 ;
+        RECT 4.585 2.425 4.755 2.635 ;
+        RECT 4.505 2.255 4.835 2.425 ;
+        RECT 4.585 2.175 4.755 2.255 ;
       LAYER met1 ;
-        RECT 1.385 0.395 1.675 0.440 ;
-        RECT 1.385 0.580 1.675 0.625 ;
-        RECT 1.385 0.440 4.480 0.580 ;
-        RECT 4.480 0.395 4.770 0.625 ;
-        RECT 2.065 0.735 2.355 0.780 ;
-        RECT 2.065 0.920 2.355 0.965 ;
-        RECT 2.065 0.780 3.925 0.920 ;
-        RECT 3.925 0.735 4.215 0.965 ;
+        RECT 2.790 2.095 3.080 2.325 ;
+        RECT 2.865 1.305 3.005 2.095 ;
+        RECT 2.790 1.075 3.080 1.305 ;
+        RECT 4.105 2.095 4.395 2.140 ;
+        RECT 4.105 2.280 4.395 2.325 ;
+        RECT 4.105 2.140 4.945 2.280 ;
+        RECT 4.945 2.095 5.235 2.325 ;
   END
 END tos_maj3_1
 
@@ -324,9 +380,15 @@ MACRO tos_maj3_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.145 1.275 3.315 1.615 ;
-        RECT 3.065 1.075 3.395 1.275 ;
-        RECT 3.145 0.765 3.315 1.075 ;
+        RECT 3.020 1.075 3.350 1.275 ;
+        RECT 4.845 1.275 5.015 1.615 ;
+        RECT 4.595 1.075 5.095 1.275 ;
+      LAYER met1 ;
+        RECT 3.040 1.075 3.330 1.305 ;
+        RECT 3.115 0.920 3.255 1.075 ;
+        RECT 4.535 1.075 4.825 1.305 ;
+        RECT 4.610 0.780 4.750 1.075 ;
+        RECT 3.115 0.780 4.610 0.920 ;
     END
   END A
   PIN B
@@ -334,9 +396,11 @@ MACRO tos_maj3_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.465 1.275 2.635 1.615 ;
+        RECT 2.465 1.275 2.635 1.785 ;
         RECT 2.385 1.075 2.715 1.275 ;
-        RECT 2.465 0.425 2.635 1.075 ;
+        RECT 5.265 1.075 5.935 1.275 ;
+        RECT 2.465 1.785 5.265 1.955 ;
+        RECT 5.265 1.275 5.435 1.955 ;
     END
   END B
   PIN C
@@ -387,51 +451,70 @@ MACRO tos_maj3_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.105 0.255 1.275 2.465 ;
+        RECT 0.595 1.785 0.765 2.175 ;
+        RECT 0.345 0.735 1.025 0.905 ;
+        RECT 1.275 0.295 1.355 0.805 ;
+        RECT 1.025 0.295 1.275 0.905 ;
+        RECT 0.175 0.735 0.345 1.785 ;
+        RECT 0.175 1.785 0.595 1.955 ;
+        RECT 0.595 2.175 1.355 2.425 ;
+        RECT 1.025 1.575 1.355 2.175 ;
     END
   END X
   OBS
       LAYER li1 ;
-        RECT 2.805 0.255 2.975 0.585 ;
-        RECT 0.175 0.085 0.345 0.585 ;
-        RECT 1.865 0.085 2.035 0.585 ;
-        RECT 5.220 0.085 5.390 0.585 ;
+        RECT 2.680 0.465 2.850 0.545 ;
+        RECT 2.600 0.295 2.930 0.465 ;
+        RECT 0.175 0.465 0.345 0.545 ;
+        RECT 0.095 0.295 0.425 0.465 ;
+        RECT 0.175 0.085 0.345 0.295 ;
+        RECT 1.740 0.465 1.910 0.545 ;
+        RECT 1.660 0.295 1.990 0.465 ;
+        RECT 1.740 0.085 1.910 0.295 ;
+        RECT 5.265 0.465 5.435 0.545 ;
+        RECT 5.185 0.295 5.515 0.465 ;
+        RECT 5.265 0.085 5.435 0.295 ;
         RECT 0.000 -0.085 6.440 0.085 ;
-        RECT 4.925 1.075 5.255 1.275 ;
-        RECT 5.005 0.765 5.175 1.075 ;
-        RECT 5.480 1.075 5.810 1.275 ;
-        RECT 5.560 0.425 5.730 1.075 ;
-        RECT 4.585 0.255 4.755 1.445 ;
-        RECT 4.585 1.445 5.980 1.615 ;
-        RECT 5.980 0.255 6.150 1.615 ;
-        RECT 0.515 1.275 0.685 2.295 ;
-        RECT 0.435 1.075 0.765 1.275 ;
-        RECT 1.525 1.275 1.695 2.295 ;
-        RECT 1.445 1.075 1.775 1.275 ;
-        RECT 2.805 2.135 2.975 2.465 ;
-        RECT 3.565 0.255 3.735 2.465 ;
-        RECT 4.585 1.955 4.755 2.465 ;
-        RECT 5.980 1.785 6.150 2.465 ;
-        RECT 4.585 1.785 5.980 1.955 ;
-        RECT 0.175 1.795 0.345 2.635 ;
-        RECT 1.865 1.795 2.035 2.635 ;
+        RECT 4.845 0.295 5.015 0.735 ;
+        RECT 4.595 0.465 4.845 0.545 ;
+        RECT 4.515 0.295 4.845 0.465 ;
+        RECT 5.685 0.295 6.150 0.465 ;
+        RECT 5.685 0.465 6.070 0.545 ;
+        RECT 4.845 0.735 5.685 0.905 ;
+        RECT 5.685 0.545 5.855 0.905 ;
+        RECT 0.515 1.075 1.775 1.275 ;
+        RECT 1.525 0.905 1.695 1.075 ;
+        RECT 3.530 0.735 3.700 1.275 ;
+        RECT 1.525 0.735 3.530 0.905 ;
+        RECT 3.270 0.295 3.780 0.465 ;
+        RECT 3.270 0.465 3.700 0.545 ;
+        RECT 3.100 0.295 3.270 0.735 ;
+        RECT 2.600 2.255 2.930 2.425 ;
+        RECT 2.680 2.175 2.850 2.255 ;
+        RECT 3.450 2.255 3.780 2.425 ;
+        RECT 3.530 2.125 3.700 2.255 ;
+        RECT 4.515 2.255 5.015 2.425 ;
+        RECT 4.595 2.175 4.845 2.255 ;
+        RECT 4.845 2.125 5.015 2.255 ;
+        RECT 5.685 2.125 6.150 2.425 ;
+        RECT 5.820 1.915 6.150 2.125 ;
+        RECT 0.175 2.425 0.345 2.635 ;
+        RECT 0.095 2.255 0.425 2.425 ;
+        RECT 0.175 2.175 0.345 2.255 ;
+        RECT 1.740 2.425 1.910 2.635 ;
+        RECT 1.660 1.575 1.990 2.425 ;
         RECT 0.000 2.635 6.440 2.805 ;
-        RECT 5.220 2.135 5.390 2.635 ;
+        RECT 5.265 2.425 5.435 2.635 ;
+        RECT 5.185 2.255 5.515 2.425 ;
+        RECT 5.265 2.175 5.435 2.255 ;
       LAYER met1 ;
-        RECT 2.405 0.395 2.695 0.440 ;
-        RECT 2.405 0.580 2.695 0.625 ;
-        RECT 2.405 0.440 5.500 0.580 ;
-        RECT 5.500 0.395 5.790 0.625 ;
-        RECT 3.085 0.735 3.375 0.780 ;
-        RECT 3.085 0.920 3.375 0.965 ;
-        RECT 3.085 0.780 4.945 0.920 ;
-        RECT 4.945 0.735 5.235 0.965 ;
-        RECT 0.455 2.095 0.745 2.140 ;
-        RECT 1.465 2.095 1.755 2.140 ;
-        RECT 0.455 2.280 0.745 2.325 ;
-        RECT 1.465 2.280 1.755 2.325 ;
-        RECT 0.455 2.140 3.505 2.280 ;
-        RECT 3.505 2.095 3.795 2.325 ;
+        RECT 3.470 2.095 3.760 2.325 ;
+        RECT 3.545 1.305 3.685 2.095 ;
+        RECT 3.470 1.075 3.760 1.305 ;
+        RECT 4.785 2.095 5.075 2.140 ;
+        RECT 4.785 2.280 5.075 2.325 ;
+        RECT 4.785 2.140 5.625 2.280 ;
+        RECT 5.625 2.095 5.915 2.325 ;
   END
 END tos_maj3_2
 

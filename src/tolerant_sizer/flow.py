@@ -36,6 +36,42 @@ def cdl_path(cell: str) -> Path:
     return cell_dir(cell) / f"{cell}.cdl"
 
 
+def cell_def(cell: str) -> dict:
+    path = cell_dir(cell) / "cell.yaml"
+    try:
+        return yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise TosError(str(path), f"cannot read {cell}'s definition: {e}") from e
+
+
+def function_checks(cell: str) -> list[str]:
+    """The function benches a cell gets: the truth table, or its sequential modes."""
+    seq = cell_def(cell).get("sequential")
+    if not seq:
+        return ["function"]
+    kind = seq.get("kind")
+    if kind == "lat2p":
+        return ["lat2p"]
+    checks = ["normal", "test", "chain"]
+    if kind == "ecff":
+        checks.append("economy")
+    return checks
+
+
+def run_function_check(check: str, cell: str, netlist: Path, corner: str):
+    """One function bench on a netlist of the cell; returns an object with .ok and .failures."""
+    from .sim import modes
+    if check == "function":
+        from .sim.function import check_function
+        return check_function(cell, netlist, corner)
+    fn = {"lat2p": lambda: modes.check_lat2p(netlist, corner, cell=cell),
+          "normal": lambda: modes.check_normal(cell, netlist, corner),
+          "test": lambda: modes.check_test_mode(cell, netlist, corner),
+          "chain": lambda: modes.check_scan_chain(cell, netlist, corner),
+          "economy": lambda: modes.check_economy(cell, netlist, corner)}
+    return fn[check]()
+
+
 def directions(cell: str) -> dict[str, str]:
     path = cell_dir(cell) / "cell.yaml"
     try:
@@ -184,11 +220,14 @@ def signoff(cell: str, corners=("tt", "ss"), gds: Path | None = None, cdl: Path 
         top = abut.compose_abutment(gds, cell, comp)
         s.abut_drc = magic.drc_top(comp, top, work / "abut").count
     if "function" in steps:
-        from .sim.function import check_function
         rc = magic.extract_rc(gds, cell, work / "rc")
         for corner in corners:
-            fr = check_function(cell, rc, corner)
-            s.function[corner] = (fr.ok, list(fr.failures))
+            ok, fails = True, []
+            for check in function_checks(cell):
+                fr = run_function_check(check, cell, rc, corner)
+                ok &= fr.ok
+                fails += [f"{check}: {f}" for f in fr.failures]
+            s.function[corner] = (ok, fails)
     return s
 
 

@@ -12,9 +12,10 @@ from ..errors import TosError
 from ..tech import CELL_H, SITE_W, grid, met1_tracks, rules, snap, snap_up
 from .cdl import LVT, Subckt
 from .placement import Placement, neighbour
-from .route import RAILS, Routing, route, terminals
+from .maze import RAILS, Wiring, route
 
 F = grid.frame
+DEBUG = False
 LC = rules.licon
 
 
@@ -42,7 +43,8 @@ class CellGeom:
 
 # spacing between shapes of two different columns: (layer a, layer b) -> (space, same_net_exempt)
 def _space(a: R, b: R) -> float | None:
-    la, lb = sorted((a.layer, b.layer))
+    # keep_* shapes are not drawn: they hold room for a pin's access mcon and pad in packing
+    la, lb = sorted((a.layer.removeprefix("keep_"), b.layer.removeprefix("keep_")))
     same = a.net is not None and a.net == b.net
     if la == lb == "li1":
         return None if same else rules.li.space
@@ -89,7 +91,7 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
         if w > wmax[k] + 1e-9:
             raise TosError(where, f"{name}: w={w} exceeds the {k}-row height {wmax[k]} um; use fingers")
 
-    rt: Routing = route(pl, set(sub.signal_ports))
+    rt: Wiring = route(pl, set(sub.signal_ports))
     acc_cols = {c for (c, _) in rt.access.values()}
     ncol = len(pl.cols)
 
@@ -124,7 +126,7 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
     tall: dict[tuple[int, int], R] = {}   # (contact column, narrower gate column) -> tall diff part
     for c in range(ncol):
         col = pl.cols[c]
-        vert = rt.verticals.get(c, [])
+        vert = rt.li1_v.get(c, [])
         for r in "np":
             it = col[r]
             if it.kind != "contact":
@@ -145,28 +147,32 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
             # coming within li1 space of another net in this column or under its trunks
             lo, hi = y0 + LC.diff_encl_1dir, y1 - LC.diff_encl_1dir
             # keep contact li1 a li1 space away from the rail li1 (rail nets merge, others must not)
-            enc = rules.li.licon_encl_1dir
-            rail_gap = grid.rail.li1_width / 2 + rules.li.space + enc
-            lo, hi = max(lo, rail_gap), min(hi, CELL_H - rail_gap)
+            enc = rules.li.licon_encl_1dir     # li.5: on one side, the one facing the cell's middle
+            rail_gap = grid.rail.li1_width / 2 + rules.li.space
+            if it.net not in RAILS:
+                lo, hi = max(lo, rail_gap), min(hi, CELL_H - rail_gap)
             mine = [v for v in vert if v[0] == it.net]
             blocks = [(a, b) for (n, a, b) in vert if n != it.net]
-            for net, tr in rt.trunks.items():
-                if net != it.net and tr.layer == "li1" and tr.c0 <= c <= tr.c1:
-                    blocks.append((tr.y0, tr.y1))
+            blocks += [(y0_, y1_) for (n, c0_, c1_, y0_, y1_) in rt.li1_h if n != it.net and c0_ <= c <= c1_]
             for (a, b) in blocks:
                 if r == "n" and a >= y0:
-                    hi = min(hi, a - rules.li.space - enc)
+                    hi = min(hi, a - rules.li.space)
                 if r == "p" and b <= y1:
-                    lo = max(lo, b + rules.li.space + enc)
+                    lo = max(lo, b + rules.li.space)
             ys = _stack(lo, hi, from_top=(r == "p"))
             if not ys:
                 raise TosError(where, f"no room for a contact to {it.net} in column {c} ({r} row)")
             licon_y[(c, r)] = ys
             for yb in ys:
                 cols[c].append(R("licon1", -LC.size / 2, yb, LC.size / 2, snap(yb + LC.size), it.net))
-            ly0, ly1 = min(ys) - enc, max(ys) + LC.size + enc
-            for (n, a, b) in mine:
-                ly0, ly1 = min(ly0, a), max(ly1, b)
+            # li.5 wants 0.08 on two opposite sides of each licon: a head as wide as that over the
+            # licons; the rest of the column's li1 is a plain strip
+            ly0, ly1 = min(ys), max(ys) + LC.size
+            head = LC.size / 2 + enc
+            cols[c].append(R("li1", -head, snap(ly0), head, snap(ly1), it.net))
+            for (n, a, b) in mine:   # only the run that reaches the contact: others are separate li1
+                if a <= ly1 + 1e-9 and b >= ly0 - 1e-9:
+                    ly0, ly1 = min(ly0, a), max(ly1, b)
             cols[c].append(R("li1", -half_li, snap(ly0), half_li, snap(ly1), it.net))
         if pl.col_kind(c) == "gate":
             gn = next(col[r].net for r in "np" if col[r].kind == "gate")
@@ -186,18 +192,26 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
             lhw = LC.size / 2 + rules.li.licon_encl_1dir
             h2 = F.h_tracks.h2
             cols[c].append(R("li1", -lhw, h2[0], lhw, h2[1], gn))
-            for (n, a, b) in vert:
-                if n == gn:
-                    cols[c].append(R("li1", -half_li, a, half_li, b, gn))
+
             # gate diffusion extent (for diff-to-diff spacing against other runs)
             for r in "np":
                 if col[r].kind == "gate":
                     a, b = row_span(r, wl[col[r].dev.name][0])
                     cols[c].append(R("diff", -L / 2, a, L / 2, b, run_id[(c, r)]))
-        # rail branches and other li1 verticals in contact columns are covered above;
-        # verticals of nets without a contact/gate in this column cannot exist.
+        # every net's li1 in this column (branches, and routes that pass through it)
+        for (n, a, b) in vert:
+            cols[c].append(R("li1", -half_li, a, half_li, b, n))
     m1h = rules.mcon.size / 2
-    for (net, c, yc) in sorted(set(rt.mcons)):
+    for c, segs in sorted(rt.m1_v.items()):
+        bh = rules.met1.width / 2
+        for (net, y0_, y1_) in segs:
+            cols[c].append(R("met1", -bh, snap(y0_ - bh), bh, snap(y1_ + bh), net))
+    for net, (c, ys) in sorted(rt.access.items()):   # a pin's access mcons and pads, kept clear in packing
+        for yc in ys:
+            ex, ey = m1h + rules.met1.mcon_encl_1dir, m1h + rules.met1.mcon_encl   # wide in x: clears met1 one track up or down
+            cols[c].append(R("keep_mcon", -m1h, snap(yc - m1h), m1h, snap(yc + m1h), net))
+            cols[c].append(R("keep_met1", -ex, snap(yc - ey), ex, snap(yc + ey), net))
+    for (net, c, yc) in sorted(set(rt.vias)):
         cols[c].append(R("mcon", -m1h, snap(yc - m1h), m1h, snap(yc + m1h), net))
         e = m1h + rules.met1.mcon_encl_1dir
         cols[c].append(R("met1", -e, snap(yc - m1h - rules.met1.mcon_encl), e,
@@ -205,7 +219,8 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
 
     # ---- pack
     margins = {"diff": F.edge_margin_diff, "poly": F.edge_margin_poly, "li1": F.edge_margin_li1,
-               "licon1": 0.0, "mcon": rules.mcon.space / 2, "met1": rules.met1.space / 2}
+               "licon1": 0.0, "mcon": rules.mcon.space / 2, "met1": rules.met1.space / 2,
+               "keep_mcon": rules.mcon.space / 2, "keep_met1": 0.0}
     xs = [0.0] * ncol
     for i in range(ncol):
         x = max([margins[s.layer] - s.x0 for s in cols[i]] + [0.0])
@@ -224,20 +239,28 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
                 for b in ([right] if right else [s_ for s_ in cols[i] if s_.layer == "poly"]):
                     if _yclose(a, b, rules.poly.diff_space):
                         x = max(x, xs[k] + a.x1 + rules.poly.diff_space - b.x0)
-        if not cols[i]:
-            x = xs[i - 1]
+        if i > 0:   # columns keep their order (a '~' column with a route through it has few shapes)
+            x = max(x, xs[i - 1])
         if i in acc_cols:   # a pin's access column sits on a met1 track
             x = met1_tracks(x - 1e-6, x + 1.0, "x")[0]
         xs[i] = snap_up(x)
+    if DEBUG:
+        print("xs", xs)
     for c in range(ncol):   # shared-diffusion columns sit midway between their gates
-        if pl.col_kind(c) in ("shared", "empty", "break", "pass") and 0 < c < ncol - 1:
+        if pl.col_kind(c) in ("shared", "empty", "break", "pass") and 0 < c < ncol - 1 and not cols[c]:
             xs[c] = snap((xs[c - 1] + xs[c + 1]) / 2)
+    # where a gate's diffusion ends on the side of a '~': midway to the next gate, whatever else
+    # (a route) that column carries
+    xd = list(xs)
+    for c in range(1, ncol - 1):
+        if all(pl.cols[c][r].kind in ("shared", "pass", "empty") for r in "np"):
+            xd[c] = snap((xs[c - 1] + xs[c + 1]) / 2)
     right = max(xs[c] + s.x1 + margins[s.layer] for c in range(ncol) for s in cols[c])
     width = snap(SITE_W * max(1, -(-round(right / SITE_W, 6) // 1)))
 
     g = CellGeom(sub.name, width)
     for c in range(ncol):
-        g.rects += [s.moved(xs[c]) for s in cols[c] if s.layer != "diff"]
+        g.rects += [s.moved(xs[c]) for s in cols[c] if s.layer != "diff" and not s.layer.startswith("keep_")]
 
     # ---- diffusion: gate rectangles span neighbour to neighbour; contact rectangles
     for c in range(ncol):
@@ -246,23 +269,19 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
             if it.kind == "gate":
                 a, b = row_span(r, wl[it.dev.name][0])
                 lft, rgt = nbrs(c, r)
-                g.rects.append(R("diff", xs[lft], a, xs[rgt], b))
+                g.rects.append(R("diff", xd[lft], a, xd[rgt], b))
             elif it.kind == "contact":
                 wc = contact_w(c, r)
                 a, b = row_span(r, wc)
                 ext = LC.size / 2 + LC.diff_encl
                 g.rects.append(R("diff", snap(xs[c] - ext), a, snap(xs[c] + ext), b))
 
-    # ---- trunks
-    for net, tr in rt.trunks.items():
-        if tr.layer == "li1":
-            x0 = xs[tr.c0] - half_li
-            x1 = xs[tr.c1] + half_li
-            g.rects.append(R("li1", snap(x0), tr.y0, snap(x1), tr.y1, net))
-        elif tr.layer == "met1":
-            yc = (tr.y0 + tr.y1) / 2
-            bh = rules.met1.width / 2
-            g.rects.append(R("met1", snap(xs[tr.c0]), snap(yc - bh), snap(xs[tr.c1]), snap(yc + bh), net))
+    # ---- horizontal runs
+    bh = rules.met1.width / 2
+    for (net, c0, c1, y0_, y1_) in rt.li1_h:
+        g.rects.append(R("li1", snap(xs[c0] - half_li), y0_, snap(xs[c1] + half_li), y1_, net))
+    for (net, c0, c1, yc) in rt.m1_h:
+        g.rects.append(R("met1", snap(xs[c0] - bh), snap(yc - bh), snap(xs[c1] + bh), snap(yc + bh), net))
 
     _frame(g, sub)
     _pins(g, sub)

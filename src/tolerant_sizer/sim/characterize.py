@@ -35,6 +35,7 @@ fixed and at most one clock high at a time.
 """
 from __future__ import annotations
 
+import math
 import re
 from collections import deque
 from dataclasses import dataclass, field
@@ -58,7 +59,11 @@ HOLD_LEAK = 10e-3               # leakage hold per state (floating nodes settle 
 LEAK_DRIFT = 0.03               # mean current over 60-80 % vs 80-100 % of the hold: 3 %
 PUSHOUT = 0.10                  # setup/hold criterion: 10 % push-out
 BISECT_RES = 1e-12              # setup/hold resolution (s)
-OPTIONS = ".options method=gear gmin=1e-15 abstol=1e-15"
+# gear + small gmin/abstol for leakage; trtol=1 reltol=1e-4 keep the delays within 1 ps of a
+# 2 ps fixed-step run at a 200 ps TMAX (measured on tos_maj3_1's R+C netlist: 5x faster).
+OPTIONS = ".options method=gear gmin=1e-15 abstol=1e-15 trtol=1 reltol=1e-4"
+TMAX_TIMING = 200e-12           # TMAX of the timing runs (ramp corners are breakpoints)
+TMAX_CONSTRAINT = 5e-12         # near capture failure (tool notes: 5 ps or less)
 SUPPLY = {"power": "vdd", "nwell": "vdd", "ground": "0", "pwell": "0"}
 
 
@@ -725,6 +730,12 @@ def _pwl(levels: list[int], t0: str, per: str, tr: str, offsets: dict[int, str] 
     return "pwl(" + "\n+ ".join(lines) + ")"
 
 
+def _stop(t: float) -> float:
+    """A stop time at or after t that survives ngspice's 6-digit argument format."""
+    e = 10 ** (math.floor(math.log10(t)) - 4)
+    return math.ceil(t / e) * e
+
+
 def ramp(slew_ns: float) -> float:
     """Full 0-100 % ramp (s) of a linear input whose 20-80 % time is slew_ns (ns)."""
     return slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
@@ -774,8 +785,8 @@ def _timing(lg: Logic, netlist: Path, corner: str, slews: list[float], loads: di
                 per = tr + settle
                 s.alterparam("tr_t", tr)
                 s.alterparam("per_t", per)
-                stop = len(steps) * per + per
-                r = s.run_tran(2e-12, stop, what=f"slew {sl} ns", max_step=min(10e-12, tr / 4))
+                stop = _stop(len(steps) * per + per)
+                r = s.run_tran(2e-12, stop, what=f"slew {sl} ns", max_step=TMAX_TIMING)
                 res_t["runs"] += 1
                 short = _settled(r, steps, lg, nload, per, vdd)
                 if not short:
@@ -829,7 +840,7 @@ def _timing(lg: Logic, netlist: Path, corner: str, slews: list[float], loads: di
         # leakage: the timing copies stay still (ton_t beyond the stop time)
         s.alterparam("ton_t", 1e3)
         s.alterparam("ton_l", 0.0)
-        stop = len(leak) * HOLD_LEAK + HOLD_LEAK / 10
+        stop = _stop(len(leak) * HOLD_LEAK + HOLD_LEAK / 10)
         r = s.run_tran(1e-9, stop, what="leakage", max_step=HOLD_LEAK / 50)
         res_t["runs"] += 1
     t = r["time"]
@@ -932,13 +943,13 @@ def _constraint(lg: Logic, netlist: Path, corner: str, plan: ConstraintPlan, sle
                     dk.copy(n, pw, {o: load for o in lg.outputs})
                     copies.append({"name": n, "i": i, "j": j, "edge": de, "steps": len(steps), "ci": ci,
                                    "obs": obs, "final": final, "first": first})
-        stop = max(c["steps"] for c in copies) * per + per / 4
+        stop = _stop(max(c["steps"] for c in copies) * per + per / 4)
         with _session(dk.text_deck(), f"{where}/{kind}") as s:
             def run(dts):
                 for c, v in zip(copies, dts):
                     s.alterparam(f"dt_{c['name']}", v)
                 out["runs"] += 1
-                r = s.run_tran(1e-12, stop, what=f"{kind} run {out['runs']}", max_step=2e-12)
+                r = s.run_tran(1e-12, stop, what=f"{kind} run {out['runs']}", max_step=TMAX_CONSTRAINT)
                 return r
             # setup: early data passes, late fails; hold: early revert fails, late passes
             lo_pass = kind == "setup"

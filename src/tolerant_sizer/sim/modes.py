@@ -14,8 +14,9 @@ Bench conditions:
   * every check is a window from SETTLE after the step's input change to the end of the step;
     a node passes if it stays above HIGH * VDD (1) or below LOW * VDD (0) for the whole window;
   * long holds (HOLD_LONG) with the clocks stopped, and in the EC flop with its C-element inputs
-    disagreeing, show a missing keeper or a dynamic node (a keeper-less C-element node
-    loses its value in ~0.1-1 ms, so the hold is 10 ms).
+    disagreeing, show a missing keeper or a dynamic node (tos_ecff_1 without the C-element's
+    keeper feedback lost Q = 1 after about 2.5 ms at ss and held both values for 10 ms at tt:
+    a missing keeper shows at ss).
 
 Failure messages name the cell, corner, bench (mode), the step (cycle and what was applied),
 the node, and expected vs seen value and time.

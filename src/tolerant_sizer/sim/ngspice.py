@@ -343,7 +343,7 @@ class Session:
             raise TosError(f"{self.name}/{what}", f"bad transient step {step} / stop {stop}")
         if max_step is not None and max_step <= 0:
             raise TosError(f"{self.name}/{what}", f"bad max_step {max_step}")
-        args = f"{step:.6g} {stop:.6g}" + ("" if max_step is None else f" 0 {max_step:.6g}")
+        args = f"{step:.12g} {stop:.12g}" + ("" if max_step is None else f" 0 {max_step:.12g}")
         res = self._tran_lib(args, what) if self._lib else self._tran_proc(args, what)
         _check_result(res, stop, self.name, what)
         return res

@@ -15,9 +15,10 @@ bench_comb: every input arc (one input toggles and an output follows, from every
   energy of an output transition (rise and fall equally likely), taken over each arc's vector.
   Leakage is not included (a nanosecond transient cannot resolve it).
 bench_flop: D-to-Q = min over the data arrival time of (setup + clk-to-Q), rise and fall: a coarse
-  sweep of the arrival (COARSE step), then a fine one (FINE = 5 ps) around each minimum, in the same
-  session (the arrival offsets are .params changed with alterparam). Energy per cycle: 8 clock
-  cycles with D toggling twice (ALPHA = 0.25), D arriving mid low phase.
+  sweep of the arrival (COARSE step), then a fine one (FINE = 5 ps, time step <= 5 ps) around each
+  minimum, in the same session (the arrival offsets are .params changed with alterparam).
+  Energy per cycle: ALPHA x a cycle where D and Q toggle + (1 - ALPHA) x a cycle where they hold
+  (the clock toggles every cycle).
 """
 from __future__ import annotations
 
@@ -41,15 +42,19 @@ LOAD_FANOUT = 4
 ALPHA = 0.25
 IDEAL_RAMP = 20e-12
 COMB_PERIOD = 1.5e-9
-COMB_STEP = 2e-12
-FLOP_PERIOD = 2e-9          # CLK low for the first half, rising at mid-period
-FLOP_STEP = 5e-12
+FLOP_PERIOD = 1.5e-9        # CLK low for the first half, rising at mid-period
+FLOP_TMAX = 5e-12           # time step bound of the fine sweep (the minimum sits near capture failure)
+COARSE_TMAX = 20e-12        # the coarse sweep only locates the minimum
 COARSE = 40e-12             # data-arrival sweep steps
 FINE = 5e-12
-N_COARSE = 14               # offsets -40 ps .. 480 ps before the (ideal) clock edge
-N_FINE = 13                 # +-30 ps around the coarse minimum
-COARSE_FIRST = -40e-12
-ENERGY_CYCLES = 8
+COARSE_FIRST = -200e-12     # coarse offsets -200 ps (D after the edge: a latch's transparent
+N_COARSE = 16               #   D-to-Q) .. 400 ps before the ideal clock edge
+FINE_BELOW = 20e-12         # fine offsets after the coarse run: its minimum -20 ps .. +10 ps
+N_FINE = 7
+N_HINT = 5                  # fine offsets around a hint: -10 ps .. +10 ps
+MAX_SHIFTS = 6
+EDGE_TOL = 0.1e-12          # a window edge "still falls" when it beats its neighbour by more
+COMB_TMAX = 5e-12
 SUPPLY = {"VPWR": "vcell", "VPB": "vcell", "VGND": "0", "VNB": "0"}
 
 
@@ -85,6 +90,10 @@ def kit_subckt(name: str) -> str:
             raise TosError(str(path), f"no subckt {name}")
         _KIT_CACHE[name] = m.group(0)
     return _KIT_CACHE[name]
+
+
+def _grid5(t: float) -> float:
+    return round(t / FINE) * FINE
 
 
 def subckt_ports(text: str, cell: str, where: str) -> list[str]:
@@ -273,7 +282,7 @@ def bench_comb(cell: str, netlist: Path, corner: str, cell_def=None, backend: st
     t0 = time.monotonic()
     with Session(deck, where, backend=backend) as s:
         t1 = time.monotonic()
-        res = s.run_tran(COMB_STEP, stop, what=f"{len(plan)} arcs")
+        res = s.run_tran(COMB_TMAX, stop, what=f"{len(plan)} arcs")
     t2 = time.monotonic()
     t = res["time"]
     arcs, e_rise, e_fall, ein = [], [], [], []
@@ -302,36 +311,68 @@ def bench_comb(cell: str, netlist: Path, corner: str, cell_def=None, backend: st
 
 
 # ---------------------------------------------------------------- flop bench
-def flop_ties(cell: str, ports: list[str]) -> tuple[dict[str, int], list[str]]:
-    """Static pin values of normal mode (cells/<cell>/cell.yaml 'sequential.modes.normal') and
-    the outputs. Without a cell.yaml, only D, CLK, Q and the supplies are allowed."""
+ROLES = ("D", "CLK", "Q")
+
+
+def flop_ties(cell: str, ports: list[str], pins: dict | None = None, ties: dict | None = None
+              ) -> tuple[dict[str, str], dict[str, int], list[str]]:
+    """(role -> pin for D, CLK, Q; static pin values; output pins) of a flop bench.
+
+    pins: role -> pin name (default the role's own name); ties: pin -> 0/1, added to (and
+    overriding) cells/<cell>/cell.yaml 'sequential.modes.normal'. Without a cell.yaml, only Q is
+    an output. Any other signal pin is an error."""
     path = ROOT / "cells" / cell / "cell.yaml"
+    where = f"{cell}/bench"
     signal = [p for p in ports if p.upper() not in SUPPLY]
+    role = {r: (pins or {}).get(r, r) for r in ROLES}
+    normal = {}
     if path.is_file():
         try:
             d = yaml.safe_load(path.read_text())
-            normal = d["sequential"]["modes"]["normal"]
             dirs = d["ports"]
-        except (OSError, yaml.YAMLError, KeyError, TypeError) as e:
+            normal = ((d.get("sequential") or {}).get("modes") or {}).get("normal") or {}
+            normal = {str(k): int(v) for k, v in normal.items()}
+        except (OSError, yaml.YAMLError, KeyError, TypeError, AttributeError, ValueError) as e:
             raise TosError(str(path), f"cannot read ports and sequential.modes.normal: {e}") from e
         outputs = [p for p in signal if dirs.get(p) == "output"]
-        ties = {str(k): int(v) for k, v in (normal or {}).items()}
     else:
-        outputs = [p for p in signal if p.upper() == "Q"]
-        ties = {}
-    for need in ("D", "CLK", "Q"):
-        if need not in signal:
-            raise TosError(f"{cell}/bench", f"a flop bench needs pin {need}; ports: {ports}")
-    left = [p for p in signal if p not in ("D", "CLK") and p not in outputs and p not in ties]
+        outputs = [role["Q"]]
+    ties = {**normal, **{str(k): int(v) for k, v in (ties or {}).items()}}
+    for r, p in role.items():
+        if p not in signal:
+            raise TosError(where, f"a flop bench needs a {r} pin ({p}); ports: {ports}")
+    if role["Q"] not in outputs:
+        raise TosError(where, f"{role['Q']} is not an output of {cell}")
+    bad = [p for p in ties if p not in signal or p in role.values() or p in outputs]
+    if bad:
+        raise TosError(where, f"tied pins {bad} are not free inputs of {cell}")
+    left = [p for p in signal if p not in (role["D"], role["CLK"]) and p not in outputs and p not in ties]
     if left:
-        raise TosError(f"{cell}/bench", f"pins {left} are neither D, CLK, an output nor tied in "
-                                        f"normal mode ({path})")
-    return ties, outputs
+        raise TosError(where, f"pins {left} are neither D, CLK, an output nor tied in normal mode ({path})")
+    return role, ties, outputs
 
 
-def bench_flop(cell: str, netlist: Path, corner: str, backend: str = "auto") -> BenchResult:
+def bench_flop(cell: str, netlist: Path, corner: str, backend: str = "auto", pins: dict | None = None,
+               ties: dict | None = None, hint: tuple[float, float] | None = None) -> BenchResult:
     """D-to-Q (rise, fall) and energy per cycle of the flop subckt `cell` in `netlist`
-    (pins D, CLK, Q; other inputs tied to their normal-mode values from cells/<cell>/cell.yaml)."""
+    (pins D, CLK, Q -- or as `pins` maps them; other inputs tied to their normal-mode values from
+    cells/<cell>/cell.yaml, or to `ties`). Q rises with D; CLK captures on its rising edge (for a
+    latch transparent while CLK is high, the minimum is its transparent D-to-Q).
+
+    One transient holds one settling cycle and then trials of four clock cycles each: D rises
+    at (r0 + j*ds) before the ideal clock edge (rise test), a hold cycle (D stays: Q must be 1
+    after it whatever the test did), D falls at (f0 + j*ds) before the edge (fall test), a hold
+    cycle. The coarse run (COARSE_TMAX) locates each minimum, the fine run (FLOP_TMAX, FINE
+    steps on the global 5 ps grid of offsets) measures it; while a fine window's minimum sits at
+    its edge and still falls there, the window moves and runs again. With `hint` (the offsets of
+    rise and fall minima of a similar netlist, e.g. the sizer's previous best) the coarse run is
+    skipped and the fine window (N_HINT trials) starts around the hint: the same minimum on the
+    same grid when the curve has one minimum. All runs in one session (offsets by alterparam).
+    Before the trials, an energy trial of the same four cycles with D arriving mid low phase:
+    energy per cycle = ALPHA x (mean of its two toggle cycles) + (1 - ALPHA) x (mean of its two
+    hold cycles), from the fine run; each cycle window [cP, (c+1)P) holds one falling and one
+    rising clock edge.
+    """
     where = f"{cell}/flop bench/{corner}"
     vdd = float(tech.CORNERS[corner]["vdd"])
     netlist = Path(netlist)
@@ -340,106 +381,121 @@ def bench_flop(cell: str, netlist: Path, corner: str, backend: str = "auto") -> 
     except OSError as e:
         raise TosError(str(netlist), f"cannot read netlist: {e}") from e
     ports = subckt_ports(net_text, cell, str(netlist))
-    ties, outputs = flop_ties(cell, ports)
-    P, N = FLOP_PERIOD, N_COARSE
-    init = 2
-    test0 = init                          # trial j: cycles test0 + 4j .. +3
-    energy0 = test0 + 4 * N
-    ncyc = energy0 + ENERGY_CYCLES + 1
-    edge = lambda c: c * P + P / 2        # ideal clock rising edge of cycle c  # noqa: E731
+    role, ties, outputs = flop_ties(cell, ports, pins, ties)
+    P, N = FLOP_PERIOD, max(N_COARSE, N_FINE)
+    e0 = 1                                # energy trial: cycles e0 .. e0 + 3, D mid low phase
+    test0 = e0 + 4                        # trial j: cycles test0 + 4j .. +3
+    ncyc = test0 + 4 * N
 
-    conn = {p: SUPPLY.get(p.upper(), f"sig_{p.lower()}") for p in ports}
-    body = [f"Xdut {' '.join(conn[p] for p in ports)} {cell}",
-            ".param r0=0 f0=0 ds=0"]
+    def edge(c):                          # ideal clock rising edge of cycle c
+        return c * P + P / 2
+
+    node = {role["D"]: "sig_d", role["CLK"]: "sig_clk", role["Q"]: "sig_q"}
+    conn = {p: SUPPLY.get(p.upper(), node.get(p, f"pin_{p.lower()}")) for p in ports}
+    body = [f"Xdut {' '.join(conn[p] for p in ports)} {cell}", ".param r0=0 f0=0 ds=0"]
     clk = [("0", "0")]
     for c in range(ncyc):
         clk += [(f"{edge(c):.6g}", "0"), (f"{edge(c) + IDEAL_RAMP:.6g}", "{vdd}"),
                 (f"{(c + 1) * P:.6g}", "{vdd}"), (f"{(c + 1) * P + IDEAL_RAMP:.6g}", "0")]
     body.append("Vin_clk src_clk 0 " + _pwl(clk))
     body += _driver("sig_clk", "src_clk")
-    # D: 0 at start; trial j rises at edge(c0) - (r0 + j*ds), falls at edge(c2) - (f0 + j*ds)
     d = [("0", "0")]
+    for c, a, b in ((e0, "0", "{vdd}"), (e0 + 2, "{vdd}", "0")):
+        d += [(f"{edge(c) - P / 4:.6g}", a), (f"{edge(c) - P / 4 + IDEAL_RAMP:.6g}", b)]
     for j in range(N):
         c0 = test0 + 4 * j
         for c, base, a, b in ((c0, "r0", "0", "{vdd}"), (c0 + 2, "f0", "{vdd}", "0")):
-            tt = f"{{{edge(c):.6g}-{base}-{j}*ds}}"
-            tt2 = f"{{{edge(c) + IDEAL_RAMP:.6g}-{base}-{j}*ds}}"
-            d += [(tt, a), (tt2, b)]
-    for k, (c, a, b) in enumerate(((energy0 + 1, "0", "{vdd}"), (energy0 + 5, "{vdd}", "0"))):
-        t_mid = edge(c) - P / 4           # middle of the low phase
-        d += [(f"{t_mid:.6g}", a), (f"{t_mid + IDEAL_RAMP:.6g}", b)]
+            d += [(f"{{{edge(c):.6g}-{base}-{j}*ds}}", a), (f"{{{edge(c) + IDEAL_RAMP:.6g}-{base}-{j}*ds}}", b)]
     body.append("Vin_d src_d 0 " + _pwl(d))
     body += _driver("sig_d", "src_d")
     for p, v in ties.items():
-        body.append(f"Vtie_{p.lower()} sig_{p.lower()} 0 {v * vdd:g}")
+        body.append(f"Vtie_{p.lower()} {conn[p]} 0 {v * vdd:g}")
     for o in outputs:
-        body += _loads(f"sig_{o.lower()}")
+        body += _loads(conn[o])
     deck = _deck(f"sizer flop bench {cell} at {corner} on {netlist}", corner, net_text, body)
-    stop = ncyc * P
 
-    def offsets(r0, f0, ds):
-        return [r0 + j * ds for j in range(N)], [f0 + j * ds for j in range(N)]
-
-    def measure(res):
+    def measure(res, n):
         t = res["time"]
         q, dd, ck = res["sig_q"], res["sig_d"], res["sig_clk"]
         out = {"rise": [], "fall": []}
-        for j in range(N):
+        for j in range(-1, n):            # j = -1: the energy trial
             for k, kind in ((0, "rise"), (2, "fall")):
                 c = test0 + 4 * j + k
-                a, b = c * P, (c + 1) * P
-                td = crossing(t, dd, vdd / 2, a - P / 2, edge(c) + P / 2, kind == "rise")
-                tc = crossing(t, ck, vdd / 2, edge(c), b, True)
-                tq = None if td is None else crossing(t, q, vdd / 2, max(td, edge(c)), b + P / 2 - 1e-12,
-                                                      kind == "rise")
+                td = crossing(t, dd, vdd / 2, c * P, edge(c) + P / 2, kind == "rise")
+                tc = crossing(t, ck, vdd / 2, edge(c), (c + 1) * P, True)
                 if td is None or tc is None:
                     raise TosError(where, f"trial {j} {kind}: no D or CLK edge at the cell's pins")
-                out[kind].append(None if tq is None else (tq - td, tc - td, tq - tc))
-                # the hold cycle after the test must capture D whatever the test did
-                hold_end = (c + 2) * P
-                want = 1 if kind == "rise" else 0
-                lv = _level_at(t, q, hold_end)
+                tq = crossing(t, q, vdd / 2, max(td, edge(c)), edge(c + 1), kind == "rise")
+                if j >= 0:
+                    out[kind].append(None if tq is None else (tq - td, tc - td, tq - tc))
+                elif tq is None:
+                    raise TosError(where, f"energy trial: Q does not {kind} with D set up half a phase early")
+                want = 1 if kind == "rise" else 0      # after the hold cycle, whatever the test did
+                lv = _level_at(t, q, (c + 2) * P)
                 if (want and lv < 0.9 * vdd) or (not want and lv > 0.1 * vdd):
                     raise TosError(where, f"trial {j} {kind}: Q = {lv:.3f} V after the hold cycle, "
                                           f"expected {want}: the flop does not capture")
         return out
 
-    def best(vals, offs, kind):
-        ok = [(v[0], o, v) for v, o in zip(vals, offs) if v is not None]
+    def best(vals, lo, ds, kind):
+        ok = [(v[0], round(lo + j * ds, 15), v) for j, v in enumerate(vals) if v is not None]
         if not ok:
-            raise TosError(where, f"no {kind} trial captured D")
+            raise TosError(where, f"no {kind} trial of offsets {lo * 1e12:.0f} ps + k*{ds * 1e12:.0f} ps captured D")
         return min(ok)
+
+    def shift(vals) -> int:
+        """Trials to move the fine window by: its minimum at an edge, still falling there."""
+        ok = [j for j, v in enumerate(vals) if v is not None]
+        k = min(ok, key=lambda j: vals[j][0])
+        nb = {0: 1, len(vals) - 1: len(vals) - 2}.get(k)
+        if nb is None or (vals[nb] is not None and vals[nb][0] - vals[k][0] < EDGE_TOL):
+            return 0
+        return -(len(vals) - 2) if k == 0 else len(vals) - 2
 
     t0 = time.monotonic()
     with Session(deck, where, backend=backend) as s:
         t1 = time.monotonic()
-        rr, ff = offsets(COARSE_FIRST, COARSE_FIRST, COARSE)
-        s.alterparam("r0", COARSE_FIRST)
-        s.alterparam("f0", COARSE_FIRST)
-        s.alterparam("ds", COARSE)
-        res = s.run_tran(FLOP_STEP, stop, what="coarse sweep")
-        m = measure(res)
-        t = res["time"]
-        a, b = edge(energy0) - P / 2, edge(energy0) - P / 2 + ENERGY_CYCLES * P
-        energy = _energy(t, res["vcell#branch"], vdd, a, b) / ENERGY_CYCLES
-        energy_in = _energy(t, res["vdrv#branch"], vdd, a, b) / ENERGY_CYCLES
-        qa = _level_at(t, res["sig_q"], edge(energy0 + 3))
-        qb = _level_at(t, res["sig_q"], edge(energy0 + 7))
-        if qa < 0.9 * vdd or qb > 0.1 * vdd:
-            raise TosError(where, f"energy cycles: Q = {qa:.3f} / {qb:.3f} V, expected 1 / 0")
-        cr = best(m["rise"], rr, "rise")
-        cf = best(m["fall"], ff, "fall")
-        half = (N_FINE - 1) // 2 * FINE
-        r0, f0 = cr[1] - half, cf[1] - half
-        s.alterparam("r0", r0)
-        s.alterparam("f0", f0)
-        s.alterparam("ds", FINE)
-        m2 = measure(s.run_tran(FLOP_STEP, stop, what="fine sweep"))
-        rr2, ff2 = offsets(r0, f0, FINE)
-        m2 = {k: v[:N_FINE] for k, v in m2.items()}
-        rise = min(cr, best(m2["rise"], rr2[:N_FINE], "rise"))
-        fall = min(cf, best(m2["fall"], ff2[:N_FINE], "fall"))
+
+        def run(r_lo, f_lo, ds, n, tmax, what):
+            for k, v in (("r0", r_lo), ("f0", f_lo), ("ds", ds)):
+                s.alterparam(k, v)
+            res = s.run_tran(tmax, (test0 + 4 * n) * P, what=what)
+            return res, measure(res, n)
+
+        if hint:
+            n_fine = N_HINT
+            r_lo, f_lo = (_grid5(h) - (N_HINT // 2) * FINE for h in hint)
+        else:
+            _, m = run(COARSE_FIRST, COARSE_FIRST, COARSE, N_COARSE, COARSE_TMAX, "coarse sweep")
+            n_fine = N_FINE
+            r_lo = best(m["rise"], COARSE_FIRST, COARSE, "rise")[1] - FINE_BELOW
+            f_lo = best(m["fall"], COARSE_FIRST, COARSE, "fall")[1] - FINE_BELOW
+        for it in range(MAX_SHIFTS + 1):
+            for lo in (r_lo, f_lo):
+                if lo < -P / 2 + 2 * IDEAL_RAMP or lo + (n_fine - 1) * FINE > P / 2 - 2 * IDEAL_RAMP:
+                    raise TosError(where, f"the D-to-Q minimum lies outside the half period (window from "
+                                          f"{lo * 1e12:.0f} ps)")
+            res, m = run(r_lo, f_lo, FINE, n_fine, FLOP_TMAX, f"fine sweep {it}")
+            rise, fall = best(m["rise"], r_lo, FINE, "rise"), best(m["fall"], f_lo, FINE, "fall")
+            sr, sf = shift(m["rise"]), shift(m["fall"])
+            if not sr and not sf:
+                break
+            r_lo, f_lo = r_lo + sr * FINE, f_lo + sf * FINE
+        else:
+            raise TosError(where, f"no D-to-Q minimum inside the fine window after {MAX_SHIFTS} moves")
+        runs = it + 1 + (0 if hint else 1)
     t2 = time.monotonic()
+    t = res["time"]
+
+    def e_cyc(c, branch):
+        return _energy(t, res[branch], vdd, c * P, (c + 1) * P)
+
+    energy = {}
+    for key, br in (("cell", "vcell#branch"), ("in", "vdrv#branch")):
+        toggle = (e_cyc(e0, br) + e_cyc(e0 + 2, br)) / 2
+        idle = (e_cyc(e0 + 1, br) + e_cyc(e0 + 3, br)) / 2
+        energy[key] = ALPHA * toggle + (1 - ALPHA) * idle
     extra = {"setup_rise": rise[2][1], "clk_q_rise": rise[2][2], "setup_fall": fall[2][1],
-             "clk_q_fall": fall[2][2]}
-    return BenchResult(rise[0], fall[0], energy, energy_in, [], t_load=t1 - t0, t_sim=t2 - t1, extra=extra)
+             "clk_q_fall": fall[2][2], "offset_rise": rise[1], "offset_fall": fall[1], "runs": runs}
+    return BenchResult(rise[0], fall[0], energy["cell"], energy["in"], [], t_load=t1 - t0,
+                       t_sim=t2 - t1, extra=extra)

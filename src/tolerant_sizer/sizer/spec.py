@@ -4,6 +4,8 @@ spec.yaml keys (unknown keys are errors; errors name the file, the key and its l
   cell:      the cell name (must match the folder)
   corner:    corner of tech.CORNERS the bench runs at (default tt)
   bench:     comb (propagation delay) or flop (D-to-Q); see sizer/bench.py
+  pins:      flop bench only: {D: <pin>, CLK: <pin>, Q: <pin>} when the cell's pins are named otherwise
+  ties:      flop bench only: {<pin>: 0|1} static inputs, added to cell.yaml's sequential.modes.normal
   target:    delay: self              -> the delay the start sizes (the CDL's) measure
                     {kit: <kit cell>}  -> the same bench on the kit cell extracted from the kit GDS
                     {cell: <our cell>} -> the delay recorded in library/sizes/<cell>.yaml
@@ -36,7 +38,7 @@ from ..errors import TosError
 from ..gen.cdl import LVT, SPECIAL, parse_cdl
 
 NFET = "sky130_fd_pr__nfet_01v8"
-TOP_KEYS = {"cell", "corner", "bench", "target", "minimise", "search", "checks", "groups"}
+TOP_KEYS = {"cell", "corner", "bench", "pins", "ties", "target", "minimise", "search", "checks", "groups"}
 TARGET_KEYS = {"delay", "tolerance"}
 SEARCH_KEYS = {"step", "min_step", "max_steps", "energy_tol"}
 CHECK_KEYS = {"function"}
@@ -70,6 +72,8 @@ class Spec:
     max_steps: int = 60
     energy_tol: float = 0.01
     function_check: bool = True
+    pins: dict = field(default_factory=dict)
+    ties: dict | None = None
     groups: list[Group] = field(default_factory=list)
     cdl_sizes: dict[str, tuple[float, float]] = field(default_factory=dict)   # every device: (w, l)
 
@@ -136,6 +140,25 @@ def load_spec(cell: str, path: Path | None = None) -> Spec:
     sp.bench = str(data.get("bench", "comb"))
     if sp.bench not in BENCHES:
         raise err("bench", f"unknown bench '{sp.bench}' (known: {', '.join(BENCHES)})")
+
+    for key in ("pins", "ties"):
+        if key not in data:
+            continue
+        m = data[key]
+        if sp.bench != "flop":
+            raise err(key, "is for the flop bench only")
+        if not isinstance(m, dict):
+            raise err(key, "must be a mapping")
+        for k, v in m.items():
+            pin = v if key == "pins" else k
+            if key == "pins" and k not in ("D", "CLK", "Q"):
+                raise err(f"{key}.{k}", "unknown role (known: D, CLK, Q)")
+            if key == "ties" and v not in (0, 1):
+                raise err(f"{key}.{k}", f"must be 0 or 1; is {v!r}")
+            if pin not in sub.signal_ports:
+                raise err(f"{key}.{k}", f"'{pin}' is not a signal port of {cdl} ({', '.join(sub.signal_ports)})")
+    sp.pins = {str(k): str(v) for k, v in (data.get("pins") or {}).items()}
+    sp.ties = {str(k): int(v) for k, v in data["ties"].items()} if "ties" in data else None
 
     tg = data.get("target", {"delay": "self"})
     if not isinstance(tg, dict):
@@ -219,13 +242,15 @@ def load_spec(cell: str, path: Path | None = None) -> Spec:
         if lo > hi:
             raise err(f"{key}.{p}", f"lo {lo} > hi {hi}")
         kinds = {sub.devices[dv].kind for dv in devs}
-        if len(kinds) != 1:
-            raise err(f"{key}.devices", "ties nfets and pfets together: one group is one device kind")
-        kind = kinds.pop()
         models = {_family(sub.devices[dv].model) for dv in devs}
-        if len(models) != 1:
-            raise err(f"{key}.devices", f"ties devices of different models {sorted(models)}")
+        if p == "w" and len(kinds) != 1:   # a tied length may span both kinds (same rule)
+            raise err(f"{key}.devices", "ties the widths of nfets and pfets: a width group is one device kind")
+        if p == "w" and len(models) != 1:
+            raise err(f"{key}.devices", f"ties the widths of devices of different models {sorted(models)}")
+        kind = "n" if kinds == {"n"} else "p" if kinds == {"p"} else "np"
         if "model" in g:
+            if len(models) != 1:
+                raise err(f"{key}.model", f"the group's devices are of several models {sorted(models)}")
             if g["model"] in LVT:
                 raise err(f"{key}.model", f"{g['model']}: lvt devices are not drawn by the generator yet")
             if _family(str(g["model"])) not in models:
@@ -272,7 +297,7 @@ def _check_bounds(sub, devs, p, lo, hi, kind, err, key) -> None:
             raise err(key, f"lower bound {lo} um is below the minimum gate length {lmin} um (poly.1a)")
         if any(sub.devices[dv].model in LVT for dv in devs) and lo < 0.35 - 1e-9:
             raise err(key, "lvt devices in this library need l >= 0.35 um")
-        if kind == "n" and hi > lmin + 1e-9:
+        if "n" in kind and hi > lmin + 1e-9:
             bad = [dv for dv in devs if sub.devices[dv].w < d.w_min - 1e-9]
             if bad:
                 raise err(key, f"{bad} are special_nfet_01v8 (w < {d.w_min}): l must stay {lmin} um")

@@ -31,6 +31,7 @@ class CellShapes:
     pins: dict[str, kdb.Region] = field(default_factory=dict)   # signal pins on li1
     rails: dict[str, kdb.Region] = field(default_factory=dict)  # VPWR/VGND on met1
     bodies: dict[str, tuple[str, kdb.Region]] = field(default_factory=dict)  # VPB/VNB -> (lef layer, region)
+    pin_met1: dict[str, kdb.Region] = field(default_factory=dict)  # met1 of a pin's net (through mcons)
 
 
 def _region(cell: kdb.Cell, layout: kdb.Layout, ld: tuple[int, int]) -> kdb.Region:
@@ -102,6 +103,21 @@ def read_cell(gds: Path, cell: str) -> CellShapes:
             if r.is_empty():
                 raise TosError(f"{cell}/pin {name}", f"{lefl} label touches no {lefl} pin shape")
             cs.bodies[name] = (lefl, r)
+    # a pin is its whole net: li1 joined through mcons and met1 to more li1 (a router's met1 hop)
+    rails_m1 = kdb.Region()
+    for r in cs.rails.values():
+        rails_m1 += r
+    signal_m1 = cs.met1 - rails_m1
+    for name in list(cs.pins):
+        li, m1 = cs.pins[name], kdb.Region()
+        while True:
+            m1_new = signal_m1.interacting(cs.mcon.interacting(li))
+            li_new = cs.li1.interacting(cs.mcon.interacting(m1_new)) + li
+            li_new.merge()
+            if li_new.area() == li.area() and m1_new.area() == m1.area():
+                break
+            li, m1 = li_new, m1_new
+        cs.pins[name], cs.pin_met1[name] = li, m1.merged()
     both = set(cs.pins) & set(cs.rails)
     if both:
         raise TosError(where, f"pins labelled on both li1 and met1: {sorted(both)}")
@@ -150,12 +166,15 @@ def macro_text(cs: CellShapes, directions: dict[str, str]) -> str:
     L = [f"MACRO {cell}", "  CLASS CORE ;", f"  FOREIGN {cell} ;", "  ORIGIN 0.000 0.000 ;",
          f"  SIZE {w} BY {h} ;", "  SYMMETRY X Y ;", f"  SITE {tech.grid.site.name} ;"]
 
-    def pin(name, direction, use, layer, region, abut=False):
+    def pin(name, direction, use, layer, region, abut=False, more=()):
         L.extend([f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"])
         if abut:
             L.append("    SHAPE ABUTMENT ;")
-        L.extend(["    PORT", f"      LAYER {layer} ;"])
-        L.extend("        " + r for r in _rects(region, dbu, f"{cell}/pin {name}"))
+        L.append("    PORT")
+        for lay, reg in ((layer, region), *more):
+            if not reg.is_empty():
+                L.append(f"      LAYER {lay} ;")
+                L.extend("        " + r for r in _rects(reg, dbu, f"{cell}/pin {name}"))
         L.extend(["    END", f"  END {name}"])
 
     entries = [(n, "sig") for n in cs.pins] + [(n, "rail") for n in cs.rails] + [(n, "body") for n in cs.bodies]
@@ -164,7 +183,7 @@ def macro_text(cs: CellShapes, directions: dict[str, str]) -> str:
             d = directions[name].upper()
             if d not in ("INPUT", "OUTPUT", "INOUT"):
                 raise TosError(f"{cell}/pin {name}", f"bad direction {directions[name]!r}")
-            pin(name, d, "SIGNAL", "li1", cs.pins[name])
+            pin(name, d, "SIGNAL", "li1", cs.pins[name], more=(("met1", cs.pin_met1.get(name, kdb.Region())),))
         elif kind == "rail":
             pin(name, "INOUT", POWER_NAMES[name], "met1", cs.rails[name], abut=True)
         else:
@@ -174,7 +193,7 @@ def macro_text(cs: CellShapes, directions: dict[str, str]) -> str:
     for r in cs.pins.values():
         obs_li -= r
     obs_m1 = cs.met1.dup()
-    for r in cs.rails.values():
+    for r in list(cs.rails.values()) + list(cs.pin_met1.values()):
         obs_m1 -= r
     if not (obs_li.is_empty() and obs_m1.is_empty()):
         L.append("  OBS")

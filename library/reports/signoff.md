@@ -8,14 +8,14 @@ kit inv_1 and tap), and the truth table on the extracted R+C netlist at tt and s
 
 | cell | verdict | DRC errors | LVS | our access points | OpenROAD access points | OR noAP / DRVs | abutment DRC | function tt / ss | sites | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tos_cel2i_1 | PASS | 0 | match | A:2 B:2 Y:5 | A:5 B:3 Y:5 | 0 / 0 | 0 | pass / pass | 13 | 16.2656 |
-| tos_cel2i_2 | PASS | 0 | match | A:2 B:2 Y:5 | A:5 B:5 Y:4 | 0 / 0 | 0 | pass / pass | 15 | 18.768 |
-| tos_maj3_1 | PASS | 0 | match | A:3 B:4 C:2 X:6 | A:2 B:4 C:3 X:5 | 0 / 0 | 0 | pass / pass | 12 | 15.0144 |
-| tos_maj3_2 | PASS | 0 | match | A:3 B:4 C:2 X:5 | A:4 B:5 C:4 X:4 | 0 / 0 | 0 | pass / pass | 14 | 17.5168 |
+| tos_cel2i_1 | PASS | 0 | match | A:2 B:2 Y:6 | A:3 B:3 Y:3 | 0 / 0 | 0 | pass / pass | 13 | 16.2656 |
+| tos_cel2i_2 | PASS | 0 | match | A:2 B:2 Y:4 | A:3 B:3 Y:6 | 0 / 0 | 0 | pass / pass | 15 | 18.768 |
+| tos_maj3_1 | PASS | 0 | match | A:2 B:7 C:2 X:6 | A:6 B:6 C:3 X:3 | 0 / 0 | 0 | pass / pass | 13 | 16.2656 |
+| tos_maj3_2 | PASS | 0 | match | A:2 B:7 C:2 X:4 | A:5 B:6 C:3 X:6 | 0 / 0 | 0 | pass / pass | 14 | 17.5168 |
 
 ## Area against the kit
 
 | cell | area um^2 | sites | kit cell | kit area um^2 | kit sites |
 |---|---|---|---|---|---|
-| tos_maj3_1 | 15.0144 | 12 | sky130_fd_sc_hd__maj3_1 | 10.0096 | 8 |
+| tos_maj3_1 | 16.2656 | 13 | sky130_fd_sc_hd__maj3_1 | 10.0096 | 8 |
 | tos_maj3_2 | 17.5168 | 14 | sky130_fd_sc_hd__maj3_2 | 11.2608 | 9 |
