@@ -90,7 +90,7 @@ def _extra(a, b):
     return []
 
 
-def route(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 60) -> Wiring:
+def route(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 200) -> Wiring:
     terms = _terminals(pl)
     ncol = len(pl.cols)
     fixed: dict[tuple, str] = {}
@@ -112,9 +112,10 @@ def route(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 60) -> Wi
             acc_options[n] = opts
     history: dict[tuple, float] = {}
     choice = {n: 0 for n in acc_options}
+    stuck: dict[str, int] = {}
     best = None
     for it in range(max_iter):
-        pres = 0.5 * (1.6 ** it)
+        pres = 0.5 * (1.25 ** min(it, 40))
         occ: dict[tuple, set] = {}
         paths: dict[str, set] = {}
         edges: dict[str, set] = {}
@@ -161,7 +162,9 @@ def route(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 60) -> Wi
         # a pin whose reserved access keeps colliding tries its next access choice
         for net in acc_options:
             if any(n in over for n in paths.get(net, ()) if n[0] in ("M", "V")):
-                choice[net] += 1
+                stuck[net] = stuck.get(net, 0) + 1
+                if stuck[net] >= 8:
+                    choice[net], stuck[net] = choice[net] + 1, 0
     if best is None:
         worst = sorted(over.items(), key=lambda kv: kv[0])[:6]
         raise TosError(f"{pl.cell}/route", f"routing did not converge in {max_iter} passes; still shared: "

@@ -11,7 +11,8 @@ One step (a snapped vector of the spec's free values; identical vectors are neve
   sim      the bench (sizer/bench.py) on the R+C netlist -- only if every check above passed
 A step that would become the new best must also pass
   openroad OpenROAD pin access / detailed route in the harness (N and FS rows)
-  function the cell's function bench (combinational) or normal-mode bench (flops)
+  function the cell's function bench (combinational), two-port latch bench or normal-mode bench
+           (flops), at every corner of spec checks.corners (default the sign-off's tt and ss)
 before it is accepted. A step failing any check is infeasible: never simulated (or, for the
 last two, never accepted), and counted.
 
@@ -195,22 +196,30 @@ def final_checks(spec: Spec, st: Step) -> bool:
         st.verdict["function"] = "off"
     elif st.verdict["function"] == "skip":
         t = T()
-        ok, msg = _function(spec, st.rc)
-        st.verdict["function"] = "pass" if ok else "fail"
-        if not ok:
-            st.note = f"function: {msg}"
+        for corner in spec.function_corners:
+            ok, msg = _function(spec, st.rc, corner)
+            if not ok:
+                st.verdict["function"], st.note = "fail", f"function at {corner}: {msg}"
+                break
+        else:
+            st.verdict["function"] = "pass"
         st.times["function"] = T() - t
     return st.verdict["function"] in ("pass", "off")
 
 
-def _function(spec: Spec, rc: Path) -> tuple[bool, str]:
+def _function(spec: Spec, rc: Path, corner: str) -> tuple[bool, str]:
+    """The sign-off's function bench of the cell: truth table / C-element holds (combinational),
+    the two-port latch bench, or the flop's normal-mode bench."""
     if spec.bench == "comb":
         from ..sim.function import check_function
-        r = check_function(spec.cell, rc, spec.corner)
+        r = check_function(spec.cell, rc, corner)
         return r.ok, "; ".join(r.failures[:2])
     from ..sim import modes
-    r = modes.check_normal(spec.cell, rc, spec.corner)
-    return r.ok, "; ".join(getattr(r, "failures", [])[:2])
+    if modes.load_seq_def(spec.cell).kind == "lat2p":
+        r = modes.check_lat2p(rc, corner, spec.cell)
+    else:
+        r = modes.check_normal(spec.cell, rc, corner)
+    return r.ok, "; ".join(r.failures[:2]) or ("no checks ran" if not r.checks else "")
 
 
 # ---------------------------------------------------------------- target and comparison

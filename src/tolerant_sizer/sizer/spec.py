@@ -13,7 +13,8 @@ spec.yaml keys (unknown keys are errors; errors name the file, the key and its l
   minimise:  what to minimise once the target is met, in order: energy, area (default both)
   search:    step (first coordinate step, um), min_step (the search stops below it),
              max_steps (evaluated steps), energy_tol (relative energy difference treated as a tie)
-  checks:    function: run the cell's function/mode bench on every would-be best (default true)
+  checks:    function: run the cell's function/mode bench on every would-be best (default true),
+             corners: at these corners (default tt and ss, as the sign-off)
   groups:    name -> {devices: [..], w: [lo, hi]} or {devices: [..], l: [lo, hi]}, optional
              model: the kit model family every device of the group has (a declared device type;
              lvt is refused: the generator does not draw it). Devices of one group are tied:
@@ -41,7 +42,8 @@ NFET = "sky130_fd_pr__nfet_01v8"
 TOP_KEYS = {"cell", "corner", "bench", "pins", "ties", "target", "minimise", "search", "checks", "groups"}
 TARGET_KEYS = {"delay", "tolerance"}
 SEARCH_KEYS = {"step", "min_step", "max_steps", "energy_tol"}
-CHECK_KEYS = {"function"}
+CHECK_KEYS = {"function", "corners"}
+FUNCTION_CORNERS = ("tt", "ss")    # the sign-off's function corners (flow.signoff)
 GROUP_KEYS = {"devices", "w", "l", "model"}
 BENCHES = ("comb", "flop")
 OBJECTIVES = ("energy", "area")
@@ -72,6 +74,7 @@ class Spec:
     max_steps: int = 60
     energy_tol: float = 0.01
     function_check: bool = True
+    function_corners: list = field(default_factory=lambda: list(FUNCTION_CORNERS))
     pins: dict = field(default_factory=dict)
     ties: dict | None = None
     groups: list[Group] = field(default_factory=list)
@@ -208,6 +211,10 @@ def load_spec(cell: str, path: Path | None = None) -> Spec:
     if not isinstance(ch.get("function", True), bool):
         raise err("checks.function", "must be true or false")
     sp.function_check = ch.get("function", True)
+    corners = ch.get("corners", list(FUNCTION_CORNERS))
+    if not isinstance(corners, list) or not corners or any(c not in tech.CORNERS for c in corners):
+        raise err("checks.corners", f"must be a list of corners of {list(tech.CORNERS)}; is {corners!r}")
+    sp.function_corners = list(corners)
 
     groups = data.get("groups")
     if not isinstance(groups, dict) or not groups:
