@@ -50,6 +50,26 @@ lef: gds ## build/lef/<cell>.lef and library/lef/tos.lef
 signoff: layout lef ## DRC, LVS, pin access (ours + OpenROAD), abutment, extracted function -> library/reports/signoff.md
 	$(PY) -m tolerant_sizer signoff $(CELL_ARGS) -j $(JOBS)
 
+# ---------------------------------------------------------------- sizing
+SIZE_CELLS = $(filter $(CELLS),$(notdir $(patsubst %/spec.yaml,%,$(wildcard cells/*/spec.yaml))))
+SIZE_LIST  = $(or $(strip $(CELL)),$(SIZE_CELLS))
+SIZE_ARGS ?=          # e.g. SIZE_ARGS="--max-steps 10"
+
+.PHONY: size bench-sizer
+
+# the sizer's own make fragment orders the cells (tos_ecff_* wait for tos_sff_1's target)
+size: $(STAMP) ## extraction-in-the-loop sizer -> library/sizes, library/layout, library/reports/sizing (CELL=.. for one)
+	@mkdir -p $(BUILD)/sizing
+	$(PY) -m tolerant_sizer.sizer --deps > $(BUILD)/sizing/deps.mk.tmp && mv $(BUILD)/sizing/deps.mk.tmp $(BUILD)/sizing/deps.mk
+	$(MAKE) --no-print-directory --output-sync=line -f $(firstword $(MAKEFILE_LIST)) -f $(BUILD)/sizing/deps.mk \
+	    -j $(JOBS) $(addprefix size-,$(SIZE_LIST)) SIZE_LIST="$(SIZE_LIST)"
+
+size-%: $(STAMP)
+	$(PY) -m tolerant_sizer.sizer $* $(SIZE_ARGS)
+
+bench-sizer: $(STAMP) ## seconds per sizing step by stage -> library/reports/bench_sizer.md (CELL=.., default tos_cel2i_1)
+	$(PY) -m tolerant_sizer.sizer --bench $(or $(strip $(CELL)),tos_cel2i_1) $(SIZE_ARGS)
+
 # ---------------------------------------------------------------- fault campaign
 faults: $(STAMP) ## plant the faults of cells/faults.yaml in copies under build/faults/ and show the checks catch them
 	$(PY) -m tolerant_sizer.faults -j $(JOBS)

@@ -54,7 +54,7 @@ def test_drc_full_between_taps(cell, built):
 def test_lvs(cell, built):
     gds, _ = built(cell)
     spice = magic.extract_lvs(gds, cell, WORK / cell / "ext")
-    r = netgen.lvs(spice, flow.cdl_path(cell), cell, WORK / cell / "lvs")
+    r = netgen.lvs(spice, flow.reference_cdl(cell, WORK / cell), cell, WORK / cell / "lvs")
     assert r.match_uniquely and not r.property_errors and r.ok, f"{cell}: {r.summary} ({r.report})"
 
 
@@ -107,3 +107,6 @@ def test_rc_netlist_keeps_net_capacitance(cell, built):
     with_r = magic.net_caps(rc)
     for net, c in c_only.items():
         assert with_r.get(net) == pytest.approx(c, rel=1e-6), net
+    # and every capacitor sits on a node that something else touches (no dead capacitance)
+    from tolerant_sizer.sizer.bench import floating_nodes
+    assert floating_nodes(rc.read_text(), cell, str(rc)) == []

@@ -17,7 +17,7 @@ def _broken(name: str, rects, labels):
 
 def _lvs(gds, name):
     spice = magic.extract_lvs(gds, CELL, WORK / name / "ext")
-    return netgen.lvs(spice, flow.cdl_path(CELL), CELL, WORK / name / "lvs")
+    return netgen.lvs(spice, flow.reference_cdl(CELL, WORK / name), CELL, WORK / name / "lvs")
 
 
 def test_clean_copy_passes_drc_and_lvs():

@@ -208,3 +208,30 @@ groups:
     ref = write_sized_cdl(flow.cdl_path(CELL), load_sizes(CELL, lib), d / "check" / f"{CELL}.cdl")
     spice = magic.extract_lvs(gds, CELL, d / "check" / "ext")
     assert netgen.lvs(spice, ref, CELL, d / "check" / "lvs").ok
+
+
+def test_better_orders_target_then_energy_then_area(tmp_path):
+    p = tmp_path / "spec.yaml"
+    p.write_text(GOOD)
+    sp = load_spec(CELL, p)
+
+    def st(delay, energy, area):
+        s = loop.Step(0, (0.5,), {})
+        s.result, s.area = B.BenchResult(delay, delay, energy, 0.0), area
+        return s
+    t = 100e-12
+    assert loop.better(st(90e-12, 2e-15, 10), st(101e-12, 1e-15, 5), sp, t)     # meets vs misses
+    assert loop.better(st(104e-12, 9e-15, 10), st(105e-12, 1e-15, 5), sp, t)    # both miss: smaller miss
+    assert loop.better(st(99e-12, 1.0e-15, 10), st(90e-12, 1.1e-15, 5), sp, t)  # energy beyond tolerance
+    assert loop.better(st(99e-12, 1.005e-15, 9), st(90e-12, 1.0e-15, 10), sp, t)  # energy tie: area
+    assert not loop.better(st(99e-12, 1.005e-15, 10), st(90e-12, 1.0e-15, 10), sp, t)
+    assert loop.better(st(99e-12, 0.999e-15, 10), st(90e-12, 1.0e-15, 10), sp, t)  # full tie: energy strictly
+
+
+def test_make_deps_order_ecff_after_sff():
+    from tolerant_sizer.sizer.__main__ import deps_text, spec_cells
+    text = deps_text()
+    assert "size-tos_ecff_1: $(filter size-tos_sff_1," in text
+    for c in spec_cells():
+        other = load_spec(c).target.get("cell")
+        assert (f"size-{c}: $(filter size-{other}," in text) == bool(other)

@@ -541,7 +541,7 @@ def run_group(group: str, cell: str, gds: Path, work: Path) -> dict[str, Verdict
             return {"drc": Verdict(r.count > 0, f"{r.count} errors {[e[0] for e in r.errors][:4]}", _boxes(r))}
         if group == "lvs":
             spice = magic.extract_lvs(gds, cell, wd / "ext")
-            r = netgen.lvs(spice, flow.cdl_path(cell), cell, wd / "lvs")
+            r = netgen.lvs(spice, flow.reference_cdl(cell, wd), cell, wd / "lvs")
             return {"lvs": Verdict(not r.ok, r.summary + (" (property errors)" if r.property_errors else ""))}
         if group == "pin_access":
             pts = pinaccess.check_pin_access(gds, cell)
@@ -580,7 +580,21 @@ def _sim(cell: str, gds: Path, wd: Path) -> dict[str, Verdict]:
     floating = floating_nets(wd / "rc" / "lvs" / f"{cell}.spice", cell)
     fn, hold, errors, n_hold = [], [], [], 0
     fn_ev, hold_ev = set(), set()
+    checks = flow.function_checks(cell)
     for corner in CORNERS:
+        if checks != ["function"]:      # a sequential cell: its mode benches; long holds are named so
+            for check in checks:
+                try:
+                    r = flow.run_function_check(check, cell, rc, corner)
+                except TosError as e:
+                    errors.append(f"{corner} {check}: {e}")
+                    continue
+                for x in r.failures:
+                    held = "hold" in x.lower() or "held" in x.lower()
+                    (hold if held else fn).append(x)
+                    (hold_ev if held else fn_ev).add((corner, check, x.split(":")[0]))
+                n_hold += 1   # the mode benches hold stored values across long idle stretches
+            continue
         try:
             r = check_function(cell, rc, corner)
         except TosError as e:

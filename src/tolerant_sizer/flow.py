@@ -90,7 +90,16 @@ def generate(cell: str, sizes: dict | None = None):
 
     sub = parse_cdl(cdl_path(cell), cell)
     pl = load_placement(cell_dir(cell) / "placement.yaml", sub)
+    if sizes is None:                       # the sizer's choice, when it has made one
+        from .sizer.spec import load_sizes
+        sizes = load_sizes(cell)
     return build(sub, pl, sizes)
+
+
+def reference_cdl(cell: str, workdir: Path) -> Path:
+    """The netlist LVS compares against: the sized copy when the sizer chose sizes, else cells/."""
+    from .sizer.spec import reference_cdl as _ref
+    return _ref(cell, workdir)
 
 
 def write_layout_source(cell: str, sizes: dict | None = None, out_dir: Path = LAYOUT_DIR) -> Path:
@@ -188,9 +197,9 @@ def signoff(cell: str, corners=("tt", "ss"), gds: Path | None = None, cdl: Path 
     from .views.lef import read_cell
 
     gds = gds or gds_path(cell)
-    cdl = cdl or cdl_path(cell)
     work = workdir or BUILD / "signoff" / cell
     work.mkdir(parents=True, exist_ok=True)
+    cdl = cdl or reference_cdl(cell, work)
     s = Signoff(cell)
     cs = read_cell(gds, cell)
     s.width = round(cs.outline.width() * cs.dbu, 3)

@@ -55,7 +55,7 @@ def _space(a: R, b: R) -> float | None:
     if la == lb == "diff":
         return None if same else rules.difftap.space
     if la == lb == "mcon":
-        return None if same else rules.mcon.space
+        return rules.mcon.space          # cuts never merge, whatever their net
     if la == lb == "met1":
         return None if same else rules.met1.space
     return None
@@ -283,9 +283,42 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
     for (net, c0, c1, yc) in rt.m1_h:
         g.rects.append(R("met1", snap(xs[c0] - bh), snap(yc - bh), snap(xs[c1] + bh), snap(yc + bh), net))
 
+    _bridge(g)
     _frame(g, sub)
     _pins(g, sub)
     return g
+
+
+def _bridge(g: CellGeom) -> None:
+    """Same-net li1 or met1 pieces closer than their spacing but apart would break the spacing rule:
+    join them (a same-net fill), and refuse if the fill would come near another net."""
+    for layer, space in (("li1", rules.li.space), ("met1", rules.met1.space)):
+        for _ in range(3):
+            shapes = [r for r in g.rects if r.layer == layer and r.net]
+            added = []
+            for i, a in enumerate(shapes):
+                for b in shapes[i + 1:]:
+                    if a.net != b.net:
+                        continue
+                    gx = max(a.x0, b.x0) - min(a.x1, b.x1)     # > 0: apart in x
+                    gy = max(a.y0, b.y0) - min(a.y1, b.y1)
+                    if (gx > 1e-9 or gy > 1e-9) and gx < space - 1e-9 and gy < space - 1e-9:
+                        if gx > 1e-9 and gy > 1e-9:
+                            continue      # diagonal neighbours: checked below as a spacing error
+                        if gx > 1e-9:     # side by side: fill the gap over their common height
+                            fill = (min(a.x1, b.x1), max(a.y0, b.y0), max(a.x0, b.x0), min(a.y1, b.y1))
+                        else:
+                            fill = (max(a.x0, b.x0), min(a.y1, b.y1), min(a.x1, b.x1), max(a.y0, b.y0))
+                        f = R(layer, *[snap(v) for v in fill], a.net)
+                        if f.x1 - f.x0 < 1e-9 or f.y1 - f.y0 < 1e-9:
+                            continue
+                        for o in g.rects:
+                            if o.layer == layer and o.net != a.net and not _gap_ok((f.x0, f.y0, f.x1, f.y1), o, space):
+                                raise TosError(f"{g.name}/layout", f"{a.net} {layer} fill at {fill} comes near {o.net}")
+                        added.append(f)
+            if not added:
+                break
+            g.rects += added
 
 
 def _frame(g: CellGeom, sub: Subckt) -> None:

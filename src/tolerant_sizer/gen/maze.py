@@ -11,6 +11,7 @@ li1 towards the next level). Packing (layout.py) then spaces the columns for eve
 from __future__ import annotations
 
 import heapq
+import random
 import itertools
 from dataclasses import dataclass, field
 
@@ -22,6 +23,11 @@ F = grid.frame
 RAILS = {"VGND": "n", "VPWR": "p"}
 NL = 6   # levels per layer
 DEBUG = False
+RNG_SEED = 7        # the router is deterministic: same inputs, same layout
+HIST_STEP = 0.5
+RESERVE_M = True
+# step costs relative to one li1 step: met1 only where li1 cannot do it, but not at any price
+COST = {"m1_v": 1.5, "m1_h": 1.6, "via": 2.5}
 
 
 def li1_bands() -> list[tuple[float, float]]:
@@ -69,14 +75,14 @@ def _terminals(pl: Placement) -> dict[str, list[tuple]]:
 def _neighbours(node, ncol):
     kind, c, k = node
     if k > 0:
-        yield (kind, c, k - 1), 1.0 if kind == "L" else 1.5
+        yield (kind, c, k - 1), 1.0 if kind == "L" else COST["m1_v"]
     if k < NL - 1:
-        yield (kind, c, k + 1), 1.0 if kind == "L" else 1.5
+        yield (kind, c, k + 1), 1.0 if kind == "L" else COST["m1_v"]
     if c > 0:
-        yield (kind, c - 1, k), 1.0 if kind == "L" else 1.6
+        yield (kind, c - 1, k), 1.0 if kind == "L" else COST["m1_h"]
     if c < ncol - 1:
-        yield (kind, c + 1, k), 1.0 if kind == "L" else 1.6
-    yield ("M" if kind == "L" else "L", c, k), 2.5
+        yield (kind, c + 1, k), 1.0 if kind == "L" else COST["m1_h"]
+    yield ("M" if kind == "L" else "L", c, k), COST["via"]
 
 
 def _extra(a, b):
@@ -111,6 +117,7 @@ def route(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 200) -> W
                 opts += [(c, p) for p in pairs]
             acc_options[n] = opts
     history: dict[tuple, float] = {}
+    rng = random.Random(RNG_SEED)
     choice = {n: 0 for n in acc_options}
     stuck: dict[str, int] = {}
     best = None
@@ -119,13 +126,16 @@ def route(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 200) -> W
         occ: dict[tuple, set] = {}
         paths: dict[str, set] = {}
         edges: dict[str, set] = {}
-        for net in sorted(nets, key=lambda n: (-(max(t[1] for t in terms[n]) - min(t[1] for t in terms[n])), n)):
+        order = sorted(nets, key=lambda n: (-(max(t[1] for t in terms[n]) - min(t[1] for t in terms[n])), n))
+        if it:   # a fixed-seed shuffle after the first pass breaks cycles of nets that keep trading places
+            rng.shuffle(order)
+        for net in order:
             need = [t for t in terms[net]]
             own: set = set()
             if net in acc_options:
                 c, (k0, k1) = acc_options[net][choice[net] % len(acc_options[net])]
                 acc_nodes = [("L", c, k0), ("L", c, k1)]
-                own |= set(acc_nodes) | {("M", c, k0), ("M", c, k1), ("V", c, k0), ("V", c, k1), ("V", c, k1 + 1)}
+                own |= set(acc_nodes) | ({("M", c, k0), ("M", c, k1), ("V", c, k0), ("V", c, k1), ("V", c, k1 + 1)} if RESERVE_M else set())
                 for a, b in zip(acc_nodes, acc_nodes[1:]):
                     edges.setdefault(net, set()).add((a, b))
             # the tree grows from one connected start: the pin's access (it holds a terminal) or a terminal
@@ -157,8 +167,8 @@ def route(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 200) -> W
         if not over:
             best = (paths, edges)
             break
-        for n in over:
-            history[n] = history.get(n, 0.0) + 1.0
+        for n, users in over.items():
+            history[n] = history.get(n, 0.0) + HIST_STEP * (len(users) - 1)
         # a pin whose reserved access keeps colliding tries its next access choice
         for net in acc_options:
             if any(n in over for n in paths.get(net, ()) if n[0] in ("M", "V")):

@@ -60,8 +60,9 @@ LEAK_DRIFT = 0.03               # mean current over 60-80 % vs 80-100 % of the h
 PUSHOUT = 0.10                  # setup/hold criterion: 10 % push-out
 BISECT_RES = 1e-12              # setup/hold resolution (s)
 # gear + small gmin/abstol for leakage; trtol=1 reltol=1e-4 keep the delays within 1 ps of a
-# 2 ps fixed-step run at a 200 ps TMAX (measured on tos_maj3_1's R+C netlist: 5x faster).
-OPTIONS = ".options method=gear gmin=1e-15 abstol=1e-15 trtol=1 reltol=1e-4"
+# 2 ps fixed-step run at a 200 ps TMAX (measured on tos_maj3_1's R+C netlist: 5x faster);
+# KLU halves the time of a deck with 7 DUT copies.
+OPTIONS = ".options method=gear gmin=1e-15 abstol=1e-15 trtol=1 reltol=1e-4 klu"
 TMAX_TIMING = 200e-12           # TMAX of the timing runs (ramp corners are breakpoints)
 TMAX_CONSTRAINT = 5e-12         # near capture failure (tool notes: 5 ps or less)
 SUPPLY = {"power": "vdd", "nwell": "vdd", "ground": "0", "pwell": "0"}
@@ -421,17 +422,23 @@ def timing_walk(lg: Logic) -> list[Step]:
                 lst = targets.setdefault((p, edge, ch), {})
                 if cond not in lst and len(lst) < CONDITIONS:
                     lst[cond] = (k, env2)
-        for (p, edge, ch), conds in sorted(targets.items(), key=lambda t: repr(t[0])):
-            for k, env2 in conds.values():
-                pr = w.reach(cur)
-                if k not in pr:
-                    continue  # not reachable from here any more (cannot happen in a strongly connected walk)
-                for kk in w.path(pr, k):
-                    steps.append(Step(w.env(kk)))
-                cur = w.apply(k, env2)
-                steps.append(Step(env2, p, edge, dict(ch),
-                                  f"{mode}: {p} {'rise' if edge > 0 else 'fall'} from "
-                                  + " ".join(f"{a}={b}" for a, b in w.env(k).items())))
+        todo = [(p, edge, ch, k, env2) for (p, edge, ch), conds in sorted(targets.items(), key=lambda t: repr(t[0]))
+                for k, env2 in conds.values()]
+        while todo:  # greedy: the target nearest to the present state next
+            pr = w.reach(cur)
+            depth = {}
+            for kk, pk in pr.items():  # insertion order is BFS order
+                depth[kk] = 0 if pk is None else depth[pk] + 1
+            best = min(range(len(todo)), key=lambda i: (depth.get(todo[i][3], 10 ** 9), i))
+            p, edge, ch, k, env2 = todo.pop(best)
+            if k not in pr:
+                raise TosError(f"{lg.cell}/timing walk", f"state for {p} {edge} not reachable")
+            for kk in w.path(pr, k):
+                steps.append(Step(w.env(kk)))
+            cur = w.apply(k, env2)
+            steps.append(Step(env2, p, edge, dict(ch),
+                              f"{mode}: {p} {'rise' if edge > 0 else 'fall'} from "
+                              + " ".join(f"{a}={b}" for a, b in w.env(k).items())))
         # pins that no mode leaves free (configuration pins, e.g. TEST): toggle and restore
         fixed = [p for p in lg.modes[mode] if all(p in st for st in lg.modes.values())]
         for p in fixed:
@@ -701,7 +708,7 @@ class _Deck:
         devices = set(re.findall(r"sky130_fd_pr__\w+", self.text))
         if not devices:
             raise TosError(str(self.netlist), "no sky130_fd_pr__ devices in the netlist")
-        par = " ".join(f"{k}={v:.9g}" for k, v in self.params.items())
+        par = " ".join(f"{k}={v:.12g}" for k, v in {"tq": TQ, **self.params}.items())
         return "\n".join([f"* characterization of {self.cell} at {self.corner} on {self.netlist}",
                           deck_header(self.corner, devices),
                           re.sub(r"(?im)^\s*\.end\s*$", "", self.text),
@@ -713,13 +720,15 @@ def _pwl(levels: list[int], t0: str, per: str, tr: str, offsets: dict[int, str] 
     """PWL of a pin holding levels[k] during step k (k = 0..); a change at step k ramps over
     `tr` from t0 + k*per (+ offsets[k]). All times are parameter expressions."""
     pts = [f"0 {{{levels[0]}*vdd}}"]
+    # times are integer multiples of TQ: sums of integers are exact, so edges of different
+    # copies that coincide get bit-identical times (near-coincident breakpoints stop ngspice)
     for k in range(1, len(levels)):
         if levels[k] == levels[k - 1]:
             continue
         off = (offsets or {}).get(k, "0")
         r = (tr_at or {}).get(k, tr)
         start = f"{t0}+{k}*{per}+{off}"
-        pts.append(f"{{{start}}} {{{levels[k - 1]}*vdd}} {{{start}+{r}}} {{{levels[k]}*vdd}}")
+        pts.append(f"{{tq*({start})}} {{{levels[k - 1]}*vdd}} {{tq*({start}+{r})}} {{{levels[k]}*vdd}}")
     lines, cur = [], ""
     for p in pts:
         if len(cur) + len(p) > 200:
@@ -728,6 +737,14 @@ def _pwl(levels: list[int], t0: str, per: str, tr: str, offsets: dict[int, str] 
         cur += (" " if cur else "") + p
     lines.append(cur)
     return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+TQ = 1e-13                      # time quantum of the PWL parameters (s)
+
+
+def q(t: float) -> int:
+    """Seconds -> integer multiple of TQ."""
+    return int(round(t / TQ))
 
 
 def _stop(t: float) -> float:
@@ -755,98 +772,94 @@ def _session(deck: str, name: str) -> Session:
     return Session(deck, name, timeout=600)
 
 
-# ---------------------------------------------------------------- timing part
+# ---------------------------------------------------------------- timing parts
+def _settle0(corner: str, loads: dict[str, list[float]]) -> float:
+    """First guess of the quiet time after a ramp: grows with the largest load (pF)."""
+    base = SETTLE + 25e-9 * max(max(v) for v in loads.values())
+    return base * (1.6 if corner == "ss" else 1.0)
+
+
 def _timing(lg: Logic, netlist: Path, corner: str, slews: list[float], loads: dict[str, list[float]],
-            log=None) -> dict:
-    where = f"{lg.cell}/timing/{corner}"
+            i_slew: int, log=None) -> dict:
+    """Every arc at input slew slews[i_slew] and every load (one DUT copy per load)."""
+    where = f"{lg.cell}/timing/{corner}/slew {slews[i_slew]}"
     steps = timing_walk(lg)
-    leak = leakage_walk(lg)
     nload = len(next(iter(loads.values())))
     if any(len(v) != nload for v in loads.values()) or set(loads) != set(lg.outputs):
         raise TosError(where, f"loads must give {nload} values for each of {lg.outputs}")
     dk = _Deck(lg.cell, netlist, corner, lg)
     vdd = dk.vdd
-    dk.params.update(ton_t=0.0, per_t=10e-9, tr_t=ramp(slews[0]), ton_l=1e3, per_l=HOLD_LEAK, tr_l=100e-12)
+    tr = q(ramp(slews[i_slew]))
+    dk.params.update(ton_t=0, per_t=q(10e-9), tr_t=tr)
     pw_t = {p: _pwl([s.env[p] for s in steps], "ton_t", "per_t", "tr_t") for p in lg.inputs}
-    pw_l = {p: _pwl([e[p] for e, _ in leak], "ton_l", "per_l", "tr_l") for p in lg.inputs}
     for j in range(nload):
         dk.copy(f"t{j}", pw_t, {o: loads[o][j] for o in lg.outputs})
-    dk.copy("l", pw_l, {})
-    res_t = {"steps": [s.label for s in steps], "runs": 0}
-    arcs: dict = {}     # (related, out, type) -> {"delay": {edge: [[..]]}, ...}
-    pin_q = {p: {1: [], -1: []} for p in lg.inputs}        # per slew: list of charges
-    pin_e = {p: {1: [], -1: []} for p in lg.inputs}        # per slew: hidden energies
     clocks = set(lg.clocks)
+    settle = _settle0(corner, loads)
+    runs = 0
     with _session(dk.text_deck(), where) as s:
-        for i, sl in enumerate(slews):
-            tr = ramp(sl)
-            settle = SETTLE * (1.6 if corner in ("ss",) else 1.0)
-            for attempt in range(4):
-                per = tr + settle
-                s.alterparam("tr_t", tr)
-                s.alterparam("per_t", per)
-                stop = _stop(len(steps) * per + per)
-                r = s.run_tran(2e-12, stop, what=f"slew {sl} ns", max_step=TMAX_TIMING)
-                res_t["runs"] += 1
-                short = _settled(r, steps, lg, nload, per, vdd)
-                if not short:
-                    break
-                settle *= 2
-            else:
-                raise TosError(where, f"outputs do not settle within {per * 1e9:.3g} ns: {short[:3]}")
-            t = r["time"]
-            qs = {p: {1: [], -1: []} for p in lg.inputs}
-            es = {p: {1: [], -1: []} for p in lg.inputs}
-            for k, st in enumerate(steps):
-                if st.pin is None:
-                    continue
-                t0, t1 = k * per, (k + 1) * per
-                p = st.pin
-                vin = r[f"t0_{p.lower()}"]
-                xin = [c for c in _crossings(t, vin, 0.5 * vdd) if t0 <= c[0] <= t1]
-                if not xin:
-                    raise TosError(where, f"input {p} does not switch in step {k}")
-                tin = xin[0][0]
-                qsrc = -_integral(t, r[f"vt0_{p.lower()}#branch"], t0, t1)
-                qs[p][st.edge].append(abs(qsrc) / vdd)
-                if not st.changes:
-                    e = -vdd * _integral(t, r["vs_t0#branch"], t0, t1)
-                    es[p][st.edge].append(e)
-                    continue
-                typ = ("rising_edge" if st.edge > 0 else "falling_edge") if p in clocks else "combinational"
-                for o, d in st.changes.items():
-                    a = arcs.setdefault((p, o, typ), {"senses": set(), "cond": {}})
-                    a["senses"].add(d * st.edge)
-                    tab = a["cond"].setdefault(d, {})
-                    for j in range(nload):
-                        y = r[f"t{j}_{o.lower()}"]
-                        xo = [c for c in _crossings(t, y, 0.5 * vdd) if t0 <= c[0] <= t1 and c[1] == d]
-                        lo = [c for c in _crossings(t, y, SLEW_LO * vdd) if t0 <= c[0] <= t1 and c[1] == d]
-                        hi = [c for c in _crossings(t, y, SLEW_HI * vdd) if t0 <= c[0] <= t1 and c[1] == d]
-                        if not (xo and lo and hi):
-                            raise TosError(where, f"{o} does not switch in step {k} ({st.label}), load {j}")
-                        delay = xo[-1][0] - tin
-                        slew = (hi[-1][0] - lo[-1][0]) * d
-                        e = -vdd * _integral(t, r[f"vs_t{j}#branch"], t0, t1)
-                        c_l = loads[o][j] * 1e-12
-                        ent = tab.setdefault((i, j), [])
-                        ent.append((delay, slew, e - c_l * vdd * vdd / 2))
-            for p in lg.inputs:
-                for ed in (1, -1):
-                    pin_q[p][ed].append(max(qs[p][ed]) if qs[p][ed] else None)
-                    pin_e[p][ed].append(float(np.mean(es[p][ed])) if es[p][ed] else None)
-            if log:
-                log(f"{lg.cell} {corner}: slew {sl} ns done ({len(steps)} vectors x {nload} loads)")
-        # leakage: the timing copies stay still (ton_t beyond the stop time)
-        s.alterparam("ton_t", 1e3)
-        s.alterparam("ton_l", 0.0)
-        stop = _stop(len(leak) * HOLD_LEAK + HOLD_LEAK / 10)
-        r = s.run_tran(1e-9, stop, what="leakage", max_step=HOLD_LEAK / 50)
-        res_t["runs"] += 1
+        for _ in range(4):
+            per_q = tr + q(settle)
+            per = per_q * TQ
+            s.alterparam("per_t", per_q)
+            r = s.run_tran(2e-12, _stop(len(steps) * per + per), what="arcs", max_step=TMAX_TIMING)
+            runs += 1
+            short = _settled(r, steps, lg, nload, per, vdd)
+            if not short:
+                break
+            settle *= 1.5
+        else:
+            raise TosError(where, f"outputs do not settle within {per * 1e9:.3g} ns: {short[:3]}")
     t = r["time"]
-    i_l = -r["vs_l#branch"]
-    leakage = []
-    for k, (env, when) in enumerate(leak):
+    arcs: dict = {}
+    pin_q = {(p, e): [] for p in lg.inputs for e in (1, -1)}
+    pin_e = {(p, e): [] for p in lg.inputs for e in (1, -1)}
+    for k, st in enumerate(steps):
+        if st.pin is None:
+            continue
+        t0, t1 = k * per, (k + 1) * per
+        p = st.pin
+        xin = [c for c in _crossings(t, r[f"t0_{p.lower()}"], 0.5 * vdd) if t0 <= c[0] <= t1]
+        if not xin:
+            raise TosError(where, f"input {p} does not switch in step {k}")
+        tin = xin[0][0]
+        pin_q[(p, st.edge)].append(abs(_integral(t, r[f"vt0_{p.lower()}#branch"], t0, t1)) / vdd)
+        if not st.changes:
+            pin_e[(p, st.edge)].append(-vdd * _integral(t, r["vs_t0#branch"], t0, t1))
+            continue
+        typ = ("rising_edge" if st.edge > 0 else "falling_edge") if p in clocks else "combinational"
+        for o, d in st.changes.items():
+            a = arcs.setdefault((p, o, typ), {"senses": set(), "cond": {}})
+            a["senses"].add(d * st.edge)
+            for j in range(nload):
+                y = r[f"t{j}_{o.lower()}"]
+                cr = {lv: [c[0] for c in _crossings(t, y, lv * vdd) if t0 <= c[0] <= t1 and c[1] == d]
+                      for lv in (0.5, SLEW_LO, SLEW_HI)}
+                if not all(cr.values()):
+                    raise TosError(where, f"{o} does not switch in step {k} ({st.label}), load {j}")
+                e = -vdd * _integral(t, r[f"vs_t{j}#branch"], t0, t1)
+                c_l = loads[o][j] * 1e-12
+                a["cond"].setdefault((d, j), []).append(
+                    (cr[0.5][-1] - tin, (cr[SLEW_HI][-1] - cr[SLEW_LO][-1]) * d, e - c_l * vdd * vdd / 2))
+    if log:
+        log(f"{lg.cell} {corner}: slew {slews[i_slew]} ns: {len(steps)} vectors x {nload} loads, {runs} run(s)")
+    return {"i": i_slew, "arcs": arcs, "pin_q": pin_q, "pin_e": pin_e, "runs": runs, "vectors": len(steps)}
+
+
+def _leakage(lg: Logic, netlist: Path, corner: str, log=None) -> dict:
+    """Leakage per state (see the module notes): one long transient, HOLD_LEAK per state."""
+    where = f"{lg.cell}/leakage/{corner}"
+    leak = leakage_walk(lg)
+    dk = _Deck(lg.cell, netlist, corner, lg)
+    vdd = dk.vdd
+    dk.params.update(ton_l=0, per_l=q(HOLD_LEAK), tr_l=q(100e-12))
+    dk.copy("l", {p: _pwl([e[p] for e, _ in leak], "ton_l", "per_l", "tr_l") for p in lg.inputs}, {})
+    with _session(dk.text_deck(), where) as s:
+        r = s.run_tran(1e-9, _stop(len(leak) * HOLD_LEAK + HOLD_LEAK / 10), what="states",
+                       max_step=HOLD_LEAK / 50)
+    t, i_l = r["time"], -r["vs_l#branch"]
+    out = []
+    for k, (_, when) in enumerate(leak):
         if when is None:
             continue
         a = _integral(t, i_l, (k + 0.6) * HOLD_LEAK, (k + 0.8) * HOLD_LEAK) / (0.2 * HOLD_LEAK)
@@ -854,46 +867,51 @@ def _timing(lg: Logic, netlist: Path, corner: str, slews: list[float], loads: di
         if abs(a - b) > LEAK_DRIFT * max(abs(b), 1e-15):
             raise TosError(where, f"leakage of state {when} still drifts after {HOLD_LEAK * 1e3:g} ms "
                                   f"({a * vdd * 1e9:.4g} -> {b * vdd * 1e9:.4g} nW)")
-        leakage.append({"when": when, "value": b * vdd * 1e9})  # nW
-    # tables (ns, pF, pJ)
-    out_arcs = []
-    for (p, o, typ), a in sorted(arcs.items()):
+        out.append({"when": when, "value": b * vdd * 1e9})  # nW
+    if log:
+        log(f"{lg.cell} {corner}: leakage of {len(out)} states")
+    return {"leakage": out, "runs": 1}
+
+
+def _assemble(lg: Logic, parts_: list[dict], slews: list[float], nload: int, where: str) -> dict:
+    """Tables (ns, pF, pJ) from the per-slew timing parts."""
+    by_i = {p["i"]: p for p in parts_}
+    if sorted(by_i) != list(range(len(slews))):
+        raise TosError(where, f"timing parts for slews {sorted(by_i)} of {len(slews)}")
+    keys = sorted({k for p in parts_ for k in p["arcs"]})
+    arcs = []
+    for key in keys:
+        p, o, typ = key
         ent = {"related": p, "pin": o, "type": typ}
+        senses = set().union(*(pp["arcs"][key]["senses"] for pp in parts_ if key in pp["arcs"]))
         if typ == "combinational":
-            ss = a["senses"]
-            ent["sense"] = "positive_unate" if ss == {1} else "negative_unate" if ss == {-1} else "non_unate"
-        for d, tab in a["cond"].items():
-            nm = "rise" if d > 0 else "fall"
-            shape = (len(slews), nload)
-            dl, sw, pw = np.full(shape, np.nan), np.full(shape, np.nan), np.full(shape, np.nan)
-            for (i, j), lst in tab.items():
-                dl[i, j] = max(x[0] for x in lst) * 1e9
-                sw[i, j] = max(x[1] for x in lst) * 1e9
-                pw[i, j] = float(np.mean([x[2] for x in lst])) * 1e12
-            if np.isnan(dl).any():
+            ent["sense"] = ("positive_unate" if senses == {1} else
+                            "negative_unate" if senses == {-1} else "non_unate")
+        for d, nm in ((1, "rise"), (-1, "fall")):
+            cells = [[by_i[i]["arcs"].get(key, {"cond": {}})["cond"].get((d, j)) for j in range(nload)]
+                     for i in range(len(slews))]
+            if all(c is None for row in cells for c in row):
+                continue
+            if any(c is None for row in cells for c in row):
                 raise TosError(where, f"arc {p}->{o} {nm}: table incomplete")
-            ent[f"cell_{nm}"] = dl.tolist()
-            ent[f"{nm}_transition"] = sw.tolist()
-            ent[f"{nm}_power"] = pw.tolist()
-        out_arcs.append(ent)
+            ent[f"cell_{nm}"] = [[max(x[0] for x in c) * 1e9 for c in row] for row in cells]
+            ent[f"{nm}_transition"] = [[max(x[1] for x in c) * 1e9 for c in row] for row in cells]
+            ent[f"{nm}_power"] = [[float(np.mean([x[2] for x in c])) * 1e12 for c in row] for row in cells]
+        arcs.append(ent)
     pins = {}
     for p in lg.inputs:
-        caps = {}
-        for ed, nm in ((1, "rise"), (-1, "fall")):
-            vals = [v for v in pin_q[p][ed] if v is not None]
-            if not vals:
-                raise TosError(where, f"pin {p} never toggles {nm} in the walk")
-            caps[nm] = float(np.median(vals)) * 1e12
-        pw = {}
-        for ed, nm in ((1, "rise"), (-1, "fall")):
-            v = pin_e[p][ed]
-            if all(x is not None for x in v):
-                pw[nm] = [x * 1e12 for x in v]
+        caps, pw = {}, {}
+        for e, nm in ((1, "rise"), (-1, "fall")):
+            per_slew = [max(by_i[i]["pin_q"][(p, e)]) for i in range(len(slews)) if by_i[i]["pin_q"][(p, e)]]
+            if not per_slew:
+                raise TosError(where, f"pin {p} never toggles ({nm}) in the walk")
+            caps[nm] = float(np.median(per_slew)) * 1e12
+            es = [by_i[i]["pin_e"][(p, e)] for i in range(len(slews))]
+            if all(es):
+                pw[nm] = [float(np.mean(x)) * 1e12 for x in es]
         pins[p] = {"rise_capacitance": caps["rise"], "fall_capacitance": caps["fall"],
-                   "capacitance": (caps["rise"] + caps["fall"]) / 2, "power": pw,
-                   "clock": p in clocks}
-    return {"arcs": out_arcs, "pins": pins, "leakage": leakage, "runs": res_t["runs"],
-            "vectors": len(steps)}
+                   "capacitance": (caps["rise"] + caps["fall"]) / 2, "power": pw, "clock": p in set(lg.clocks)}
+    return {"arcs": arcs, "pins": pins}
 
 
 def _settled(r, steps, lg, nload, per, vdd) -> list[str]:
@@ -911,107 +929,105 @@ def _settled(r, steps, lg, nload, per, vdd) -> list[str]:
 
 
 # ---------------------------------------------------------------- constraint part
-def _constraint(lg: Logic, netlist: Path, corner: str, plan: ConstraintPlan, slews_c: list[float],
+def _pwl_at(levels: list[int], starts: list[int], tr: str, offsets: dict[int, str] | None = None) -> str:
+    """PWL of a pin holding levels[k] during step k starting at starts[k] (TQ units); a
+    change ramps over `tr` (+ offsets[k], parameter expressions)."""
+    pts = [f"0 {{{levels[0]}*vdd}}"]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            st = f"{starts[k]}+{(offsets or {}).get(k, '0')}"
+            pts.append(f"{{tq*({st})}} {{{levels[k - 1]}*vdd}} {{tq*({st}+{tr})}} {{{levels[k]}*vdd}}")
+    return "pwl(" + "\n+ ".join(" ".join(pts[i:i + 3]) for i in range(0, len(pts), 3)) + ")"
+
+
+def _constraint(lg: Logic, netlist: Path, corner: str, plan: ConstraintPlan, kind: str, slews_c: list[float],
                 slews_d: list[float], load: float, log=None) -> dict:
-    where = f"{lg.cell}/{plan.name}/{corner}"
+    """Setup or hold (`kind`) of `plan` on the slews_c x slews_d grid, both data edges: one DUT
+    copy per point, all copies bisect their data offset at once (one transient per step)."""
+    where = f"{lg.cell}/{plan.name}/{kind}/{corner}"
     out: dict = {"pin": plan.data, "related": plan.clock,
                  "edge": "rising" if plan.clock_edge > 0 else "falling", "runs": 0}
-    edge_t = ramp(max(slews_c)), ramp(max(slews_d))
-    per = 2 * (edge_t[0] + edge_t[1]) + SETTLE * (2.0 if corner == "ss" else 1.5)
-    half = per / 2 - edge_t[1] - 0.1e-9   # |offset| bound keeps every PWL monotonic
-    for kind in ("setup", "hold"):
-        copies = []
-        dk = _Deck(lg.cell, netlist, corner, lg)
-        dk.params["per_c"] = per
-        for de in (1, -1):
-            steps, ci, obs, final, first = constraint_walk(lg, plan, de, kind)
-            for i, sc in enumerate(slews_c):
-                for j, sd in enumerate(slews_d):
-                    n = f"c{len(copies)}"
-                    trc, trd = ramp(sc), ramp(sd)
-                    dk.params.update({f"dt_{n}": 0.0, f"trc_{n}": trc, f"trd_{n}": trd})
-                    pw = {}
-                    for p in lg.inputs:
-                        lv = [s.env[p] for s in steps]
-                        if p == plan.data:
-                            # clock 50 % at the closing step's start + trc/2, data 50 % at that + dt
-                            pw[p] = _pwl(lv, "0", "per_c", f"trd_{n}", {ci: f"dt_{n}+trc_{n}/2-trd_{n}/2"})
-                        elif p == plan.clock:
-                            pw[p] = _pwl(lv, "0", "per_c", f"trc_{n}")
-                        else:
-                            pw[p] = _pwl(lv, "0", "per_c", f"trd_{n}")
-                    dk.copy(n, pw, {o: load for o in lg.outputs})
-                    copies.append({"name": n, "i": i, "j": j, "edge": de, "steps": len(steps), "ci": ci,
-                                   "obs": obs, "final": final, "first": first})
-        stop = _stop(max(c["steps"] for c in copies) * per + per / 4)
-        with _session(dk.text_deck(), f"{where}/{kind}") as s:
-            def run(dts):
-                for c, v in zip(copies, dts):
-                    s.alterparam(f"dt_{c['name']}", v)
-                out["runs"] += 1
-                r = s.run_tran(1e-12, stop, what=f"{kind} run {out['runs']}", max_step=TMAX_CONSTRAINT)
-                return r
-            # setup: early data passes, late fails; hold: early revert fails, late passes
-            lo_pass = kind == "setup"
-            far = -half if lo_pass else half
-            r = run([far] * len(copies))
-            refs = [_observe(r, c, plan, lg, per, dk.vdd, kind, None, where) for c in copies]
-            for c, ref in zip(copies, refs):
-                if not ref["ok"]:
-                    raise TosError(where, f"{kind} reference run fails for copy {c}: {ref['why']}")
-            near = half if lo_pass else -half
-            r = run([near] * len(copies))
-            chk = [_observe(r, c, plan, lg, per, dk.vdd, kind, ref, where) for c, ref in zip(copies, refs)]
-            for c, x in zip(copies, chk):
-                if x["ok"]:
-                    raise TosError(where, f"{kind}: the cell passes even with the data edge {near * 1e9:.3g} ns "
-                                          f"from the clock (copy {c['name']}): no boundary in range")
-            good = [far] * len(copies)
-            bad = [near] * len(copies)
-            best = [None] * len(copies)
-            while max(abs(g - b) for g, b in zip(good, bad)) > BISECT_RES:
-                mid = [(g + b) / 2 for g, b in zip(good, bad)]
-                r = run(mid)
-                for k, (c, ref) in enumerate(zip(copies, refs)):
-                    x = _observe(r, c, plan, lg, per, dk.vdd, kind, ref, where)
-                    if x["ok"]:
-                        good[k] = mid[k]
-                        best[k] = x
+    trc_m, trd_m = ramp(max(slews_c)), ramp(max(slews_d))
+    window = max(trc_m, trd_m) + 1e-9                   # |data - clock offset| searched
+    quiet = q(max(trc_m, trd_m) + SETTLE * (1.6 if corner == "ss" else 1.0))
+    copies = []
+    dk = _Deck(lg.cell, netlist, corner, lg)
+    for de in (1, -1):
+        steps, ci, obs, final, first = constraint_walk(lg, plan, de, kind)
+        dur = [quiet] * len(steps)
+        dur[ci - 1] = q(window + trd_m) + quiet       # room for the earliest data edge
+        dur[ci] = q(window + trd_m) + quiet           # room for the latest, then settling
+        starts = [int(sum(dur[:k])) for k in range(len(steps) + 1)]
+        for i, sc in enumerate(slews_c):
+            for j, sd in enumerate(slews_d):
+                n = f"c{len(copies)}"
+                dk.params.update({f"dt_{n}": 0, f"trc_{n}": q(ramp(sc)), f"trd_{n}": q(ramp(sd))})
+                pw = {}
+                for p in lg.inputs:
+                    lv = [x.env[p] for x in steps]
+                    if p == plan.data:   # clock 50 % at the closing step's start + trc/2, data 50 % at that + dt
+                        pw[p] = _pwl_at(lv, starts, f"trd_{n}", {ci: f"dt_{n}+trc_{n}/2-trd_{n}/2"})
                     else:
-                        bad[k] = mid[k]
-            r = run(good)
+                        pw[p] = _pwl_at(lv, starts, f"trc_{n}" if p == plan.clock else f"trd_{n}")
+                dk.copy(n, pw, {o: load for o in lg.outputs})
+                copies.append({"name": n, "i": i, "j": j, "edge": de, "starts": [x * TQ for x in starts],
+                               "ci": ci, "obs": obs, "final": final, "first": first})
+    stop = _stop(max(c["starts"][-1] for c in copies) + 0.1e-9)
+    vdd = dk.vdd
+    with _session(dk.text_deck(), where) as s:
+        def run(dts):
+            for c, v in zip(copies, dts):
+                s.alterparam(f"dt_{c['name']}", q(v))
+            out["runs"] += 1
+            return s.run_tran(1e-12, stop, what=f"run {out['runs']}", max_step=TMAX_CONSTRAINT)
+        # setup: early data passes, late fails; hold: early revert fails, late passes
+        far = -window if kind == "setup" else window
+        r = run([far] * len(copies))
+        refs = [_observe(r, c, plan, vdd, kind, None, where) for c in copies]
+        for c, ref in zip(copies, refs):
+            if not ref["ok"]:
+                raise TosError(where, f"reference run fails for copy {c['name']}: {ref['why']}")
+            if abs((ref["t_data"] - ref["t_clk"]) - q(far) * TQ) > 2e-12:
+                raise TosError(where, f"data-clock offset {ref['t_data'] - ref['t_clk']:.4g} s "
+                                      f"is not the set {q(far) * TQ:.4g} s (copy {c['name']})")
+        r = run([-far] * len(copies))
+        for c, ref in zip(copies, refs):
+            if _observe(r, c, plan, vdd, kind, ref, where)["ok"]:
+                raise TosError(where, f"passes even with the data edge {-far * 1e9:.3g} ns from the clock "
+                                      f"(copy {c['name']}): no boundary in the searched window")
+        good, bad = [far] * len(copies), [-far] * len(copies)
+        while max(abs(g - b) for g, b in zip(good, bad)) > BISECT_RES:
+            mid = [(g + b) / 2 for g, b in zip(good, bad)]
+            r = run(mid)
             for k, (c, ref) in enumerate(zip(copies, refs)):
-                x = _observe(r, c, plan, lg, per, dk.vdd, kind, ref, where)
-                if not x["ok"]:
-                    raise TosError(where, f"{kind}: the last passing offset fails on re-run (copy {c['name']})")
-                best[k] = x
-        tabs = {1: np.zeros((len(slews_c), len(slews_d))), -1: np.zeros((len(slews_c), len(slews_d)))}
-        for c, x in zip(copies, best):
-            # setup: data before clock is positive; hold: data after clock is positive
-            sep = x["t_clk"] - x["t_data"] if kind == "setup" else x["t_data"] - x["t_clk"]
-            tabs[c["edge"]][c["i"], c["j"]] = sep * 1e9
-        out[kind] = {"rise": tabs[1].tolist(), "fall": tabs[-1].tolist()}
-        if log:
-            log(f"{lg.cell} {corner}: {kind} {plan.data} vs {plan.clock} done ({out['runs']} runs so far)")
+                if _observe(r, c, plan, vdd, kind, ref, where)["ok"]:
+                    good[k] = mid[k]
+                else:
+                    bad[k] = mid[k]
+    tabs = {1: np.zeros((len(slews_c), len(slews_d))), -1: np.zeros((len(slews_c), len(slews_d)))}
+    for c, g in zip(copies, good):
+        # offset of the last passing run (50 % data - 50 % clock, quantized by TQ);
+        # setup: data before clock is positive; hold: data after clock is positive
+        dt = q(g) * TQ
+        tabs[c["edge"]][c["i"], c["j"]] = (-dt if kind == "setup" else dt) * 1e9
+    out[kind] = {"rise": tabs[1].tolist(), "fall": tabs[-1].tolist()}
+    if log:
+        log(f"{lg.cell} {corner}: {kind} {plan.data} vs {plan.clock}: {out['runs']} runs of {len(copies)} copies")
     return out
 
 
-def _observe(r, c, plan, lg, per, vdd, kind, ref, where) -> dict:
+def _observe(r, c, plan, vdd, kind, ref, where) -> dict:
     """Pass/fail of one constraint copy in one run (see the module notes)."""
-    n = c["name"]
-    t = r["time"]
-    t_c0 = c["ci"] * per
-    xc = [x[0] for x in _crossings(t, r[f"{n}_{plan.clock.lower()}"], 0.5 * vdd) if t_c0 <= x[0] <= t_c0 + per / 2]
-    vd = r[f"{n}_{plan.data.lower()}"]
-    xd = [x for x in _crossings(t, vd, 0.5 * vdd) if t_c0 - per <= x[0] <= t_c0 + per]
+    n, t, st, ci = c["name"], r["time"], c["starts"], c["ci"]
+    xc = [x[0] for x in _crossings(t, r[f"{n}_{plan.clock.lower()}"], 0.5 * vdd) if st[ci] <= x[0] <= st[ci + 1]]
+    xd = [x for x in _crossings(t, r[f"{n}_{plan.data.lower()}"], 0.5 * vdd) if st[ci - 1] <= x[0] <= st[ci + 1]]
     if not xc or not xd:
         raise TosError(where, f"{n}: clock or data edge not found")
-    t_clk = xc[0]
-    t_data = xd[-1][0]
+    t_clk, t_data = xc[0], xd[-1][0]
     y = r[f"{n}_{c['obs'].lower()}"]
-    yend = float(np.interp(c["steps"] * per - 1e-12, t, y))
+    yend = float(np.interp(st[-1] - 1e-12, t, y))
     ok_final = (yend > 0.8 * vdd) if c["final"] else (yend < 0.2 * vdd)
-    win = [x for x in _crossings(t, y, 0.5 * vdd) if x[0] >= t_c0 - per]
+    win = [x for x in _crossings(t, y, 0.5 * vdd) if x[0] >= st[ci - 1]]
     t_x = win[-1][0] if win else None
     res = {"ok": ok_final, "t_clk": t_clk, "t_data": t_data, "t_x": t_x,
            "why": "" if ok_final else f"{c['obs']} ends at {yend:.3f} V"}
@@ -1039,41 +1055,93 @@ def _observe(r, c, plan, lg, per, vdd, kind, ref, where) -> dict:
     return res
 
 
+# ---------------------------------------------------------------- logic levels of a walk
+def walk_levels(cell: str, netlist: Path, corner: str, load: float = 0.005, per: float = 5e-9) -> list[dict]:
+    """Run the timing walk's vectors (one DUT, `load` pF on each output) and return per vector
+    {'env': inputs, 'spice': {out: 0/1/None}, 'model': {out: 0/1/None}}: the output level at
+    the vector's end (1 above 0.8 VDD, 0 below 0.2 VDD, else None) and the logic model's value.
+    Used to check the Verilog view of sequential cells against SPICE."""
+    lg = load_logic(cell)
+    steps = timing_walk(lg)
+    dk = _Deck(cell, netlist, corner, lg)
+    dk.params.update(per_w=q(per), tr_w=q(60e-12))
+    dk.copy("w", {p: _pwl([s_.env[p] for s_ in steps], "0", "per_w", "tr_w") for p in lg.inputs},
+            {o: load for o in lg.outputs})
+    with _session(dk.text_deck(), f"{cell}/walk/{corner}") as s:
+        r = s.run_tran(2e-12, _stop(len(steps) * per + per / 10), what="walk", max_step=TMAX_TIMING)
+    w = _Walker(lg, None)
+    key = w.key(steps[0].env, lg.settle({n: None for n in w.snames}, steps[0].env))
+    out = []
+    for k, st in enumerate(steps):
+        key = w.apply(key, st.env)
+        te = (k + 1) * per - 1e-12
+        lv = {}
+        for o in lg.outputs:
+            v = float(np.interp(te, r["time"], r[f"w_{o.lower()}"]))
+            lv[o] = 1 if v > 0.8 * dk.vdd else 0 if v < 0.2 * dk.vdd else None
+        out.append({"env": dict(st.env), "spice": lv, "model": w.outs(key)})
+    return out
+
+
 # ================================================================ one cell
-def parts(lg: Logic) -> list[str]:
-    """Names of the independent parts of a characterization (each one session)."""
-    return ["timing"] + [p.name for p in constraint_plans(lg)]
+def parts(lg: Logic, n_slews: int) -> list[str]:
+    """Names of the independent parts of a characterization (each one session): one timing
+    part per input slew, the leakage part, one part per setup/hold pair."""
+    return ([f"timing:{i}" for i in range(n_slews)] + ["leakage"]
+            + [f"{p.name}:{k}" for p in constraint_plans(lg) for k in ("setup", "hold")])
 
 
 def run_part(cell: str, netlist: Path, corner: str, part: str, slews: list[float],
              loads: dict[str, list[float]], vio: list[float], log=None) -> dict:
-    """Run one part (see parts()); returns its measurements (ns, pF, pJ, nW)."""
+    """Run one part (see parts()); returns its raw measurements (for merge())."""
     lg = load_logic(cell)
-    if part == "timing":
-        return {"timing": _timing(lg, netlist, corner, slews, loads, log)}
+    if part.startswith("timing:"):
+        return {"timing": _timing(lg, netlist, corner, slews, loads, int(part.split(":")[1]), log)}
+    if part == "leakage":
+        return _leakage(lg, netlist, corner, log)
     plans = {p.name: p for p in constraint_plans(lg)}
-    if part not in plans:
-        raise TosError(f"{cell}/characterize", f"unknown part '{part}' (known: {', '.join(parts(lg))})")
-    mid = {o: v[len(v) // 2] for o, v in loads.items()}
-    load = max(mid.values())
-    return {"constraint": _constraint(lg, netlist, corner, plans[part], vio, vio, load, log)}
+    name, _, kind = part.rpartition(":")
+    if name not in plans or kind not in ("setup", "hold"):
+        raise TosError(f"{cell}/characterize", f"unknown part '{part}' (known: {', '.join(parts(lg, len(slews)))})")
+    mid = {o: v[len(v) // 2] for o, v in loads.items()}   # outputs loaded at the middle of their index
+    return {"constraint": _constraint(lg, netlist, corner, plans[name], kind, vio, vio, max(mid.values()), log)}
 
 
 def merge(cell: str, corner: str, netlist: Path, source: str, slews, loads, vio, results: list[dict],
-          area: float | None, width: float | None, max_cap: dict[str, float]) -> dict:
+          area: float | None, width: float | None, max_cap: dict[str, float],
+          max_transition: float = 1.5) -> dict:
     """One cell's characterization record (what views/liberty.py writes)."""
     lg = load_logic(cell)
-    t = next((r["timing"] for r in results if "timing" in r), None)
-    if t is None:
-        raise TosError(f"{cell}/characterize", "no timing part among the results")
+    where = f"{cell}/characterize/{corner}"
+    timing = [r["timing"] for r in results if "timing" in r]
+    leak = [r["leakage"] for r in results if "leakage" in r]
+    if len(leak) != 1:
+        raise TosError(where, "needs exactly one leakage part")
+    t = _assemble(lg, timing, slews, len(next(iter(loads.values()))), where)
     c = tech.CORNERS[corner]
     return {"cell": cell, "corner": corner, "vdd": float(c["vdd"]), "temp": float(c["temp"]),
             "netlist": str(netlist), "source": source, "kind": lg.kind,
             "area": area, "width": width, "slews": list(slews), "loads": loads, "vio": list(vio),
-            "max_capacitance": max_cap, "ports": lg.ports, "liberty": lg.liberty,
-            "arcs": t["arcs"], "pins": t["pins"], "leakage": t["leakage"],
-            "constraints": [r["constraint"] for r in results if "constraint" in r],
-            "runs": sum(r.get("timing", r.get("constraint", {})).get("runs", 0) for r in results)}
+            "max_capacitance": max_cap, "max_transition": max_transition, "pushout_pct": PUSHOUT * 100,
+            "ports": lg.ports, "liberty": lg.liberty,
+            "arcs": t["arcs"], "pins": t["pins"], "leakage": leak[0],
+            "constraints": _pairs([r["constraint"] for r in results if "constraint" in r], where),
+            "vectors": timing[0]["vectors"],
+            "runs": sum(r.get("timing", r.get("constraint", r)).get("runs", 0) for r in results)}
+
+
+def _pairs(cons: list[dict], where: str) -> list[dict]:
+    """Join the setup and hold parts of each (data, clock, edge)."""
+    out: dict = {}
+    for c in cons:
+        e = out.setdefault((c["pin"], c["related"], c["edge"]),
+                           {"pin": c["pin"], "related": c["related"], "edge": c["edge"], "runs": 0})
+        e["runs"] += c["runs"]
+        e.update({k: v for k, v in c.items() if k in ("setup", "hold")})
+    for e in out.values():
+        if "setup" not in e or "hold" not in e:
+            raise TosError(where, f"{e['pin']} vs {e['related']}: setup or hold part missing")
+    return list(out.values())
 
 
 def characterize(cell: str, netlist: Path, corner: str, slews: list[float], loads: dict[str, list[float]],
@@ -1081,7 +1149,7 @@ def characterize(cell: str, netlist: Path, corner: str, slews: list[float], load
                  constraints: bool = True) -> dict:
     """Every part in this process, one after the other (libflow spreads parts over cores)."""
     lg = load_logic(cell)
-    names = parts(lg) if constraints else ["timing"]
+    names = [p for p in parts(lg, len(slews)) if constraints or not p.startswith("constraint")]
     res = [run_part(cell, netlist, corner, p, slews, loads, vio, log) for p in names]
     return merge(cell, corner, netlist, source, slews, loads, vio, res, area, width,
                  max_cap or {o: max(v) for o, v in loads.items()})

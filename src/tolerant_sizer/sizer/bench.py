@@ -105,6 +105,39 @@ def subckt_ports(text: str, cell: str, where: str) -> list[str]:
     raise TosError(where, f"no '.subckt {cell}' in the netlist")
 
 
+def floating_nodes(text: str, cell: str, where: str) -> list[str]:
+    """Nodes of subckt `cell` that only capacitors touch (no device, resistor or port): their
+    capacitance loads nothing, so a bench on such a netlist would be wrong."""
+    joined = re.sub(r"\n\s*\+", " ", text)
+    inside, ports, wired, capped = False, set(), set(), set()
+    for ln in joined.splitlines():
+        w = ln.split("$", 1)[0].split()
+        if not w or w[0].startswith("*"):
+            continue
+        key = w[0].lower()
+        if key == ".subckt" and len(w) > 1 and w[1].lower() == cell.lower():
+            inside, ports = True, {p for p in w[2:] if "=" not in p}
+        elif key == ".ends" and inside:
+            break
+        elif inside and key[0] == "x":
+            wired.update([t for t in w[1:] if "=" not in t][:-1])
+        elif inside and key[0] in "rlv":
+            wired.update(w[1:3])
+        elif inside and key[0] == "c":
+            capped.update(w[1:3])
+    if not inside:
+        raise TosError(where, f"no '.subckt {cell}' in the netlist")
+    return sorted(capped - wired - ports - {"0", "gnd"})
+
+
+def _check_connected(text: str, cell: str, where: str, netlist: Path) -> None:
+    bad = floating_nodes(text, cell, where)
+    if bad:
+        raise TosError(where, f"{netlist}: {len(bad)} nodes carry capacitance but touch no device, "
+                              f"resistor or port ({', '.join(bad[:5])}{' ...' if len(bad) > 5 else ''}): "
+                              "the extraction lost their connection; refusing to simulate")
+
+
 def _inst(name: str, cell: str, conn: dict[str, str]) -> str:
     ports = subckt_ports(kit_subckt(cell), cell, str(tech.kit_spice()))
     return f"{name} {' '.join(conn[p.upper()] for p in ports)} {cell}"
@@ -258,6 +291,7 @@ def bench_comb(cell: str, netlist: Path, corner: str, cell_def=None, backend: st
     except OSError as e:
         raise TosError(str(netlist), f"cannot read netlist: {e}") from e
     ports = subckt_ports(net_text, cell, str(netlist))
+    _check_connected(net_text, cell, where, netlist)
     if sorted(p.upper() for p in ports) != sorted(p.upper() for p in cd.ports):
         raise TosError(where, f"netlist ports {ports} differ from the cell definition's {list(cd.ports)}")
     vectors, plan = comb_plan(cd)
@@ -381,6 +415,7 @@ def bench_flop(cell: str, netlist: Path, corner: str, backend: str = "auto", pin
     except OSError as e:
         raise TosError(str(netlist), f"cannot read netlist: {e}") from e
     ports = subckt_ports(net_text, cell, str(netlist))
+    _check_connected(net_text, cell, where, netlist)
     role, ties, outputs = flop_ties(cell, ports, pins, ties)
     P, N = FLOP_PERIOD, max(N_COARSE, N_FINE)
     e0 = 1                                # energy trial: cycles e0 .. e0 + 3, D mid low phase

@@ -162,6 +162,8 @@ def evaluate(spec: Spec, x: tuple, n: int, workdir: Path, hint=None) -> Step:
         st.note = "; ".join(notes)
         st.times["step"] = T() - t0
         return st
+    # an R+C netlist with capacitance on unconnected nodes is a tool failure, not a verdict
+    B._check_connected(st.rc.read_text(), cell, f"{cell}/extract_rc", st.rc)
     t = T()
     try:
         st.result = run_bench(spec, cell, st.rc, hint=hint)
@@ -364,7 +366,7 @@ def size_cell(cell: str, spec_path: Path | None = None, library: Path = flow.LIB
                 break
         if not improved:
             h = tech.snap(h / 2) if h > tech.MFG else 0.0
-            if h >= spec.min_step - 1e-9:
+            if h >= spec.min_step - 1e-9 and not hit_limit:
                 say(f"no improvement at this step size: step -> {h:g} um")
     converged = not hit_limit and h < spec.min_step - 1e-9
     if _viol(best, target, spec.tolerance) > 0:

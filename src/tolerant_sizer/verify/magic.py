@@ -190,11 +190,11 @@ def extract_rc(gds: Path, cell: str, workdir: Path) -> Path:
             raise TosError(f"{cell}/{step}", f"unexpected element in {r_net}: {' '.join(toks)}")
 
     def hub(net: str) -> str:
-        cand = nodes_of.get(net) or {net}
+        cand = nodes_of.get(net_of(net)) or {net}
         return max(sorted(cand), key=lambda n: (weight[n], n == net))
 
     def spread(net: str) -> list[tuple[str, float]]:
-        cand = sorted(nodes_of.get(net) or {net})
+        cand = sorted(nodes_of.get(net_of(net)) or {net})
         total = sum(weight[n] for n in cand)
         if total <= 0:
             return [(hub(net), 1.0)]
@@ -237,9 +237,10 @@ def spice_number(text: str, where: str) -> float:
 
 
 def net_of(node: str) -> str:
-    """The net an extresist node belongs to: 'Y.t0', 'Y.n3' -> 'Y'."""
+    """The net a node belongs to: 'Y.t0', 'Y.n3' -> 'Y'; Magic's internal names lose their '#'
+    ('a_637_199#' in a C-only netlist is 'a_637_199.t0' in the resistor network)."""
     m = re.match(r"^(.*)\.[tn]\d+$", node)
-    return m.group(1) if m else node
+    return (m.group(1) if m else node).removesuffix("#")
 
 
 def _nodes(toks: list[str]) -> list[str]:

@@ -1,0 +1,342 @@
+"""Library views beyond LEF: Liberty (characterized in ngspice over all cores), Verilog, datasheets.
+
+    python -m tolerant_sizer.libflow lib --corner tt --corner ss [--cell C] [-j N]
+    python -m tolerant_sizer.libflow verilog        # library/verilog/tos.v from the tt Liberty
+    python -m tolerant_sizer.libflow datasheets     # library/datasheets/<cell>.pdf (tt and ss)
+    python -m tolerant_sizer.libflow --bench        # full tt + ss characterization, timed
+
+Netlists: the extracted R+C netlist (verify.magic.extract_rc of build/gds/<cell>.gds, written by
+flow.write_gds from library/layout/<cell>.py) for every cell with a layout; the hand-written CDL
+for a cell without one (the Liberty says so in the cell's comment; it has no area then).
+
+Tables line up with sky130_fd_sc_hd: the kit's Liberty (tt) is read at run time for its
+templates, thresholds, input-slew and constraint indices, and the max_capacitance of its cells:
+a cell's max_capacitance is the median over the kit's output pins whose output stage (total
+pfet and nfet width on the pin) is within 5 % of ours; its load index runs geometrically in
+7 points from the kit's first load index value up to that max_capacitance (as the kit's do).
+
+Work is spread over cores as (cell, corner, part) tasks (sim/characterize.parts: the timing
+part, one part per setup/hold pair), one ngspice session each, in a ProcessPoolExecutor.
+"""
+from __future__ import annotations
+
+import argparse
+import hashlib
+import json
+import math
+import os
+import re
+import statistics
+import sys
+import tempfile
+import time
+from collections import Counter
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from . import flow, tech
+from .errors import TosError
+from .sim import characterize as C
+
+LIB_DIR = flow.LIBRARY / "liberty"
+VERILOG = flow.LIBRARY / "verilog" / "tos.v"
+DATASHEETS = flow.LIBRARY / "datasheets"
+REPORTS = flow.LIBRARY / "reports"
+WORK = flow.BUILD / "lib"
+TEMPLATES = ("power_inputs_1", "power_outputs_1", "del_1_7_7", "vio_3_3_1")
+STAGE_TOL = 0.05      # output stages "alike" within 5 % in pfet and nfet width
+N_LOADS = 7
+
+
+def liberty_path(corner: str) -> Path:
+    return LIB_DIR / f"tos__{tech.CORNERS[corner]['liberty']}.lib"
+
+
+def _write_atomic(path: Path, text: str) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=path.name + ".", suffix=".tmp")
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+    return path
+
+
+# ---------------------------------------------------------------- the kit's Liberty
+def kit_liberty() -> Path:
+    return tech.pdk_root() / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+def kit_facts() -> dict:
+    """Templates, thresholds, indices and per-output max_capacitance/output stage of the kit
+    (cached in build/lib/kit_facts.json, keyed by the kit files and this module)."""
+    lib, spice = kit_liberty(), tech.kit_spice()
+    key = hashlib.sha1("|".join(f"{p}:{p.stat().st_mtime_ns}:{p.stat().st_size}" for p in (lib, spice)).encode()
+                       + Path(__file__).read_bytes()).hexdigest()[:16]
+    cache = WORK / "kit_facts.json"
+    if cache.is_file():
+        d = json.loads(cache.read_text())
+        if d.get("key") == key:
+            return d
+    from .views.liberty import parse_liberty
+    text = lib.read_text()
+    first_cell = text.index("\n    cell (")
+    head = parse_liberty(text[:first_cell] + "\n}\n", str(lib)).one("library")
+    need = ["input_threshold_pct_fall", "input_threshold_pct_rise", "output_threshold_pct_fall",
+            "output_threshold_pct_rise", "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+            "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise", "slew_derate_from_library"]
+    th = {k: float(head.attrs[k]) for k in need}
+    templates = []
+    for name in TEMPLATES:
+        m = re.search(r'\n    (lu_table_template|power_lut_template) \("' + name + r'"\) \{.*?\n    \}', text[:first_cell], re.S)
+        if not m:
+            raise TosError(str(lib), f"no template {name}")
+        templates.append(m.group(0).strip())
+    # indices used in the cells' tables, and max_capacitance of every output pin
+    idx7, idx3, first_load = Counter(), Counter(), Counter()
+    caps: dict[str, float] = {}
+    cell = pin = None
+    in_del = False
+    for ln in text[first_cell:].splitlines():
+        s = ln.strip()
+        m = re.match(r'cell \("([^"]+)"\)', s)
+        if m:
+            cell, pin = m.group(1), None
+            continue
+        m = re.match(r'pin \("([^"]+)"\)', s)
+        if m:
+            pin = m.group(1)
+            continue
+        if s.startswith("max_capacitance") and cell and pin:
+            caps[f"{cell}/{pin}"] = float(s.split(":")[1].rstrip(";"))
+        if re.match(r'(cell_rise|cell_fall|rise_transition|fall_transition) \("del_1_7_7"\)', s):
+            in_del = True
+        elif s.startswith("index_1(") and in_del:
+            v = tuple(float(x) for x in s[9:-3].split(","))
+            idx7[v] += 1
+        elif s.startswith("index_2(") and in_del:
+            first_load[float(s[9:-3].split(",")[0])] += 1
+            in_del = False
+        elif re.match(r'(rise|fall)_constraint \("vio_3_3_1"\)', s):
+            in_del = "vio"
+        if in_del == "vio" and s.startswith("index_1("):
+            idx3[tuple(float(x) for x in s[9:-3].split(","))] += 1
+            in_del = False
+    stages = {}
+    stext = spice.read_text(errors="replace")
+    for m in re.finditer(r"(?ms)^\.subckt\s+(\S+)\s.*?^\.ends", stext):
+        sub = m.group(0)
+        name = m.group(1)
+        for k in [k for k in caps if k.startswith(name + "/")]:
+            wp, wn = C.output_stage(sub, name, k.split("/")[1])
+            if wp > 0 and wn > 0:
+                stages[k] = (wp, wn)
+    d = {"key": key, "liberty": str(lib), "thresholds": th,
+         "default_max_transition": float(head.attrs["default_max_transition"]),
+         "templates": templates, "slews": list(idx7.most_common(1)[0][0]),
+         "vio": list(idx3.most_common(1)[0][0]), "first_load": first_load.most_common(1)[0][0],
+         "max_cap": caps, "stages": stages}
+    _write_atomic(cache, json.dumps(d))
+    return d
+
+
+def check_conventions(kit: dict) -> None:
+    """Our measurement thresholds must be the kit's (a mismatch is an error, never adapted)."""
+    th = kit["thresholds"]
+    want = {"input_threshold_pct_fall": 50, "input_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+            "output_threshold_pct_rise": 50, "slew_lower_threshold_pct_fall": C.SLEW_LO * 100,
+            "slew_lower_threshold_pct_rise": C.SLEW_LO * 100, "slew_upper_threshold_pct_fall": C.SLEW_HI * 100,
+            "slew_upper_threshold_pct_rise": C.SLEW_HI * 100, "slew_derate_from_library": 1.0}
+    bad = {k: (th[k], v) for k, v in want.items() if abs(th[k] - v) > 1e-9}
+    if bad:
+        raise TosError(kit["liberty"], f"kit thresholds differ from ours (kit, ours): {bad}")
+
+
+def max_capacitance(cell: str, out: str, kit: dict) -> tuple[float, list[str]]:
+    """max_capacitance of our output pin from the kit's pins with a like output stage."""
+    wp, wn = C.output_stage(flow.cdl_path(cell).read_text(), cell, out)
+    if wp <= 0 or wn <= 0:
+        raise TosError(f"{cell}/max_capacitance", f"no pfet/nfet drives output {out} in the CDL")
+    like = [k for k, (kp, kn) in kit["stages"].items()
+            if abs(math.log(kp / wp)) <= STAGE_TOL and abs(math.log(kn / wn)) <= STAGE_TOL]
+    if not like:
+        raise TosError(f"{cell}/max_capacitance", f"no kit output stage like {out}'s ({wp:g}/{wn:g} um)")
+    return statistics.median(kit["max_cap"][k] for k in like), sorted(like)
+
+
+def load_index(first: float, max_cap: float, n: int = N_LOADS) -> list[float]:
+    return [round(first * (max_cap / first) ** (k / (n - 1)), 10) for k in range(n)]
+
+
+# ---------------------------------------------------------------- netlists
+def netlist_for(cell: str) -> dict:
+    """{'netlist', 'source', 'width', 'area'}: extracted R+C if the cell has a layout, else the CDL."""
+    if (flow.LAYOUT_DIR / f"{cell}.py").is_file():
+        from .verify import magic
+        from .views.lef import read_cell
+        gds = flow.write_gds(cell)
+        rc = magic.extract_rc(gds, cell, WORK / "rc" / cell)
+        cs = read_cell(gds, cell)
+        width = round(cs.outline.width() * cs.dbu, 3)
+        return {"netlist": str(rc), "width": width, "area": round(width * tech.CELL_H, 4),
+                "source": f"extracted R+C netlist (Magic: extresist R, C-only extraction C) of {gds.name}"}
+    return {"netlist": str(flow.cdl_path(cell)), "width": None, "area": None,
+            "source": f"CDL netlist cells/{cell}/{cell}.cdl: NO LAYOUT YET (no wiring R or C, no area)"}
+
+
+def lib_cells() -> list[str]:
+    """Cells with a CDL and a cell.yaml (the registry's cells plus those not laid out yet)."""
+    return sorted(p.name for p in flow.CELLS_DIR.iterdir()
+                  if p.is_dir() and (p / f"{p.name}.cdl").is_file() and (p / "cell.yaml").is_file())
+
+
+# ---------------------------------------------------------------- parallel characterization
+def _worker_init():
+    # libngspice is built with OpenMP: one thread per worker, the pool already fills the cores
+    os.environ["OMP_NUM_THREADS"] = "1"
+
+
+def _task(args):
+    cell, corner, part, net, slews, loads, vio = args
+    n0, t0 = C.SESSIONS.started, time.monotonic()
+    res = C.run_part(cell, Path(net), corner, part, slews, loads, vio,
+                     log=lambda m: print(f"  [lib] {m}", flush=True))
+    return res, C.SESSIONS.started - n0, time.monotonic() - t0
+
+
+def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int = 0,
+                  slews: list[float] | None = None, n_loads: int = N_LOADS,
+                  vio: list[float] | None = None, out_dir: Path = LIB_DIR) -> dict:
+    """Characterize `cells` at `corners` and write one Liberty per corner. Returns statistics
+    (wall time, sessions, per-part times, paths)."""
+    t_start = time.monotonic()
+    kit = kit_facts()
+    check_conventions(kit)
+    cells = cells or lib_cells()
+    slews = slews or kit["slews"]
+    vio = vio or kit["vio"]
+    for c in corners:
+        if c not in tech.CORNERS:
+            raise TosError(f"corner/{c}", f"unknown corner (known: {', '.join(tech.CORNERS)})")
+    jobs = jobs or os.cpu_count() or 1
+    print(f"[lib] {len(cells)} cells x {len(corners)} corners on {jobs} cores", flush=True)
+    with ProcessPoolExecutor(max_workers=jobs, initializer=_worker_init) as ex:
+        nets = dict(zip(cells, ex.map(netlist_for, cells)))
+        setup = {}
+        for cell in cells:
+            lg = C.load_logic(cell)
+            mc, refs = {}, {}
+            for o in lg.outputs:
+                mc[o], refs[o] = max_capacitance(cell, o, kit)
+            loads = {o: load_index(kit["first_load"], mc[o], n_loads) for o in lg.outputs}
+            setup[cell] = (lg, mc, refs, loads, C.parts(lg, len(slews)))
+            print(f"[lib] {cell}: {nets[cell]['source']}; max_capacitance "
+                  + ", ".join(f"{o} {mc[o]:.4g} pF ({len(refs[o])} kit pins alike)" for o in mc), flush=True)
+        tasks = [(cell, corner, part, nets[cell]["netlist"], slews, setup[cell][3], vio)
+                 for corner in corners for cell in cells for part in setup[cell][4]]
+        # longest first: constraint parts of the biggest cells
+        tasks.sort(key=lambda t: (not t[2].startswith("constraint"), -len(setup[t[0]][0].states),
+                                  t[2] == "leakage", t[0]))
+        futs = {ex.submit(_task, t): t for t in tasks}
+        results: dict = {}
+        sessions, times = 0, []
+        for k, f in enumerate(as_completed(futs), 1):
+            cell, corner, part = futs[f][:3]
+            res, ns, dt = f.result()
+            results.setdefault((cell, corner), []).append(res)
+            sessions += ns
+            times.append((dt, cell, corner, part))
+            print(f"[lib] {k}/{len(tasks)} {corner} {cell} {part}: {dt:.1f} s", flush=True)
+    paths = {}
+    for corner in corners:
+        recs = []
+        for cell in cells:
+            lg, mc, refs, loads, _ = setup[cell]
+            n = nets[cell]
+            rec = C.merge(cell, corner, Path(n["netlist"]), n["source"], slews, loads, vio,
+                          results[(cell, corner)], n["area"], n["width"], mc, kit["default_max_transition"])
+            rec["max_cap_refs"] = refs
+            recs.append(rec)
+            _write_atomic(WORK / corner / f"{cell}.json", json.dumps(rec, indent=1))
+        from .views.liberty import write_liberty
+        notes = [f"{r['cell']}: {r['source']}" for r in recs]
+        out = Path(out_dir) / f"tos__{tech.CORNERS[corner]['liberty']}.lib"
+        paths[corner] = write_liberty(recs, {**tech.CORNERS[corner], "name": corner}, kit, out, notes)
+        print(f"[lib] {corner}: {paths[corner]}", flush=True)
+    return {"wall": time.monotonic() - t_start, "sessions": sessions, "times": sorted(times, reverse=True),
+            "paths": paths, "jobs": jobs, "cells": cells, "corners": corners}
+
+
+# ---------------------------------------------------------------- other views
+def write_verilog(out: Path = VERILOG) -> Path:
+    from .views.verilog import write_verilog as _w
+    lib = liberty_path("tt")
+    if not lib.is_file():
+        raise TosError(str(lib), "no tt Liberty: run 'make lib CORNER=tt' first")
+    return _w(lib_cells(), lib, out)
+
+
+def write_datasheets(out_dir: Path = DATASHEETS, cells: list[str] | None = None) -> list[Path]:
+    from .views.datasheet import write_datasheet
+    libs = {c: liberty_path(c) for c in ("tt", "ss")}
+    for c, p in libs.items():
+        if not p.is_file():
+            raise TosError(str(p), f"no {c} Liberty: run 'make lib' first")
+    out = []
+    for cell in cells or lib_cells():
+        gds = flow.gds_path(cell) if (flow.LAYOUT_DIR / f"{cell}.py").is_file() else None
+        if gds is not None and not gds.is_file():
+            gds = flow.write_gds(cell)
+        out.append(write_datasheet(cell, libs, gds, Path(out_dir) / f"{cell}.pdf"))
+    return out
+
+
+def bench_report(st: dict, out: Path = REPORTS / "bench_char.md") -> Path:
+    lines = ["# Characterization benchmark", "",
+             "Measured by `python -m tolerant_sizer.libflow --bench` (full tables, every cell, tt and ss).", "",
+             "| what | value |", "|---|---|",
+             f"| cells | {len(st['cells'])} ({', '.join(st['cells'])}) |",
+             f"| corners | {', '.join(st['corners'])} |",
+             f"| worker processes | {st['jobs']} |",
+             f"| wall time | {st['wall']:.1f} s |",
+             f"| ngspice sessions started | {st['sessions']} |",
+             f"| parts (one session each) | {len(st['times'])} |",
+             f"| summed part time | {sum(t[0] for t in st['times']):.1f} s |", "",
+             "Slowest parts:", "", "| part | corner | cell | time (s) |", "|---|---|---|---|"]
+    for dt, cell, corner, part in st["times"][:12]:
+        lines.append(f"| {part} | {corner} | {cell} | {dt:.1f} |")
+    return _write_atomic(out, "\n".join(lines) + "\n")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="tolerant_sizer.libflow")
+    ap.add_argument("step", nargs="?", choices=["lib", "verilog", "datasheets"], default=None)
+    ap.add_argument("--corner", action="append", help="corner (repeat); default tt and ss")
+    ap.add_argument("--cell", action="append", help="cell (repeat); default every cell")
+    ap.add_argument("-j", type=int, default=0, help="worker processes (default: cores)")
+    ap.add_argument("--bench", action="store_true", help="time a full tt + ss characterization")
+    a = ap.parse_args(argv)
+    try:
+        if a.bench:
+            st = build_liberty(["tt", "ss"], a.cell, a.j)
+            print(f"[bench] report: {bench_report(st)}")
+        elif a.step == "lib":
+            build_liberty(a.corner or ["tt", "ss"], a.cell, a.j)
+        elif a.step == "verilog":
+            print(f"[verilog] {write_verilog()}")
+        elif a.step == "datasheets":
+            for p in write_datasheets(cells=a.cell):
+                print(f"[datasheets] {p}")
+        else:
+            ap.error("give a step (lib, verilog, datasheets) or --bench")
+    except TosError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

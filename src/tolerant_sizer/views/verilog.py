@@ -1,0 +1,173 @@
+"""Verilog view: library/verilog/tos.v, one behavioural model per cell, written as the kit's are
+seen by a user: a functional model, power pins under `ifdef USE_POWER_PINS` (the output is x
+unless VPWR is 1 and VGND is 0), and a specify block unless `FUNCTIONAL` is defined.
+
+The logic comes from the cell's logic model (sim/characterize.Logic, read from cell.yaml): every
+state element (C-element, latch) becomes a user-defined primitive whose table is computed
+exactly from the model, including x inputs (an entry is x unless every resolution of the x's
+gives the same value). Path delays and setup/hold limits come from the tt Liberty at one table
+point (SPEC_SLEW, SPEC_LOAD indices; see the file header). Never runs a tool.
+"""
+from __future__ import annotations
+
+import os
+import tempfile
+from itertools import product
+from pathlib import Path
+
+from ..errors import TosError
+from ..sim.characterize import Logic, _ev, expr_text, load_logic, names_in
+from .liberty import read_liberty
+
+SPEC_SLEW = 2    # index of the input slew (kit index: 0.053 ns)
+SPEC_LOAD = 3    # index of the load (middle of the table: about four inv_1 inputs at drive 1)
+SUPPLIES = (("VPWR", "supply1"), ("VGND", "supply0"), ("VPB", "supply1"), ("VNB", "supply0"))
+
+
+def spec_value(t, table: str):
+    """Value of a table at the spec point (indices clamped to the table's size) and the point."""
+    v = t.table(table)
+    i, j = min(SPEC_SLEW, v.shape[0] - 1), min(SPEC_LOAD, v.shape[1] - 1)
+    return v[i][j], t.index(table, 1)[i], (t.index(table, 2)[j] if v.shape[1] > 1 else None)
+
+
+def _v(x):
+    return "x" if x is None else str(x)
+
+
+def _udp(lg: Logic, name: str, state: str) -> tuple[str, list[str]]:
+    """A sequential UDP for state element `state`: inputs are the names its enables and data
+    read (pins and other state elements)."""
+    pairs = lg.states[state]
+    ins = sorted(set().union(*(names_in(e) | names_in(d) for e, d in pairs)) - {state},
+                 key=lambda n: (n not in lg.inputs, n))
+    rows = []
+    for vals in product((0, 1, None), repeat=len(ins)):
+        for cur in (0, 1, None):
+            outs = set()
+            for res in product((0, 1), repeat=sum(v is None for v in vals) + (cur is None)):
+                it = iter(res)
+                env = {n: (v if v is not None else next(it)) for n, v in zip(ins, vals)}
+                c = cur if cur is not None else next(it)
+                outs.add(_next(pairs, env, state, c))
+            nxt = outs.pop() if len(outs) == 1 else None
+            rows.append(f"        {' '.join(_v(v) for v in vals)} : {_v(cur)} : "
+                        f"{'-' if nxt == cur and cur is not None else _v(nxt)};")
+    text = [f"primitive {name} ({state}_q, {', '.join(ins)});",
+            f"    output {state}_q;", f"    reg {state}_q;"]
+    text += [f"    input {n};" for n in ins]
+    text += ["    table", f"    // {' '.join(ins)} : {state} : {state}+", *rows, "    endtable", "endprimitive"]
+    return "\n".join(text), ins
+
+
+def _next(pairs, env, state, cur):
+    """Next value of a state element with every input known (0/1)."""
+    allv = {**env, state: cur}
+    vals = {_ev(d, allv) for e, d in pairs if _ev(e, allv) == 1}
+    if not vals:
+        return cur
+    return vals.pop() if len(vals) == 1 else None
+
+
+def _ren(node, states):
+    """Tree with state names prefixed st_ (a C-element's state is named like its output)."""
+    if isinstance(node, str):
+        return f"st_{node}" if node in states else node
+    if isinstance(node, int):
+        return node
+    return (node[0], *(_ren(n, states) for n in node[1:]))
+
+
+def _vexpr(node, states) -> str:
+    return expr_text(_ren(node, states)).replace("!", "~")
+
+
+def _spec_lines(cell: str, lib) -> list[str]:
+    """specify entries from the Liberty cell group."""
+    c = lib.one("cell", cell)
+    out = []
+    for pin in c.find("pin"):
+        for t in pin.find("timing"):
+            rel, typ = t.attrs["related_pin"], t.attrs["timing_type"]
+            if typ in ("combinational", "rising_edge", "falling_edge"):
+                d = {}
+                for nm in ("rise", "fall"):
+                    if t.find(f"cell_{nm}"):
+                        d[nm] = spec_value(t, f"cell_{nm}")[0]
+                r = d.get("rise", d.get("fall"))
+                f = d.get("fall", d.get("rise"))
+                if typ == "combinational":
+                    pol = {"positive_unate": "+=>", "negative_unate": "-=>"}.get(t.attrs.get("timing_sense"), "=>")
+                    out.append(f"        ({rel} {pol} {pin.args[0]}) = ({r:.4f}, {f:.4f});")
+                else:
+                    edge = "posedge" if typ == "rising_edge" else "negedge"
+                    out.append(f"        ({edge} {rel} => ({pin.args[0]} : 1'bx)) = ({r:.4f}, {f:.4f});")
+            elif typ.startswith(("setup_", "hold_")):
+                kind, e = typ.split("_")
+                edge = "posedge" if e == "rising" else "negedge"
+                mid = len(t.index("rise_constraint", 1)) // 2
+                v = max(t.table("rise_constraint")[mid][mid], t.table("fall_constraint")[mid][mid])
+                v = max(v, 0.0)   # a negative limit is no check in a simulator
+                if kind == "setup":
+                    out.append(f"        $setup({pin.args[0]}, {edge} {rel}, {v:.4f});")
+                else:
+                    out.append(f"        $hold({edge} {rel}, {pin.args[0]}, {v:.4f});")
+    return out
+
+
+def module_text(cell: str, lib) -> str:
+    lg = load_logic(cell)
+    sig = sorted(p for p, d in lg.ports.items() if d in ("input", "output"))
+    outs = [p for p in sig if lg.ports[p] == "output"]
+    ins = [p for p in sig if lg.ports[p] == "input"]
+    tag = cell.upper()
+    udps, body = [], []
+    for s in lg.states:
+        name = f"{cell}__udp_{s.lower()}"
+        text, args = _udp(lg, name, s)
+        udps.append(text)
+        args = [f"st_{a}" if a in lg.states else a for a in args]
+        body.append(f"    {name} u_{s.lower()} (st_{s}, {', '.join(args)});")
+    for o in outs:
+        body.append(f"    assign {o}_int = {_vexpr(lg.outexpr[o], lg.states)};")
+    head = [f"`ifndef {tag}_V", f"`define {tag}_V", "`timescale 1ns / 1ps", "`default_nettype none",
+            *udps, "`celldefine", f"module {cell} ("]
+    head.append("    " + ", ".join(outs + ins))
+    head += ["`ifdef USE_POWER_PINS", "    , VPWR, VGND, VPB, VNB", "`endif", ");"]
+    decl = [f"    output {o};" for o in outs] + [f"    input  {i};" for i in ins]
+    decl += ["`ifdef USE_POWER_PINS", *[f"    input  {n};" for n, _ in SUPPLIES], "`else",
+             *[f"    {k} {n};" for n, k in SUPPLIES], "`endif"]
+    decl += [f"    wire st_{s};" for s in lg.states] + [f"    wire {o}_int;" for o in outs]
+    decl += ["    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);"]
+    tail = [f"    assign {o} = pwrgood ? {o}_int : 1'bx;" for o in outs]
+    spec = _spec_lines(cell, lib)
+    tail += ["`ifndef FUNCTIONAL", "    specify", *spec, "    endspecify", "`endif", "endmodule",
+             "`endcelldefine", "`default_nettype wire", f"`endif // {tag}_V", ""]
+    return "\n".join(head + decl + body + tail)
+
+
+def write_verilog(cells: list[str], tt_liberty: Path, out: Path) -> Path:
+    """library/verilog/tos.v for `cells`, delays from `tt_liberty`; atomic write."""
+    lib = read_liberty(tt_liberty)
+    have = {g.args[0] for g in lib.find("cell")}
+    missing = [c for c in cells if c not in have]
+    if missing:
+        raise TosError(str(tt_liberty), f"cells {missing} are not in the Liberty")
+    hdr = ["// tos.v: behavioural models of the tolerant-sizer cells (sky130_fd_sc_hd rows).",
+           "// Written by tolerant_sizer.views.verilog from cells/<cell>/cell.yaml and",
+           f"// {Path(tt_liberty).name}: path delays at input slew index {SPEC_SLEW} and load index {SPEC_LOAD} of",
+           "// each cell's tables (rise, fall); setup/hold at the middle of the vio_3_3_1 tables.",
+           "// `define USE_POWER_PINS for VPWR/VGND/VPB/VNB ports; `define FUNCTIONAL for no specify.",
+           "// C-elements and latches are UDPs computed from the cell's logic model (x-exact).", ""]
+    text = "\n".join(hdr) + "\n".join(module_text(c, lib) for c in cells)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=out.name + ".", suffix=".tmp")
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, out)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+    return out
