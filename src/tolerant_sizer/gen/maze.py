@@ -121,6 +121,7 @@ def route(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 200) -> W
     choice = {n: 0 for n in acc_options}
     stuck: dict[str, int] = {}
     best = None
+    partial = None
     for it in range(max_iter):
         pres = 0.5 * (1.25 ** min(it, 40))
         occ: dict[tuple, set] = {}
@@ -130,36 +131,12 @@ def route(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 200) -> W
         if it:   # a fixed-seed shuffle after the first pass breaks cycles of nets that keep trading places
             rng.shuffle(order)
         for net in order:
-            need = [t for t in terms[net]]
-            own: set = set()
-            if net in acc_options:
-                c, (k0, k1) = acc_options[net][choice[net] % len(acc_options[net])]
-                acc_nodes = [("L", c, k0), ("L", c, k1)]
-                own |= set(acc_nodes) | ({("M", c, k0), ("M", c, k1), ("V", c, k0), ("V", c, k1), ("V", c, k1 + 1)} if RESERVE_M else set())
-                for a, b in zip(acc_nodes, acc_nodes[1:]):
-                    edges.setdefault(net, set()).add((a, b))
-            # the tree grows from one connected start: the pin's access (it holds a terminal) or a terminal
-            acc_l = {n for n in own if n[0] == "L"}
-            tree = acc_l if acc_l else {need[0]}
-            todo = [t for t in need if t not in tree]
-            nodes_used = set(own) | tree
-            ok = True
-            while todo:
-                path = _dijkstra(tree, set(todo), ncol, net, fixed, occ, history, pres)
-                if path is None:
-                    ok = False
-                    break
-                for a, b in zip(path, path[1:]):
-                    edges.setdefault(net, set()).add((a, b))
-                    nodes_used |= set(_extra(a, b))
-                nodes_used |= set(path)
-                tree |= set(path)
-                todo = [t for t in todo if t not in tree]
-            if not ok:
+            got = _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, pres, False)
+            if got is None:
                 raise TosError(f"{pl.cell}/route", f"net {net} cannot reach all its terminals "
                                f"(columns {[t[1] for t in terms[net]]}); change the column order in {pl.path}")
-            paths[net] = nodes_used
-            for n in nodes_used:
+            paths[net], edges[net] = got
+            for n in paths[net]:
                 occ.setdefault(n, set()).add(net)
         over = {n: s for n, s in occ.items() if len(s | ({fixed[n]} if n in fixed else set())) > 1}
         if DEBUG:
@@ -167,6 +144,8 @@ def route(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 200) -> W
         if not over:
             best = (paths, edges)
             break
+        if partial is None or len(over) < partial[0]:
+            partial = (len(over), dict(paths), dict(edges), dict(choice), set(over))
         for n, users in over.items():
             history[n] = history.get(n, 0.0) + HIST_STEP * (len(users) - 1)
         # a pin whose reserved access keeps colliding tries its next access choice
@@ -175,6 +154,10 @@ def route(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 200) -> W
                 stuck[net] = stuck.get(net, 0) + 1
                 if stuck[net] >= 8:
                     choice[net], stuck[net] = choice[net] + 1, 0
+    if best is None and partial is not None:
+        best = _repair(partial, nets, terms, acc_options, ncol, fixed, history, rng)
+        if best is not None:
+            choice = partial[3]
     if best is None:
         worst = sorted(over.items(), key=lambda kv: kv[0])[:6]
         raise TosError(f"{pl.cell}/route", f"routing did not converge in {max_iter} passes; still shared: "
@@ -188,7 +171,78 @@ def route(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 200) -> W
     return w
 
 
-def _dijkstra(sources, targets, ncol, net, fixed, occ, history, pres):
+def _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, pres, hard):
+    """One net's tree from its access (if a pin) or first terminal to every terminal; None if stuck."""
+    need = list(terms[net])
+    own: set = set()
+    edges: set = set()
+    if net in acc_options:
+        c, (k0, k1) = acc_options[net][choice[net] % len(acc_options[net])]
+        acc_nodes = [("L", c, k0), ("L", c, k1)]
+        own |= set(acc_nodes) | ({("M", c, k0), ("M", c, k1), ("V", c, k0), ("V", c, k1), ("V", c, k1 + 1)}
+                                 if RESERVE_M else set())
+        edges.add((acc_nodes[0], acc_nodes[1]))
+        if hard and any(occ.get(n, set()) - {net} for n in own):
+            return None
+    # the tree grows from one connected start: the pin's access (it holds a terminal) or a terminal
+    acc_l = {n for n in own if n[0] == "L"}
+    tree = acc_l if acc_l else {need[0]}
+    todo = [t for t in need if t not in tree]
+    used = set(own) | tree
+    while todo:
+        path = _dijkstra(tree, set(todo), ncol, net, fixed, occ, history, pres, hard)
+        if path is None:
+            return None
+        for a, b in zip(path, path[1:]):
+            edges.add((a, b))
+            used |= set(_extra(a, b))
+        used |= set(path)
+        tree |= set(path)
+        todo = [t for t in todo if t not in tree]
+    return used, edges
+
+
+def _repair(partial, nets, terms, acc_options, ncol, fixed, history, rng, steps=4000):
+    """After negotiation stalls: rip up and reroute. Nets that share nothing stay; a net that
+    cannot be routed around the others takes its cheapest path and evicts the nets in its way,
+    which queue up again."""
+    _, paths, edges, choice, over = partial
+    bad = sorted({net for n in over for net in nets if n in paths.get(net, ())})
+    sol_p = {n: paths[n] for n in nets if n not in bad}
+    sol_e = {n: edges[n] for n in nets if n not in bad}
+    occ: dict[tuple, set] = {}
+    for n, ps in sol_p.items():
+        for x in ps:
+            occ.setdefault(x, set()).add(n)
+    queue = list(bad)
+    evicted: dict[str, int] = {}
+    for _ in range(steps):
+        if not queue:
+            return sol_p, sol_e
+        net = queue.pop(0)
+        got = _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, 0.0, True)
+        if got is None:
+            got = _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, 50.0, False)
+            if got is None:
+                return None
+            victims = sorted({o for x in got[0] for o in occ.get(x, set())} - {net})
+            for v in victims:
+                for x in sol_p.pop(v):
+                    occ[x].discard(v)
+                sol_e.pop(v)
+                evicted[v] = evicted.get(v, 0) + 1
+                queue.append(v)
+            rng.shuffle(queue)
+        sol_p[net], sol_e[net] = got
+        for x in got[0]:
+            occ.setdefault(x, set()).add(net)
+        for x in got[0]:   # history steers the evicted nets away next time
+            if len(occ.get(x, ())) > 1:
+                history[x] = history.get(x, 0.0) + HIST_STEP
+    return None
+
+
+def _dijkstra(sources, targets, ncol, net, fixed, occ, history, pres, hard=False):
     dist = {s: 0.0 for s in sources}
     prev = {}
     h = [(0.0, next(_tie), s) for s in sorted(sources)]
@@ -211,6 +265,9 @@ def _dijkstra(sources, targets, ncol, net, fixed, occ, history, pres):
                     cost = None
                     break
                 others = len(occ.get(r, set()) - {net})
+                if hard and others:
+                    cost = None
+                    break
                 cost += (1.0 + history.get(r, 0.0)) * (1.0 + pres * others) - 1.0
             if cost is None:
                 continue
