@@ -38,8 +38,19 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
    what Magic extracts under `areaid.standardc`), bodies on VPB/VNB. Errors name file and line.
 2. `placement.yaml` gives the left-to-right order of items in the nfet and pfet rows (devices,
    contacts, `~` shared diffusion, `|` break); it is checked against the CDL.
-3. `gen/route.py` picks for each net a trunk (li1 track, met1 track only where li1 cannot, or one
-   column), and for each pin an access column, by a bounded search that keeps li1/met1 spacing.
+3. `gen/maze.py` routes on the column grid (six li1 levels, six met1 levels on the met1 tracks,
+   mcons between) by negotiated congestion (PathFinder), li1 preferred, then rip-up and reroute;
+   each pin reserves two on-track li1 levels and the met1 above them in one of its columns.
 4. `gen/layout.py` packs the columns as tight as the rules allow (every width and length is a
    parameter), draws rails, wells, implants, npc, areaid.standardc, labels, and grows pins so each
    has at least two on-track access points. `gen/emit.py` writes the gdsfactory source.
+
+## Status
+
+| cell | layout | sign-off |
+|---|---|---|
+| tos_cel2i_1/_2, tos_maj3_1/_2, tos_lat2p_1 | generated, committed in `library/layout/` | all checks pass (`library/reports/signoff.md`) |
+| tos_sff_1 | `cells/tos_sff_1/placement.draft.yaml`: the router does not converge on it yet | netlist and mode benches pass on the CDL (`tests/test_modes.py`) |
+| tos_ecff_1/_2 | no placement yet | netlist and mode benches pass on the CDL |
+
+A cell enters the registry (and so every check and `make` target) when `cells/<cell>/placement.yaml` exists.
