@@ -35,6 +35,7 @@ import yaml
 
 from .. import ROOT, tech
 from ..errors import TosError
+from .kit import kit_subckt
 from .ngspice import Session, deck_header
 
 CELLS_DIR = ROOT / "cells"
@@ -272,18 +273,6 @@ def _subckt_ports(text: str, cell: str, where: str) -> list[str]:
     raise TosError(where, f"no '.subckt {cell}' in the netlist")
 
 
-def _kit_subckt(name: str) -> str:
-    path = tech.kit_spice()
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as e:
-        raise TosError(str(path), f"cannot read the kit netlist: {e}") from e
-    m = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text)
-    if not m:
-        raise TosError(str(path), f"no subckt {name}")
-    return m.group(0)
-
-
 def _fmt_t(t: float) -> str:
     for unit, k in (("s", 1.0), ("ms", 1e-3), ("us", 1e-6), ("ns", 1e-9)):
         if t >= k:
@@ -355,7 +344,7 @@ def check_function(cell: str, netlist: Path, corner: str, cell_def: Path | None 
         prev_in, t = vin, t + dur
     stop = t
 
-    kit = _kit_subckt(LOAD_CELL)
+    kit = kit_subckt(LOAD_CELL)
     devices = set(re.findall(r"sky130_fd_pr__\w+", net_text + kit))
     if not devices:
         raise TosError(str(netlist), "no sky130_fd_pr__ devices in the netlist")

@@ -45,6 +45,7 @@ import yaml
 
 from .. import ROOT, tech
 from ..errors import TosError
+from .kit import kit_subckt
 from .ngspice import Session, deck_header
 
 CELLS_DIR = ROOT / "cells"
@@ -231,18 +232,6 @@ def find_nets(cell: str, netlist: Path, nets: list[str], cdl: Path | None = None
     return out
 
 
-def _kit_subckt(name: str) -> str:
-    path = tech.kit_spice()
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as e:
-        raise TosError(str(path), f"cannot read the kit netlist: {e}") from e
-    m = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text)
-    if not m:
-        raise TosError(str(path), f"no subckt {name}")
-    return m.group(0)
-
-
 def _stop_time(t: float) -> float:
     """t plus a quiet PHASE, rounded up to 5 significant digits: Session.run_tran passes the stop
     time to ngspice as %.6g, which cut a 60.000145 ms run to 60.0001 ms."""
@@ -333,7 +322,7 @@ class _Bench:
 
     def run(self, res_out: ModeResult) -> dict[str, np.ndarray]:
         stop = _stop_time(self.t)
-        kit = _kit_subckt(LOAD_CELL)
+        kit = kit_subckt(LOAD_CELL)
         devices = set(re.findall(r"sky130_fd_pr__\w+", self.text + kit))
         if not devices:
             raise TosError(str(self.netlist), "no sky130_fd_pr__ devices in the netlist")

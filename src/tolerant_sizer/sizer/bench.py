@@ -34,6 +34,7 @@ import yaml
 
 from .. import ROOT, tech
 from ..errors import TosError
+from ..sim.kit import kit_subckt
 from ..sim.ngspice import Session, deck_header
 
 BUF1, BUF2 = "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"
@@ -75,23 +76,6 @@ class BenchResult:
 
 
 # ---------------------------------------------------------------- deck pieces
-_KIT_CACHE: dict[str, str] = {}
-
-
-def kit_subckt(name: str) -> str:
-    if name not in _KIT_CACHE:
-        path = tech.kit_spice()
-        try:
-            text = path.read_text(errors="replace")
-        except OSError as e:
-            raise TosError(str(path), f"cannot read the kit netlist: {e}") from e
-        m = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text)
-        if not m:
-            raise TosError(str(path), f"no subckt {name}")
-        _KIT_CACHE[name] = m.group(0)
-    return _KIT_CACHE[name]
-
-
 def _grid5(t: float) -> float:
     return round(t / FINE) * FINE
 
