@@ -12,7 +12,7 @@ from ..errors import TosError
 from ..tech import CELL_H, SITE_W, grid, met1_tracks, rules, snap, snap_up
 from .cdl import LVT, Subckt
 from .placement import Placement, neighbour
-from .maze import RAILS, Wiring, route
+from .maze import RAILS, Wiring, routes
 
 F = grid.frame
 DEBUG = False
@@ -75,6 +75,19 @@ def _stack(lo: float, hi: float, from_top: bool) -> list[float]:
 
 
 def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | None = None) -> CellGeom:
+    """The cell from the first routing whose pins all get their access points."""
+    err = None
+    for rt in routes(pl, set(sub.signal_ports)):
+        try:
+            return _build(sub, pl, sizes, rt)
+        except TosError as e:
+            if "/pins" not in e.where:
+                raise
+            err = err or e
+    raise err
+
+
+def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring) -> CellGeom:
     sizes = sizes or {}
     where = f"{sub.name}/layout"
     wl = {}
@@ -91,7 +104,6 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
         if w > wmax[k] + 1e-9:
             raise TosError(where, f"{name}: w={w} exceeds the {k}-row height {wmax[k]} um; use fingers")
 
-    rt: Wiring = route(pl, set(sub.signal_ports))
     acc_cols = {c for (c, _) in rt.access.values()}
     ncol = len(pl.cols)
 

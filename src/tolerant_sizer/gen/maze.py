@@ -25,7 +25,6 @@ NL = 6   # levels per layer
 DEBUG = False
 RNG_SEED = 7        # the router is deterministic: same inputs, same layout
 HIST_STEP = 0.5
-RESERVE_M = True
 # step costs relative to one li1 step: met1 only where li1 cannot do it, but not at any price
 COST = {"m1_v": 1.5, "m1_h": 1.6, "via": 2.5}
 
@@ -96,7 +95,34 @@ def _extra(a, b):
     return []
 
 
+def routes(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 200):
+    """Routings to try, best first: each pin's met1 over its access points held free; where that
+    cannot converge, only the gate pins', then none (the layout's access check, at least two
+    on-track points per pin, and OpenROAD in sign-off judge those). The negotiation's best partial
+    result, which the rip-up repair starts from, depends on how long it ran: a few lengths are
+    tried. All deterministic. Raises the first failure when none routes."""
+    terms = _terminals(pl)
+    gate_pins = {p for p in pins if all(t[2] == 2 for t in terms.get(p, []))}
+    tries = [(set(pins), max_iter)] + [(r, n) for r in (gate_pins, set()) for n in (max_iter, max_iter * 3 // 4, max_iter // 2)]
+    first, seen = None, 0
+    for reserve_m, n in tries:
+        try:
+            w = _route(pl, pins, n, reserve_m)
+        except TosError as e:
+            first = first or e
+            continue
+        seen += 1
+        yield w
+    if not seen:
+        raise first
+
+
 def route(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 200) -> Wiring:
+    """The first routing of routes()."""
+    return next(routes(pl, pins, max_iter))
+
+
+def _route(pl: Placement, pins, max_iter: int, reserve_m: set) -> Wiring:
     terms = _terminals(pl)
     ncol = len(pl.cols)
     fixed: dict[tuple, str] = {}
@@ -131,7 +157,7 @@ def route(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 200) -> W
         if it:   # a fixed-seed shuffle after the first pass breaks cycles of nets that keep trading places
             rng.shuffle(order)
         for net in order:
-            got = _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, pres, False)
+            got = _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, pres, False, reserve_m)
             if got is None:
                 raise TosError(f"{pl.cell}/route", f"net {net} cannot reach all its terminals "
                                f"(columns {[t[1] for t in terms[net]]}); change the column order in {pl.path}")
@@ -155,7 +181,7 @@ def route(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 200) -> W
                 if stuck[net] >= 8:
                     choice[net], stuck[net] = choice[net] + 1, 0
     if best is None and partial is not None:
-        best = _repair(partial, nets, terms, acc_options, ncol, fixed, history, rng)
+        best = _repair(partial, nets, terms, acc_options, ncol, fixed, history, rng, reserve_m)
         if best is not None:
             choice = partial[3]
     if best is None:
@@ -171,7 +197,7 @@ def route(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 200) -> W
     return w
 
 
-def _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, pres, hard):
+def _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, pres, hard, reserve_m=frozenset()):
     """One net's tree from its access (if a pin) or first terminal to every terminal; None if stuck."""
     need = list(terms[net])
     own: set = set()
@@ -180,7 +206,7 @@ def _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, pres,
         c, (k0, k1) = acc_options[net][choice[net] % len(acc_options[net])]
         acc_nodes = [("L", c, k0), ("L", c, k1)]
         own |= set(acc_nodes) | ({("M", c, k0), ("M", c, k1), ("V", c, k0), ("V", c, k1), ("V", c, k1 + 1)}
-                                 if RESERVE_M else set())
+                                 if net in reserve_m else set())
         edges.add((acc_nodes[0], acc_nodes[1]))
         if hard and any(occ.get(n, set()) - {net} for n in own):
             return None
@@ -202,7 +228,7 @@ def _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, pres,
     return used, edges
 
 
-def _repair(partial, nets, terms, acc_options, ncol, fixed, history, rng, steps=4000):
+def _repair(partial, nets, terms, acc_options, ncol, fixed, history, rng, reserve_m, steps=4000):
     """After negotiation stalls: rip up and reroute. Nets that share nothing stay; a net that
     cannot be routed around the others takes its cheapest path and evicts the nets in its way,
     which queue up again."""
@@ -220,9 +246,9 @@ def _repair(partial, nets, terms, acc_options, ncol, fixed, history, rng, steps=
         if not queue:
             return sol_p, sol_e
         net = queue.pop(0)
-        got = _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, 0.0, True)
+        got = _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, 0.0, True, reserve_m)
         if got is None:
-            got = _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, 50.0, False)
+            got = _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, 50.0, False, reserve_m)
             if got is None:
                 return None
             victims = sorted({o for x in got[0] for o in occ.get(x, set())} - {net})
