@@ -1,10 +1,9 @@
 """Short Markdown reports written to library/reports/ (measured figures only)."""
 from __future__ import annotations
 
-import os
-import tempfile
 from pathlib import Path
 
+from .atomic import write_text_atomic as _atomic
 from .flow import LIBRARY, Signoff, area_um2
 from .tech import SITE_W
 
@@ -22,15 +21,6 @@ def kit_macro_size(name: str) -> tuple[float, float]:
         elif inside and t and t[0] == "SIZE":
             return float(t[1]), float(t[3])
     raise KeyError(name)
-
-
-def _atomic(path: Path, text: str) -> Path:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".md")
-    with os.fdopen(fd, "w") as f:
-        f.write(text)
-    os.replace(tmp, path)
-    return path
 
 
 def write_signoff(results: list[Signoff], path: Path = LIBRARY / "reports" / "signoff.md") -> Path:

@@ -6,6 +6,7 @@ import os
 import tempfile
 from pathlib import Path
 
+from ..atomic import write_text_atomic
 from ..gfpdk import activate
 from ..tech import LAYER
 from .layout import CellGeom
@@ -59,10 +60,4 @@ def write_source(g: CellGeom, path: Path, header: str = "") -> Path:
     for lb in g.labels:
         lines.append(f"    {lb!r},")
     lines += ["]", "", "", "def cell():", "    return component_from(NAME, RECTS, LABELS)", ""]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(suffix=".py", dir=path.parent)
-    with os.fdopen(fd, "w") as f:
-        f.write("\n".join(lines))
-    os.replace(tmp, path)
-    return path
+    return write_text_atomic(path, "\n".join(lines))

@@ -10,12 +10,11 @@ stays), and keeps only the ``.subckt`` / ``.model`` definitions that the request
 from __future__ import annotations
 
 import hashlib
-import os
 import re
-import tempfile
 from pathlib import Path
 
 from .. import ROOT, tech
+from ..atomic import write_text_atomic as _write_atomic
 from ..errors import TosError
 
 MODEL_DIR = ROOT / "build" / "models"
@@ -129,18 +128,6 @@ def _closure(devices: set[str], defs: dict[str, list[str]], where: str) -> set[s
                     if b not in need:
                         todo.append(b)
     return need
-
-
-def _write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=path.name + ".", suffix=".tmp")
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
 
 
 def trimmed_models(corner: str, devices: set[str], outdir: Path = MODEL_DIR) -> Path:

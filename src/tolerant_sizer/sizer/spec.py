@@ -26,15 +26,14 @@ and the loop counts that step as infeasible.
 """
 from __future__ import annotations
 
-import os
 import re
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
 
 from .. import flow, tech
+from ..atomic import write_text_atomic as _write_atomic
 from ..errors import TosError
 from ..gen.cdl import LVT, SPECIAL, parse_cdl
 
@@ -345,20 +344,6 @@ def sized_cdl_text(cdl_path: Path, sizes: dict[str, tuple[float, float]]) -> str
     if missing:
         raise TosError(str(cdl_path), f"sized devices not in the CDL: {sorted(missing)}")
     return "".join(lines)
-
-
-def _write_atomic(path: Path, text: str) -> Path:
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=path.name + ".", suffix=".tmp")
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
-    return path
 
 
 def write_sized_cdl(cdl_path: Path, sizes: dict, out: Path) -> Path:
