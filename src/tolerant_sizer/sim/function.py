@@ -38,6 +38,10 @@ from ..errors import TosError
 from .kit import kit_subckt
 from .ngspice import Session, deck_header
 
+# a hang guard, not a figure: these benches take seconds, but a CI machine under full load
+# (every core running a tool) has been seen to need over 120 s for one
+HANG_GUARD = 600.0
+
 CELLS_DIR = ROOT / "cells"
 PERIOD = 2e-9        # one vector
 SETTLE = 1e-9        # outputs are checked from this long after an input change
@@ -366,7 +370,7 @@ def check_function(cell: str, netlist: Path, corner: str, cell_def: Path | None 
             lines.append(f"Xload_{o.lower()}_{j} {' '.join(conn[p.upper()] for p in kit_ports)} {LOAD_CELL}")
     deck = "\n".join(lines) + "\n"
 
-    with Session(deck, where, backend=backend) as s:
+    with Session(deck, where, backend=backend, timeout=HANG_GUARD) as s:
         res = s.run_tran(PRINT_STEP, stop, what=f"{cell} {len(vectors)} vectors", max_step=MAX_STEP)
     tt = res["time"]
     failures = []

@@ -48,6 +48,10 @@ from ..errors import TosError
 from .kit import kit_subckt
 from .ngspice import Session, deck_header
 
+# a hang guard, not a figure: these benches take seconds, but a CI machine under full load
+# (every core running a tool) has been seen to need over 120 s for one
+HANG_GUARD = 600.0
+
 CELLS_DIR = ROOT / "cells"
 PHASE = 5e-9          # one clock phase / one scan pulse; clock period 2 * PHASE
 SETTLE = 3e-9         # outputs are checked from this long after an input change
@@ -341,7 +345,7 @@ class _Bench:
         deck = "\n".join(lines) + "\n"
         if float(f"{stop:.6g}") < self.t:
             raise TosError(self.where, f"stop time {stop} would be cut short by ngspice's argument format")
-        with Session(deck, self.where) as s:
+        with Session(deck, self.where, timeout=HANG_GUARD) as s:
             res = s.run_tran(PRINT_STEP, stop, what=f"{self.sd.cell} {self.bench}", max_step=MAX_STEP)
         tt = res["time"]
         vdd = self.vdd
