@@ -320,11 +320,13 @@ def main(argv=None) -> int:
     ap.add_argument("--bench", action="store_true", help="time a full tt + ss characterization")
     a = ap.parse_args(argv)
     try:
+        # the committed library covers every cell; a partial run writes into build/
+        out_dir = LIB_DIR if not a.cell else WORK / "partial"
         if a.bench:
-            st = build_liberty(["tt", "ss"], a.cell, a.j)
-            print(f"[bench] report: {bench_report(st)}")
+            st = build_liberty(["tt", "ss"], a.cell, a.j, out_dir=out_dir)
+            print(f"[bench] report: {bench_report(st, REPORTS / 'bench_char.md' if not a.cell else WORK / 'bench_char.md')}")
         elif a.step == "lib":
-            build_liberty(a.corner or ["tt", "ss"], a.cell, a.j)
+            build_liberty(a.corner or ["tt", "ss"], a.cell, a.j, out_dir=out_dir)
         elif a.step == "verilog":
             print(f"[verilog] {write_verilog()}")
         elif a.step == "datasheets":

@@ -58,13 +58,14 @@ SETTLE_TOL = 0.02               # an output must be within 2 % of VDD of its rai
 HOLD_LEAK = 10e-3               # leakage hold per state (floating nodes settle in ~1 ms)
 LEAK_DRIFT = 0.03               # mean current over 60-80 % vs 80-100 % of the hold: 3 %
 PUSHOUT = 0.10                  # setup/hold criterion: 10 % push-out
-BISECT_RES = 1e-12              # setup/hold resolution (s)
+BISECT_RES = 2e-12              # setup/hold resolution (s): about the TMAX_CONSTRAINT error
+SETUP_STEP = 1.5e-9             # quiet time of the set-up vectors before a setup/hold edge
 # gear + small gmin/abstol for leakage; trtol=1 reltol=1e-4 keep the delays within 1 ps of a
 # 2 ps fixed-step run at a 200 ps TMAX (measured on tos_maj3_1's R+C netlist: 5x faster);
 # KLU halves the time of a deck with 7 DUT copies.
 OPTIONS = ".options method=gear gmin=1e-15 abstol=1e-15 trtol=1 reltol=1e-4 klu"
 TMAX_TIMING = 200e-12           # TMAX of the timing runs (ramp corners are breakpoints)
-TMAX_CONSTRAINT = 5e-12         # near capture failure (tool notes: 5 ps or less)
+TMAX_CONSTRAINT = 50e-12        # setup/hold on tos_lat2p_1: within 2.3 ps of 5 ps TMAX runs (measured)
 SUPPLY = {"power": "vdd", "nwell": "vdd", "ground": "0", "pwell": "0"}
 
 
@@ -395,6 +396,7 @@ def timing_walk(lg: Logic) -> list[Step]:
     each, and up to CONDITIONS 'hidden' toggles (no output change) per (pin, edge)."""
     envs, cur = _init(lg)
     steps: list[Step] = [Step(e, label="initialize") for e in envs]
+    count: dict = {}   # (pin, edge, output, output edge) -> conditions taken, over all modes
     for mode in lg.modes:
         w = _Walker(lg, mode)
         cur = w.start(cur)
@@ -419,11 +421,15 @@ def timing_walk(lg: Logic) -> list[Step]:
                 ch = tuple(sorted((o, 1 if o1[o] > o0[o] else -1) for o in o0 if o1[o] != o0[o]))
                 edge = 1 if env2[p] else -1
                 cond = (tuple(sorted(env.items())), tuple(sorted(o0.items())))
-                lst = targets.setdefault((p, edge, ch), {})
-                if cond not in lst and len(lst) < CONDITIONS:
-                    lst[cond] = (k, env2)
-        todo = [(p, edge, ch, k, env2) for (p, edge, ch), conds in sorted(targets.items(), key=lambda t: repr(t[0]))
-                for k, env2 in conds.values()]
+                keys = [(p, edge, o, d) for o, d in ch] or [(p, edge, None, 0)]
+                # useful if it adds a condition to an output edge (in any mode) with fewer than CONDITIONS
+                for kk in keys:
+                    count.setdefault(kk, set())
+                if any(len(count[kk]) < CONDITIONS and cond not in count[kk] for kk in keys):
+                    for kk in keys:
+                        count[kk].add(cond)
+                    targets[(p, edge, ch, cond)] = (k, env2)
+        todo = [(p, edge, ch, k, env2) for (p, edge, ch, _), (k, env2) in targets.items()]
         while todo:  # greedy: the target nearest to the present state next
             pr = w.reach(cur)
             depth = {}
@@ -715,31 +721,26 @@ class _Deck:
                           f".param {par}" if par else "", OPTIONS, *self.lines]) + "\n"
 
 
-def _pwl(levels: list[int], t0: str, per: str, tr: str, offsets: dict[int, str] | None = None,
-         tr_at: dict[int, str] | None = None) -> str:
-    """PWL of a pin holding levels[k] during step k (k = 0..); a change at step k ramps over
-    `tr` from t0 + k*per (+ offsets[k]). All times are parameter expressions."""
+def _pwl(levels: list[int], t0: str, per: str, tr: str) -> str:
+    """PWL of a pin holding levels[k] during step k, step k starting at t0 + k*per."""
+    return _pwl_at(levels, [f"{t0}+{k}*{per}" for k in range(len(levels))], tr)
+
+
+def _pwl_at(levels: list[int], starts: list[str], tr: str, offsets: dict[int, str] | None = None) -> str:
+    """PWL of a pin holding levels[k] during step k starting at starts[k]; a change ramps over
+    `tr` (+ offsets[k]). Times are parameter expressions in integer TQ units: sums of integers
+    are exact, so edges of different copies that coincide get bit-identical times
+    (near-coincident breakpoints stop ngspice with 'timestep too small')."""
     pts = [f"0 {{{levels[0]}*vdd}}"]
-    # times are integer multiples of TQ: sums of integers are exact, so edges of different
-    # copies that coincide get bit-identical times (near-coincident breakpoints stop ngspice)
     for k in range(1, len(levels)):
-        if levels[k] == levels[k - 1]:
-            continue
-        off = (offsets or {}).get(k, "0")
-        r = (tr_at or {}).get(k, tr)
-        start = f"{t0}+{k}*{per}+{off}"
-        pts.append(f"{{tq*({start})}} {{{levels[k - 1]}*vdd}} {{tq*({start}+{r})}} {{{levels[k]}*vdd}}")
-    lines, cur = [], ""
-    for p in pts:
-        if len(cur) + len(p) > 200:
-            lines.append(cur)
-            cur = ""
-        cur += (" " if cur else "") + p
-    lines.append(cur)
-    return "pwl(" + "\n+ ".join(lines) + ")"
+        if levels[k] != levels[k - 1]:
+            st = f"{starts[k]}+{(offsets or {}).get(k, '0')}"
+            pts.append(f"{{tq*({st})}} {{{levels[k - 1]}*vdd}} {{tq*({st}+{tr})}} {{{levels[k]}*vdd}}")
+    return "pwl(" + "\n+ ".join(" ".join(pts[i:i + 3]) for i in range(0, len(pts), 3)) + ")"
 
 
 TQ = 1e-13                      # time quantum of the PWL parameters (s)
+PARK = 10.0                     # start time (s) that parks a copy beyond any stop (1e14 TQ: exact)
 
 
 def q(t: float) -> int:
@@ -758,13 +759,12 @@ def ramp(slew_ns: float) -> float:
     return slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
 
 
-@dataclass
-class Session_:
-    """Counts sessions started by this module (libflow reports the number)."""
-    started: int = 0
+class _Count:
+    """Sessions started by this module in this process (libflow reports the number)."""
+    started = 0
 
 
-SESSIONS = Session_()
+SESSIONS = _Count()
 
 
 def _session(deck: str, name: str) -> Session:
@@ -914,14 +914,31 @@ def _assemble(lg: Logic, parts_: list[dict], slews: list[float], nload: int, whe
     return {"arcs": arcs, "pins": pins}
 
 
+def model_outputs(lg: Logic, steps: list[Step]) -> list[dict]:
+    """The logic model's outputs (0, 1, None = unknown) at the end of each step, from an
+    unknown start."""
+    w = _Walker(lg, None)
+    key = w.key(steps[0].env, lg.settle({n: None for n in w.snames}, steps[0].env))
+    out = []
+    for st in steps:
+        key = w.apply(key, st.env)
+        out.append(w.outs(key))
+    return out
+
+
 def _settled(r, steps, lg, nload, per, vdd) -> list[str]:
-    """Vectors at whose end an output is not within SETTLE_TOL of a rail (empty: all fine)."""
+    """Vectors at whose end an output the model knows is not within SETTLE_TOL of a rail
+    (empty: all fine). An output the model does not know yet (before the walk has set the
+    state) may sit anywhere, even at a metastable DC point."""
     t = r["time"]
     bad = []
+    known = model_outputs(lg, steps)
     for k in range(len(steps)):
         te = (k + 1) * per - 1e-12
         for j in range(nload):
             for o in lg.outputs:
+                if known[k][o] is None:
+                    continue
                 v = float(np.interp(te, t, r[f"t{j}_{o.lower()}"]))
                 if min(v, vdd - v) > SETTLE_TOL * vdd:
                     bad.append(f"step {k} load {j} {o}={v:.3f} V")
@@ -929,90 +946,87 @@ def _settled(r, steps, lg, nload, per, vdd) -> list[str]:
 
 
 # ---------------------------------------------------------------- constraint part
-def _pwl_at(levels: list[int], starts: list[int], tr: str, offsets: dict[int, str] | None = None) -> str:
-    """PWL of a pin holding levels[k] during step k starting at starts[k] (TQ units); a
-    change ramps over `tr` (+ offsets[k], parameter expressions)."""
-    pts = [f"0 {{{levels[0]}*vdd}}"]
-    for k in range(1, len(levels)):
-        if levels[k] != levels[k - 1]:
-            st = f"{starts[k]}+{(offsets or {}).get(k, '0')}"
-            pts.append(f"{{tq*({st})}} {{{levels[k - 1]}*vdd}} {{tq*({st}+{tr})}} {{{levels[k]}*vdd}}")
-    return "pwl(" + "\n+ ".join(" ".join(pts[i:i + 3]) for i in range(0, len(pts), 3)) + ")"
-
-
 def _constraint(lg: Logic, netlist: Path, corner: str, plan: ConstraintPlan, kind: str, slews_c: list[float],
                 slews_d: list[float], load: float, log=None) -> dict:
-    """Setup or hold (`kind`) of `plan` on the slews_c x slews_d grid, both data edges: one DUT
-    copy per point, all copies bisect their data offset at once (one transient per step)."""
+    """Setup or hold (`kind`) of `plan` on the slews_c x slews_d grid for both data edges.
+
+    One session; the deck holds one DUT copy per data edge (the other one parked beyond the
+    stop time). Slews, the searched window and the data offset are parameters, so each
+    grid point is a bisection of single-copy transients (copies sharing a transient would share
+    every copy's time steps: 3-4x the work when their edges are not aligned)."""
     where = f"{lg.cell}/{plan.name}/{kind}/{corner}"
     out: dict = {"pin": plan.data, "related": plan.clock,
                  "edge": "rising" if plan.clock_edge > 0 else "falling", "runs": 0}
-    trc_m, trd_m = ramp(max(slews_c)), ramp(max(slews_d))
-    window = max(trc_m, trd_m) + 1e-9                   # |data - clock offset| searched
-    quiet = q(max(trc_m, trd_m) + SETTLE * (1.6 if corner == "ss" else 1.0))
-    copies = []
+    f_settle = 1.6 if corner == "ss" else 1.0
     dk = _Deck(lg.cell, netlist, corner, lg)
-    for de in (1, -1):
+    copies = {}
+    for de, n in ((1, "r"), (-1, "f")):
         steps, ci, obs, final, first = constraint_walk(lg, plan, de, kind)
-        dur = [quiet] * len(steps)
-        dur[ci - 1] = q(window + trd_m) + quiet       # room for the earliest data edge
-        dur[ci] = q(window + trd_m) + quiet           # room for the latest, then settling
-        starts = [int(sum(dur[:k])) for k in range(len(steps) + 1)]
-        for i, sc in enumerate(slews_c):
-            for j, sd in enumerate(slews_d):
-                n = f"c{len(copies)}"
-                dk.params.update({f"dt_{n}": 0, f"trc_{n}": q(ramp(sc)), f"trd_{n}": q(ramp(sd))})
-                pw = {}
-                for p in lg.inputs:
-                    lv = [x.env[p] for x in steps]
-                    if p == plan.data:   # clock 50 % at the closing step's start + trc/2, data 50 % at that + dt
-                        pw[p] = _pwl_at(lv, starts, f"trd_{n}", {ci: f"dt_{n}+trc_{n}/2-trd_{n}/2"})
-                    else:
-                        pw[p] = _pwl_at(lv, starts, f"trc_{n}" if p == plan.clock else f"trd_{n}")
-                dk.copy(n, pw, {o: load for o in lg.outputs})
-                copies.append({"name": n, "i": i, "j": j, "edge": de, "starts": [x * TQ for x in starts],
-                               "ci": ci, "obs": obs, "final": final, "first": first})
-    stop = _stop(max(c["starts"][-1] for c in copies) + 0.1e-9)
+        # step k starts after a short set-up steps, b quiet steps (observation) and c wide
+        # steps (the two around the closing edge: room for the data edge, then settling)
+        kinds = ["s" if m < ci - 1 else "w" if m in (ci - 1, ci) else "q" for m in range(len(steps))]
+        ab = [tuple(kinds[:k].count(x) for x in "sqw") for k in range(len(steps) + 1)]
+        starts = [f"ton_{n}+{a}*st_{n}+{b}*qt_{n}+{c}*(w_{n}+trd_{n}+qt_{n})" for a, b, c in ab]
+        dk.params.update({f"ton_{n}": q(PARK), f"st_{n}": 0, f"qt_{n}": 0, f"w_{n}": 0, f"trc_{n}": 0,
+                          f"trd_{n}": 0, f"dt_{n}": 0})
+        pw = {}
+        for p in lg.inputs:
+            lv = [x.env[p] for x in steps]
+            if p == plan.data:   # clock 50 % at the closing step's start + trc/2, data 50 % at that + dt
+                pw[p] = _pwl_at(lv, starts, f"trd_{n}", {ci: f"dt_{n}+trc_{n}/2-trd_{n}/2"})
+            else:
+                pw[p] = _pwl_at(lv, starts, f"trc_{n}" if p == plan.clock else f"trd_{n}")
+        dk.copy(n, pw, {o: load for o in lg.outputs})
+        copies[de] = {"name": n, "ab": ab, "ci": ci, "obs": obs, "final": final, "first": first}
     vdd = dk.vdd
+    tabs = {de: np.zeros((len(slews_c), len(slews_d))) for de in copies}
     with _session(dk.text_deck(), where) as s:
-        def run(dts):
-            for c, v in zip(copies, dts):
-                s.alterparam(f"dt_{c['name']}", q(v))
-            out["runs"] += 1
-            return s.run_tran(1e-12, stop, what=f"run {out['runs']}", max_step=TMAX_CONSTRAINT)
-        # setup: early data passes, late fails; hold: early revert fails, late passes
-        far = -window if kind == "setup" else window
-        r = run([far] * len(copies))
-        refs = [_observe(r, c, plan, vdd, kind, None, where) for c in copies]
-        for c, ref in zip(copies, refs):
-            if not ref["ok"]:
-                raise TosError(where, f"reference run fails for copy {c['name']}: {ref['why']}")
-            if abs((ref["t_data"] - ref["t_clk"]) - q(far) * TQ) > 2e-12:
-                raise TosError(where, f"data-clock offset {ref['t_data'] - ref['t_clk']:.4g} s "
-                                      f"is not the set {q(far) * TQ:.4g} s (copy {c['name']})")
-        r = run([-far] * len(copies))
-        for c, ref in zip(copies, refs):
-            if _observe(r, c, plan, vdd, kind, ref, where)["ok"]:
-                raise TosError(where, f"passes even with the data edge {-far * 1e9:.3g} ns from the clock "
-                                      f"(copy {c['name']}): no boundary in the searched window")
-        good, bad = [far] * len(copies), [-far] * len(copies)
-        while max(abs(g - b) for g, b in zip(good, bad)) > BISECT_RES:
-            mid = [(g + b) / 2 for g, b in zip(good, bad)]
-            r = run(mid)
-            for k, (c, ref) in enumerate(zip(copies, refs)):
-                if _observe(r, c, plan, vdd, kind, ref, where)["ok"]:
-                    good[k] = mid[k]
-                else:
-                    bad[k] = mid[k]
-    tabs = {1: np.zeros((len(slews_c), len(slews_d))), -1: np.zeros((len(slews_c), len(slews_d)))}
-    for c, g in zip(copies, good):
-        # offset of the last passing run (50 % data - 50 % clock, quantized by TQ);
-        # setup: data before clock is positive; hold: data after clock is positive
-        dt = q(g) * TQ
-        tabs[c["edge"]][c["i"], c["j"]] = (-dt if kind == "setup" else dt) * 1e9
+        for de, c in copies.items():
+            n = c["name"]
+            s.alterparam(f"ton_{n}", 0)
+            for i, sc in enumerate(slews_c):
+                for j, sd in enumerate(slews_d):
+                    trc, trd = ramp(sc), ramp(sd)
+                    window = max(trc, trd) + 1e-9          # |data - clock offset| searched
+                    qt = q(max(trc, trd) + SETTLE * f_settle)
+                    st = q(max(trc, trd) + SETUP_STEP * f_settle)
+                    for k, v in (("st", st), ("qt", qt), ("w", q(window)), ("trc", q(trc)), ("trd", q(trd))):
+                        s.alterparam(f"{k}_{n}", v)
+                    c["starts"] = [(a * st + b * qt + cc * (q(window) + q(trd) + qt)) * TQ for a, b, cc in c["ab"]]
+                    stop = math.ceil((c["starts"][-1] + 0.1e-9) / 1e-9) * 1e-9   # whole ns
+
+                    def run(dt, c=c, n=n, stop=stop):
+                        s.alterparam(f"dt_{n}", q(dt))
+                        out["runs"] += 1
+                        r = s.run_tran(1e-12, stop, what=f"run {out['runs']}", max_step=TMAX_CONSTRAINT)
+                        return r
+                    # setup: early data passes, late fails; hold: early revert fails, late passes
+                    far = -window if kind == "setup" else window
+                    ref = _observe(run(far), c, plan, vdd, kind, None, where)
+                    if not ref["ok"]:
+                        raise TosError(where, f"reference run fails (data {'rise' if de > 0 else 'fall'}, "
+                                              f"slews {sc}/{sd} ns): {ref['why']}")
+                    if abs((ref["t_data"] - ref["t_clk"]) - q(far) * TQ) > 2e-12:
+                        raise TosError(where, f"data-clock offset {ref['t_data'] - ref['t_clk']:.4g} s "
+                                              f"is not the set {q(far) * TQ:.4g} s")
+                    if _observe(run(-far), c, plan, vdd, kind, ref, where)["ok"]:
+                        raise TosError(where, f"passes even with the data edge {-far * 1e9:.3g} ns from the "
+                                              f"clock (slews {sc}/{sd} ns): no boundary in the searched window")
+                    good, bad = far, -far
+                    while abs(good - bad) > BISECT_RES:
+                        mid = (good + bad) / 2
+                        if _observe(run(mid), c, plan, vdd, kind, ref, where)["ok"]:
+                            good = mid
+                        else:
+                            bad = mid
+                    # offset of the last passing run (50 % data - 50 % clock, quantized by TQ);
+                    # setup: data before clock is positive; hold: data after clock is positive
+                    dt = q(good) * TQ
+                    tabs[de][i, j] = (-dt if kind == "setup" else dt) * 1e9
+            s.alterparam(f"ton_{n}", q(PARK))
     out[kind] = {"rise": tabs[1].tolist(), "fall": tabs[-1].tolist()}
     if log:
-        log(f"{lg.cell} {corner}: {kind} {plan.data} vs {plan.clock}: {out['runs']} runs of {len(copies)} copies")
+        log(f"{lg.cell} {corner}: {kind} {plan.data} vs {plan.clock}: {out['runs']} runs")
     return out
 
 
@@ -1069,17 +1083,15 @@ def walk_levels(cell: str, netlist: Path, corner: str, load: float = 0.005, per:
             {o: load for o in lg.outputs})
     with _session(dk.text_deck(), f"{cell}/walk/{corner}") as s:
         r = s.run_tran(2e-12, _stop(len(steps) * per + per / 10), what="walk", max_step=TMAX_TIMING)
-    w = _Walker(lg, None)
-    key = w.key(steps[0].env, lg.settle({n: None for n in w.snames}, steps[0].env))
+    model = model_outputs(lg, steps)
     out = []
     for k, st in enumerate(steps):
-        key = w.apply(key, st.env)
         te = (k + 1) * per - 1e-12
         lv = {}
         for o in lg.outputs:
             v = float(np.interp(te, r["time"], r[f"w_{o.lower()}"]))
             lv[o] = 1 if v > 0.8 * dk.vdd else 0 if v < 0.2 * dk.vdd else None
-        out.append({"env": dict(st.env), "spice": lv, "model": w.outs(key)})
+        out.append({"env": dict(st.env), "spice": lv, "model": model[k]})
     return out
 
 
