@@ -20,7 +20,7 @@ TEST_JOBS ?= $(JOBS)
 
 CELL_ARGS = $(if $(strip $(CELL)),--cell $(strip $(CELL)))
 
-.PHONY: all venv layout gds lef signoff test faults clean distclean help
+.PHONY: all venv layout gds lef signoff test faults harden clean distclean help
 
 all: signoff ## venv, layout sources, GDS, LEF and the sign-off report
 
@@ -69,6 +69,10 @@ size-%: $(STAMP)
 
 bench-sizer: $(STAMP) ## seconds per sizing step by stage -> library/reports/bench_sizer.md (CELL=.., default tos_cel2i_1)
 	$(PY) -m tolerant_sizer.sizer --bench $(or $(strip $(CELL)),tos_cel2i_1) $(SIZE_ARGS)
+
+# ---------------------------------------------------------------- hardening
+harden: $(STAMP) ## charge injection (Qcrit of tos_sff_1, tos_ecff_1 at 1-20 x Q0, C-element Qcrit) and economy-mode energy -> library/reports/hardening.md
+	$(PY) -m tolerant_sizer.harden -j $(JOBS)
 
 # ---------------------------------------------------------------- fault campaign
 faults: $(STAMP) ## plant the faults of cells/faults.yaml in copies under build/faults/ and show the checks catch them

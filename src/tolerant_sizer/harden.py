@@ -21,13 +21,13 @@ import multiprocessing as mp
 import os
 import pickle
 import sys
-import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import flow, tech
+from .atomic import write_text_atomic
 from .errors import TosError
 from .sim import harden as H
 
@@ -148,15 +148,16 @@ def run_all(corners=CORNERS, jobs: int = os.cpu_count() or 1, prefer_extracted: 
             if latches is None or lt in latches:
                 d.setdefault(n, []).append(ph)
         return d
-    tasks = []
+    tasks = []   # the long energy benches first
+    for corner in corners:
+        for cell in CELLS:
+            for mode in MODES[cell]:
+                tasks.append((_energy_task, (cell, corner, nets[cell][0], mode)))
     for corner in corners:
         for n, phs in by_net(REF).items():
             tasks.append((_qcrit_task, (REF, corner, nets[REF][0], n, phs)))
         for n, phs in by_net(EC, {"C"}).items():
             tasks.append((_qcrit_task, (EC, corner, nets[EC][0], n, phs)))
-        for cell in CELLS:
-            for mode in MODES[cell]:
-                tasks.append((_energy_task, (cell, corner, nets[cell][0], mode)))
     _collect(r, _run(tasks, jobs))
     for corner in corners:
         found = [(hi, n, ph, lvl) for n, ph, v, lvl, hi, lo, k, s in r.qcrit[(REF, corner)] if hi is not None]
@@ -382,12 +383,7 @@ def report_text(r: Results) -> str:
 
 
 def write_report(r: Results, path: Path = REPORT) -> Path:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=".md.part")
-    with os.fdopen(fd, "w") as f:
-        f.write(report_text(r))
-    os.replace(tmp, path)
-    return path
+    return write_text_atomic(path, report_text(r))
 
 
 def failures(r: Results) -> list[str]:
@@ -426,7 +422,7 @@ def main(argv=None) -> int:
         a.results.parent.mkdir(parents=True, exist_ok=True)
         part = a.results.with_name(a.results.name + ".part")
         part.write_bytes(pickle.dumps(r))
-        os.replace(part, a.results)
+        os.replace(part, a.results)       # atomic, as write_text_atomic (binary)
     print(f"wrote {write_report(r, a.out)}")
     bad = failures(r)
     for b in bad:
