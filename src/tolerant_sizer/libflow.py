@@ -28,13 +28,13 @@ import os
 import re
 import statistics
 import sys
-import tempfile
 import time
 from collections import Counter
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from . import flow, tech
+from .atomic import write_text_atomic as _write_atomic
 from .errors import TosError
 from .sim import characterize as C
 
@@ -43,7 +43,7 @@ VERILOG = flow.LIBRARY / "verilog" / "tos.v"
 DATASHEETS = flow.LIBRARY / "datasheets"
 REPORTS = flow.LIBRARY / "reports"
 WORK = flow.BUILD / "lib"
-TEMPLATES = ("power_inputs_1", "power_outputs_1", "del_1_7_7", "vio_3_3_1")
+TEMPLATES = ("constraint_3_0_1", "power_inputs_1", "power_outputs_1", "del_1_7_7", "vio_3_3_1")
 STAGE_TOL = 0.05      # output stages "alike" within 5 % in pfet and nfet width
 N_LOADS = 7
 
@@ -51,18 +51,6 @@ N_LOADS = 7
 def liberty_path(corner: str) -> Path:
     return LIB_DIR / f"tos__{tech.CORNERS[corner]['liberty']}.lib"
 
-
-def _write_atomic(path: Path, text: str) -> Path:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=path.name + ".", suffix=".tmp")
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, path)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
-    return path
 
 
 # ---------------------------------------------------------------- the kit's Liberty
@@ -188,9 +176,9 @@ def netlist_for(cell: str) -> dict:
 
 
 def lib_cells() -> list[str]:
-    """Cells with a CDL and a cell.yaml (the registry's cells plus those not laid out yet)."""
-    return sorted(p.name for p in flow.CELLS_DIR.iterdir()
-                  if p.is_dir() and (p / f"{p.name}.cdl").is_file() and (p / "cell.yaml").is_file())
+    """The registry's cells (flow.cells(): a CDL and cells/<cell>/placement.yaml); a cell enters
+    the library views when it enters the registry."""
+    return flow.cells()
 
 
 # ---------------------------------------------------------------- parallel characterization
@@ -232,13 +220,13 @@ def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int 
             for o in lg.outputs:
                 mc[o], refs[o] = max_capacitance(cell, o, kit)
             loads = {o: load_index(kit["first_load"], mc[o], n_loads) for o in lg.outputs}
-            setup[cell] = (lg, mc, refs, loads, C.parts(lg, len(slews)))
+            setup[cell] = (lg, mc, refs, loads, C.parts(lg, len(slews), len(vio)))
             print(f"[lib] {cell}: {nets[cell]['source']}; max_capacitance "
                   + ", ".join(f"{o} {mc[o]:.4g} pF ({len(refs[o])} kit pins alike)" for o in mc), flush=True)
         tasks = [(cell, corner, part, nets[cell]["netlist"], slews, setup[cell][3], vio)
                  for corner in corners for cell in cells for part in setup[cell][4]]
         # longest first: constraint parts of the biggest cells
-        tasks.sort(key=lambda t: (not t[2].startswith("constraint"), -len(setup[t[0]][0].states),
+        tasks.sort(key=lambda t: (not t[2].startswith(("constraint", "mpw")), -len(setup[t[0]][0].states),
                                   t[2] == "leakage", t[0]))
         futs = {ex.submit(_task, t): t for t in tasks}
         results: dict = {}
@@ -294,7 +282,7 @@ def write_datasheets(out_dir: Path = DATASHEETS, cells: list[str] | None = None)
     return out
 
 
-def bench_report(st: dict, out: Path = REPORTS / "bench_char.md") -> Path:
+def bench_report(st: dict, out: Path = REPORTS / "bench_lib.md") -> Path:
     lines = ["# Characterization benchmark", "",
              "Measured by `python -m tolerant_sizer.libflow --bench` (full tables, every cell, tt and ss).", "",
              "| what | value |", "|---|---|",
@@ -324,7 +312,7 @@ def main(argv=None) -> int:
         out_dir = LIB_DIR if not a.cell else WORK / "partial"
         if a.bench:
             st = build_liberty(["tt", "ss"], a.cell, a.j, out_dir=out_dir)
-            print(f"[bench] report: {bench_report(st, REPORTS / 'bench_char.md' if not a.cell else WORK / 'bench_char.md')}")
+            print(f"[bench] report: {bench_report(st, REPORTS / 'bench_lib.md' if not a.cell else WORK / 'bench_lib.md')}")
         elif a.step == "lib":
             build_liberty(a.corner or ["tt", "ss"], a.cell, a.j, out_dir=out_dir)
         elif a.step == "verilog":

@@ -60,10 +60,13 @@ LEAK_DRIFT = 0.03               # mean current over 60-80 % vs 80-100 % of the h
 PUSHOUT = 0.10                  # setup/hold criterion: 10 % push-out
 BISECT_RES = 2e-12              # setup/hold resolution (s): about the TMAX_CONSTRAINT error
 SETUP_STEP = 1.5e-9             # quiet time of the set-up vectors before a setup/hold edge
-# gear + small gmin/abstol for leakage; trtol=1 reltol=1e-4 keep the delays within 1 ps of a
+# trtol=1 reltol=1e-4 keep the delays within 1 ps of a
 # 2 ps fixed-step run at a 200 ps TMAX (measured on tos_maj3_1's R+C netlist: 5x faster);
 # KLU halves the time of a deck with 7 DUT copies.
-OPTIONS = ".options method=gear gmin=1e-15 abstol=1e-15 trtol=1 reltol=1e-4 klu"
+OPTIONS = ".options trtol=1 reltol=1e-4 klu"
+# leakage: gear and gmin/abstol 1e-15 (the defaults, 1e-12, are as large as tt leakage); they
+# cost about 30 % in the timing runs and change no delay by more than 1 ps, so only here
+OPTIONS_LEAK = ".options method=gear gmin=1e-15 abstol=1e-15 reltol=1e-4 klu"
 TMAX_TIMING = 200e-12           # TMAX of the timing runs (ramp corners are breakpoints)
 TMAX_CONSTRAINT = 50e-12        # setup/hold on tos_lat2p_1: within 2.3 ps of 5 ps TMAX runs (measured)
 SUPPLY = {"power": "vdd", "nwell": "vdd", "ground": "0", "pwell": "0"}
@@ -680,8 +683,9 @@ def _integral(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
 class _Deck:
     """DUT copies, each with its own supply, input sources and output loads."""
 
-    def __init__(self, cell: str, netlist: Path, corner: str, logic: Logic):
+    def __init__(self, cell: str, netlist: Path, corner: str, logic: Logic, options: str = OPTIONS):
         self.cell, self.netlist, self.corner, self.lg = cell, Path(netlist), corner, logic
+        self.options = options
         if corner not in tech.CORNERS:
             raise TosError(f"{cell}/characterize", f"unknown corner {corner}")
         self.vdd = float(tech.CORNERS[corner]["vdd"])
@@ -718,7 +722,7 @@ class _Deck:
         return "\n".join([f"* characterization of {self.cell} at {self.corner} on {self.netlist}",
                           deck_header(self.corner, devices),
                           re.sub(r"(?im)^\s*\.end\s*$", "", self.text),
-                          f".param {par}" if par else "", OPTIONS, *self.lines]) + "\n"
+                          f".param {par}" if par else "", self.options, *self.lines]) + "\n"
 
 
 def _pwl(levels: list[int], t0: str, per: str, tr: str) -> str:
@@ -850,7 +854,7 @@ def _leakage(lg: Logic, netlist: Path, corner: str, log=None) -> dict:
     """Leakage per state (see the module notes): one long transient, HOLD_LEAK per state."""
     where = f"{lg.cell}/leakage/{corner}"
     leak = leakage_walk(lg)
-    dk = _Deck(lg.cell, netlist, corner, lg)
+    dk = _Deck(lg.cell, netlist, corner, lg, OPTIONS_LEAK)
     vdd = dk.vdd
     dk.params.update(ton_l=0, per_l=q(HOLD_LEAK), tr_l=q(100e-12))
     dk.copy("l", {p: _pwl([e[p] for e, _ in leak], "ton_l", "per_l", "tr_l") for p in lg.inputs}, {})
@@ -947,13 +951,17 @@ def _settled(r, steps, lg, nload, per, vdd) -> list[str]:
 
 # ---------------------------------------------------------------- constraint part
 def _constraint(lg: Logic, netlist: Path, corner: str, plan: ConstraintPlan, kind: str, slews_c: list[float],
-                slews_d: list[float], load: float, log=None) -> dict:
-    """Setup or hold (`kind`) of `plan` on the slews_c x slews_d grid for both data edges.
+                slews_d: list[float], load: float, log=None, edges: tuple[int, ...] = (1, -1),
+                i_c: int = 0) -> dict:
+    """Setup or hold (`kind`) of `plan` on the slews_c x slews_d grid for the data `edges`
+    (+1 rise, -1 fall); slews_c[0] is clock-slew index `i_c` of the full table.
 
-    One session; the deck holds one DUT copy per data edge (the other one parked beyond the
-    stop time). Slews, the searched window and the data offset are parameters, so each
-    grid point is a bisection of single-copy transients (copies sharing a transient would share
-    every copy's time steps: 3-4x the work when their edges are not aligned)."""
+    One session; the deck holds one DUT copy per data edge (parked beyond the stop time while
+    the other one runs; libflow runs one edge per session, so the deck holds one copy). Slews,
+    the searched window and the data offset are parameters, so each grid point is a search of
+    single-copy transients (copies sharing a transient would share every copy's time steps:
+    3-4x the work when their edges are not aligned). Returns the rows measured:
+    out[kind][rise|fall] = {clock-slew index: [value per data slew]} (ns)."""
     where = f"{lg.cell}/{plan.name}/{kind}/{corner}"
     out: dict = {"pin": plan.data, "related": plan.clock,
                  "edge": "rising" if plan.clock_edge > 0 else "falling", "runs": 0}
@@ -961,6 +969,8 @@ def _constraint(lg: Logic, netlist: Path, corner: str, plan: ConstraintPlan, kin
     dk = _Deck(lg.cell, netlist, corner, lg)
     copies = {}
     for de, n in ((1, "r"), (-1, "f")):
+        if de not in edges:
+            continue
         steps, ci, obs, final, first = constraint_walk(lg, plan, de, kind)
         # step k starts after a short set-up steps, b quiet steps (observation) and c wide
         # steps (the two around the closing edge: room for the data edge, then settling)
@@ -1012,19 +1022,15 @@ def _constraint(lg: Logic, netlist: Path, corner: str, plan: ConstraintPlan, kin
                     if _observe(run(-far), c, plan, vdd, kind, ref, where)["ok"]:
                         raise TosError(where, f"passes even with the data edge {-far * 1e9:.3g} ns from the "
                                               f"clock (slews {sc}/{sd} ns): no boundary in the searched window")
-                    good, bad = far, -far
-                    while abs(good - bad) > BISECT_RES:
-                        mid = (good + bad) / 2
-                        if _observe(run(mid), c, plan, vdd, kind, ref, where)["ok"]:
-                            good = mid
-                        else:
-                            bad = mid
+                    good = _search(lambda x: _observe(run(x), c, plan, vdd, kind, ref, where),
+                                   far, -far, BISECT_RES)
                     # offset of the last passing run (50 % data - 50 % clock, quantized by TQ);
                     # setup: data before clock is positive; hold: data after clock is positive
                     dt = q(good) * TQ
                     tabs[de][i, j] = (-dt if kind == "setup" else dt) * 1e9
             s.alterparam(f"ton_{n}", q(PARK))
-    out[kind] = {"rise": tabs[1].tolist(), "fall": tabs[-1].tolist()}
+    out[kind] = {("rise" if de > 0 else "fall"): {i_c + i: row for i, row in enumerate(tabs[de].tolist())}
+                 for de in copies}
     if log:
         log(f"{lg.cell} {corner}: {kind} {plan.data} vs {plan.clock}: {out['runs']} runs")
     return out
@@ -1058,15 +1064,195 @@ def _observe(r, c, plan, vdd, kind, ref, where) -> dict:
             res["d_ref"] = t_x - trig
         return res
     if not ok_final or not immediate or ref.get("d_ref") is None:
-        return res
-    if kind == "setup":
+        return res   # value-only check: no margin figure ("m" absent)
+    if kind == "setup":   # margin m: <= 0 passes
         trig = t_data if ref["trigger"] == "data" else t_clk
-        if t_x is None or t_x - trig > (1 + PUSHOUT) * ref["d_ref"]:
-            res["ok"], res["why"] = False, "push-out"
+        res["m"] = None if t_x is None else (t_x - trig) / ref["d_ref"] - (1 + PUSHOUT)
     else:
-        if t_x is None or t_x > ref["t_x"] + PUSHOUT * ref["d_ref"]:
-            res["ok"], res["why"] = False, "push-out"
+        res["m"] = None if t_x is None else (t_x - ref["t_x"]) / ref["d_ref"] - PUSHOUT
+    if res["m"] is None or res["m"] > 0:
+        res["ok"], res["why"] = False, "push-out"
     return res
+
+
+def _search(f, good: float, bad: float, res: float) -> float:
+    """Boundary between a passing offset `good` and a failing `bad`, to `res`: regula falsi
+    (Illinois) on the push-out margin where both ends have one, else bisection. f(x) returns
+    _observe's dict (ok, and margin m when the output's crossing time could be judged)."""
+    mg = mb = None
+    side = 0
+    while abs(good - bad) > res:
+        if mg is not None and mb is not None and mb > mg:
+            x = good + (bad - good) * (-mg) / (mb - mg)
+            lo, hi = sorted((good, bad))
+            x = min(max(x, lo + 0.05 * (hi - lo)), hi - 0.05 * (hi - lo))   # keep both ends moving
+        else:
+            x = (good + bad) / 2
+        r = f(x)
+        m = r.get("m")
+        if r["ok"]:
+            good, mg = x, m
+            if side == 1 and mb is not None:
+                mb /= 2     # Illinois: the end kept twice counts half
+            side = 1
+        else:
+            bad, mb = x, m
+            if side == -1 and mg is not None:
+                mg /= 2
+            side = -1
+    return good
+
+
+@dataclass
+class PulsePlan:
+    clock: str
+    level: int               # 1: a high pulse (Liberty rise_constraint), 0: a low pulse (fall_constraint)
+    mode: str
+
+    @property
+    def name(self) -> str:
+        return f"mpw:{self.clock}:{'high' if self.level else 'low'}"
+
+
+def _distinguish(w: "_Walker", a: Key, b: Key, vecs: list[dict]):
+    """Shortest vector sequence (from `vecs`) after which some output differs between the two
+    histories a and b: (sequence of keys of history a, output, its value), or None."""
+    def differ(x, y):
+        ox, oy = w.outs(x), w.outs(y)
+        return [o for o in ox if ox[o] is not None and oy[o] is not None and ox[o] != oy[o]]
+    seen = {(a, b): None}
+    q = deque([(a, b)])
+    while q:
+        pr = q.popleft()
+        d = differ(*pr)
+        if d:
+            seq, g = [], pr
+            while seen[g] is not None:
+                seq.append(g[0])
+                g = seen[g]
+            return seq[::-1], d[0], w.outs(pr[0])[d[0]]
+        for v in vecs:
+            n = (w.apply(pr[0], v), w.apply(pr[1], v))
+            if n not in seen:
+                seen[n] = pr
+                q.append(n)
+    return None
+
+
+def pulse_plans(lg: Logic) -> list[PulsePlan]:
+    """(clock pin, pulse level) pairs for which a pulse changes a state element (first mode
+    that has each): the min_pulse_width checks of the cell."""
+    plans: dict = {}
+    for mode in lg.modes:
+        w = _Walker(lg, mode)
+        free = [p for p in lg.clocks if p not in lg.modes[mode]]
+        for c in free:
+            for lv in (1, 0):
+                if (c, lv) in plans:
+                    continue
+                for v in w.vecs:
+                    v2 = {**v, c: lv}
+                    if v[c] == lv or v2 not in w.vecs:
+                        continue
+                    # a pulse matters if some state element is open only during it
+                    if any(lg.state_kind[s] == "latch" and any(_ev(en, v2) == 1 and _ev(en, v) == 0 for en, _ in prs)
+                           for s, prs in lg.states.items()):
+                        plans[(c, lv)] = PulsePlan(c, lv, mode)
+                        break
+    return list(plans.values())
+
+
+def pulse_walk(lg: Logic, plan: PulsePlan):
+    """Steps of a min_pulse_width measurement: set-up steps, the pulse step (the clock at
+    plan.level; its length is the pulse width), then vectors until an output shows whether the
+    pulse took effect. Returns (steps, pulse step index, observed output, its value when the
+    pulse took effect)."""
+    where = f"{lg.cell}/{plan.name}"
+    w = _Walker(lg, plan.mode)
+    envs, cur = _init(lg)
+    cur = w.start(cur)
+    prev = w.reach(cur)
+    best = None
+    for k in sorted(prev, key=lambda k: (len(w.path(prev, k)), repr(k))):
+        env = w.env(k)
+        if env[plan.clock] == plan.level or None in k[1]:
+            continue
+        pv = {**env, plan.clock: plan.level}
+        if pv not in w.vecs:
+            continue
+        k_pulse = w.apply(w.apply(k, pv), env)
+        if k_pulse == w.apply(k, env):
+            continue
+        d = _distinguish(w, k_pulse, w.apply(k, env), w.vecs)
+        if d is None:
+            continue
+        cost = len(w.path(prev, k)) + len(d[0])
+        if best is None or cost < best[0]:
+            best = (cost, k, pv, env, d)
+        if len(w.path(prev, k)) > (best[0] if best else 10 ** 9):
+            break
+    if best is None:
+        raise TosError(where, "no state in which a pulse shows at an output")
+    _, k, pv, env, (seq, obs, val) = best
+    steps = [Step(e) for e in envs] + [Step(w.env(kk)) for kk in [cur] + w.path(prev, k)]
+    pi = len(steps)
+    steps.append(Step(pv, plan.clock, 1 if plan.level else -1, label="pulse"))
+    steps.append(Step(env, label="pulse end"))
+    steps += [Step(w.env(kk), label="observe") for kk in seq]
+    steps.append(Step(dict(steps[-1].env), label="settle"))
+    return steps, pi, obs, val
+
+
+def _pulse(lg: Logic, netlist: Path, corner: str, plan: PulsePlan, slews: list[float], load: float,
+           log=None) -> dict:
+    """min_pulse_width of plan.clock at plan.level for each clock slew: the narrowest pulse
+    (50 % to 50 %) after which the observed output ends at the value of a full-width pulse
+    (value criterion, searched to BISECT_RES), never below the full ramp (a narrower pulse does not
+    reach the rail; the kit's tables show the same floor). One session, one DUT copy."""
+    where = f"{lg.cell}/{plan.name}/{corner}"
+    f_settle = 1.6 if corner == "ss" else 1.0
+    steps, pi, obs, val = pulse_walk(lg, plan)
+    dk = _Deck(lg.cell, netlist, corner, lg)
+    # step k starts at k*per up to the pulse step pi, which lasts pw: step k > pi at (k-1)*per + pw
+    starts = [f"{k}*per_p" if k <= pi else f"{k - 1}*per_p+pw_p" for k in range(len(steps))]
+    dk.params.update(per_p=0, pw_p=0, tr_p=0)
+    dk.copy("p", {p: _pwl_at([s_.env[p] for s_ in steps], starts, "tr_p") for p in lg.inputs},
+            {o: load for o in lg.outputs})
+    vdd = dk.vdd
+    out, runs = [], 0
+    with _session(dk.text_deck(), where) as s:
+        for sl in slews:
+            tr = ramp(sl)
+            per = q(tr + SETTLE * f_settle)
+            s.alterparam("per_p", per)
+            s.alterparam("tr_p", q(tr))
+            wide = tr + 2e-9 * f_settle
+
+            def ok(pw, per=per, tr=tr):
+                nonlocal runs
+                s.alterparam("pw_p", q(pw))
+                stop = _stop(((len(steps) - 1) * per + q(pw)) * TQ + 0.1e-9)
+                r = s.run_tran(1e-12, stop, what=f"pulse {pw * 1e12:.0f} ps", max_step=TMAX_CONSTRAINT)
+                runs += 1
+                te = ((len(steps) - 1) * per + q(pw)) * TQ - 1e-12
+                y = float(np.interp(te, r["time"], r[f"p_{obs.lower()}"]))
+                return (y > 0.8 * vdd) if val else (y < 0.2 * vdd)
+            if not ok(wide):
+                raise TosError(where, f"a {wide * 1e9:.3g} ns pulse (slew {sl} ns) does not take effect at {obs}")
+            if ok(tr):
+                out.append(tr * 1e9)
+                continue
+            good, bad = wide, tr
+            while good - bad > BISECT_RES:
+                mid = (good + bad) / 2
+                if ok(mid):
+                    good = mid
+                else:
+                    bad = mid
+            out.append(q(good) * TQ * 1e9)
+    if log:
+        log(f"{lg.cell} {corner}: min pulse width {plan.clock} {'high' if plan.level else 'low'}: {runs} runs")
+    return {"pin": plan.clock, "level": plan.level, "values": out, "runs": runs, "observed": obs}
 
 
 # ---------------------------------------------------------------- logic levels of a walk
@@ -1096,11 +1282,15 @@ def walk_levels(cell: str, netlist: Path, corner: str, load: float = 0.005, per:
 
 
 # ================================================================ one cell
-def parts(lg: Logic, n_slews: int) -> list[str]:
+def parts(lg: Logic, n_slews: int, n_vio: int = 3) -> list[str]:
     """Names of the independent parts of a characterization (each one session): one timing
-    part per input slew, the leakage part, one part per setup/hold pair."""
+    part per input slew, the leakage part, and per setup/hold pair, check (setup, hold), data
+    edge (rise, fall) and clock slew (vio index) one constraint part
+    ('constraint:<data>:<clock>:<edge>:<setup|hold>:<rise|fall>:<clock slew index>')."""
     return ([f"timing:{i}" for i in range(n_slews)] + ["leakage"]
-            + [f"{p.name}:{k}" for p in constraint_plans(lg) for k in ("setup", "hold")])
+            + [f"{p.name}:{k}:{e}:{i}" for p in constraint_plans(lg) for k in ("setup", "hold")
+               for e in ("rise", "fall") for i in range(n_vio)]
+            + [p.name for p in pulse_plans(lg)])
 
 
 def run_part(cell: str, netlist: Path, corner: str, part: str, slews: list[float],
@@ -1111,12 +1301,22 @@ def run_part(cell: str, netlist: Path, corner: str, part: str, slews: list[float
         return {"timing": _timing(lg, netlist, corner, slews, loads, int(part.split(":")[1]), log)}
     if part == "leakage":
         return _leakage(lg, netlist, corner, log)
-    plans = {p.name: p for p in constraint_plans(lg)}
-    name, _, kind = part.rpartition(":")
-    if name not in plans or kind not in ("setup", "hold"):
-        raise TosError(f"{cell}/characterize", f"unknown part '{part}' (known: {', '.join(parts(lg, len(slews)))})")
     mid = {o: v[len(v) // 2] for o, v in loads.items()}   # outputs loaded at the middle of their index
-    return {"constraint": _constraint(lg, netlist, corner, plans[name], kind, vio, vio, max(mid.values()), log)}
+    if part.startswith("mpw:"):
+        pp = {p.name: p for p in pulse_plans(lg)}
+        if part not in pp:
+            raise TosError(f"{cell}/characterize", f"unknown part '{part}' (known: {', '.join(pp)})")
+        return {"pulse": _pulse(lg, netlist, corner, pp[part], vio, max(mid.values()), log)}
+    plans = {p.name: p for p in constraint_plans(lg)}
+    f = part.split(":")
+    name = ":".join(f[:4])
+    if (len(f) != 7 or name not in plans or f[4] not in ("setup", "hold") or f[5] not in ("rise", "fall")
+            or not f[6].isdigit() or int(f[6]) >= len(vio)):
+        raise TosError(f"{cell}/characterize",
+                       f"unknown part '{part}' (known: {', '.join(parts(lg, len(slews), len(vio)))})")
+    kind, de, i_c = f[4], 1 if f[5] == "rise" else -1, int(f[6])
+    return {"constraint": _constraint(lg, netlist, corner, plans[name], kind, [vio[i_c]], vio,
+                                      max(mid.values()), log, edges=(de,), i_c=i_c)}
 
 
 def merge(cell: str, corner: str, netlist: Path, source: str, slews, loads, vio, results: list[dict],
@@ -1137,22 +1337,46 @@ def merge(cell: str, corner: str, netlist: Path, source: str, slews, loads, vio,
             "max_capacitance": max_cap, "max_transition": max_transition, "pushout_pct": PUSHOUT * 100,
             "ports": lg.ports, "liberty": lg.liberty,
             "arcs": t["arcs"], "pins": t["pins"], "leakage": leak[0],
-            "constraints": _pairs([r["constraint"] for r in results if "constraint" in r], where),
+            "constraints": _pairs([r["constraint"] for r in results if "constraint" in r], len(vio), where),
+            "min_pulse_width": _pulses([r["pulse"] for r in results if "pulse" in r], lg, where),
             "vectors": timing[0]["vectors"],
-            "runs": sum(r.get("timing", r.get("constraint", r)).get("runs", 0) for r in results)}
+            "runs": sum(r.get("timing", r.get("constraint", r.get("pulse", r))).get("runs", 0) for r in results)}
 
 
-def _pairs(cons: list[dict], where: str) -> list[dict]:
-    """Join the setup and hold parts of each (data, clock, edge)."""
+def _pulses(ps: list[dict], lg: Logic, where: str) -> dict:
+    """{clock pin: {'high': [..], 'low': [..]}} (ns per clock slew); every plan measured once."""
+    out: dict = {}
+    for p in ps:
+        lv = "high" if p["level"] else "low"
+        if lv in out.setdefault(p["pin"], {}):
+            raise TosError(where, f"min pulse width {p['pin']} {lv} measured twice")
+        out[p["pin"]][lv] = p["values"]
+    return out
+
+
+def _pairs(cons: list[dict], n_vio: int, where: str) -> list[dict]:
+    """Join the constraint parts of each (data, clock, edge) into full setup and hold tables
+    (rows: clock slew, columns: data slew); a missing or twice-measured row is an error."""
     out: dict = {}
     for c in cons:
         e = out.setdefault((c["pin"], c["related"], c["edge"]),
-                           {"pin": c["pin"], "related": c["related"], "edge": c["edge"], "runs": 0})
+                           {"pin": c["pin"], "related": c["related"], "edge": c["edge"], "runs": 0,
+                            "rows": {}})
         e["runs"] += c["runs"]
-        e.update({k: v for k, v in c.items() if k in ("setup", "hold")})
+        for kind in ("setup", "hold"):
+            for nm, rows in c.get(kind, {}).items():
+                for i, row in rows.items():
+                    key = (kind, nm, int(i))
+                    if key in e["rows"]:
+                        raise TosError(where, f"{e['pin']} vs {e['related']}: {kind} {nm} row {i} measured twice")
+                    e["rows"][key] = row
     for e in out.values():
-        if "setup" not in e or "hold" not in e:
-            raise TosError(where, f"{e['pin']} vs {e['related']}: setup or hold part missing")
+        rows = e.pop("rows")
+        for kind in ("setup", "hold"):
+            missing = [f"{nm} {i}" for nm in ("rise", "fall") for i in range(n_vio) if (kind, nm, i) not in rows]
+            if missing:
+                raise TosError(where, f"{e['pin']} vs {e['related']}: {kind} rows missing: {', '.join(missing)}")
+            e[kind] = {nm: [rows[(kind, nm, i)] for i in range(n_vio)] for nm in ("rise", "fall")}
     return list(out.values())
 
 
@@ -1161,7 +1385,8 @@ def characterize(cell: str, netlist: Path, corner: str, slews: list[float], load
                  constraints: bool = True) -> dict:
     """Every part in this process, one after the other (libflow spreads parts over cores)."""
     lg = load_logic(cell)
-    names = [p for p in parts(lg, len(slews)) if constraints or not p.startswith("constraint")]
+    names = [p for p in parts(lg, len(slews), len(vio))
+             if constraints or not p.startswith(("constraint", "mpw"))]
     res = [run_part(cell, netlist, corner, p, slews, loads, vio, log) for p in names]
     return merge(cell, corner, netlist, source, slews, loads, vio, res, area, width,
                  max_cap or {o: max(v) for o, v in loads.items()})

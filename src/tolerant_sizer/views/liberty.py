@@ -7,13 +7,12 @@ groups (text) and the header values that must match (thresholds, units).
 """
 from __future__ import annotations
 
-import os
 import re
-import tempfile
 from pathlib import Path
 
 import numpy as np
 
+from ..atomic import write_text_atomic
 from ..errors import TosError
 
 PG_PINS = (("VGND", "primary_ground", "VNB", None), ("VNB", "pwell", None, "device_layer"),
@@ -104,6 +103,15 @@ def cell_text(r: dict) -> str:
                     lines += [f'{I3}related_pin : "{c["related"]}";',
                               f'{I3}timing_type : "{kind}_{c["edge"]}";',
                               f"{I3}violation_delay_degrade_pct : {_n(r['pushout_pct'])};", f"{I2}}}"]
+            mpw = r.get("min_pulse_width", {}).get(p)
+            if mpw:
+                lines.append(f"{I2}timing () {{")
+                if "low" in mpw:
+                    lines += _table("fall_constraint", "constraint_3_0_1", vio, None, mpw["low"], I3)
+                lines.append(f'{I3}related_pin : "{p}";')
+                if "high" in mpw:
+                    lines += _table("rise_constraint", "constraint_3_0_1", vio, None, mpw["high"], I3)
+                lines += [f'{I3}timing_type : "min_pulse_width";', f"{I2}}}"]
         else:
             lines.append(f'{I2}direction : "output";')
             fn = r["liberty"].get("functions", {}).get(p)
@@ -193,18 +201,7 @@ def write_liberty(records: list[dict], corner: dict, kit: dict, out: Path, notes
     """Write the library atomically; returns `out`."""
     if not records:
         raise TosError(str(out), "no cells to write")
-    text = liberty_text(records, corner, kit, list(notes))
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=out.name + ".", suffix=".tmp")
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, out)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
-    return out
+    return write_text_atomic(Path(out), liberty_text(records, corner, kit, list(notes)))
 
 
 # ---------------------------------------------------------------- reader
