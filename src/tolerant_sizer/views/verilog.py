@@ -10,11 +10,10 @@ point (SPEC_SLEW, SPEC_LOAD indices; see the file header). Never runs a tool.
 """
 from __future__ import annotations
 
-import os
-import tempfile
 from itertools import product
 from pathlib import Path
 
+from ..atomic import write_text_atomic
 from ..errors import TosError
 from ..sim.characterize import Logic, _ev, expr_text, load_logic, names_in
 from .liberty import read_liberty
@@ -160,14 +159,4 @@ def write_verilog(cells: list[str], tt_liberty: Path, out: Path) -> Path:
            "// `define USE_POWER_PINS for VPWR/VGND/VPB/VNB ports; `define FUNCTIONAL for no specify.",
            "// C-elements and latches are UDPs computed from the cell's logic model (x-exact).", ""]
     text = "\n".join(hdr) + "\n".join(module_text(c, lib) for c in cells)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=out.name + ".", suffix=".tmp")
-    try:
-        with os.fdopen(fd, "w") as f:
-            f.write(text)
-        os.replace(tmp, out)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
-    return out
+    return write_text_atomic(Path(out), text)
