@@ -1,5 +1,6 @@
 # tolerant-sizer: BISER error-correcting flip-flop cells for sky130_fd_sc_hd.
-# `make` builds everything (venv, layout sources, GDS, LEF, sign-off report); `make test` runs the tests.
+# `make` builds everything (venv, layout sources, GDS, LEF, sign-off report, Liberty at tt and ss,
+# Verilog, datasheets); `make test` runs the tests.
 
 # ---------------------------------------------------------------- facts
 PYTHON_SYS   = python3
@@ -10,19 +11,27 @@ BUILD        = build
 LIBRARY      = library
 CELLS        = $(notdir $(patsubst %/placement.yaml,%,$(wildcard cells/*/placement.yaml)))
 SRC          = $(shell find src tech -name '*.py' -o -name '*.yaml' -o -name '*.tcl')
+LIB_CORNERS  = tt ss                  # the corners the library ships (tech/corners.yaml names them)
+LIB_FILES    = $(LIBRARY)/liberty/tos__tt_025C_1v80.lib $(LIBRARY)/liberty/tos__ss_100C_1v60.lib
+VERILOG      = $(LIBRARY)/verilog/tos.v
+DATASHEETS   = $(CELLS:%=$(LIBRARY)/datasheets/%.pdf)
+# what the Liberty depends on: cells, layouts, corners, the simulation and the writer
+LIB_DEPS     = $(wildcard cells/*/cell.yaml cells/*/*.cdl cells/*/placement.yaml $(LIBRARY)/layout/*.py) \
+               tech/corners.yaml $(wildcard src/tolerant_sizer/sim/*.py) src/tolerant_sizer/libflow.py \
+               src/tolerant_sizer/views/liberty.py
 
 # ---------------------------------------------------------------- user knobs
 CELL   ?=             # one cell (make signoff CELL=tos_maj3_1); empty: every cell
-CORNER ?= tt          # characterization corner (tt ss ff sf fs, see tech/corners.yaml)
+CORNER ?= tt          # corner of `make lib CORNER=..` (tt ss ff sf fs, see tech/corners.yaml)
 JOBS   ?= $(shell nproc)
 # pytest workers: the tests are tool runs (Magic, netgen, ngspice, OpenROAD), one core each
 TEST_JOBS ?= $(JOBS)
 
 CELL_ARGS = $(if $(strip $(CELL)),--cell $(strip $(CELL)))
 
-.PHONY: all venv layout gds lef signoff test faults harden clean distclean help
+.PHONY: all venv layout gds lef signoff lib libs verilog datasheets bench-lib test faults harden clean distclean help
 
-all: signoff ## venv, layout sources, GDS, LEF and the sign-off report
+all: signoff libs verilog datasheets ## venv, layout sources, GDS, LEF, sign-off report, Liberty (tt, ss), Verilog, datasheets
 
 help:
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/'
@@ -45,6 +54,34 @@ gds: $(STAMP) ## build/gds/<cell>.gds from the committed layout source
 
 lef: gds ## build/lef/<cell>.lef and library/lef/tos.lef
 	$(PY) -m tolerant_sizer lef $(CELL_ARGS) -j $(JOBS)
+
+# ---------------------------------------------------------------- library views: Liberty, Verilog, datasheets
+# `make lib` characterizes at LIB_CORNERS, or at CORNER when it is given (make lib CORNER=ff)
+LIB_AT = $(if $(filter command line environment,$(origin CORNER)),$(strip $(CORNER)),$(LIB_CORNERS))
+
+lib: $(STAMP) ## Liberty from ngspice on the extracted R+C netlists -> library/liberty/tos__<corner>.lib (tt and ss; CORNER=ff for one)
+	$(PY) -m tolerant_sizer.libflow lib $(addprefix --corner ,$(LIB_AT)) -j $(JOBS)
+
+# one run for both shipped corners: one process pool packs the cores better than two runs
+$(LIB_FILES) &: $(LIB_DEPS) | $(STAMP)
+	$(PY) -m tolerant_sizer.libflow lib $(addprefix --corner ,$(LIB_CORNERS)) -j $(JOBS)
+
+libs: $(LIB_FILES) ## the shipped Liberty files, only when a cell, layout or the characterization changed
+
+$(VERILOG): $(LIB_FILES) $(wildcard cells/*/cell.yaml) src/tolerant_sizer/views/verilog.py
+	$(PY) -m tolerant_sizer.libflow verilog
+
+verilog: $(VERILOG) ## library/verilog/tos.v: models (USE_POWER_PINS variant), specify from the tt Liberty
+
+# every page from one process (matplotlib and klayout load once)
+$(DATASHEETS) &: $(LIB_FILES) $(wildcard $(LIBRARY)/layout/*.py $(LIBRARY)/reports/hardening.md) \
+                 src/tolerant_sizer/views/datasheet.py
+	$(PY) -m tolerant_sizer.libflow datasheets
+
+datasheets: $(DATASHEETS) ## library/datasheets/<cell>.pdf, one page per cell (tt and ss)
+
+bench-lib: $(STAMP) ## wall time and ngspice sessions of a full tt + ss characterization -> library/reports/bench_lib.md
+	$(PY) -m tolerant_sizer.libflow --bench -j $(JOBS)
 
 # ---------------------------------------------------------------- sign-off
 signoff: layout lef ## DRC, LVS, pin access (ours + OpenROAD), abutment, extracted function -> library/reports/signoff.md
