@@ -266,6 +266,10 @@ class ModeResult:
     failures: list[str] = field(default_factory=list)
     transitions: dict[str, int] = field(default_factory=dict)  # economy: net -> transitions
     excursion: dict[str, float] = field(default_factory=dict)  # economy: net -> max |dV| (V)
+    # what the bench applied and saw, for replaying it elsewhere (the Verilog view's test):
+    # events {node: [(t, level)]}, instances [{port: node}], end time, and per check
+    # (node, shown, expected, t0, t1, label, level seen in SPICE: 1, 0 or None)
+    trace: dict = field(default_factory=dict)
 
     @property
     def ok(self) -> bool:
@@ -349,6 +353,7 @@ class _Bench:
             res = s.run_tran(PRINT_STEP, stop, what=f"{self.sd.cell} {self.bench}", max_step=MAX_STEP)
         tt = res["time"]
         vdd = self.vdd
+        seen = []
         for n, shown, want, t0, t1, label in self.checks:
             w = res.get(n.lower())
             if w is None:
@@ -356,6 +361,8 @@ class _Bench:
             m = (tt > t0) & (tt < t1)
             y = np.concatenate([w[m], np.interp([t0, t1], tt, w)])
             ty = np.concatenate([tt[m], [t0, t1]])
+            seen.append((n, shown, want, t0, t1, label,
+                         1 if y.min() > HIGH * vdd else 0 if y.max() < LOW * vdd else None))
             res_out.checks += 1
             if want == 1 and y.min() <= HIGH * vdd:
                 i = int(np.argmin(y))
@@ -367,6 +374,8 @@ class _Bench:
                 res_out.failures.append(
                     f"{self.sd.cell} {self.corner} {self.bench}, {label}: {shown} expected 0 "
                     f"(< {LOW * vdd:.3g} V), seen {y[i]:.3f} V at {ty[i] * 1e9:.3f} ns")
+        res_out.trace = {"events": {n: list(ev) for n, ev in self.src.items()},
+                         "instances": [dict(c) for c in self.inst], "t_end": self.t, "checks": seen}
         return res
 
 
