@@ -1382,11 +1382,13 @@ def _pairs(cons: list[dict], n_vio: int, where: str) -> list[dict]:
 
 def characterize(cell: str, netlist: Path, corner: str, slews: list[float], loads: dict[str, list[float]],
                  vio: list[float], source: str = "", area=None, width=None, max_cap=None, log=None,
-                 constraints: bool = True) -> dict:
-    """Every part in this process, one after the other (libflow spreads parts over cores)."""
+                 constraints: bool = True, select=None) -> dict:
+    """Every part in this process, one after the other (libflow spreads parts over cores).
+    constraints=False skips setup/hold and min_pulse_width; select(part name) -> bool keeps only
+    some constraint/pulse parts (reduced tables in tests)."""
     lg = load_logic(cell)
     names = [p for p in parts(lg, len(slews), len(vio))
-             if constraints or not p.startswith(("constraint", "mpw"))]
+             if not p.startswith(("constraint", "mpw")) or (constraints and (select is None or select(p)))]
     res = [run_part(cell, netlist, corner, p, slews, loads, vio, log) for p in names]
     return merge(cell, corner, netlist, source, slews, loads, vio, res, area, width,
                  max_cap or {o: max(v) for o, v in loads.items()})

@@ -8,6 +8,7 @@ are at one point of each table (verilog.spec_value: the point of the Verilog vie
 from __future__ import annotations
 
 import os
+import re
 import tempfile
 from pathlib import Path
 
@@ -19,7 +20,9 @@ from ..sim.characterize import expr_text, load_logic
 from .liberty import read_liberty
 from .verilog import spec_value
 
-NOT_MEASURED = ("Sizing trajectory: not yet measured", "Charge injection (critical charge): not yet measured")
+ACTIVITY = 0.25          # output transitions per clock cycle of the energy figure
+HARDENING = ROOT / "library" / "reports" / "hardening.md"
+SIZING = ROOT / "library" / "reports" / "sizing"
 # name, colour, dither (0 solid, 1 hollow, 5 hatched), frame width
 STYLE = (("nwell", 0xe8eeff, 0, 1), ("diff", 0x6ec06e, 0, 1), ("tap", 0x2f7a2f, 0, 1),
          ("poly", 0xd84040, 0, 1), ("li1", 0x6a6aff, 5, 1), ("licon1", 0x101010, 0, 1),
@@ -84,6 +87,8 @@ def _arcs(lib, cell: str) -> list[dict]:
     for pin in c.find("pin"):
         for t in pin.find("timing"):
             typ = t.attrs["timing_type"]
+            if typ == "min_pulse_width":
+                continue   # _mpw
             e = {"pin": pin.args[0], "related": t.attrs["related_pin"], "type": typ}
             if typ.startswith(("setup", "hold")):
                 n = len(t.index("rise_constraint", 1)) // 2
@@ -112,6 +117,65 @@ def _energy(lib, cell: str, vdd: float) -> list[tuple[str, float]]:
             rp, _, load = spec_value(ip, "rise_power")
             e = rp + spec_value(ip, "fall_power")[0] + load * vdd * vdd
             out.append((f"{ip.attrs['related_pin']}->{pin.args[0]}", e))
+    return out
+
+
+def _clock_pin_energy(lib, cell: str, clock: str) -> float | None:
+    """Energy (pJ) of one rise and one fall of `clock` with no output change (input pin power,
+    at the table's slew point)."""
+    pg = lib.one("cell", cell).find("pin", clock)
+    if not pg:
+        return None
+    ips = [ip for ip in pg[0].find("internal_power") if ip.find("rise_power") and ip.find("fall_power")]
+    if not ips:
+        return None
+    v = [float(ips[0].table(f"{nm}_power").ravel()[min(2, ips[0].table(f"{nm}_power").size - 1)])
+         for nm in ("rise", "fall")]
+    return sum(v)
+
+
+def cycle_energy(lib, cell: str, lg, vdd: float) -> tuple[float, str] | None:
+    """Energy per clock cycle (pJ) at output activity ACTIVITY and how it was formed:
+    gates: ACTIVITY x the mean over arcs of (E_rise + E_fall) / 2; clocked cells: the clock's own
+    rise + fall (input pin power) plus ACTIVITY x (E_rise + E_fall) / 2 of its clock -> output arc."""
+    en = _energy(lib, cell, vdd)
+    if not en:
+        return None
+    clocks = [c for c in lg.clocks if any(n.startswith(f"{c}->") for n, _ in en)]
+    if not clocks:
+        e = ACTIVITY * sum(x for _, x in en) / len(en) / 2
+        return e, f"{ACTIVITY} x mean over {len(en)} arcs of (E_rise + E_fall) / 2"
+    c = clocks[0]
+    arc = [x for n, x in en if n.startswith(f"{c}->")]
+    clk = _clock_pin_energy(lib, cell, c)
+    if clk is None:
+        return None
+    return clk + ACTIVITY * arc[0] / 2, f"{c} rise + fall ({clk * 1e3:.1f} fJ) + {ACTIVITY} x (E_rise + E_fall) / 2 of {c}->output"
+
+
+def hardening_lines(cell: str, path: Path = HARDENING) -> list[str] | None:
+    """The charge-injection summary of `cell` from `make harden`'s report (None: not in it)."""
+    if not Path(path).is_file():
+        return None
+    got = []
+    for ln in Path(path).read_text().splitlines():
+        m = re.match(rf"- \*\*{re.escape(cell)} (\w+)\*\*: (.*)", ln)
+        if m:
+            got.append(f"{m.group(1)}: {m.group(2)}")
+    return got or None
+
+
+def _mpw(lib, cell: str) -> list[str]:
+    """'pin high/low' min pulse widths at the middle of the constraint table (ns)."""
+    out = []
+    for pin in lib.one("cell", cell).find("pin"):
+        for t in pin.find("timing"):
+            if t.attrs.get("timing_type") != "min_pulse_width":
+                continue
+            for nm, lv in (("rise_constraint", "high"), ("fall_constraint", "low")):
+                if t.find(nm):
+                    v = t.table(nm).ravel()
+                    out.append((f"{pin.args[0]} {lv}", float(v[len(v) // 2])))
     return out
 
 
@@ -156,10 +220,10 @@ def _page(cell, libs, gds, out, desc, lg, corners, vdd, plt) -> Path:
         with tempfile.TemporaryDirectory() as td:
             png = render_layout(gds, cell, Path(td) / f"{cell}.png")
             img = plt.imread(str(png))
-        ax = fig.add_axes([0.06, 0.72, 0.88, 0.19])
+        ax = fig.add_axes([0.06, 0.72, 0.88, 0.18])
         ax.imshow(img)
         ax.set_axis_off()
-        ax.set_title("layout (nwell, diff, tap, poly, licon, li1, mcon, met1 outlines)", fontsize=7)
+        ax.set_title("layout (nwell, diff, tap, poly, licon, li1, mcon, met1 outlines)", fontsize=7, pad=2)
     else:
         fig.text(0.06, y, "No layout yet: no width, area or picture (timing from the CDL netlist).", fontsize=9,
                  color="darkred")
@@ -224,18 +288,33 @@ def _page(cell, libs, gds, out, desc, lg, corners, vdd, plt) -> Path:
         y0 -= 0.015 * (len(rows) + 2) + 0.03
     # leakage and energy
     lines = []
+    mp = {k: dict(_mpw(libs[k], cell)) for k in corners}
+    if mp[corners[0]]:
+        lines.append("min pulse width (clock slew at the table middle, ps): "
+                     + "; ".join(f"{n} " + " / ".join(f"{k} {mp[k].get(n, float('nan')) * 1e3:.0f}" for k in corners)
+                                 for n in mp[corners[0]]))
     for k in corners:
         c = libs[k].one("cell", cell)
         vals = [float(g.attrs["value"]) for g in c.find("leakage_power")]
         lines.append(f"leakage {k}: mean {float(c.attrs['cell_leakage_power']) * 1e3:.2f} pW "
                      f"(states {min(vals) * 1e3:.2f} to {max(vals) * 1e3:.2f} pW)")
     for k in corners:
-        en = _energy(libs[k], cell, vdd[k])
-        if en:
-            lines.append(f"energy per output cycle {k} (at the delay-table point, from VPWR): "
-                         + ", ".join(f"{n} {e * 1e3:.1f} fJ" for n, e in en))
-    lines += list(NOT_MEASURED)
-    fig.text(0.06, max(y0, 0.04), "\n".join(lines), fontsize=7.5, va="top")
+        ce = cycle_energy(libs[k], cell, lg, vdd[k])
+        if ce:
+            lines.append(f"energy per cycle {k} at activity {ACTIVITY}: {ce[0] * 1e3:.2f} fJ ({ce[1]})")
+    csv = SIZING / f"{cell}.csv"
+    traj = csv.is_file()
+    if not traj:
+        lines.append("Sizing trajectory: not yet measured (no library/reports/sizing/" + cell + ".csv)")
+    if lg.kind in ("sff", "ecff"):
+        hl = hardening_lines(cell)
+        lines += ([f"Charge injection ({HARDENING.name}): " + s_ for s_ in hl] if hl
+                  else ["Charge injection (critical charge): not yet measured for " + cell])
+    import textwrap
+    lines = [w for ln in lines for w in textwrap.wrap(ln, 150, subsequent_indent="    ")]
+    fig.text(0.06, max(y0, 0.20 if traj else 0.04), "\n".join(lines), fontsize=7, va="top")
+    if traj:
+        _trajectory(fig, csv)
     fig.text(0.06, 0.015, "Measured by tolerant_sizer (ngspice on "
              + ("the extracted R+C netlist" if gds is not None else "the CDL netlist")
              + "); corners: " + ", ".join(f"{k} {libs[k].args[0]}" for k in corners), fontsize=6)
@@ -251,6 +330,29 @@ def _page(cell, libs, gds, out, desc, lg, corners, vdd, plt) -> Path:
     finally:
         plt.close(fig)
     return out
+
+
+def _trajectory(fig, csv_path: Path) -> None:
+    """The sizer's run: delay (and target) and energy against the step, from its CSV."""
+    import csv
+    rows = list(csv.DictReader(Path(csv_path).open()))
+    n = [int(r["step"]) for r in rows if r["delay_ps"]]
+    d = [float(r["delay_ps"]) for r in rows if r["delay_ps"]]
+    e = [float(r["energy_fJ"]) for r in rows if r["delay_ps"]]
+    ax = fig.add_axes([0.09, 0.05, 0.36, 0.11])
+    ax.plot(n, d, "o-", ms=2)
+    tg = [float(r["target_ps"]) for r in rows if r.get("target_ps")]
+    if tg:
+        ax.axhline(tg[0], color="r", ls="--", lw=1)
+    ax.set_xlabel("sizing step", fontsize=7)
+    ax.set_ylabel("delay (ps)", fontsize=7)
+    ax.tick_params(labelsize=6)
+    ax2 = fig.add_axes([0.56, 0.05, 0.36, 0.11])
+    ax2.plot(n, e, "s-", ms=2, color="tab:green")
+    ax2.set_xlabel("sizing step", fontsize=7)
+    ax2.set_ylabel("energy (fJ)", fontsize=7)
+    ax2.tick_params(labelsize=6)
+    fig.text(0.06, 0.175, f"sizing trajectory ({Path(csv_path).name})", fontsize=8)
 
 
 def pdf_pages(path: Path) -> int:

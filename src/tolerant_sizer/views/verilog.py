@@ -114,7 +114,8 @@ def _spec_lines(cell: str, lib) -> list[str]:
     return out
 
 
-def module_text(cell: str, lib) -> str:
+def module_text(cell: str, lib=None) -> str:
+    """The module (and its UDPs) of `cell`; specify from `lib` (a parsed Liberty), none if None."""
     lg = load_logic(cell)
     sig = sorted(p for p, d in lg.ports.items() if d in ("input", "output"))
     outs = [p for p in sig if lg.ports[p] == "output"]
@@ -139,6 +140,10 @@ def module_text(cell: str, lib) -> str:
     decl += [f"    wire st_{s};" for s in lg.states] + [f"    wire {o}_int;" for o in outs]
     decl += ["    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);"]
     tail = [f"    assign {o} = pwrgood ? {o}_int : 1'bx;" for o in outs]
+    if lib is None:   # a cell not characterized yet: functional model only
+        tail += ["    // no Liberty for this cell yet: no specify block", "endmodule",
+                 "`endcelldefine", "`default_nettype wire", f"`endif // {tag}_V", ""]
+        return "\n".join(head + decl + body + tail)
     spec = _spec_lines(cell, lib)
     tail += ["`ifndef FUNCTIONAL", "    specify", *spec, "    endspecify", "`endif", "endmodule",
              "`endcelldefine", "`default_nettype wire", f"`endif // {tag}_V", ""]
