@@ -181,6 +181,17 @@ def lib_cells() -> list[str]:
     return flow.cells()
 
 
+def record_key(cell: str, corner: str, net: dict, kit: dict, slews, loads, vio) -> str:
+    """Digest of everything a (cell, corner) record is measured from."""
+    h = hashlib.sha1()
+    sim = sorted((Path(C.__file__).parent).glob("*.py"))
+    for p in [Path(net["netlist"]), flow.CELLS_DIR / cell / "cell.yaml", *sim, tech.ROOT / "tech" / "corners.yaml"]:
+        h.update(p.read_bytes())
+    h.update(json.dumps([corner, net["area"], net["width"], net["source"], kit["key"], slews, loads, vio],
+                        sort_keys=True).encode())
+    return h.hexdigest()[:16]
+
+
 # ---------------------------------------------------------------- parallel characterization
 def _worker_init():
     # libngspice is built with OpenMP: one thread per worker, the pool already fills the cores
@@ -197,10 +208,15 @@ def _task(args):
 
 def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int = 0,
                   slews: list[float] | None = None, n_loads: int = N_LOADS,
-                  vio: list[float] | None = None, out_dir: Path = LIB_DIR) -> dict:
+                  vio: list[float] | None = None, out_dir: Path = LIB_DIR, reuse: bool = True) -> dict:
     """Characterize `cells` at `corners` and write one Liberty per corner. Returns statistics
-    (wall time, sessions, per-part times, paths)."""
+    (wall time, sessions, per-part times, paths).
+
+    reuse: a (cell, corner) whose record in build/lib/<corner>/<cell>.json was measured from the
+    same inputs (record_key: netlist, cell definition, simulation code, kit facts, indices) is
+    taken as it is; the benchmark passes reuse=False."""
     t_start = time.monotonic()
+    load0 = os.getloadavg()[0]
     kit = kit_facts()
     check_conventions(kit)
     cells = cells or lib_cells()
@@ -223,8 +239,18 @@ def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int 
             setup[cell] = (lg, mc, refs, loads, C.parts(lg, len(slews), len(vio)))
             print(f"[lib] {cell}: {nets[cell]['source']}; max_capacitance "
                   + ", ".join(f"{o} {mc[o]:.4g} pF ({len(refs[o])} kit pins alike)" for o in mc), flush=True)
+        keys = {(cell, corner): record_key(cell, corner, nets[cell], kit, slews, setup[cell][3], vio)
+                for corner in corners for cell in cells}
+        kept = {}
+        for (cell, corner), key in keys.items():
+            f = WORK / corner / f"{cell}.json"
+            if reuse and f.is_file():
+                rec = json.loads(f.read_text())
+                if rec.get("key") == key:
+                    kept[(cell, corner)] = rec
+                    print(f"[lib] {corner} {cell}: inputs unchanged, record {f} kept", flush=True)
         tasks = [(cell, corner, part, nets[cell]["netlist"], slews, setup[cell][3], vio)
-                 for corner in corners for cell in cells for part in setup[cell][4]]
+                 for corner in corners for cell in cells for part in setup[cell][4] if (cell, corner) not in kept]
         # longest first: constraint parts of the biggest cells
         tasks.sort(key=lambda t: (not t[2].startswith(("constraint", "mpw")), -len(setup[t[0]][0].states),
                                   t[2] == "leakage", t[0]))
@@ -242,11 +268,15 @@ def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int 
     for corner in corners:
         recs = []
         for cell in cells:
+            if (cell, corner) in kept:
+                recs.append(kept[(cell, corner)])
+                continue
             lg, mc, refs, loads, _ = setup[cell]
             n = nets[cell]
             rec = C.merge(cell, corner, Path(n["netlist"]), n["source"], slews, loads, vio,
                           results[(cell, corner)], n["area"], n["width"], mc, kit["default_max_transition"])
             rec["max_cap_refs"] = refs
+            rec["key"] = keys[(cell, corner)]
             recs.append(rec)
             _write_atomic(WORK / corner / f"{cell}.json", json.dumps(rec, indent=1))
         from .views.liberty import write_liberty
@@ -255,7 +285,8 @@ def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int 
         paths[corner] = write_liberty(recs, {**tech.CORNERS[corner], "name": corner}, kit, out, notes)
         print(f"[lib] {corner}: {paths[corner]}", flush=True)
     return {"wall": time.monotonic() - t_start, "sessions": sessions, "times": sorted(times, reverse=True),
-            "paths": paths, "jobs": jobs, "cells": cells, "corners": corners}
+            "paths": paths, "jobs": jobs, "cells": cells, "corners": corners, "cores": os.cpu_count(),
+            "load": (load0, os.getloadavg()[0]), "tasks": len(tasks), "kept": sorted(kept)}
 
 
 # ---------------------------------------------------------------- other views
@@ -288,7 +319,8 @@ def bench_report(st: dict, out: Path = REPORTS / "bench_lib.md") -> Path:
              "| what | value |", "|---|---|",
              f"| cells | {len(st['cells'])} ({', '.join(st['cells'])}) |",
              f"| corners | {', '.join(st['corners'])} |",
-             f"| worker processes | {st['jobs']} |",
+             f"| worker processes | {st['jobs']} (machine: {st['cores']} cores, 1-min load average "
+             f"{st['load'][0]:.1f} at the start, {st['load'][1]:.1f} at the end; other work shares them) |",
              f"| wall time | {st['wall']:.1f} s |",
              f"| ngspice sessions started | {st['sessions']} |",
              f"| parts (one session each) | {len(st['times'])} |",
@@ -311,8 +343,8 @@ def main(argv=None) -> int:
         # the committed library covers every cell; a partial run writes into build/
         out_dir = LIB_DIR if not a.cell else WORK / "partial"
         if a.bench:
-            st = build_liberty(["tt", "ss"], a.cell, a.j, out_dir=out_dir)
-            print(f"[bench] report: {bench_report(st, REPORTS / 'bench_lib.md' if not a.cell else WORK / 'bench_lib.md')}")
+            st = build_liberty(["tt", "ss"], a.cell, a.j, out_dir=out_dir, reuse=False)
+            print(f"[bench] report: {bench_report(st)}")   # it names the cells measured
         elif a.step == "lib":
             build_liberty(a.corner or ["tt", "ss"], a.cell, a.j, out_dir=out_dir)
         elif a.step == "verilog":

@@ -3,9 +3,13 @@ seen by a user: a functional model, power pins under `ifdef USE_POWER_PINS` (the
 unless VPWR is 1 and VGND is 0), and a specify block unless `FUNCTIONAL` is defined.
 
 The logic comes from the cell's logic model (sim/characterize.Logic, read from cell.yaml): every
-state element (C-element, latch) becomes a user-defined primitive whose table is computed
-exactly from the model, including x inputs (an entry is x unless every resolution of the x's
-gives the same value). Path delays and setup/hold limits come from the tt Liberty at one table
+state element (C-element, latch) becomes a table (a case over its inputs and its present value)
+computed exactly from the model, including x inputs (an entry is x unless every resolution of
+the x's gives the same value). The table is evaluated in an always block after `#0`, once every
+input change of the time step has arrived: inputs that switch together (as the SPICE benches
+switch them) are seen together. A UDP would not do: Icarus hands a UDP its inputs one at a time,
+so a C-element whose inputs swap (01 -> 10) passed through 11 and switched, where the circuit
+holds. Path delays and setup/hold limits come from the tt Liberty at one table
 point (SPEC_SLEW, SPEC_LOAD indices; see the file header). Never runs a tool.
 """
 from __future__ import annotations
@@ -34,9 +38,9 @@ def _v(x):
     return "x" if x is None else str(x)
 
 
-def _udp(lg: Logic, name: str, state: str) -> tuple[str, list[str]]:
-    """A sequential UDP for state element `state`: inputs are the names its enables and data
-    read (pins and other state elements)."""
+def _table(lg: Logic, state: str) -> tuple[list[str], list[tuple[tuple, object, object]]]:
+    """The state element's inputs (the names its enables and data read: pins and other state
+    elements) and its rows (input values, present value, next value; None is x)."""
     pairs = lg.states[state]
     ins = sorted(set().union(*(names_in(e) | names_in(d) for e, d in pairs)) - {state},
                  key=lambda n: (n not in lg.inputs, n))
@@ -50,13 +54,24 @@ def _udp(lg: Logic, name: str, state: str) -> tuple[str, list[str]]:
                 c = cur if cur is not None else next(it)
                 outs.add(_next(pairs, env, state, c))
             nxt = outs.pop() if len(outs) == 1 else None
-            rows.append(f"        {' '.join(_v(v) for v in vals)} : {_v(cur)} : "
-                        f"{'-' if nxt == cur and cur is not None else _v(nxt)};")
-    text = [f"primitive {name} ({state}_q, {', '.join(ins)});",
-            f"    output {state}_q;", f"    reg {state}_q;"]
-    text += [f"    input {n};" for n in ins]
-    text += ["    table", f"    // {' '.join(ins)} : {state} : {state}+", *rows, "    endtable", "endprimitive"]
-    return "\n".join(text), ins
+            rows.append((vals, cur, nxt))
+    return ins, rows
+
+
+def _state_block(lg: Logic, state: str) -> list[str]:
+    """reg st_<state> and the always block that updates it from its table (see the module doc)."""
+    ins, rows = _table(lg, state)
+    sig = [f"st_{a}" if a in lg.states else a for a in ins]
+    n = len(ins) + 1
+    out = [f"    // {state}: " + "; ".join(f"{expr_text(d)} while {expr_text(e)}" for e, d in lg.states[state]),
+           f"    always @({' or '.join(sig)}) begin", "        #0;",
+           f"        case ({{{', '.join(sig + [f'st_{state}'])}}})"]
+    for vals, cur, nxt in rows:
+        if nxt == cur and cur is not None:
+            continue   # holds: the default below keeps the value
+        out.append(f"            {n}'b{''.join(_v(v) for v in vals)}{_v(cur)}: st_{state} = 1'b{_v(nxt)};")
+    out += ["            default: ;", "        endcase", "    end"]
+    return out
 
 
 def _next(pairs, env, state, cur):
@@ -115,29 +130,25 @@ def _spec_lines(cell: str, lib) -> list[str]:
 
 
 def module_text(cell: str, lib=None) -> str:
-    """The module (and its UDPs) of `cell`; specify from `lib` (a parsed Liberty), none if None."""
+    """The module of `cell`; specify from `lib` (a parsed Liberty), none if None."""
     lg = load_logic(cell)
     sig = sorted(p for p, d in lg.ports.items() if d in ("input", "output"))
     outs = [p for p in sig if lg.ports[p] == "output"]
     ins = [p for p in sig if lg.ports[p] == "input"]
     tag = cell.upper()
-    udps, body = [], []
+    body = []
     for s in lg.states:
-        name = f"{cell}__udp_{s.lower()}"
-        text, args = _udp(lg, name, s)
-        udps.append(text)
-        args = [f"st_{a}" if a in lg.states else a for a in args]
-        body.append(f"    {name} u_{s.lower()} (st_{s}, {', '.join(args)});")
+        body += _state_block(lg, s)
     for o in outs:
         body.append(f"    assign {o}_int = {_vexpr(lg.outexpr[o], lg.states)};")
     head = [f"`ifndef {tag}_V", f"`define {tag}_V", "`timescale 1ns / 1ps", "`default_nettype none",
-            *udps, "`celldefine", f"module {cell} ("]
+            "`celldefine", f"module {cell} ("]
     head.append("    " + ", ".join(outs + ins))
     head += ["`ifdef USE_POWER_PINS", "    , VPWR, VGND, VPB, VNB", "`endif", ");"]
     decl = [f"    output {o};" for o in outs] + [f"    input  {i};" for i in ins]
     decl += ["`ifdef USE_POWER_PINS", *[f"    input  {n};" for n, _ in SUPPLIES], "`else",
              *[f"    {k} {n};" for n, k in SUPPLIES], "`endif"]
-    decl += [f"    wire st_{s};" for s in lg.states] + [f"    wire {o}_int;" for o in outs]
+    decl += [f"    reg st_{s} = 1'bx;" for s in lg.states] + [f"    wire {o}_int;" for o in outs]
     decl += ["    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);"]
     tail = [f"    assign {o} = pwrgood ? {o}_int : 1'bx;" for o in outs]
     if lib is None:   # a cell not characterized yet: functional model only
@@ -162,6 +173,7 @@ def write_verilog(cells: list[str], tt_liberty: Path, out: Path) -> Path:
            f"// {Path(tt_liberty).name}: path delays at input slew index {SPEC_SLEW} and load index {SPEC_LOAD} of",
            "// each cell's tables (rise, fall); setup/hold at the middle of the vio_3_3_1 tables.",
            "// `define USE_POWER_PINS for VPWR/VGND/VPB/VNB ports; `define FUNCTIONAL for no specify.",
-           "// C-elements and latches are UDPs computed from the cell's logic model (x-exact).", ""]
+           "// C-elements and latches are tables computed from the cell's logic model (x-exact),",
+           "// evaluated after #0 so that inputs switching together are seen together.", ""]
     text = "\n".join(hdr) + "\n".join(module_text(c, lib) for c in cells)
     return write_text_atomic(Path(out), text)
