@@ -1,7 +1,8 @@
 # tolerant-sizer
 
 ```
-make        # set up (.venv with the pinned Python deps), generate the cells, GDS, LEF, sign-off report
+make        # set up (.venv with the pinned Python deps), generate the cells, GDS, LEF, sign-off report,
+            # Liberty (tt, ss), Verilog, datasheets
 make test   # every sign-off check on every cell, and tests that the checks catch planted faults
 ```
 
@@ -17,8 +18,8 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
 |---|---|---|
 | `cells/<cell>/` | `<cell>.cdl` (hand-written netlist, X devices, full kit model names), `placement.yaml` (column order of the two rows), `cell.yaml` (ports and function) | the designer |
 | `tech/` | SKY130 layer map, rule values (named as in the rule manual), grid, tracks, cell frame, corners | the designer, once |
-| `src/tolerant_sizer/` | `gen/` (CDL reader, placement, router, packing, gdsfactory emitter), `verify/` (magic, netgen, openroad, our pin-access checker, abutment), `sim/` (ngspice session, trimmed models, function benches), `views/` (LEF) | code |
-| `library/` | `layout/<cell>.py` (sized layout as gdsfactory source), `lef/tos.lef`, `reports/signoff.md` | the tool, committed |
+| `src/tolerant_sizer/` | `gen/` (CDL reader, placement, router, packing, gdsfactory emitter), `verify/` (magic, netgen, openroad, our pin-access checker, abutment), `sim/` (ngspice session, trimmed models, function and mode benches, characterization), `views/` (LEF, Liberty, Verilog, datasheet), `libflow.py` (library views over all cores) | code |
+| `library/` | `layout/<cell>.py` (sized layout as gdsfactory source), `lef/tos.lef`, `liberty/tos__<corner>.lib`, `verilog/tos.v`, `datasheets/<cell>.pdf`, `reports/` (`signoff.md`, `bench_lib.md`, ...) | the tool, committed |
 | `build/` | GDS, extraction, logs (git-ignored) | the tool |
 
 ## Targets
@@ -29,7 +30,11 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
 | `make gds` | `library/layout/<cell>.py` -> `build/gds/<cell>.gds` |
 | `make lef` | `build/lef/<cell>.lef`, `library/lef/tos.lef` |
 | `make signoff [CELL=..]` | Magic full DRC between kit taps, netgen LVS, pin access (ours and OpenROAD's, R0 and MX rows), abutment DRC, truth table on the extracted R+C netlist at tt and ss -> `library/reports/signoff.md`; exits non-zero if any cell fails |
-| `make test` | pytest: the same checks per cell (one parametrised test per check), planted-fault tests, bad-input tests |
+| `make lib [CORNER=..]` | Liberty from ngspice on the extracted R+C netlists (models loaded once per session, parts spread over cores): the kit's templates and indices read from its Liberty at run time, pin caps, delays, transitions, setup/hold (search on the 10 % push-out), min_pulse_width, internal power, leakage per state, ff/latch/statetable groups, pg_pins -> `library/liberty/tos__tt_025C_1v80.lib`, `tos__ss_100C_1v60.lib` (CORNER=ff etc.: that corner only). A (cell, corner) whose inputs did not change keeps its record (`build/lib/`) |
+| `make verilog` | `library/verilog/tos.v`: models from cell.yaml, `USE_POWER_PINS` variant, specify from the tt Liberty |
+| `make datasheets` | `library/datasheets/<cell>.pdf`, one page per cell (tt and ss) |
+| `make bench-lib` | full characterization at tt and ss, timed: wall time, ngspice sessions -> `library/reports/bench_lib.md` |
+| `make test` | pytest: the same checks per cell (one parametrised test per check), planted-fault tests, bad-input tests, views (reduced tables, OpenSTA, Icarus vs SPICE, datasheet pages) |
 
 ## How a cell is made
 
