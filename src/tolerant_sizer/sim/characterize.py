@@ -1255,6 +1255,32 @@ def _pulse(lg: Logic, netlist: Path, corner: str, plan: PulsePlan, slews: list[f
     return {"pin": plan.clock, "level": plan.level, "values": out, "runs": runs, "observed": obs}
 
 
+# ---------------------------------------------------------------- logic levels of a walk
+def walk_levels(cell: str, netlist: Path, corner: str, load: float = 0.005, per: float = 5e-9) -> list[dict]:
+    """Run the timing walk's vectors (one DUT, `load` pF on each output) and return per vector
+    {'env': inputs, 'spice': {out: 0/1/None}, 'model': {out: 0/1/None}}: the output level at
+    the vector's end (1 above 0.8 VDD, 0 below 0.2 VDD, else None) and the logic model's value.
+    Used to check the Verilog view of sequential cells against SPICE."""
+    lg = load_logic(cell)
+    steps = timing_walk(lg)
+    dk = _Deck(cell, netlist, corner, lg)
+    dk.params.update(per_w=q(per), tr_w=q(60e-12))
+    dk.copy("w", {p: _pwl([s_.env[p] for s_ in steps], "0", "per_w", "tr_w") for p in lg.inputs},
+            {o: load for o in lg.outputs})
+    with _session(dk.text_deck(), f"{cell}/walk/{corner}") as s:
+        r = s.run_tran(2e-12, _stop(len(steps) * per + per / 10), what="walk", max_step=TMAX_TIMING)
+    model = model_outputs(lg, steps)
+    out = []
+    for k, st in enumerate(steps):
+        te = (k + 1) * per - 1e-12
+        lv = {}
+        for o in lg.outputs:
+            v = float(np.interp(te, r["time"], r[f"w_{o.lower()}"]))
+            lv[o] = 1 if v > 0.8 * dk.vdd else 0 if v < 0.2 * dk.vdd else None
+        out.append({"env": dict(st.env), "spice": lv, "model": model[k]})
+    return out
+
+
 # ================================================================ one cell
 def parts(lg: Logic, n_slews: int, n_vio: int = 3) -> list[str]:
     """Names of the independent parts of a characterization (each one session): one timing
