@@ -290,12 +290,12 @@ def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int 
 
 
 # ---------------------------------------------------------------- other views
-def write_verilog(out: Path = VERILOG) -> Path:
+def write_verilog(out: Path = VERILOG, cells: list[str] | None = None) -> Path:
     from .views.verilog import write_verilog as _w
     lib = liberty_path("tt")
     if not lib.is_file():
         raise TosError(str(lib), "no tt Liberty: run 'make lib CORNER=tt' first")
-    return _w(lib_cells(), lib, out)
+    return _w(cells or lib_cells(), lib, out)
 
 
 def write_datasheets(out_dir: Path = DATASHEETS, cells: list[str] | None = None) -> list[Path]:
@@ -338,17 +338,20 @@ def main(argv=None) -> int:
     ap.add_argument("--cell", action="append", help="cell (repeat); default every cell")
     ap.add_argument("-j", type=int, default=0, help="worker processes (default: cores)")
     ap.add_argument("--bench", action="store_true", help="time a full tt + ss characterization")
+    ap.add_argument("--library", action="store_true",
+                    help="with --cell: write library/ anyway (the files name their cells), e.g. while a "
+                         "cell that just entered the registry is not characterized yet")
     a = ap.parse_args(argv)
     try:
         # the committed library covers every cell; a partial run writes into build/
-        out_dir = LIB_DIR if not a.cell else WORK / "partial"
+        out_dir = LIB_DIR if (not a.cell or a.library) else WORK / "partial"
         if a.bench:
             st = build_liberty(["tt", "ss"], a.cell, a.j, out_dir=out_dir, reuse=False)
             print(f"[bench] report: {bench_report(st)}")   # it names the cells measured
         elif a.step == "lib":
             build_liberty(a.corner or ["tt", "ss"], a.cell, a.j, out_dir=out_dir)
         elif a.step == "verilog":
-            print(f"[verilog] {write_verilog()}")
+            print(f"[verilog] {write_verilog(cells=a.cell)}")
         elif a.step == "datasheets":
             for p in write_datasheets(cells=a.cell):
                 print(f"[datasheets] {p}")
