@@ -315,7 +315,7 @@ def write_datasheets(out_dir: Path = DATASHEETS, cells: list[str] | None = None)
 
 def bench_report(st: dict, out: Path = REPORTS / "bench_lib.md") -> Path:
     lines = ["# Characterization benchmark", "",
-             "Measured by `python -m tolerant_sizer.libflow --bench` (full tables, every cell, tt and ss).", "",
+             "Measured by `python -m tolerant_sizer.libflow --bench` (`make bench-lib`): full tables of the cells below at tt and ss, every record re-measured.", "",
              "| what | value |", "|---|---|",
              f"| cells | {len(st['cells'])} ({', '.join(st['cells'])}) |",
              f"| corners | {', '.join(st['corners'])} |",
