@@ -13,12 +13,9 @@
 * X devices, full kit model names, d g s b. Widths and lengths in um (the models set scale=1u).
 .subckt tos_sff_1 CAPTURE CLK D Q SCA SCB SI SO UPDATE VGND VNB VPB VPWR
 * ---- local clock inversion (IN1 of Fig. 1 for each clock)
-* CLK is inverted twice, once beside each system latch (IN1 of Fig. 1 is per latch): clkb2 for
-* PH2, clkb for PH1. Two local inverters keep the complement off the long routes.
+* CLK is inverted once (IN1 of Fig. 1); clkb serves PH2 and PH1, as in tos_ecff_*.
 XMPCK clkb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 XMNCK clkb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPCK2 clkb2 CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
-XMNCK2 clkb2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPUP updb UPDATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMNUP updb UPDATE VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XMPSA scab SCA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -28,13 +25,13 @@ XMNCA capb CAPTURE VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XMPSB scbb SCB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMNSB scbb SCB VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 * ---- PH2 (system master): D -> ph2_x while CLK is low
-XMN2T D clkb2 ph2_x VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN2T D clkb ph2_x VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP2T D CLK ph2_x VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMP2F ph2_xb ph2_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 XMN2F ph2_xb ph2_x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * PH2 feedback tristate inverter ph2_xb -> ph2_x, on while CLK is high
 XMP2B1 p2b1 ph2_xb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP2B2 ph2_x clkb2 p2b1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP2B2 ph2_x clkb p2b1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN2B2 ph2_x CLK n2b1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 XMN2B1 n2b1 ph2_xb VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 * ---- PH1 (system slave, two-port): port 1 ph2_xb -> ph1_x while CLK is high

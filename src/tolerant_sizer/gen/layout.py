@@ -58,6 +58,10 @@ def _space(a: R, b: R) -> float | None:
         return rules.mcon.space          # cuts never merge, whatever their net
     if la == lb == "met1":
         return None if same else rules.met1.space
+    if (la, lb) == ("diff", "plicon"):
+        return LC.poly_pdiff_space       # licon.9 + psdm.5a: the upper poly contact to p diffusion
+    if (la, lb) == ("diff", "ppad"):
+        return rules.poly.diff_space     # poly.4: poly to unrelated diffusion
     return None
 
 
@@ -136,6 +140,7 @@ def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring) -> CellGeom:
     half_li = rules.li.width / 2
     licon_y: dict[tuple[int, str], list[float]] = {}
     tall: dict[tuple[int, int], R] = {}   # (contact column, narrower gate column) -> tall diff part
+    npc_up: list[tuple[int, float]] = []  # split columns: (column, top of the npc their p contact needs)
     for c in range(ncol):
         col = pl.cols[c]
         vert = rt.li1_v.get(c, [])
@@ -180,36 +185,76 @@ def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring) -> CellGeom:
             # li.5 wants 0.08 on two opposite sides of each licon: a head as wide as that over the
             # licons; the rest of the column's li1 is a plain strip
             ly0, ly1 = min(ys), max(ys) + LC.size
-            head = LC.size / 2 + enc
-            cols[c].append(R("li1", -head, snap(ly0), head, snap(ly1), it.net))
+            c0, c1 = ly0, ly1
             for (n, a, b) in mine:   # only the run that reaches the contact: others are separate li1
                 if a <= ly1 + 1e-9 and b >= ly0 - 1e-9:
                     ly0, ly1 = min(ly0, a), max(ly1, b)
+            # the strip itself gives li.5's 0.08 above and below the licons where it reaches (or can
+            # be stretched to) that far in y; a wide head over the licons otherwise
+            t0, t1 = min(ly0, c0 - enc), max(ly1, c1 + enc)
+            rail_li = [(0.0, grid.rail.li1_width / 2), (CELL_H - grid.rail.li1_width / 2, CELL_H)]
+            near = blocks + ([] if it.net in RAILS else rail_li)
+            if all(b + rules.li.space <= t0 + 1e-9 or a - rules.li.space >= t1 - 1e-9 for (a, b) in near):
+                ly0, ly1 = t0, t1
+            else:
+                head = LC.size / 2 + enc
+                cols[c].append(R("li1", -head, snap(c0), head, snap(c1), it.net))
             cols[c].append(R("li1", -half_li, snap(ly0), half_li, snap(ly1), it.net))
         if pl.col_kind(c) == "gate":
-            gn = next(col[r].net for r in "np" if col[r].kind == "gate")
-            L = max(wl[col[r].dev.name][1] for r in "np" if col[r].kind == "gate")
-            pad_hw = max(LC.size / 2 + LC.poly_encl, L / 2)
-            yc = F.poly_contact_y
-            py0 = yc - LC.size / 2 - LC.poly_encl_1dir
-            py1 = yc + LC.size / 2 + LC.poly_encl_1dir
-            ys = [py0, py1]
-            for r in "np":
-                if col[r].kind == "gate":
+            gnets = pl.gate_nets(c)
+            split = pl.split(c)
+            enc = rules.li.licon_encl_1dir
+            # one poly contact in the row at poly_contact_y for the whole column's gate, or for the
+            # n gate of a split column; a split column's p gate gets its own above it
+            contacts = [("n" if split else next(iter(gnets)), F.poly_contact_y)]
+            if split:
+                contacts.append(("p", F.poly_contact_y_upper))
+            for r_, yc in contacts:
+                gn = gnets[r_]
+                rows_ = [r_] if split else list(gnets)
+                L = max(wl[col[r].dev.name][1] for r in rows_)
+                pad_hw = max(LC.size / 2 + LC.poly_encl, L / 2)
+                py0 = snap(yc - LC.size / 2 - LC.poly_encl_1dir)
+                py1 = snap(yc + LC.size / 2 + LC.poly_encl_1dir)
+                ys = [py0, py1]
+                for r in rows_:
                     a, b = row_span(r, wl[col[r].dev.name][0])
                     ys += [a - rules.poly.endcap, b + rules.poly.endcap]
-            cols[c].append(R("poly", -L / 2, snap(min(ys)), L / 2, snap(max(ys)), gn))
-            cols[c].append(R("poly", -pad_hw, snap(py0), pad_hw, snap(py1), gn))
-            cols[c].append(R("licon1", -LC.size / 2, snap(yc - LC.size / 2), LC.size / 2, snap(yc + LC.size / 2), gn))
-            lhw = LC.size / 2 + rules.li.licon_encl_1dir
-            h2 = F.h_tracks.h2
-            cols[c].append(R("li1", -lhw, h2[0], lhw, h2[1], gn))
+                    if split and r == "p" and a < yc + LC.size / 2 + LC.poly_pdiff_space - 1e-9:
+                        raise TosError(where, f"{col[r].dev.name}: w={wl[col[r].dev.name][0]} too wide for a split "
+                                       f"gate column (licon.9 + psdm.5a to its contact); draw it with '='")
+                cols[c].append(R("poly", -L / 2, snap(min(ys)), L / 2, snap(max(ys)), gn))
+                cols[c].append(R("poly", -pad_hw, py0, pad_hw, py1, gn))
+                lc = R("licon1", -LC.size / 2, snap(yc - LC.size / 2), LC.size / 2, snap(yc + LC.size / 2), gn)
+                cols[c].append(lc)
+                if r_ == "p" and split:
+                    # licon.14 and poly.4 against the neighbours' p diffusion (packing only), npc
+                    # grown over this contact, and li1 over levels 3 and 4 (the router holds both)
+                    cols[c].append(R("keep_plicon", lc.x0, lc.y0, lc.x1, lc.y1, gn))
+                    cols[c].append(R("keep_ppad", -pad_hw, py0, pad_hw, py1, gn))
+                    npc_up.append((c, snap(lc.y1 + LC.npc_encl)))
+                    nhw = LC.size / 2 + LC.npc_encl
+                    cols[c].append(R("keep_npc", -nhw, F.npc[0], nhw, snap(lc.y1 + LC.npc_encl)))
+                    b3, b4 = F.h_tracks.h3, F.h_tracks.h4
+                    cols[c].append(R("li1", -LC.size / 2, b3[0], LC.size / 2, b4[1], gn))
+                    continue
+                # li.5 wants 0.08 beyond the licon on two opposite sides: left and right (a wide
+                # head, which pushes the neighbour columns' li1 away), or above and below (a tall
+                # head, which takes the li1 levels next to h2 in this column: only where no other
+                # net uses them)
+                h2 = F.h_tracks.h2
+                ty0, ty1 = snap(yc - LC.size / 2 - enc), snap(yc + LC.size / 2 + enc)
+                if _free_of_others(rt, c, gn, ty0 - rules.li.space, ty1 + rules.li.space):
+                    cols[c].append(R("li1", -LC.size / 2, ty0, LC.size / 2, ty1, gn))
+                else:
+                    lhw = LC.size / 2 + enc
+                    cols[c].append(R("li1", -lhw, h2[0], lhw, h2[1], gn))
 
             # gate diffusion extent (for diff-to-diff spacing against other runs)
-            for r in "np":
-                if col[r].kind == "gate":
-                    a, b = row_span(r, wl[col[r].dev.name][0])
-                    cols[c].append(R("diff", -L / 2, a, L / 2, b, run_id[(c, r)]))
+            for r in gnets:
+                a, b = row_span(r, wl[col[r].dev.name][0])
+                L = wl[col[r].dev.name][1]
+                cols[c].append(R("diff", -L / 2, a, L / 2, b, run_id[(c, r)]))
         # every net's li1 in this column (branches, and routes that pass through it)
         for (n, a, b) in vert:
             cols[c].append(R("li1", -half_li, a, half_li, b, n))
@@ -232,7 +277,8 @@ def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring) -> CellGeom:
     # ---- pack
     margins = {"diff": F.edge_margin_diff, "poly": F.edge_margin_poly, "li1": F.edge_margin_li1,
                "licon1": 0.0, "mcon": rules.mcon.space / 2, "met1": rules.met1.space / 2,
-               "keep_mcon": rules.mcon.space / 2, "keep_met1": 0.0}
+               "keep_mcon": rules.mcon.space / 2, "keep_met1": 0.0, "keep_plicon": 0.0, "keep_ppad": 0.0,
+               "keep_npc": rules.npc.space / 2}
     xs = [0.0] * ncol
     for i in range(ncol):
         x = max([margins[s.layer] - s.x0 for s in cols[i]] + [0.0])
@@ -241,6 +287,8 @@ def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring) -> CellGeom:
                 for b in cols[i]:
                     s = _space(a, b)
                     if s is not None and _yclose(a, b, s):
+                        if DEBUG and xs[j] + a.x1 + s - b.x0 > x + 1e-9 and j == i - 1:
+                            print("bind", i, a, b, s)
                         x = max(x, xs[j] + a.x1 + s - b.x0)
         for (c, narrow), t in tall.items():     # tall contact diffusion against the narrow gate's poly
             if i not in (c, narrow) or max(c, narrow) != i:
@@ -295,10 +343,30 @@ def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring) -> CellGeom:
     for (net, c0, c1, yc) in rt.m1_h:
         g.rects.append(R("met1", snap(xs[c0] - bh), snap(yc - bh), snap(xs[c1] + bh), snap(yc + bh), net))
 
+    # npc grown over split columns' upper poly contacts; neighbours closer than npc.2 merge
+    merged: list[list[float]] = []
+    nhw = LC.size / 2 + LC.npc_encl
+    for c, top in sorted(npc_up):
+        x0, x1 = snap(xs[c] - nhw), snap(xs[c] + nhw)
+        if merged and x0 - merged[-1][1] < rules.npc.space - 1e-9:
+            merged[-1][1], merged[-1][2] = x1, max(merged[-1][2], top)
+        else:
+            merged.append([x0, x1, top])
+    for x0, x1, top in merged:
+        g.rects.append(R("npc", x0, F.npc[0], x1, top))
+
     _bridge(g)
     _frame(g, sub)
     _pins(g, sub)
     return g
+
+
+def _free_of_others(rt: Wiring, c: int, net: str, y0: float, y1: float) -> bool:
+    """No li1 of another net in column c (its vertical runs, horizontal runs through it) within
+    [y0, y1]."""
+    spans = [(a, b) for (n, a, b) in rt.li1_v.get(c, []) if n != net]
+    spans += [(a, b) for (n, c0, c1, a, b) in rt.li1_h if n != net and c0 <= c <= c1]
+    return all(b <= y0 + 1e-9 or a >= y1 - 1e-9 for a, b in spans)
 
 
 def _bridge(g: CellGeom) -> None:

@@ -27,6 +27,9 @@ RNG_SEED = 7        # the router is deterministic: same inputs, same layout
 HIST_STEP = 0.5
 # step costs relative to one li1 step: met1 only where li1 cannot do it, but not at any price
 COST = {"m1_v": 1.5, "m1_h": 1.6, "via": 2.5}
+# li1 on a contact level (0 or NL-1) of a column without a contact there runs beside the next
+# column's contact li1 and pushes that column away in packing: allowed, at a price
+EDGE_LEVEL = 2.0
 
 
 def li1_bands() -> list[tuple[float, float]]:
@@ -64,8 +67,12 @@ def _terminals(pl: Placement) -> dict[str, list[tuple]]:
             if it.kind == "contact":
                 out.setdefault(it.net, []).append(("L", c, 0 if r == "n" else NL - 1))
         if pl.col_kind(c) == "gate":
-            g = next(col[r].net for r in "np" if col[r].kind == "gate")
-            out.setdefault(g, []).append(("L", c, 2))
+            gn = pl.gate_nets(c)
+            if pl.split(c):     # the p gate's contact sits between levels 3 and 4 and holds both
+                out.setdefault(gn["n"], []).append(("L", c, 2))
+                out.setdefault(gn["p"], []).extend([("L", c, 3), ("L", c, 4)])
+            else:
+                out.setdefault(next(iter(gn.values())), []).append(("L", c, 2))
     for n in out:
         out[n] = sorted(set(out[n]))
     return out
@@ -102,7 +109,7 @@ def routes(pl: Placement, pins: set[str] = frozenset(), max_iter: int = 200):
     result, which the rip-up repair starts from, depends on how long it ran: a few lengths are
     tried. All deterministic. Raises the first failure when none routes."""
     terms = _terminals(pl)
-    gate_pins = {p for p in pins if all(t[2] == 2 for t in terms.get(p, []))}
+    gate_pins = {p for p in pins if all(t[2] in (2, 3, 4) for t in terms.get(p, []))}
     tries = [(set(pins), max_iter)] + [(r, n) for r in (gate_pins, set()) for n in (max_iter, max_iter * 3 // 4, max_iter // 2)]
     first, seen = None, 0
     for reserve_m, n in tries:
@@ -139,9 +146,14 @@ def _route(pl: Placement, pins, max_iter: int, reserve_m: set) -> Wiring:
         if n in pins:
             opts = []
             for (_, c, k) in terms[n]:
-                pairs = {0: [(0, 1)], NL - 1: [(NL - 2, NL - 1)], 2: [(2, 3), (1, 2)]}[k]
-                opts += [(c, p) for p in pairs]
+                if k == 4 and ("L", c, 3) in terms[n]:
+                    continue          # a split column's p gate: one option, levels 3 and 4
+                pairs = {0: [(0, 1)], NL - 1: [(NL - 2, NL - 1)], 2: [(2, 3), (1, 2)], 3: [(3, 4)], 4: [(3, 4)]}[k]
+                opts += [(c, p) for p in pairs
+                         if all(fixed.get(("L", c, k_), n) == n for k_ in p)]
             acc_options[n] = opts
+    pen = {("L", c, k): EDGE_LEVEL for c in range(ncol) for r, k in (("n", 0), ("p", NL - 1))
+           if pl.cols[c][r].kind != "contact"}
     history: dict[tuple, float] = {}
     rng = random.Random(RNG_SEED)
     choice = {n: 0 for n in acc_options}
@@ -157,7 +169,7 @@ def _route(pl: Placement, pins, max_iter: int, reserve_m: set) -> Wiring:
         if it:   # a fixed-seed shuffle after the first pass breaks cycles of nets that keep trading places
             rng.shuffle(order)
         for net in order:
-            got = _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, pres, False, reserve_m)
+            got = _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, pres, False, reserve_m, pen)
             if got is None:
                 raise TosError(f"{pl.cell}/route", f"net {net} cannot reach all its terminals "
                                f"(columns {[t[1] for t in terms[net]]}); change the column order in {pl.path}")
@@ -181,7 +193,7 @@ def _route(pl: Placement, pins, max_iter: int, reserve_m: set) -> Wiring:
                 if stuck[net] >= 8:
                     choice[net], stuck[net] = choice[net] + 1, 0
     if best is None and partial is not None:
-        best = _repair(partial, nets, terms, acc_options, ncol, fixed, history, rng, reserve_m)
+        best = _repair(partial, nets, terms, acc_options, ncol, fixed, history, rng, reserve_m, pen=pen)
         if best is not None:
             choice = partial[3]
     if best is None:
@@ -197,7 +209,7 @@ def _route(pl: Placement, pins, max_iter: int, reserve_m: set) -> Wiring:
     return w
 
 
-def _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, pres, hard, reserve_m=frozenset()):
+def _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, pres, hard, reserve_m=frozenset(), pen=None):
     """One net's tree from its access (if a pin) or first terminal to every terminal; None if stuck."""
     need = list(terms[net])
     own: set = set()
@@ -216,7 +228,7 @@ def _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, pres,
     todo = [t for t in need if t not in tree]
     used = set(own) | tree
     while todo:
-        path = _dijkstra(tree, set(todo), ncol, net, fixed, occ, history, pres, hard)
+        path = _dijkstra(tree, set(todo), ncol, net, fixed, occ, history, pres, hard, pen)
         if path is None:
             return None
         for a, b in zip(path, path[1:]):
@@ -228,7 +240,7 @@ def _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, pres,
     return used, edges
 
 
-def _repair(partial, nets, terms, acc_options, ncol, fixed, history, rng, reserve_m, steps=4000):
+def _repair(partial, nets, terms, acc_options, ncol, fixed, history, rng, reserve_m, steps=4000, pen=None):
     """After negotiation stalls: rip up and reroute. Nets that share nothing stay; a net that
     cannot be routed around the others takes its cheapest path and evicts the nets in its way,
     which queue up again."""
@@ -246,9 +258,9 @@ def _repair(partial, nets, terms, acc_options, ncol, fixed, history, rng, reserv
         if not queue:
             return sol_p, sol_e
         net = queue.pop(0)
-        got = _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, 0.0, True, reserve_m)
+        got = _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, 0.0, True, reserve_m, pen)
         if got is None:
-            got = _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, 50.0, False, reserve_m)
+            got = _route_net(net, terms, acc_options, choice, ncol, fixed, occ, history, 50.0, False, reserve_m, pen)
             if got is None:
                 return None
             victims = sorted({o for x in got[0] for o in occ.get(x, set())} - {net})
@@ -268,7 +280,7 @@ def _repair(partial, nets, terms, acc_options, ncol, fixed, history, rng, reserv
     return None
 
 
-def _dijkstra(sources, targets, ncol, net, fixed, occ, history, pres, hard=False):
+def _dijkstra(sources, targets, ncol, net, fixed, occ, history, pres, hard=False, pen=None):
     dist = {s: 0.0 for s in sources}
     prev = {}
     h = [(0.0, next(_tie), s) for s in sorted(sources)]
@@ -285,7 +297,7 @@ def _dijkstra(sources, targets, ncol, net, fixed, occ, history, pres, hard=False
         for v, base in _neighbours(u, ncol):
             if v in fixed and fixed[v] != net:
                 continue
-            cost = base
+            cost = base + (pen.get(v, 0.0) if pen else 0.0)
             for r in [v] + _extra(u, v):
                 if r in fixed and fixed[r] != net:
                     cost = None

@@ -31,6 +31,7 @@ _MARKS = ("~", ".", "|", "=")
 CAP_WALL = 5          # six met1 tracks, one kept for the mcons that reach the wall's own net
 CAP_PIN_WALL = 3      # a pin's wall also holds its two access met1 levels
 CAP_OPEN = 8          # li1 levels 1, 3, 4 (2 off gate columns) and the met1 tracks, less the drops
+BREAK_COST = 12       # a diffusion break costs about as much width as a dozen columns of net span
 
 
 def chains_of(rows: dict[str, list[str]]) -> list[tuple[list[str], list[str]]]:
@@ -100,7 +101,8 @@ def cost(rows, devices, pins: set[str]) -> tuple[float, int, int]:
         wall = tn == tp and tn not in devices and tn not in RAILS and tn not in ("~", ".", "|", "=")
         cap = (CAP_PIN_WALL if tn in pins else CAP_WALL) if wall else CAP_OPEN
         over += max(0, cross - cap)
-    return over * 1000.0 + span, over, span
+    breaks = rows["n"].count(BREAK)
+    return over * 1000.0 + span + BREAK_COST * breaks, over, span
 
 
 def anneal(chains, devices, pins, steps: int = 60000, seed: int = SEED, fixed_ends=None):
@@ -155,8 +157,8 @@ def main(argv=None) -> int:
     score, order, flips = anneal(chains, sub.devices, pins, a.steps, a.seed)
     new = join(chains, order, flips)
     after = cost(new, sub.devices, pins)
-    print(f"{a.cell}: {len(chains)} chains; overflow {before[1]} -> {after[1]}, span {before[2]} -> {after[2]}",
-          file=sys.stderr)
+    print(f"{a.cell}: {len(chains)} chains; overflow {before[1]} -> {after[1]}, span {before[2]} -> {after[2]}, "
+          f"breaks {rows['n'].count(BREAK)} -> {new['n'].count(BREAK)}", file=sys.stderr)
     text = ("# chain order proposed by tolerant_sizer.gen.order "
             f"(overflow {after[1]}, span {after[2]})\n"
             + "n: [" + ", ".join(_q(t) for t in new["n"]) + "]\n"

@@ -9,7 +9,9 @@ Items: a CDL device name (a gate), a net name (a diffusion contact to that net),
 (shared diffusion between two series gates, no contact), ``=`` (diffusion passes under a
 column whose gate is in the other row: how a transmission gate's CK/CKB pair is drawn),
 ``.`` (nothing in this row) and ``|`` (a diffusion break). A gate column holds the same gate
-net in both rows (one poly strip) or a gate in one row and ``.`` or ``=`` in the other.
+net in both rows (one poly strip), a gate in one row and ``.`` or ``=`` in the other, or gates
+of two different nets (a split column: two polys, the p gate contacted above the n gate's
+contact; a transmission gate's clock pair in one column).
 """
 from __future__ import annotations
 
@@ -36,6 +38,16 @@ class Placement:
     cell: str
     cols: list[dict[str, Item]]   # each {"n": Item, "p": Item}
     path: Path
+
+    def split(self, c: int) -> bool:
+        """A split gate column: n and p gates of different nets, two polys, the p gate contacted
+        above the poly-contact row."""
+        col = self.cols[c]
+        return col["n"].kind == col["p"].kind == "gate" and col["n"].net != col["p"].net
+
+    def gate_nets(self, c: int) -> dict[str, str]:
+        """row -> gate net of a gate column (one entry per row that holds a gate)."""
+        return {r: self.cols[c][r].net for r in "np" if self.cols[c][r].kind == "gate"}
 
     def col_kind(self, c: int) -> str:
         kinds = {self.cols[c][r].kind for r in "np"} - {"empty"}
@@ -104,9 +116,6 @@ def load_placement(path: Path, sub: Subckt) -> Placement:
         if "pass" in kinds and "gate" not in kinds:
             raise TosError(f"{path}:{_line_of(text, 'n')} (column {c})",
                            "'=' belongs in a column whose other row holds a gate")
-        if kinds == {"gate"} and col["n"].net != col["p"].net:
-            raise TosError(f"{path}:{_line_of(text, 'n')} (column {c})",
-                           f"column shares one poly strip but gates are {col['n'].net} and {col['p'].net}")
         cols.append(col)
     missing = sorted(set(sub.devices) - set(used))
     if missing:
