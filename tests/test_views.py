@@ -265,8 +265,10 @@ def test_flop_clk_to_q_and_setup_match_direct(cell):
     clk = (f"pwl(0 0 1n 0 {1e-9 + trc:.6g} {vdd} 2n {vdd} {2e-9 + trc:.6g} 0 4n 0 {4e-9 + trc:.6g} {vdd} "
            f"6n {vdd} {6e-9 + trc:.6g} 0 9n 0 {9e-9 + trc:.6g} {vdd})")
     d = f"pwl(0 0 2.5n 0 2.51n {vdd} 7n {vdd} 7.01n 0)"
-    with Session(_sff_deck(net, SLEWS[1], 0.01, LOADS[1], d, clk), f"{cell}/direct clk-q") as s:
-        r = s.run_tran(1e-12, 12e-9, max_step=1e-12)
+    # 2 ps steps (the tool notes: 1 ps moves a flop's delay by under 0.5 ps at 4x the time);
+    # the timeout is a hang guard for a loaded machine, not a figure
+    with Session(_sff_deck(net, SLEWS[1], 0.01, LOADS[1], d, clk), f"{cell}/direct clk-q", timeout=900) as s:
+        r = s.run_tran(1e-12, 12e-9, max_step=2e-12)
     t = r["time"]
     rise = _cross(t, r["q"], vdd / 2, 4e-9, 6e-9) - _cross(t, r["clk"], vdd / 2, 4e-9, 6e-9)
     fall = _cross(t, r["q"], vdd / 2, 9e-9, 12e-9) - _cross(t, r["clk"], vdd / 2, 9e-9, 12e-9)
@@ -282,7 +284,7 @@ def test_flop_clk_to_q_and_setup_match_direct(cell):
     clk = f"pwl(0 0 1n 0 {1e-9 + tr:.6g} {vdd} 2n {vdd} {2e-9 + tr:.6g} 0 {tc:.6g} 0 {tc + tr:.6g} {vdd})"
     d = f"pwl(0 0 {{td}} 0 {{td+{tr:.6g}}} {vdd})"
     deck = _sff_deck(net, VIO[0], VIO[0], max(LOADS), d, clk) + "\n.param td=3n\n"
-    with Session(deck, f"{cell}/direct setup") as s:
+    with Session(deck, f"{cell}/direct setup", timeout=900) as s:
         def run(setup):   # data 50 % this long before clock 50 %
             s.alterparam("td", tc - setup)
             r = s.run_tran(1e-12, 7e-9, max_step=2e-12)
