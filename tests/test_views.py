@@ -590,6 +590,10 @@ def test_library_covers_registry():
     v = libflow.VERILOG.read_text() if libflow.VERILOG.is_file() else ""
     missing += [f"{c} not in tos.v" for c in REG if f"module {c} (" not in v]
     missing += [f"no datasheet for {c}" for c in REG if not (libflow.DATASHEETS / f"{c}.pdf").is_file()]
+    # measured on the layout the registry holds now (the Liberty names its layout source)
+    text = libflow.liberty_path("tt").read_text() if libflow.liberty_path("tt").is_file() else ""
+    missing += [f"{c} in the Liberty is not from {libflow.layout_digest(c)}" for c in REG
+                if (flow.LAYOUT_DIR / f"{c}.py").is_file() and libflow.layout_digest(c) not in text]
     assert not missing, "library views behind the registry (run make): " + "; ".join(missing)
 
 

@@ -160,6 +160,12 @@ def load_index(first: float, max_cap: float, n: int = N_LOADS) -> list[float]:
 
 
 # ---------------------------------------------------------------- netlists
+def layout_digest(cell: str) -> str:
+    """'library/layout/<cell>.py sha1 <12 hex>': names the layout a Liberty cell was measured on."""
+    src = flow.LAYOUT_DIR / f"{cell}.py"
+    return f"library/layout/{cell}.py sha1 {hashlib.sha1(src.read_bytes()).hexdigest()[:12]}"
+
+
 def netlist_for(cell: str) -> dict:
     """{'netlist', 'source', 'width', 'area'}: extracted R+C if the cell has a layout, else the CDL."""
     if (flow.LAYOUT_DIR / f"{cell}.py").is_file():
@@ -170,7 +176,8 @@ def netlist_for(cell: str) -> dict:
         cs = read_cell(gds, cell)
         width = round(cs.outline.width() * cs.dbu, 3)
         return {"netlist": str(rc), "width": width, "area": round(width * tech.CELL_H, 4),
-                "source": f"extracted R+C netlist (Magic: extresist R, C-only extraction C) of {gds.name}"}
+                "source": f"extracted R+C netlist (Magic: extresist R, C-only extraction C) of {gds.name}, "
+                          f"layout source {layout_digest(cell)}"}
     return {"netlist": str(flow.cdl_path(cell)), "width": None, "area": None,
             "source": f"CDL netlist cells/{cell}/{cell}.cdl: NO LAYOUT YET (no wiring R or C, no area)"}
 
