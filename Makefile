@@ -29,7 +29,7 @@ TEST_JOBS ?= $(JOBS)
 
 CELL_ARGS = $(if $(strip $(CELL)),--cell $(strip $(CELL)))
 
-.PHONY: all venv layout gds lef signoff lib libs verilog datasheets bench-lib test faults harden clean distclean help
+.PHONY: all venv layout order gds lef signoff lib libs verilog datasheets bench-lib test faults harden clean distclean help
 
 all: signoff libs verilog datasheets ## venv, layout sources, GDS, LEF, sign-off report, Liberty (tt, ss), Verilog, datasheets
 
@@ -48,6 +48,14 @@ venv: $(STAMP) ## create .venv and install the pinned Python deps
 # ---------------------------------------------------------------- views
 layout: $(STAMP) ## regenerate library/layout/<cell>.py from cells/ (the generator)
 	$(PY) -m tolerant_sizer layout $(CELL_ARGS) -j $(JOBS)
+
+# the order search proposes; the designer reads the overflow line and commits it as placement.yaml
+SEED ?= 11            # chain-order search seed (make order CELL=.. SEED=..)
+order: $(STAMP) ## chain order of cells/<cell>/chains.yaml -> build/order/<cell>.placement.yaml (CELL=.. needed)
+	@test -n "$(strip $(CELL))" || { echo "make order needs CELL=<cell>"; exit 2; }
+	@mkdir -p $(BUILD)/order
+	$(PY) -m tolerant_sizer.gen.order $(strip $(CELL)) --from cells/$(strip $(CELL))/chains.yaml \
+	    --seed $(strip $(SEED)) --out $(BUILD)/order/$(strip $(CELL)).placement.yaml
 
 gds: $(STAMP) ## build/gds/<cell>.gds from the committed layout source
 	$(PY) -m tolerant_sizer gds $(CELL_ARGS) -j $(JOBS)

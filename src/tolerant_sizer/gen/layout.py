@@ -80,6 +80,7 @@ def _stack(lo: float, hi: float, from_top: bool) -> list[float]:
 
 def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | None = None) -> CellGeom:
     """The cell from the first routing whose pins all get their access points."""
+    _check_split(sub, pl, sizes or {})
     err = None
     for rt in routes(pl, set(sub.signal_ports)):
         try:
@@ -89,6 +90,20 @@ def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | No
                 raise
             err = err or e
     raise err
+
+
+def _check_split(sub: Subckt, pl: Placement, sizes: dict) -> None:
+    """A split column's p gate must leave licon.9 + psdm.5a room below its diffusion for the
+    upper poly contact."""
+    top = F.poly_contact_y_upper + LC.size / 2 + LC.poly_pdiff_space
+    wmax = snap(F.pdiff_top - top)
+    for c in range(len(pl.cols)):
+        if pl.split(c):
+            dv = pl.cols[c]["p"].dev
+            w = sizes.get(dv.name, (dv.w, dv.l))[0]
+            if w > wmax + 1e-9:
+                raise TosError(f"{sub.name}/layout", f"{dv.name}: w={w} too wide for a split gate column "
+                               f"(at most {wmax} um: licon.9 + psdm.5a to its contact); draw it with '='")
 
 
 def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring) -> CellGeom:
@@ -220,9 +235,6 @@ def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring) -> CellGeom:
                 for r in rows_:
                     a, b = row_span(r, wl[col[r].dev.name][0])
                     ys += [a - rules.poly.endcap, b + rules.poly.endcap]
-                    if split and r == "p" and a < yc + LC.size / 2 + LC.poly_pdiff_space - 1e-9:
-                        raise TosError(where, f"{col[r].dev.name}: w={wl[col[r].dev.name][0]} too wide for a split "
-                                       f"gate column (licon.9 + psdm.5a to its contact); draw it with '='")
                 cols[c].append(R("poly", -L / 2, snap(min(ys)), L / 2, snap(max(ys)), gn))
                 cols[c].append(R("poly", -pad_hw, py0, pad_hw, py1, gn))
                 lc = R("licon1", -LC.size / 2, snap(yc - LC.size / 2), LC.size / 2, snap(yc + LC.size / 2), gn)

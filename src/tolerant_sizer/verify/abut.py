@@ -124,12 +124,23 @@ def _write_only(lay: db.Layout, top: db.Cell, out_gds: Path) -> str:
 def compose_abutment(gds: Path, cell: str, out_gds: Path) -> str:
     """Abutment composite of `cell` with itself, its mirror and kit neighbours. Returns the top name.
 
-    Rows (all start and end with a kit tap, so latch-up rules are in reach):
-      row 0, y in [0, h]       R0:  tap | inv_1 | C | C | tap        (C beside itself)
-      row -1, y in [-h, 0]     MX:  tap | C | C(MY) | inv_1 | tap    (shares VGND with row 0)
-      row +1, y in [h, 2h]     MX:  tap | C(MY) | C | inv_1 | tap    (shares VPWR with row 0)
-    so the cell abuts itself, its mirror on both sides, inv_1 on its left and right and a tap
-    on its left and right, in both row orientations.
+    Every row starts and ends with a kit tap. A row where two copies of the cell abut (J) lies
+    between two rows (W) that carry a tap over that junction, as the flow's checkerboard of taps
+    gives every row (ORFS sky130hd, `tapcell -distance 14`: neighbouring rows' taps staggered by
+    half the in-row pitch): a row shares its pwell with the row below its VGND and its nwell with
+    the row beyond its VPWR, so a wide cell's latch-up rules see the taps a real row gives them.
+      row 6 R0:  W   tap | C | tap | C(MY) | tap
+      row 5 MX:  J   tap | C(MY) | C | inv_1 | tap     (C(MY) beside C, flipped)
+      row 4 R0:  W   tap | C | tap | C(MY) | tap
+      row 3 MX:  J   tap | C | C(MY) | inv_1 | tap     (C beside its mirror, flipped)
+      row 2 R0:  W   tap | C | tap | C(MY) | tap
+      row 1 MX:  W'  tap | inv_1 | C | tap | C(MY) | tap
+      row 0 R0:  J   tap | inv_1 | C | C | tap         (C beside itself)
+      row -1 MX: W'  tap | inv_1 | C | tap | C(MY) | tap
+    so the cell abuts itself and its mirror on both sides, inv_1 and a tap on its left and right,
+    in both row orientations, and copies of it above and below across the shared rails. For a
+    narrow cell the extra taps change nothing; the cell alone between two taps is checked
+    separately (verify.magic.drc).
     """
     lay = read_cell(gds, cell, "abutment")
     dut = lay.cell(cell)
@@ -139,10 +150,15 @@ def compose_abutment(gds: Path, cell: str, out_gds: Path) -> str:
     if abs(outline(tap).height() - box.height()) > lay.dbu / 2:
         raise TosError(f"{cell}/abutment", f"cell height {box.height()} differs from the kit's {outline(tap).height()}")
     h = box.height()
+    C, M, T, I = (dut, False), (dut, True), (tap, False), (inv, False)
+    W, W1 = [T, C, T, M, T], [T, I, C, T, M, T]
+    rows = {-1: W1, 0: [T, I, C, C, T], 1: W1, 2: W, 3: [T, C, M, I, T], 4: W, 5: [T, M, C, I, T], 6: W}
     top = lay.create_cell(f"{cell}__abut")
-    _row(top, [(tap, False), (inv, False), (dut, False), (dut, False), (tap, False)], 0.0, False)
-    _row(top, [(tap, False), (dut, False), (dut, True), (inv, False), (tap, False)], 0.0, True)
-    _row(top, [(tap, False), (dut, True), (dut, False), (inv, False), (tap, False)], 2 * h, True)
+    for k, items in rows.items():
+        if k % 2 == 0:
+            _row(top, items, k * h, False)          # R0: [k h, (k+1) h]
+        else:
+            _row(top, items, (k + 1) * h, True)     # MX: [k h, (k+1) h], rails shared with both neighbours
     return _write_only(lay, top, out_gds)
 
 
