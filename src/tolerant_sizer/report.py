@@ -8,7 +8,10 @@ from .flow import LIBRARY, Signoff, area_um2
 from .tech import SITE_W
 
 # Kit reference cells for area comparison, read from the kit's LEF at run time.
-KIT_REFS = {"tos_maj3_1": "sky130_fd_sc_hd__maj3_1", "tos_maj3_2": "sky130_fd_sc_hd__maj3_2"}
+KIT_REFS = {"tos_maj3_1": "sky130_fd_sc_hd__maj3_1", "tos_maj3_2": "sky130_fd_sc_hd__maj3_2",
+            # the kit's scan flop (mux-D scan, 32 transistors) against our LSSD-style scan flops
+            "tos_sff_1": "sky130_fd_sc_hd__sdfxtp_1", "tos_ecff_1": "sky130_fd_sc_hd__sdfxtp_1",
+            "tos_ecff_2": "sky130_fd_sc_hd__sdfxtp_1"}
 
 
 def kit_macro_size(name: str) -> tuple[float, float]:

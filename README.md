@@ -27,6 +27,7 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
 | target | does |
 |---|---|
 | `make layout [CELL=..]` | generator: `cells/` -> `library/layout/<cell>.py` |
+| `make order CELL=.. [SEED=..]` | chain-order search over `cells/<cell>/chains.yaml` -> `build/order/<cell>.placement.yaml` (the designer reads its overflow line and commits it as `placement.yaml`) |
 | `make gds` | `library/layout/<cell>.py` -> `build/gds/<cell>.gds` |
 | `make lef` | `build/lef/<cell>.lef`, `library/lef/tos.lef` |
 | `make signoff [CELL=..]` | Magic full DRC between kit taps, netgen LVS, pin access (ours and OpenROAD's, R0 and MX rows), abutment DRC, truth table on the extracted R+C netlist at tt and ss -> `library/reports/signoff.md`; exits non-zero if any cell fails |
@@ -42,7 +43,14 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
    on the 5 nm grid and above difftap.2 (nfets down to 0.36 um are `special_nfet_01v8`, which is
    what Magic extracts under `areaid.standardc`), bodies on VPB/VNB. Errors name file and line.
 2. `placement.yaml` gives the left-to-right order of items in the nfet and pfet rows (devices,
-   contacts, `~` shared diffusion, `|` break); it is checked against the CDL.
+   contacts, `~` shared diffusion, `|` break, `=` diffusion under the other row's gate); it is
+   checked against the CDL. A column may hold an n and a p gate of different nets (a *split*
+   column: two polys, the p gate contacted above the poly-contact row; a transmission gate's
+   clock pair in one column; p width at most 0.465 um there). For long cells the designer writes
+   `chains.yaml` (runs of columns between breaks) and `gen/order.py` searches their order and
+   flips: a *wall* (a column whose n and p contacts are one net, joined in li1) can only be
+   crossed on met1, so it keeps every wall's crossing count within the six met1 tracks (fewer at
+   a pin), then the net span and the number of breaks small.
 3. `gen/maze.py` routes on the column grid (six li1 levels, six met1 levels on the met1 tracks,
    mcons between) by negotiated congestion (PathFinder), li1 preferred, then rip-up and reroute;
    each pin reserves two on-track li1 levels and the met1 above them in one of its columns.
@@ -54,8 +62,7 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
 
 | cell | layout | sign-off |
 |---|---|---|
-| tos_cel2i_1/_2, tos_maj3_1/_2, tos_lat2p_1 | generated, committed in `library/layout/` | all checks pass (`library/reports/signoff.md`) |
-| tos_sff_1 | `cells/tos_sff_1/placement.draft.yaml`: the router does not converge on it yet | netlist and mode benches pass on the CDL (`tests/test_modes.py`) |
-| tos_ecff_1/_2 | no placement yet | netlist and mode benches pass on the CDL |
+| tos_cel2i_1/_2, tos_maj3_1/_2, tos_lat2p_1, tos_sff_1 | generated, committed in `library/layout/` | all checks pass (`library/reports/signoff.md`) |
+| tos_ecff_1/_2 | `cells/<cell>/placement.draft.yaml` (from `chains.yaml` by `make order`): routes; 39 um wide | LU.2/LU.3 fail between kit taps: a cell wider than about 30 um leaves diffusion more than 15 um from any tap, and a row tapped every 14 um in a checkerboard (ORFS sky130hd) cannot place it. Netlist and mode benches pass on the CDL |
 
 A cell enters the registry (and so every check and `make` target) when `cells/<cell>/placement.yaml` exists.

@@ -8,15 +8,17 @@ kit inv_1 and tap), and the truth table on the extracted R+C netlist at tt and s
 
 | cell | verdict | DRC errors | LVS | our access points | OpenROAD access points | OR noAP / DRVs | abutment DRC | function tt / ss | sites | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tos_cel2i_1 | PASS | 0 | match | A:2 B:2 Y:6 | A:4 B:4 Y:3 | 0 / 0 | 0 | pass / pass | 14 | 17.5168 |
-| tos_cel2i_2 | PASS | 0 | match | A:2 B:2 Y:5 | A:4 B:4 Y:3 | 0 / 0 | 0 | pass / pass | 15 | 18.768 |
-| tos_lat2p_1 | PASS | 0 | match | C1:6 C2:2 D1:6 D2:6 Q:2 | C1:15 C2:3 D1:3 D2:5 Q:6 | 0 / 0 | 0 | pass / pass | 26 | 32.5312 |
-| tos_maj3_1 | PASS | 0 | match | A:5 B:9 C:2 X:6 | A:3 B:5 C:3 X:3 | 0 / 0 | 0 | pass / pass | 14 | 17.5168 |
-| tos_maj3_2 | PASS | 0 | match | A:4 B:9 C:2 X:4 | A:3 B:5 C:5 X:6 | 0 / 0 | 0 | pass / pass | 15 | 18.768 |
+| tos_cel2i_1 | PASS | 0 | match | A:2 B:2 Y:6 | A:5 B:3 Y:3 | 0 / 0 | 0 | pass / pass | 13 | 16.2656 |
+| tos_cel2i_2 | PASS | 0 | match | A:2 B:2 Y:5 | A:3 B:3 Y:3 | 0 / 0 | 0 | pass / pass | 16 | 20.0192 |
+| tos_lat2p_1 | PASS | 0 | match | C1:7 C2:2 D1:6 D2:6 Q:3 | C1:7 C2:7 D1:3 D2:3 Q:7 | 0 / 0 | 0 | pass / pass | 25 | 31.28 |
+| tos_maj3_1 | PASS | 0 | match | A:3 B:9 C:2 X:6 | A:3 B:5 C:4 X:3 | 0 / 0 | 0 | pass / pass | 12 | 15.0144 |
+| tos_maj3_2 | PASS | 0 | match | A:3 B:9 C:2 X:5 | A:5 B:4 C:3 X:6 | 0 / 0 | 0 | pass / pass | 13 | 16.2656 |
+| tos_sff_1 | PASS | 0 | match | CAPTURE:4 CLK:5 D:3 Q:6 SCA:2 SCB:5 SI:2 SO:2 UPDATE:7 | CAPTURE:3 CLK:6 D:4 Q:3 SCA:3 SCB:3 SI:4 SO:5 UPDATE:4 | 0 / 0 | 0 | pass / pass | 61 | 76.3232 |
 
 ## Area against the kit
 
 | cell | area um^2 | sites | kit cell | kit area um^2 | kit sites |
 |---|---|---|---|---|---|
-| tos_maj3_1 | 17.5168 | 14 | sky130_fd_sc_hd__maj3_1 | 10.0096 | 8 |
-| tos_maj3_2 | 18.768 | 15 | sky130_fd_sc_hd__maj3_2 | 11.2608 | 9 |
+| tos_maj3_1 | 15.0144 | 12 | sky130_fd_sc_hd__maj3_1 | 10.0096 | 8 |
+| tos_maj3_2 | 16.2656 | 13 | sky130_fd_sc_hd__maj3_2 | 11.2608 | 9 |
+| tos_sff_1 | 76.3232 | 61 | sky130_fd_sc_hd__sdfxtp_1 | 26.2752 | 21 |
