@@ -14,6 +14,12 @@ from tolerant_sizer.gen.placement import load_placement
 SFF = "tos_sff_1"
 
 
+def _placement():
+    """tos_sff_1's committed placement (a draft while the cell waits for its Liberty)."""
+    d = flow.cell_dir(SFF)
+    return d / "placement.yaml" if (d / "placement.yaml").exists() else d / "placement.draft.yaml"
+
+
 def _rows(path):
     import yaml
     d = yaml.safe_load(path.read_text())
@@ -23,7 +29,7 @@ def _rows(path):
 def test_committed_sff_order_has_no_wall_overflow():
     """The committed placement is one the search accepts: no wall column crossed beyond met1."""
     sub = parse_cdl(flow.cdl_path(SFF), SFF)
-    rows = _rows(flow.cell_dir(SFF) / "placement.yaml")
+    rows = _rows(_placement())
     _, over, _ = order.cost(rows, sub.devices, set(sub.signal_ports))
     assert over == 0
 
@@ -33,7 +39,7 @@ def test_cost_sees_a_crowded_wall():
     and last chain makes long nets cross the walls between: the overflow counter must notice
     when crossings exceed a wall's capacity, and never report less for a longer total span."""
     sub = parse_cdl(flow.cdl_path(SFF), SFF)
-    rows = _rows(flow.cell_dir(SFF) / "placement.yaml")
+    rows = _rows(_placement())
     chains = order.chains_of(rows)
     pins = set(sub.signal_ports)
     base = order.cost(order.join(chains, list(range(len(chains))), [False] * len(chains)), sub.devices, pins)
@@ -71,7 +77,7 @@ def test_split_column_terminals():
     """A split column puts the n gate's terminal in the poly-contact row (level 2) and holds
     levels 3 and 4 for the p gate's contact above it."""
     sub = parse_cdl(flow.cdl_path(SFF), SFF)
-    pl = load_placement(flow.cell_dir(SFF) / "placement.yaml", sub)
+    pl = load_placement(_placement(), sub)
     splits = [c for c in range(len(pl.cols)) if pl.split(c)]
     assert splits, "the sff's transmission gates are drawn in split columns"
     terms = _terminals(pl)
@@ -85,7 +91,7 @@ def test_split_column_refuses_a_wide_pfet(tmp_path):
     """A p gate too wide for the upper contact's spacing to its diffusion is an error naming the
     device, not a layout that fails DRC later."""
     text = flow.cdl_path(SFF).read_text()
-    pl = load_placement(flow.cell_dir(SFF) / "placement.yaml", parse_cdl(flow.cdl_path(SFF), SFF))
+    pl = load_placement(_placement(), parse_cdl(flow.cdl_path(SFF), SFF))
     c = next(c for c in range(len(pl.cols)) if pl.split(c))
     dev = pl.cols[c]["p"].dev.name
     line = next(ln for ln in text.splitlines() if ln.startswith(dev + " "))
@@ -93,6 +99,6 @@ def test_split_column_refuses_a_wide_pfet(tmp_path):
     p = tmp_path / f"{SFF}.cdl"
     p.write_text(wide)
     sub = parse_cdl(p, SFF)
-    pl2 = load_placement(flow.cell_dir(SFF) / "placement.yaml", sub)
+    pl2 = load_placement(_placement(), sub)
     with pytest.raises(TosError, match=rf"{dev}: w=1.0 too wide for a split gate column"):
         build(sub, pl2)
