@@ -23,11 +23,11 @@ import yaml
 
 from ..errors import TosError
 from .cdl import parse_cdl
-from .placement import BREAK, load_placement
-from .maze import RAILS, NL
+from .placement import BREAK, EMPTY, PASS, SHARED, load_placement
+from .maze import RAILS
 
 SEED = 11
-_MARKS = ("~", ".", "|", "=")
+_MARKS = (SHARED, EMPTY, BREAK, PASS)
 CAP_WALL = 5          # six met1 tracks, one kept for the mcons that reach the wall's own net
 CAP_PIN_WALL = 3      # a pin's wall also holds its two access met1 levels
 CAP_OPEN = 8          # li1 levels 1, 3, 4 (2 off gate columns) and the met1 tracks, less the drops
@@ -72,7 +72,7 @@ def _terms(rows, devices) -> dict[str, list[int]]:
         for t in (tn, tp):
             if t in devices:
                 out.setdefault(devices[t].g, []).append(c)
-            elif t not in ("~", ".", "|", "="):
+            elif t not in _MARKS:
                 out.setdefault(t, []).append(c)
     return {n: sorted(set(cs)) for n, cs in out.items()}
 
@@ -96,9 +96,9 @@ def cost(rows, devices, pins: set[str]) -> tuple[float, int, int]:
         run += diff[c]
         tn, tp = rows["n"][c], rows["p"][c]
         # nets with a terminal in this column do not cross it: subtract those counted in run
-        here = {devices[t].g if t in devices else t for t in (tn, tp)} - {"~", ".", "|", "="}
+        here = {devices[t].g if t in devices else t for t in (tn, tp)} - set(_MARKS)
         cross = run - sum(1 for h in here if h in terms and terms[h][0] < c < terms[h][-1])
-        wall = tn == tp and tn not in devices and tn not in RAILS and tn not in ("~", ".", "|", "=")
+        wall = tn == tp and tn not in devices and tn not in RAILS and tn not in _MARKS
         cap = (CAP_PIN_WALL if tn in pins else CAP_WALL) if wall else CAP_OPEN
         over += max(0, cross - cap)
     breaks = rows["n"].count(BREAK)
@@ -171,7 +171,7 @@ def main(argv=None) -> int:
 
 
 def _q(t: str) -> str:
-    return f'"{t}"' if t in ("~", "|", "=", ".") else t
+    return f'"{t}"' if t in _MARKS else t
 
 
 if __name__ == "__main__":
