@@ -61,8 +61,8 @@ module tos_cel2i_1 (
     assign Y = pwrgood ? Y_int : 1'bx;
 `ifndef FUNCTIONAL
     specify
-        (A -=> Y) = (0.5534, 0.3430);
-        (B -=> Y) = (0.5429, 0.3448);
+        (A -=> Y) = (0.5587, 0.3458);
+        (B -=> Y) = (0.5475, 0.3476);
     endspecify
 `endif
 endmodule
@@ -126,8 +126,8 @@ module tos_cel2i_2 (
     assign Y = pwrgood ? Y_int : 1'bx;
 `ifndef FUNCTIONAL
     specify
-        (A -=> Y) = (0.5503, 0.3548);
-        (B -=> Y) = (0.5391, 0.3565);
+        (A -=> Y) = (0.5712, 0.3638);
+        (B -=> Y) = (0.5594, 0.3654);
     endspecify
 `endif
 endmodule
@@ -369,14 +369,14 @@ module tos_lat2p_1 (
     assign Q = pwrgood ? Q_int : 1'bx;
 `ifndef FUNCTIONAL
     specify
-        $setup(D1, negedge C1, 0.5047);
+        $setup(D1, negedge C1, 0.5063);
         $hold(negedge C1, D1, 0.0000);
-        $setup(D2, negedge C2, 0.5332);
+        $setup(D2, negedge C2, 0.5287);
         $hold(negedge C2, D2, 0.0000);
-        (posedge C1 => (Q : 1'bx)) = (0.3597, 0.2741);
-        (posedge C2 => (Q : 1'bx)) = (0.3715, 0.2819);
-        (D1 +=> Q) = (0.3109, 0.2573);
-        (D2 +=> Q) = (0.3230, 0.2746);
+        (posedge C1 => (Q : 1'bx)) = (0.3534, 0.2711);
+        (posedge C2 => (Q : 1'bx)) = (0.3582, 0.2860);
+        (D1 +=> Q) = (0.3059, 0.2563);
+        (D2 +=> Q) = (0.3179, 0.2725);
     endspecify
 `endif
 endmodule
@@ -416,9 +416,9 @@ module tos_maj3_1 (
     assign X = pwrgood ? X_int : 1'bx;
 `ifndef FUNCTIONAL
     specify
-        (A +=> X) = (0.2250, 0.3147);
-        (B +=> X) = (0.2360, 0.3414);
-        (C +=> X) = (0.2195, 0.2975);
+        (A +=> X) = (0.2203, 0.3089);
+        (B +=> X) = (0.2289, 0.3267);
+        (C +=> X) = (0.2153, 0.2867);
     endspecify
 `endif
 endmodule
@@ -458,9 +458,9 @@ module tos_maj3_2 (
     assign X = pwrgood ? X_int : 1'bx;
 `ifndef FUNCTIONAL
     specify
-        (A +=> X) = (0.2375, 0.3693);
-        (B +=> X) = (0.2466, 0.3972);
-        (C +=> X) = (0.2308, 0.3534);
+        (A +=> X) = (0.2331, 0.3656);
+        (B +=> X) = (0.2422, 0.3866);
+        (C +=> X) = (0.2281, 0.3469);
     endspecify
 `endif
 endmodule
