@@ -63,7 +63,7 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
 | cell | layout | sign-off |
 |---|---|---|
 | tos_cel2i_1/_2, tos_maj3_1/_2, tos_lat2p_1 | generated, committed in `library/layout/` | all checks pass (`library/reports/signoff.md`) |
-| tos_sff_1 | `cells/tos_sff_1/placement.draft.yaml` (from `chains.yaml` by `make order`), 61 sites | passed every sign-off check when it was in the registry (its row in `library/reports/signoff.md`); held out of the registry until its Liberty exists: setup/hold take about 70 constraint parts per corner at about 1000 s each |
+| tos_sff_1 | `cells/tos_sff_1/placement.draft.yaml` (from `chains.yaml` by `make order CELL=tos_sff_1 SEED=32`), 59 sites (27.14 um, fits between ORFS taps) | passes every sign-off check (measured on the generated GDS; see the placement's header); held out of the registry until its Liberty exists: setup/hold take about 70 constraint parts per corner at about 1000 s each |
 | tos_ecff_1/_2 | `cells/<cell>/placement.draft.yaml` (from `chains.yaml` by `make order`): route, LVS match, OpenROAD pin access clean; 85 sites (39 um) | LU.2/LU.3 fail between kit taps: diffusion more than 15 um from a tap. ORFS sky130hd taps rows every 27.6 um (`tapcell -distance 14`, checkerboard), so a cell must be at most 59 sites (27.14 um) to be placed at all. Netlist and mode benches pass on the CDL |
 
 A cell enters the registry (and so every check and `make` target) when `cells/<cell>/placement.yaml` exists.
