@@ -197,8 +197,7 @@ def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring) -> CellGeom:
             licon_y[(c, r)] = ys
             for yb in ys:
                 cols[c].append(R("licon1", -LC.size / 2, yb, LC.size / 2, snap(yb + LC.size), it.net))
-            # li.5 wants 0.08 on two opposite sides of each licon: a head as wide as that over the
-            # licons; the rest of the column's li1 is a plain strip
+            # li.5 wants 0.08 on two opposite sides of each licon (see below how it gets them)
             ly0, ly1 = min(ys), max(ys) + LC.size
             c0, c1 = ly0, ly1
             for (n, a, b) in mine:   # only the run that reaches the contact: others are separate li1
@@ -240,13 +239,15 @@ def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring) -> CellGeom:
                 lc = R("licon1", -LC.size / 2, snap(yc - LC.size / 2), LC.size / 2, snap(yc + LC.size / 2), gn)
                 cols[c].append(lc)
                 if r_ == "p" and split:
-                    # licon.14 and poly.4 against the neighbours' p diffusion (packing only), npc
-                    # grown over this contact, and li1 over levels 3 and 4 (the router holds both)
+                    # licon.9 + psdm.5a and poly.4 against the neighbours' p diffusion (packing
+                    # only), npc grown over this contact, and li1 over levels 3 and 4 (the router
+                    # holds both)
                     cols[c].append(R("keep_plicon", lc.x0, lc.y0, lc.x1, lc.y1, gn))
                     cols[c].append(R("keep_ppad", -pad_hw, py0, pad_hw, py1, gn))
-                    npc_up.append((c, snap(lc.y1 + LC.npc_encl)))
+                    npc_top = snap(lc.y1 + LC.npc_encl)
+                    npc_up.append((c, npc_top))
                     nhw = LC.size / 2 + LC.npc_encl
-                    cols[c].append(R("keep_npc", -nhw, F.npc[0], nhw, snap(lc.y1 + LC.npc_encl)))
+                    cols[c].append(R("keep_npc", -nhw, F.npc[0], nhw, npc_top))
                     b3, b4 = F.h_tracks.h3, F.h_tracks.h4
                     cols[c].append(R("li1", -LC.size / 2, b3[0], LC.size / 2, b4[1], gn))
                     continue
@@ -263,9 +264,10 @@ def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring) -> CellGeom:
                     cols[c].append(R("li1", -lhw, h2[0], lhw, h2[1], gn))
 
             # gate diffusion extent (for diff-to-diff spacing against other runs)
+            col_L = max(wl[col[r].dev.name][1] for r in gnets)   # one poly strip unless split
             for r in gnets:
                 a, b = row_span(r, wl[col[r].dev.name][0])
-                L = wl[col[r].dev.name][1]
+                L = wl[col[r].dev.name][1] if split else col_L
                 cols[c].append(R("diff", -L / 2, a, L / 2, b, run_id[(c, r)]))
         # every net's li1 in this column (branches, and routes that pass through it)
         for (n, a, b) in vert:
