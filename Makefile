@@ -29,7 +29,7 @@ TEST_JOBS ?= $(JOBS)
 
 CELL_ARGS = $(if $(strip $(CELL)),--cell $(strip $(CELL)))
 
-.PHONY: all venv layout order gds lef signoff lib libs verilog datasheets bench-lib test faults harden clean distclean help
+.PHONY: all venv layout order density gds lef signoff lib libs verilog datasheets bench-lib test faults harden clean distclean help
 
 all: signoff libs verilog datasheets ## venv, layout sources, GDS, LEF, sign-off report, Liberty (tt, ss), Verilog, datasheets
 
@@ -56,6 +56,10 @@ order: $(STAMP) ## chain order of cells/<cell>/chains.yaml -> build/order/<cell>
 	@mkdir -p $(BUILD)/order
 	$(PY) -m tolerant_sizer.gen.order $(strip $(CELL)) --from cells/$(strip $(CELL))/chains.yaml \
 	    --seed $(strip $(SEED)) --out $(BUILD)/order/$(strip $(CELL)).placement.yaml
+
+# the floor no routing can beat, and the free run between taps (from ORFS's sky130hd tapcell.tcl)
+density: $(STAMP) ## width of each cell as drawn, without li1 spacing, and its device floor -> library/reports/density.md
+	$(PY) -m tolerant_sizer.gen.density
 
 gds: $(STAMP) ## build/gds/<cell>.gds from the committed layout source
 	$(PY) -m tolerant_sizer gds $(CELL_ARGS) -j $(JOBS)

@@ -16,6 +16,7 @@ from .maze import RAILS, Wiring, routes
 
 F = grid.frame
 DEBUG = False
+BINDS: list = []   # per column, what set its x in packing: (column, shape, shape) (diagnostics)
 LC = rules.licon
 
 
@@ -78,13 +79,15 @@ def _stack(lo: float, hi: float, from_top: bool) -> list[float]:
     return [snap(lo + k * pitch) for k in range(n)]
 
 
-def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | None = None) -> CellGeom:
-    """The cell from the first routing whose pins all get their access points."""
+def build(sub: Subckt, pl: Placement, sizes: dict[str, tuple[float, float]] | None = None,
+          probe: dict | None = None) -> CellGeom:
+    """The cell from the first routing whose pins all get their access points. `probe`, if given,
+    receives diagnostics of the packing (see density.py)."""
     _check_split(sub, pl, sizes or {})
     err = None
     for rt in routes(pl, set(sub.signal_ports)):
         try:
-            return _build(sub, pl, sizes, rt)
+            return _build(sub, pl, sizes, rt, probe)
         except TosError as e:
             if "/pins" not in e.where:
                 raise
@@ -106,7 +109,7 @@ def _check_split(sub: Subckt, pl: Placement, sizes: dict) -> None:
                                f"(at most {wmax} um: licon.9 + psdm.5a to its contact); draw it with '='")
 
 
-def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring) -> CellGeom:
+def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring, probe: dict | None = None) -> CellGeom:
     sizes = sizes or {}
     where = f"{sub.name}/layout"
     wl = {}
@@ -289,35 +292,13 @@ def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring) -> CellGeom:
                          snap(yc + m1h + rules.met1.mcon_encl), net))
 
     # ---- pack
-    margins = {"diff": F.edge_margin_diff, "poly": F.edge_margin_poly, "li1": F.edge_margin_li1,
-               "licon1": 0.0, "mcon": rules.mcon.space / 2, "met1": rules.met1.space / 2,
-               "keep_mcon": rules.mcon.space / 2, "keep_met1": 0.0, "keep_plicon": 0.0, "keep_ppad": 0.0,
-               "keep_npc": rules.npc.space / 2}
-    xs = [0.0] * ncol
-    for i in range(ncol):
-        x = max([margins[s.layer] - s.x0 for s in cols[i]] + [0.0])
-        for j in range(i):
-            for a in cols[j]:
-                for b in cols[i]:
-                    s = _space(a, b)
-                    if s is not None and _yclose(a, b, s):
-                        if DEBUG and xs[j] + a.x1 + s - b.x0 > x + 1e-9 and j == i - 1:
-                            print("bind", i, a, b, s)
-                        x = max(x, xs[j] + a.x1 + s - b.x0)
-        for (c, narrow), t in tall.items():     # tall contact diffusion against the narrow gate's poly
-            if i not in (c, narrow) or max(c, narrow) != i:
-                continue
-            left, right = (t, None) if c < narrow else (None, t)
-            k = min(c, narrow)
-            for a in ([left] if left else [s_ for s_ in cols[k] if s_.layer == "poly"]):
-                for b in ([right] if right else [s_ for s_ in cols[i] if s_.layer == "poly"]):
-                    if _yclose(a, b, rules.poly.diff_space):
-                        x = max(x, xs[k] + a.x1 + rules.poly.diff_space - b.x0)
-        if i > 0:   # columns keep their order (a '~' column with a route through it has few shapes)
-            x = max(x, xs[i - 1])
-        if i in acc_cols:   # a pin's access column sits on a met1 track
-            x = met1_tracks(x - 1e-6, x + 1.0, "x")[0]
-        xs[i] = snap_up(x)
+    xs, right = _pack(cols, tall, acc_cols)
+    if probe is not None:      # diagnostics: the same shapes packed with wiring spacing ignored
+        probe["columns"] = ncol
+        probe["breaks"] = sum(1 for c in range(ncol) if pl.col_kind(c) == "break")
+        probe["right"] = right
+        probe["right_no_li1"] = _pack(cols, tall, acc_cols, relax={"li1"})[1]
+        probe["right_devices"] = _pack(cols, tall, acc_cols, relax={"li1", "met1", "mcon"})[1]
     if DEBUG:
         print("xs", xs)
     for c in range(ncol):   # shared-diffusion columns sit midway between their gates
@@ -329,7 +310,6 @@ def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring) -> CellGeom:
     for c in range(1, ncol - 1):
         if all(pl.cols[c][r].kind in ("shared", "pass", "empty") for r in "np"):
             xd[c] = snap((xs[c - 1] + xs[c + 1]) / 2)
-    right = max(xs[c] + s.x1 + margins[s.layer] for c in range(ncol) for s in cols[c])
     width = snap(SITE_W * max(1, -(-round(right / SITE_W, 6) // 1)))
 
     g = CellGeom(sub.name, width)
@@ -373,6 +353,49 @@ def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring) -> CellGeom:
     _frame(g, sub)
     _pins(g, sub)
     return g
+
+
+MARGINS = {"diff": F.edge_margin_diff, "poly": F.edge_margin_poly, "li1": F.edge_margin_li1,
+           "licon1": 0.0, "mcon": rules.mcon.space / 2, "met1": rules.met1.space / 2,
+           "keep_mcon": rules.mcon.space / 2, "keep_met1": 0.0, "keep_plicon": 0.0, "keep_ppad": 0.0,
+           "keep_npc": rules.npc.space / 2}
+
+
+def _pack(cols: list[list[R]], tall: dict, acc_cols: set, relax: set = frozenset()) -> tuple[list[float], float]:
+    """Column x positions, left to right, as tight as every pair of shapes of two columns allows,
+    and the right edge of the last shape with its cell-edge margin. `relax`: layers whose spacing
+    is ignored (diagnostics only: how much of the width the wiring costs)."""
+    ncol = len(cols)
+    xs = [0.0] * ncol
+    BINDS.clear()
+    for i in range(ncol):
+        x = max([MARGINS[s.layer] - s.x0 for s in cols[i]] + [0.0])
+        why = None
+        for j in range(i):
+            for a in cols[j]:
+                for b in cols[i]:
+                    if relax and (a.layer.removeprefix("keep_") in relax or b.layer.removeprefix("keep_") in relax):
+                        continue
+                    s = _space(a, b)
+                    if s is not None and _yclose(a, b, s) and xs[j] + a.x1 + s - b.x0 > x + 1e-9:
+                        x, why = xs[j] + a.x1 + s - b.x0, (j, a, b)
+        BINDS.append(why)
+        for (c, narrow), t in tall.items():     # tall contact diffusion against the narrow gate's poly
+            if i not in (c, narrow) or max(c, narrow) != i:
+                continue
+            left, right = (t, None) if c < narrow else (None, t)
+            k = min(c, narrow)
+            for a in ([left] if left else [s_ for s_ in cols[k] if s_.layer == "poly"]):
+                for b in ([right] if right else [s_ for s_ in cols[i] if s_.layer == "poly"]):
+                    if _yclose(a, b, rules.poly.diff_space):
+                        x = max(x, xs[k] + a.x1 + rules.poly.diff_space - b.x0)
+        if i > 0:   # columns keep their order (a '~' column with a route through it has few shapes)
+            x = max(x, xs[i - 1])
+        if i in acc_cols:   # a pin's access column sits on a met1 track
+            x = met1_tracks(x - 1e-6, x + 1.0, "x")[0]
+        xs[i] = snap_up(x)
+    right = max(xs[c] + s.x1 + MARGINS[s.layer] for c in range(ncol) for s in cols[c])
+    return xs, right
 
 
 def _free_of_others(rt: Wiring, c: int, net: str, y0: float, y1: float) -> bool:

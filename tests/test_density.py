@@ -1,0 +1,32 @@
+"""gen/density.py: the width breakdown is ordered (floor <= no li1 spacing <= as drawn) and the
+free run between taps comes from the platform's tapcell script."""
+import pytest
+
+from tolerant_sizer import flow
+from tolerant_sizer.errors import TosError
+from tolerant_sizer.gen import density
+
+
+def test_floor_below_drawn_width():
+    p = density.measure("tos_maj3_1", flow.cell_dir("tos_maj3_1") / "placement.yaml")
+    floor, noli = density._sites(p["right_devices"]), density._sites(p["right_no_li1"])
+    assert 0 < floor <= noli <= p["sites"]
+    assert p["columns"] > p["devices"] // 2 and p["breaks"] >= 0
+
+
+@pytest.mark.parametrize("dist,free", [(14, 59), (10, 42)])
+def test_tap_free_run_from_tapcell_script(tmp_path, monkeypatch, dist, free):
+    d = tmp_path / "flow/platforms/sky130hd"
+    d.mkdir(parents=True)
+    (d / "tapcell.tcl").write_text(f"tapcell \\\n  -distance {dist} \\\n  -tapcell_master x\n")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    assert density.tap_free_run_sites()[0] == free
+
+
+def test_tap_script_without_distance_is_an_error(tmp_path, monkeypatch):
+    d = tmp_path / "platforms/sky130hd"
+    d.mkdir(parents=True)
+    (d / "tapcell.tcl").write_text("tapcell -tapcell_master x\n")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(TosError, match="distance"):
+        density.tap_free_run_sites()
