@@ -3,7 +3,7 @@
 Runs (parallel over processes, one libngspice session per bench and process):
   1. Qcrit of tos_sff_1 at every storage net of every latch holding in a CLK phase (both phases,
      both polarities; sim.harden.StrikeBench.qcrit, bisection to 0.1 fC); Q0 per corner = the
-     smallest. Qcrit of tos_ecff_1's C-element node and keeper node (cell.yaml internal 'C').
+     smallest. Qcrit of tos_ecff_1's C-element nets (cell.yaml internal 'C').
   2. Strikes of MULTIPLES x Q0 at every such net of both cells: tos_sff_1 must flip (the strike is
      real), tos_ecff_1 must hold Q (sim.harden.Strike.held). The Q0 net is measured again with a
      time step bound 5x smaller.
@@ -229,7 +229,7 @@ def report_text(r: Results) -> str:
           "- Struck nets: both storage nets of every latch while it holds (a transparent latch is overwritten by "
           "its driver): tos_sff_1 PH2 with CLK high, PH1 with CLK low, LA/LB (scan clocks off) in both phases; "
           "tos_ecff_1 PH2 and LA with CLK high, PH1 and LB with CLK low (LA/LB as the redundant flop), "
-          "the C-element node cx and keeper node cxb in both phases.",
+          f"the C-element's nets {', '.join(H.load_seq_def(EC).spec['internal']['C'])} (cell.yaml internal 'C') in both phases.",
           "- One strike on one net per run (the paper's single-event-upset assumption). The paper's key case is "
           "PH1 or LB struck while CLK is low: the C-element holds Q while O1 and O2 disagree, the next capture "
           "repairs the struck latch.",
