@@ -113,6 +113,6 @@ XMNCT cx TEST cna VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 XMPO Q cx VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XMNO Q cx VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * keeper: the output inverter is its forward half; a weak long-L feedback inverter Q -> cx
-XMPK2 cx Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
-XMNK2 cx Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMPK2 cx Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.5
+XMNK2 cx Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
 .ends tos_ecff_1
