@@ -41,7 +41,8 @@ def tap_free_run_sites() -> tuple[int, str]:
         raise TosError("density", f"{tcl}: no '-distance' in the tapcell call")
     d = float(m.group(1))
     pitch = int(2 * d / SITE_W + 1e-9)      # checkerboard: a row's taps are 2 D apart, on sites
-    return pitch - 1, f"{tcl} (-distance {d:g}: a tap every {pitch} sites in a row)"
+    shown = "$FLOW_HOME/" + str(tcl.relative_to(home))
+    return pitch - 1, f"{shown} (-distance {d:g}: a tap every {pitch} sites in a row)"
 
 
 def placements() -> list[tuple[str, Path, bool]]:
