@@ -200,8 +200,19 @@ def record_key(cell: str, corner: str, net: dict, kit: dict, slews, loads, vio) 
 
 
 # ---------------------------------------------------------------- parallel characterization
+# CPU time of a part relative to a constraint part on the same netlist (tos_sff_1, measured):
+# a timing part runs one long walk with a DUT copy per load
+PART_COST = {"timing": 5.0, "constraint": 1.0, "mpw": 0.8, "leakage": 0.5}
+
+
+def _netlist_size(net: Path) -> int:
+    """Elements (devices, resistors, capacitors) of a netlist: a part's time grows with it."""
+    return sum(1 for ln in net.read_text().splitlines() if ln[:1].upper() in "XMRC")
+
+
 def _worker_init():
-    # libngspice is built with OpenMP: one thread per worker, the pool already fills the cores
+    # one thread per worker, the pool already fills the cores (libngspice ignores this variable:
+    # its device threads are set by "set num_threads=1" in sim/ngspice.INIT_COMMANDS)
     os.environ["OMP_NUM_THREADS"] = "1"
 
 
@@ -258,9 +269,9 @@ def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int 
                     print(f"[lib] {corner} {cell}: inputs unchanged, record {f} kept", flush=True)
         tasks = [(cell, corner, part, nets[cell]["netlist"], slews, setup[cell][3], vio)
                  for corner in corners for cell in cells for part in setup[cell][4] if (cell, corner) not in kept]
-        # longest first: constraint parts of the biggest cells
-        tasks.sort(key=lambda t: (not t[2].startswith(("constraint", "mpw")), -len(setup[t[0]][0].states),
-                                  t[2] == "leakage", t[0]))
+        # longest first (the pool then ends within about one part of the ideal time)
+        size = {cell: _netlist_size(Path(nets[cell]["netlist"])) for cell in cells}
+        tasks.sort(key=lambda t: (-size[t[0]] * PART_COST[t[2].split(":")[0]], t[0], t[2]))
         futs = {ex.submit(_task, t): t for t in tasks}
         results: dict = {}
         sessions, times = 0, []

@@ -1,15 +1,18 @@
 """Library characterization of one cell at one corner: what the Liberty view holds, measured.
 
-Everything runs in ngspice sessions (sim/ngspice.Session): the deck and its models are loaded
-once per part and every vector of the part runs in that session. A part is one of:
+Everything runs in ngspice sessions (sim/ngspice.Session, one thread each): the deck and its
+models are loaded once per part (a constraint or mpw part: a set-up and a measurement session
+per grid point) and every vector runs in that session. A part is one of:
 
   * "timing": delay/transition tables (input slew x output load), internal power, pin
     capacitance and leakage. The deck holds one DUT copy per load index (each with its own
     supply, input sources and ideal load capacitor) and one leakage copy. The input slew is a
     parameter (``alterparam``): one transient per slew runs every arc of every copy.
-  * "constraint:<data>:<clock>:<edge>": setup and hold of one data pin against one clock edge
-    on a vio_3_3_1 grid. One DUT copy per (clock slew, data slew, data edge); every copy has
-    its own data-edge offset parameter, so all copies bisect at once (one transient per step).
+  * "constraint:<data>:<clock>:<edge>:<setup|hold>:<rise|fall>:<clock slew index>": one row
+    of setup or hold of one data pin against one clock edge on a vio_3_3_1 grid. Per grid point
+    a set-up run brings one DUT copy into the state before the closing edge once; the search's
+    transients start in that state (``.ic``) and hold only the closing and observation steps
+    (see _constraint). "mpw:<clock>:<high|low>" (min_pulse_width) is run the same way.
 
 Conventions (those of sky130_fd_sc_hd's Liberty, whose header libflow reads at run time):
   * input slew = 20-80 % time of a linear 0-100 % ramp (full ramp = slew / 0.6), delays at
@@ -60,6 +63,10 @@ LEAK_DRIFT = 0.03               # mean current over 60-80 % vs 80-100 % of the h
 PUSHOUT = 0.10                  # setup/hold criterion: 10 % push-out
 BISECT_RES = 2e-12              # setup/hold resolution (s): about the TMAX_CONSTRAINT error
 SETUP_STEP = 1.5e-9             # quiet time of the set-up vectors before a setup/hold edge
+SESSION_TIMEOUT = 3600          # s per transient: a hang guard (tos_sff_1's ss timing run at slew 1.5 takes
+                                # over 600 s on a busy machine)
+SETTLE_CONSTRAINT = 1.5e-9       # quiet time after the measured edges and the observation edges
+LEAD = 100e-12                  # setup/hold: settled time before the first measured edge
 # trtol=1 reltol=1e-4 keep the delays within 1 ps of a
 # 2 ps fixed-step run at a 200 ps TMAX (measured on tos_maj3_1's R+C netlist: 5x faster);
 # KLU halves the time of a deck with 7 DUT copies.
@@ -69,6 +76,11 @@ OPTIONS = ".options trtol=1 reltol=1e-4 klu"
 OPTIONS_LEAK = ".options method=gear gmin=1e-15 abstol=1e-15 reltol=1e-4 klu"
 TMAX_TIMING = 200e-12           # TMAX of the timing runs (ramp corners are breakpoints)
 TMAX_CONSTRAINT = 50e-12        # setup/hold on tos_lat2p_1: within 2.3 ps of 5 ps TMAX runs (measured)
+FAST_SLEW = 0.01                # ns: slew of the set-up and observation edges of a setup/hold run
+STILL_SPAN = 100e-12            # settled: no node of the copy moves by more than STILL_TOL
+STILL_TOL = 10e-3               # over STILL_SPAN (V)
+SEARCH_STEP0 = 20e-12           # first step away from the guessed boundary (_bracket)
+SEARCH_SLOPE = -0.2             # guessed boundary shift per unit of data ramp (_guess)
 SUPPLY = {"power": "vdd", "nwell": "vdd", "ground": "0", "pwell": "0"}
 
 
@@ -721,8 +733,13 @@ class _Deck:
         par = " ".join(f"{k}={v:.12g}" for k, v in {"tq": TQ, **self.params}.items())
         return "\n".join([f"* characterization of {self.cell} at {self.corner} on {self.netlist}",
                           deck_header(self.corner, devices),
-                          re.sub(r"(?im)^\s*\.end\s*$", "", self.text),
+                          _ZERO_CAP.sub("", re.sub(r"(?im)^\s*\.end\s*$", "", self.text)),
                           f".param {par}" if par else "", self.options, *self.lines]) + "\n"
+
+
+# a capacitor card of value exactly 0 (1373 of tos_sff_1's 12882 R+C capacitors): it stamps
+# nothing but still costs its matrix entries and its evaluation at every time point
+_ZERO_CAP = re.compile(r"(?im)^C\S*[ \t]+\S+[ \t]+\S+[ \t]+0+(?:\.0*)?(?:[afpnum]|meg)?[ \t]*\n")
 
 
 def _pwl(levels: list[int], t0: str, per: str, tr: str) -> str:
@@ -730,16 +747,18 @@ def _pwl(levels: list[int], t0: str, per: str, tr: str) -> str:
     return _pwl_at(levels, [f"{t0}+{k}*{per}" for k in range(len(levels))], tr)
 
 
-def _pwl_at(levels: list[int], starts: list[str], tr: str, offsets: dict[int, str] | None = None) -> str:
+def _pwl_at(levels: list[int], starts: list[str], tr: str, offsets: dict[int, str] | None = None,
+            ramps: dict[int, str] | None = None) -> str:
     """PWL of a pin holding levels[k] during step k starting at starts[k]; a change ramps over
-    `tr` (+ offsets[k]). Times are parameter expressions in integer TQ units: sums of integers
-    are exact, so edges of different copies that coincide get bit-identical times
-    (near-coincident breakpoints stop ngspice with 'timestep too small')."""
+    `tr` (ramps[k] if given) from starts[k] (+ offsets[k]). Times are parameter expressions in
+    integer TQ units: sums of integers are exact, so edges of different copies that coincide
+    get bit-identical times (near-coincident breakpoints stop ngspice with 'timestep too small')."""
     pts = [f"0 {{{levels[0]}*vdd}}"]
     for k in range(1, len(levels)):
         if levels[k] != levels[k - 1]:
             st = f"{starts[k]}+{(offsets or {}).get(k, '0')}"
-            pts.append(f"{{tq*({st})}} {{{levels[k - 1]}*vdd}} {{tq*({st}+{tr})}} {{{levels[k]}*vdd}}")
+            r = (ramps or {}).get(k, tr)
+            pts.append(f"{{tq*({st})}} {{{levels[k - 1]}*vdd}} {{tq*({st}+{r})}} {{{levels[k]}*vdd}}")
     return "pwl(" + "\n+ ".join(" ".join(pts[i:i + 3]) for i in range(0, len(pts), 3)) + ")"
 
 
@@ -773,7 +792,7 @@ SESSIONS = _Count()
 
 def _session(deck: str, name: str) -> Session:
     SESSIONS.started += 1
-    return Session(deck, name, timeout=600)
+    return Session(deck, name, timeout=SESSION_TIMEOUT)
 
 
 # ---------------------------------------------------------------- timing parts
@@ -805,7 +824,7 @@ def _timing(lg: Logic, netlist: Path, corner: str, slews: list[float], loads: di
         for _ in range(4):
             per_q = tr + q(settle)
             per = per_q * TQ
-            s.alterparam("per_t", per_q)
+            s.alterparams({"per_t": per_q})
             r = s.run_tran(2e-12, _stop(len(steps) * per + per), what="arcs", max_step=TMAX_TIMING)
             runs += 1
             short = _settled(r, steps, lg, nload, per, vdd)
@@ -956,83 +975,164 @@ def _constraint(lg: Logic, netlist: Path, corner: str, plan: ConstraintPlan, kin
     """Setup or hold (`kind`) of `plan` on the slews_c x slews_d grid for the data `edges`
     (+1 rise, -1 fall); slews_c[0] is clock-slew index `i_c` of the full table.
 
-    One session; the deck holds one DUT copy per data edge (parked beyond the stop time while
-    the other one runs; libflow runs one edge per session, so the deck holds one copy). Slews,
-    the searched window and the data offset are parameters, so each grid point is a search of
-    single-copy transients (copies sharing a transient would share every copy's time steps:
-    3-4x the work when their edges are not aligned). Returns the rows measured:
+    Per grid point two sessions of one DUT copy each:
+      * the set-up run: the walk's steps up to the state just before the closing edge (step
+        ci-1), the clock pin's edges of slew trc, the others' of slew trd (floating nodes of a
+        latch keep a charge that depends on them: a fast set-up moved one tos_sff_1 hold by
+        5 ps), each step the slower ramp + SETUP_STEP long, the last one + SETTLE_CONSTRAINT;
+        it must end settled (no node moves, _moving), and its node voltages are taken;
+      * the measurement deck starts in that state (``.ic`` on every node of the copy: a
+        restart reproduces the continued run within 25 uV, measured on tos_lat2p_1) and holds
+        only the closing step (clock edge of slew trc, data edge of slew trd at the searched
+        offset, LEAD after the start) and the observation steps (fast edges, SETTLE_CONSTRAINT
+        apart): the search's transients no longer repeat the set-up steps.
+    The data-clock offset and the step lengths are parameters of the measurement deck. A data
+    slew after the first is searched from the boundary found at the one before (_guess,
+    _bracket), the first from the whole window. Returns the rows measured:
     out[kind][rise|fall] = {clock-slew index: [value per data slew]} (ns)."""
     where = f"{lg.cell}/{plan.name}/{kind}/{corner}"
     out: dict = {"pin": plan.data, "related": plan.clock,
                  "edge": "rising" if plan.clock_edge > 0 else "falling", "runs": 0}
     f_settle = 1.6 if corner == "ss" else 1.0
-    dk = _Deck(lg.cell, netlist, corner, lg)
-    copies = {}
-    for de, n in ((1, "r"), (-1, "f")):
-        if de not in edges:
-            continue
+    trf = q(ramp(FAST_SLEW))
+    qt = trf + q(SETTLE_CONSTRAINT * f_settle)     # quiet time after a fast edge (TQ)
+    lead = q(LEAD)
+    for de in edges:
+        n = "r" if de > 0 else "f"
         steps, ci, obs, final, first = constraint_walk(lg, plan, de, kind)
-        # step k starts after a short set-up steps, b quiet steps (observation) and c wide
-        # steps (the two around the closing edge: room for the data edge, then settling)
-        kinds = ["s" if m < ci - 1 else "w" if m in (ci - 1, ci) else "q" for m in range(len(steps))]
-        ab = [tuple(kinds[:k].count(x) for x in "sqw") for k in range(len(steps) + 1)]
-        starts = [f"ton_{n}+{a}*st_{n}+{b}*qt_{n}+{c}*(w_{n}+trd_{n}+qt_{n})" for a, b, c in ab]
-        dk.params.update({f"ton_{n}": q(PARK), f"st_{n}": 0, f"qt_{n}": 0, f"w_{n}": 0, f"trc_{n}": 0,
-                          f"trd_{n}": 0, f"dt_{n}": 0})
+        # ---- set-up deck: steps 0 .. ci-1, step k from k*st_n
+        pre = _Deck(lg.cell, netlist, corner, lg)
+        pre.params.update({f"st_{n}": 0, f"trc_{n}": 0, f"trd_{n}": 0})
+        pre.copy(n, {p: _pwl_at([x.env[p] for x in steps[:ci]], [f"{k}*st_{n}" for k in range(ci)],
+                                f"trc_{n}" if p == plan.clock else f"trd_{n}") for p in lg.inputs},
+                 {o: load for o in lg.outputs})
+        pre_text = pre.text_deck()
+        # ---- measurement deck: step 0 = step ci-1 (settled), 1 = the closing step, then observation
+        ms = steps[ci - 1:]
+        dk = _Deck(lg.cell, netlist, corner, lg)
+        mstarts = ["0", f"c0_{n}"] + [f"c0_{n}+w2_{n}+{k * qt}" for k in range(len(ms) - 2)]
+        dk.params.update({f"c0_{n}": 0, f"w2_{n}": 0, f"trc_{n}": 0, f"trd_{n}": 0, f"dt_{n}": 0, "trf": trf})
         pw = {}
         for p in lg.inputs:
-            lv = [x.env[p] for x in steps]
+            lv = [x.env[p] for x in ms]
             if p == plan.data:   # clock 50 % at the closing step's start + trc/2, data 50 % at that + dt
-                pw[p] = _pwl_at(lv, starts, f"trd_{n}", {ci: f"dt_{n}+trc_{n}/2-trd_{n}/2"})
+                pw[p] = _pwl_at(lv, mstarts, "trf", {1: f"dt_{n}+trc_{n}/2-trd_{n}/2"}, {1: f"trd_{n}"})
             else:
-                pw[p] = _pwl_at(lv, starts, f"trc_{n}" if p == plan.clock else f"trd_{n}")
+                pw[p] = _pwl_at(lv, mstarts, "trf", None, {1: f"trc_{n}"} if p == plan.clock else None)
         dk.copy(n, pw, {o: load for o in lg.outputs})
-        copies[de] = {"name": n, "ab": ab, "ci": ci, "obs": obs, "final": final, "first": first}
-    vdd = dk.vdd
-    tabs = {de: np.zeros((len(slews_c), len(slews_d))) for de in copies}
-    with _session(dk.text_deck(), where) as s:
-        for de, c in copies.items():
-            n = c["name"]
-            s.alterparam(f"ton_{n}", 0)
-            for i, sc in enumerate(slews_c):
-                for j, sd in enumerate(slews_d):
-                    trc, trd = ramp(sc), ramp(sd)
-                    window = max(trc, trd) + 1e-9          # |data - clock offset| searched
-                    qt = q(max(trc, trd) + SETTLE * f_settle)
-                    st = q(max(trc, trd) + SETUP_STEP * f_settle)
-                    for k, v in (("st", st), ("qt", qt), ("w", q(window)), ("trc", q(trc)), ("trd", q(trd))):
-                        s.alterparam(f"{k}_{n}", v)
-                    c["starts"] = [(a * st + b * qt + cc * (q(window) + q(trd) + qt)) * TQ for a, b, cc in c["ab"]]
-                    stop = math.ceil((c["starts"][-1] + 0.1e-9) / 1e-9) * 1e-9   # whole ns
+        meas_text = dk.text_deck()
+        vdd = dk.vdd
+        c = {"name": n, "ci": 1, "obs": obs, "final": final, "first": first - ci + 1, "n_steps": len(ms)}
+        tab = np.zeros((len(slews_c), len(slews_d)))
+        for i, sc in enumerate(slews_c):
+            found = []    # (data ramp, boundary) of the data slews before (s)
+            for j, sd in enumerate(slews_d):
+                trc, trd = q(ramp(sc)), q(ramp(sd))
+                window = max(trc, trd) + q(1e-9)        # |data - clock offset| searched (TQ)
+                st = max(trc, trd) + q(SETUP_STEP * f_settle)
+                # the state before the closing step is as old as in a walk that leaves room for the
+                # whole window: step ci-1 lasts window + trd + ramp + SETTLE before the clock edge
+                # (a node of tos_lat2p_1 still drifts there: 2.4 ns instead moved a hold by 2 ps)
+                t_end = (ci - 1) * st + window + trd + max(trc, trd) + q(SETTLE * f_settle) - lead
+                ends = [(k + 1) * st for k in range(ci - 1)] + [t_end]
+                state = _set_up(pre_text, n, lg, {f"st_{n}": st, f"trc_{n}": trc, f"trd_{n}": trd}, ends,
+                                f"{where}/set-up (slews {sc}/{sd} ns)")
+                text = meas_text + _ic_lines(state)
+                with _session(text, where) as s:
 
-                    def run(dt, c=c, n=n, stop=stop):
-                        s.alterparam(f"dt_{n}", q(dt))
+                    def run(dt, c=c, n=n, trc=trc, trd=trd, s=s):
+                        dq = q(dt)
+                        c0 = lead + max(0, -(dq + trc // 2 - trd // 2))   # the data ramp may lead the clock
+                        w2 = max(trc, dq + (trc + trd) // 2 + 1) + qt
+                        s.alterparams({f"c0_{n}": c0, f"w2_{n}": w2, f"trc_{n}": trc, f"trd_{n}": trd,
+                                       f"dt_{n}": dq})
+                        c["starts"] = [0.0, c0 * TQ] + [(c0 + w2 + k * qt) * TQ for k in range(c["n_steps"] - 1)]
+                        stop = math.ceil((c["starts"][-1] + 0.1e-9) / 1e-9) * 1e-9   # whole ns
                         out["runs"] += 1
-                        r = s.run_tran(1e-12, stop, what=f"run {out['runs']}", max_step=TMAX_CONSTRAINT)
-                        return r
+                        return s.run_tran(1e-12, stop, what=f"run {out['runs']}", max_step=TMAX_CONSTRAINT)
                     # setup: early data passes, late fails; hold: early revert fails, late passes
-                    far = -window if kind == "setup" else window
-                    ref = _observe(run(far), c, plan, vdd, kind, None, where)
+                    far = (-window if kind == "setup" else window) * TQ
+                    r0 = run(far)
+                    ref = _observe(r0, c, plan, vdd, kind, None, where)
+                    moving = _moving(r0, n, [(c["starts"][-1], "the end")])
+                    if moving:
+                        raise TosError(where, f"not settled at the end (slews {sc}/{sd} ns): " + "; ".join(moving[:4]))
                     if not ref["ok"]:
                         raise TosError(where, f"reference run fails (data {'rise' if de > 0 else 'fall'}, "
                                               f"slews {sc}/{sd} ns): {ref['why']}")
                     if abs((ref["t_data"] - ref["t_clk"]) - q(far) * TQ) > 2e-12:
                         raise TosError(where, f"data-clock offset {ref['t_data'] - ref['t_clk']:.4g} s "
                                               f"is not the set {q(far) * TQ:.4g} s")
-                    if _observe(run(-far), c, plan, vdd, kind, ref, where)["ok"]:
+
+                    def f(x, c=c, run=run, ref=ref):
+                        return _observe(run(x), c, plan, vdd, kind, ref, where)
+                    good, bad = _bracket(f, far, -far, _guess(found, trd * TQ))
+                    if bad is None:
                         raise TosError(where, f"passes even with the data edge {-far * 1e9:.3g} ns from the "
                                               f"clock (slews {sc}/{sd} ns): no boundary in the searched window")
-                    good = _search(lambda x: _observe(run(x), c, plan, vdd, kind, ref, where),
-                                   far, -far, BISECT_RES)
-                    # offset of the last passing run (50 % data - 50 % clock, quantized by TQ);
-                    # setup: data before clock is positive; hold: data after clock is positive
-                    dt = q(good) * TQ
-                    tabs[de][i, j] = (-dt if kind == "setup" else dt) * 1e9
-            s.alterparam(f"ton_{n}", q(PARK))
-    out[kind] = {("rise" if de > 0 else "fall"): {i_c + i: row for i, row in enumerate(tabs[de].tolist())}
-                 for de in copies}
+                    good = _search(f, good, bad, BISECT_RES)
+                found.append((trd * TQ, good))
+                # offset of the last passing run (50 % data - 50 % clock, quantized by TQ);
+                # setup: data before clock is positive; hold: data after clock is positive
+                dt = q(good) * TQ
+                tab[i, j] = (-dt if kind == "setup" else dt) * 1e9
+        out.setdefault(kind, {})["rise" if de > 0 else "fall"] = {i_c + i: row for i, row in enumerate(tab.tolist())}
     if log:
         log(f"{lg.cell} {corner}: {kind} {plan.data} vs {plan.clock}: {out['runs']} runs")
+    return out
+
+
+def _guess(found: list[tuple[float, float]], ramp_d: float) -> float | None:
+    """Where the boundary (data-clock offset, s) of a data ramp `ramp_d` should lie, from the
+    boundary found at the data ramp before: it moves by SEARCH_SLOPE per unit of ramp (on
+    tos_lat2p_1's committed tables -0.2 typically, -0.0 to -0.39 at the extremes). Only a
+    starting point: _bracket checks both sides of the boundary it returns."""
+    if not found:
+        return None
+    return found[-1][1] + SEARCH_SLOPE * (ramp_d - found[-1][0])
+
+
+def _bracket(f, good: float, bad: float, guess: float | None):
+    """(passing offset, failing offset) around the boundary; `good` passes (its run is the
+    reference, not repeated), `bad` is the far end. Without a guess: `bad` is run (None if it
+    passes: no boundary). With one: the guess, then steps of SEARCH_STEP0, doubling, away from
+    it toward the side its result points to, clipped to the window (`bad` is run last)."""
+    if guess is None or not min(good, bad) < guess < max(good, bad):
+        return (good, bad) if not f(bad)["ok"] else (good, None)
+    r = f(guess)
+    step, x = SEARCH_STEP0, guess
+    direction = 1 if bad > good else -1
+    if r["ok"]:
+        good = guess
+        while True:   # toward the failing end
+            x = x + direction * step
+            if (x - bad) * direction >= 0:
+                return (good, bad) if not f(bad)["ok"] else (good, None)
+            if not f(x)["ok"]:
+                return good, x
+            good, step = x, step * 2
+    bad_x = guess
+    while True:       # toward the passing end (the reference passes)
+        x = x - direction * step
+        if (x - good) * direction <= 0:
+            return good, bad_x
+        if f(x)["ok"]:
+            return x, bad_x
+        bad_x, step = x, step * 2
+
+
+def _moving(r, n: str, checks: list[tuple[float, str]]) -> list[str]:
+    """Nodes of DUT copy `n` (its ports and internal nodes) that still move by more than
+    STILL_TOL over the STILL_SPAN before each check time: ['<node> <dv> mV before <what>']."""
+    t = r["time"]
+    names = [k for k in r if "#branch" not in k and (k.startswith((f"x{n}.", f"{n}_", f"m.x{n}.")))]
+    out = []
+    for at, what in checks:
+        t1 = at - TQ
+        t0 = t1 - STILL_SPAN
+        worst = max(((abs(float(np.interp(t1, t, r[k]) - np.interp(t0, t, r[k]))), k) for k in names))
+        if worst[0] > STILL_TOL:
+            out.append(f"{worst[1]} moves {worst[0] * 1e3:.2f} mV before {what}")
     return out
 
 
@@ -1208,34 +1308,49 @@ def _pulse(lg: Logic, netlist: Path, corner: str, plan: PulsePlan, slews: list[f
     """min_pulse_width of plan.clock at plan.level for each clock slew: the narrowest pulse
     (50 % to 50 %) after which the observed output ends at the value of a full-width pulse
     (value criterion, searched to BISECT_RES), never below the full ramp (a narrower pulse does not
-    reach the rail; the kit's tables show the same floor). One session, one DUT copy."""
+    reach the rail; the kit's tables show the same floor). Per clock slew a set-up run (the
+    walk's steps before the pulse, every edge of that slew, one step = ramp + SETTLE) and a
+    measurement deck that starts in its settled state (.ic, as _constraint) and holds the pulse
+    (LEAD after the start) and the steps after it (ramp + SETTLE_CONSTRAINT each); one DUT copy."""
     where = f"{lg.cell}/{plan.name}/{corner}"
     f_settle = 1.6 if corner == "ss" else 1.0
     steps, pi, obs, val = pulse_walk(lg, plan)
+    n = "p"
+    pre = _Deck(lg.cell, netlist, corner, lg)
+    pre.params.update(per_p=0, tr_p=0)
+    pre.copy(n, {p: _pwl_at([s_.env[p] for s_ in steps[:pi]], [f"{k}*per_p" for k in range(pi)], "tr_p")
+                 for p in lg.inputs}, {o: load for o in lg.outputs})
+    pre_text = pre.text_deck()
+    # measurement: step 0 = step pi-1 (settled), 1 = the pulse (from LEAD, pw long), then per each
+    ms = steps[pi - 1:]
     dk = _Deck(lg.cell, netlist, corner, lg)
-    # step k starts at k*per up to the pulse step pi, which lasts pw: step k > pi at (k-1)*per + pw
-    starts = [f"{k}*per_p" if k <= pi else f"{k - 1}*per_p+pw_p" for k in range(len(steps))]
-    dk.params.update(per_p=0, pw_p=0, tr_p=0)
-    dk.copy("p", {p: _pwl_at([s_.env[p] for s_ in steps], starts, "tr_p") for p in lg.inputs},
+    lead = q(LEAD)
+    starts = ["0", str(lead)] + [f"{lead}+pw_p+{k}*qp_p" for k in range(len(ms) - 2)]
+    dk.params.update(qp_p=0, pw_p=0, tr_p=0)
+    dk.copy(n, {p: _pwl_at([s_.env[p] for s_ in ms], starts, "tr_p") for p in lg.inputs},
             {o: load for o in lg.outputs})
+    meas_text = dk.text_deck()
     vdd = dk.vdd
     out, runs = [], 0
-    with _session(dk.text_deck(), where) as s:
-        for sl in slews:
-            tr = ramp(sl)
-            per = q(tr + SETTLE * f_settle)
-            s.alterparam("per_p", per)
-            s.alterparam("tr_p", q(tr))
+    for sl in slews:
+        tr = ramp(sl)
+        per = q(tr + SETTLE * f_settle)
+        # the set-up ends LEAD before the pulse of a walk of per-long steps
+        state = _set_up(pre_text, n, lg, {"per_p": per, "tr_p": q(tr)},
+                        [k * per for k in range(1, pi)] + [pi * per - lead], f"{where}/set-up (slew {sl} ns)")
+        qp = q(tr + SETTLE_CONSTRAINT * f_settle)     # the steps after the pulse
+        with _session(meas_text + _ic_lines(state), where) as s:
+            s.alterparams({"qp_p": qp, "tr_p": q(tr)})
             wide = tr + 2e-9 * f_settle
 
-            def ok(pw, per=per, tr=tr):
+            def ok(pw, qp=qp, s=s):
                 nonlocal runs
-                s.alterparam("pw_p", q(pw))
-                stop = _stop(((len(steps) - 1) * per + q(pw)) * TQ + 0.1e-9)
-                r = s.run_tran(1e-12, stop, what=f"pulse {pw * 1e12:.0f} ps", max_step=TMAX_CONSTRAINT)
+                s.alterparams({"pw_p": q(pw)})
+                t_end = (lead + q(pw) + (len(ms) - 2) * qp) * TQ
+                r = s.run_tran(1e-12, _stop(t_end + 0.1e-9), what=f"pulse {pw * 1e12:.0f} ps",
+                               max_step=TMAX_CONSTRAINT)
                 runs += 1
-                te = ((len(steps) - 1) * per + q(pw)) * TQ - 1e-12
-                y = float(np.interp(te, r["time"], r[f"p_{obs.lower()}"]))
+                y = float(np.interp(t_end - 1e-12, r["time"], r[f"{n}_{obs.lower()}"]))
                 return (y > 0.8 * vdd) if val else (y < 0.2 * vdd)
             if not ok(wide):
                 raise TosError(where, f"a {wide * 1e9:.3g} ns pulse (slew {sl} ns) does not take effect at {obs}")
@@ -1253,6 +1368,29 @@ def _pulse(lg: Logic, netlist: Path, corner: str, plan: PulsePlan, slews: list[f
     if log:
         log(f"{lg.cell} {corner}: min pulse width {plan.clock} {'high' if plan.level else 'low'}: {runs} runs")
     return {"pin": plan.clock, "level": plan.level, "values": out, "runs": runs, "observed": obs}
+
+
+def _set_up(deck_text: str, n: str, lg: Logic, params: dict, ends: list[int], where: str) -> dict:
+    """Run a set-up deck (DUT copy `n`, steps ending at `ends`, TQ) once and return the node
+    voltages of the copy at the last end (not its driven inputs and supply), where the copy
+    must be settled (_moving; a step before may end with a slow node still moving, e.g.
+    tos_sff_1's UPDATE pull-up at tt, as in a walk run as one transient)."""
+    with _session(deck_text, where) as s:
+        s.alterparams(params)
+        r = s.run_tran(1e-12, ends[-1] * TQ, what="set-up", max_step=TMAX_CONSTRAINT)
+    moving = _moving(r, n, [(ends[-1] * TQ, "the end of the set-up")])
+    if moving:
+        raise TosError(where, "set-up steps do not settle: " + "; ".join(moving[:4]))
+    driven = {f"{n}_{p.lower()}" for p in lg.inputs} | {f"{n}_vdd"}
+    return {k: float(np.interp(ends[-1] * TQ, r["time"], v)) for k, v in r.items()
+            if k.startswith((f"x{n}.", f"{n}_")) and "#" not in k and k not in driven}
+
+
+def _ic_lines(state: dict) -> str:
+    """``.ic`` cards that start a deck in `state` (node -> V)."""
+    ics = [f"v({k})={v:.9g}" for k, v in sorted(state.items())]
+    return "".join(".ic " + " ".join(ics[x:x + 6]) + "\n" for x in range(0, len(ics), 6))
+
 
 
 # ---------------------------------------------------------------- logic levels of a walk

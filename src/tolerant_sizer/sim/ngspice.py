@@ -32,7 +32,11 @@ from ..errors import TosError
 from .models import trimmed_models
 
 # ngspice settings the kit asks for (libs.tech/combined/spinit); read when a deck is parsed.
-INIT_COMMANDS = ("set ngbehavior=hsa", "set ng_nomodcheck")
+# num_threads=1: ngspice 45 built with OpenMP evaluates devices in 2 threads unless told
+# otherwise (it ignores OMP_NUM_THREADS). On a machine whose cores are all busy (libflow's
+# pool) the two threads wait on each other: a tos_lat2p_1 constraint part took 576 s instead of
+# 52 s (4 parts on 2 cores, measured); on an idle core 1 thread is as fast (21 s either way).
+INIT_COMMANDS = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 
 _FAIL = re.compile(
     r"timestep too small|singular matrix|no convergence|simulation\(s\) aborted|"
@@ -230,6 +234,7 @@ class Session:
         self.name, self.timeout = name, timeout
         self.deck = re.sub(r"(?im)^\s*\.end\s*$", "", deck_text).rstrip() + "\n"
         self._alters: list[str] = []
+        self._params: dict[str, str] = {}   # .param values set by alterparam(s)
         self._lib: _Lib | None = None
         self._tmp: Path | None = None
         lib = _Lib.get() if backend in ("auto", "lib") else None
@@ -365,6 +370,19 @@ class Session:
         """Change a ``.param`` and re-evaluate the circuit (``alterparam`` + ``reset``)."""
         self._control(f"alterparam {name}={value:.12g}", f"alterparam {name}")
         self._control("reset", f"alterparam {name}")
+        self._params[name] = f"{value:.12g}"
+
+    def alterparams(self, values: dict[str, float]) -> None:
+        """Change several ``.param``s with one re-evaluation (each ``reset`` re-reads the whole
+        deck); values equal to those last set here are not sent again."""
+        new = {k: f"{v:.12g}" for k, v in values.items()}
+        new = {k: v for k, v in new.items() if self._params.get(k) != v}
+        if not new:
+            return
+        for k, v in new.items():
+            self._control(f"alterparam {k}={v}", f"alterparam {k}")
+        self._control("reset", f"alterparam {', '.join(new)}")
+        self._params.update(new)
 
     def close(self) -> None:
         if self._lib is not None:
