@@ -763,7 +763,6 @@ def _pwl_at(levels: list[int], starts: list[str], tr: str, offsets: dict[int, st
 
 
 TQ = 1e-13                      # time quantum of the PWL parameters (s)
-PARK = 10.0                     # start time (s) that parks a copy beyond any stop (1e14 TQ: exact)
 
 
 def q(t: float) -> int:
