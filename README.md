@@ -28,6 +28,7 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
 |---|---|
 | `make layout [CELL=..]` | generator: `cells/` -> `library/layout/<cell>.py` |
 | `make order CELL=.. [SEED=..]` | chain-order search over `cells/<cell>/chains.yaml` -> `build/order/<cell>.placement.yaml` (the designer reads its overflow line and commits it as `placement.yaml`) |
+| `make density` | each cell's width as drawn, with li1 spacing ignored, and at its placement's device floor (all wiring spacing ignored), against the free run between taps computed from ORFS's `platforms/sky130hd/tapcell.tcl` -> `library/reports/density.md` |
 | `make gds` | `library/layout/<cell>.py` -> `build/gds/<cell>.gds` |
 | `make lef` | `build/lef/<cell>.lef`, `library/lef/tos.lef` |
 | `make signoff [CELL=..]` | Magic full DRC between kit taps, netgen LVS, pin access (ours and OpenROAD's, R0 and MX rows), abutment DRC, truth table on the extracted R+C netlist at tt and ss -> `library/reports/signoff.md`; exits non-zero if any cell fails |
@@ -63,7 +64,7 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
 | cell | layout | sign-off |
 |---|---|---|
 | tos_cel2i_1/_2, tos_maj3_1/_2, tos_lat2p_1 | generated, committed in `library/layout/` | all checks pass (`library/reports/signoff.md`) |
-| tos_sff_1 | `cells/tos_sff_1/placement.draft.yaml` (from `chains.yaml` by `make order CELL=tos_sff_1 SEED=32`), 59 sites (27.14 um, fits between ORFS taps) | passes every sign-off check (measured on the generated GDS; see the placement's header); held out of the registry until its Liberty exists: setup/hold take about 70 constraint parts per corner at about 1000 s each |
-| tos_ecff_1/_2 | `cells/<cell>/placement.draft.yaml` (from `chains.yaml` by `make order`): route, LVS match, OpenROAD pin access clean; 85 sites (39 um) | LU.2/LU.3 fail between kit taps: diffusion more than 15 um from a tap. ORFS sky130hd taps rows every 27.6 um (`tapcell -distance 14`, checkerboard), so a cell must be at most 59 sites (27.14 um) to be placed at all. Netlist and mode benches pass on the CDL |
+| tos_sff_1 | `cells/tos_sff_1/placement.draft.yaml` (from `chains.yaml` by `make order CELL=tos_sff_1 SEED=32`), 59 sites (27.14 um, fits between ORFS taps) | `make signoff` PASS on this layout (its row in `library/reports/signoff.md`), planted D/SI faults caught; held out of the registry until its Liberty is built: `git mv` the draft to `placement.yaml`, then `make` (76 parts at tt and ss, about 14,300 CPU-seconds with the single-thread, settled-state characterization: about 30 min on 8 free cores) |
+| tos_ecff_1/_2 | `cells/<cell>/placement.draft.yaml` (from `chains.yaml` by `make order`): 82 / 83 sites; LVS match and mode benches pass on the extracted draft (tos_ecff_1) | too wide: LU.2/LU.3 fail between kit taps (diffusion more than 15 um from a tap), and ORFS sky130hd taps rows every 60 sites (`tapcell -distance 14`), so a cell must be at most 59 sites to be placed. `make density`: their device floor alone is 58 / 60 sites; wiring adds 29 %. Netlist and mode benches pass on the CDL at tt ss ff sf fs |
 
 A cell enters the registry (and so every check and `make` target) when `cells/<cell>/placement.yaml` exists.
