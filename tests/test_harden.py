@@ -87,12 +87,11 @@ def test_celement_is_the_hardening(q0, tmp_path):
     assert set(C_DEVICES) <= names
     keep = [ln for ln in lines if not (ln.split() and ln.split()[0] in C_DEVICES)]
     i = next(k for k, ln in enumerate(keep) if ln.lower().startswith(".ends"))
-    # cx = !Q is driven from ph1_xb (= Q) alone: an inverter in the C-element's place
-    keep[i:i] = ["XMPCI cx ph1_xb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15",
-                 "XMNCI cx ph1_xb VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15"]
+    keep[i:i] = ["XMPCI cx ph1_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15",
+                 "XMNCI cx ph1_x VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15"]
     variant = tmp_path / f"{EC}_inverter.cdl"
     variant.write_text("\n".join(keep) + "\n")
-    assert not re.search(r"lb_xb\s+cpa|cx\s+lb_xb", variant.read_text())
+    assert not re.search(r"lb_x\s+cpa|cx\s+lb_x", variant.read_text())
     with H.StrikeBench(EC, variant, CORNER, nets=["ph1_x"]) as b:
         for v in (0, 1):
             s = b.strike("ph1_x", "low", v, 10 * q0)

@@ -3,8 +3,7 @@
 *   gating: an OR gate in LB's clock path  lb_c  = SCB | CLK,
 *           an AND gate in LA's clock path la_c2 = CAPTURE & !CLK (LA's second clock port C2),
 *   LA's second data port rerouted from PH1 to D,
-*   C: O1 (PH1) and O2 (LB) join in an inverting C-element (node cx) whose output inverter
-*      drives Q and is the forward half of its keeper;
+*   C: O1 (PH1, ph1_x) and O2 (LB, lb_x) join in an inverting C-element with keeper driving Q;
 *      TEST high bypasses O2's device in each stack, so Q follows O1 alone.
 * Modes (clocks active high):
 *   normal  SCA = SCB = UPDATE = TEST = 0, CAPTURE = 1: PH2 and LA are transparent while CLK is
@@ -17,9 +16,9 @@
 *           toggles; Q follows the system flop PH2 -> PH1 alone.
 * Polarity: <latch>_x is a latch's storage node, <latch>_xb = !<latch>_x.
 *   ph2_x = D, ph2_xb = !D, ph1_x = O1 = !Q, la_x = v(LA), la_xb = !v(LA), lb_x = O2 = !SO,
-*   lb_xb = SO, cx = !Q (C-element node).
+*   lb_xb = SO, cx = Q (C-element node), cxb = !Q.
 * Internal nets named for the benches: clkb, updb, scab, testb, la_c2, la_c2b, lb_c, lb_cb, ph2_x,
-*   ph2_xb, ph1_x, ph1_xb, la_x, la_xb, lb_x, lb_xb, cx.
+*   ph2_xb, ph1_x, ph1_xb, la_x, la_xb, lb_x, lb_xb, cx, cxb.
 * X devices, full kit model names, d g s b. Widths and lengths in um (the models set scale=1u).
 .subckt tos_ecff_1 CAPTURE CLK D Q SCA SCB SI SO TEST UPDATE VGND VNB VPB VPWR
 * ---- local clock inversion
@@ -100,19 +99,20 @@ XMNBB1 nbb1 lb_xb VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 * scan-out inverter lb_x -> SO
 XMPSO SO lb_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
 XMNSO SO lb_x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* ---- C: inverting C-element of O1 and O2, taken from the latches' complement nodes
-*      ph1_xb = !O1 and lb_xb = !O2 (each latch's forward-inverter output), node cx = !Q
-XMPCA cpa ph1_xb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XMPCB cx lb_xb cpa VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XMNCB cx lb_xb cna VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMNCA cna ph1_xb VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+* ---- C: inverting C-element of O1 = ph1_x and O2 = lb_x, node cx (= Q)
+XMPCA cpa ph1_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMPCB cx lb_x cpa VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMNCB cx lb_x cna VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMNCA cna ph1_x VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 * C gating: TEST = 1 bypasses O2's device in each stack (O2 becomes a don't-care)
 XMPCT cx testb cpa VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XMNCT cx TEST cna VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-* output inverter cx -> Q
-XMPO Q cx VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XMNO Q cx VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-* keeper: the output inverter is its forward half; a weak long-L feedback inverter Q -> cx
-XMPK2 cx Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.5
-XMNK2 cx Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
+* keeper: forward inverter cx -> cxb, weak long-L feedback inverter cxb -> cx
+XMPK1 cxb cx VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XMNK1 cxb cx VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMPK2 cx cxb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.5
+XMNK2 cx cxb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
+* output inverter cxb -> Q
+XMPO Q cxb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMNO Q cxb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends tos_ecff_1

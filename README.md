@@ -65,6 +65,6 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
 |---|---|---|
 | tos_cel2i_1/_2, tos_maj3_1/_2, tos_lat2p_1 | generated, committed in `library/layout/` | all checks pass (`library/reports/signoff.md`) |
 | tos_sff_1 | `cells/tos_sff_1/placement.draft.yaml` (from `chains.yaml` by `make order CELL=tos_sff_1 SEED=32`), 59 sites (27.14 um, fits between ORFS taps) | `make signoff` PASS on this layout (its row in `library/reports/signoff.md`), planted D/SI faults caught; held out of the registry until its Liberty is built: `git mv` the draft to `placement.yaml`, then `make` (76 parts at tt and ss, about 14,300 CPU-seconds with the single-thread, settled-state characterization: about 30 min on 8 free cores) |
-| tos_ecff_1/_2 | `cells/<cell>/placement.draft.yaml` (from `chains.yaml` by `make order`): 82 / 83 sites; LVS match and mode benches pass on the extracted draft (tos_ecff_1) | too wide: LU.2/LU.3 fail between kit taps (diffusion more than 15 um from a tap), and ORFS sky130hd taps rows every 60 sites (`tapcell -distance 14`), so a cell must be at most 59 sites to be placed. `make density`: their device floor alone is 58 / 60 sites; wiring adds 29 %. Netlist and mode benches pass on the CDL at tt ss ff sf fs |
+| tos_ecff_1/_2 | `cells/<cell>/placement.draft.yaml` (from `chains.yaml` by `make order`): 85 / 85 sites; route, LVS match, OpenROAD pin access clean | too wide: LU.2/LU.3 fail between kit taps (diffusion more than 15 um from a tap), and ORFS sky130hd taps rows every 60 sites (`tapcell -distance 14`), so a cell must be at most 59 sites to be placed. `make density`: their device floor alone is 62 / 61 sites; wiring adds 27-28 %. Netlist and mode benches pass on the CDL |
 
 A cell enters the registry (and so every check and `make` target) when `cells/<cell>/placement.yaml` exists.
