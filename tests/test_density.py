@@ -9,7 +9,7 @@ from tolerant_sizer.gen import density
 
 def test_floor_below_drawn_width():
     p = density.measure("tos_maj3_1", flow.cell_dir("tos_maj3_1") / "placement.yaml")
-    floor, noli = density._sites(p["right_devices"]), density._sites(p["right_no_li1"])
+    floor, noli = density.sites_for(p["right_devices"]), density.sites_for(p["right_no_li1"])
     assert 0 < floor <= noli <= p["sites"]
     assert p["columns"] > p["devices"] // 2 and p["breaks"] >= 0
 

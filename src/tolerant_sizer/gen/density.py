@@ -23,10 +23,11 @@ from pathlib import Path
 from ..atomic import write_text_atomic
 from ..errors import TosError
 from ..tech import SITE_W
+from .layout import sites_for
 from .. import flow
 
 
-def tap_free_run_sites() -> tuple[int, str]:
+def tap_free_runsites_for() -> tuple[int, str]:
     """Sites between two taps in an interior ORFS sky130hd row, and where that came from."""
     home = os.environ.get("FLOW_HOME")
     if not home:
@@ -71,10 +72,6 @@ def measure(cell: str, path: Path) -> dict:
     return probe
 
 
-def _sites(right: float) -> int:
-    return -int(-round(right / SITE_W, 6) // 1)
-
-
 def report(rows: list[tuple[str, bool, dict]], free: int, source: str) -> str:
     lines = ["# Cell width: wiring against the device floor",
              "",
@@ -86,7 +83,7 @@ def report(rows: list[tuple[str, bool, dict]], free: int, source: str) -> str:
              "| cell | placement | devices | columns | breaks | sites | no li1 spacing | device floor | wiring share | fits between taps |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for cell, draft, p in rows:
-        nl, fl = _sites(p["right_no_li1"]), _sites(p["right_devices"])
+        nl, fl = sites_for(p["right_no_li1"]), sites_for(p["right_devices"])
         share = (p["sites"] - fl) / p["sites"]
         lines.append(f"| {cell} | {'draft' if draft else 'registry'} | {p['devices']} | {p['columns']} | "
                      f"{p['breaks']} | {p['sites']} | {nl} | {fl} | {share:.0%} | "
@@ -100,7 +97,7 @@ def main(argv=None) -> int:
     ap.add_argument("--out", type=Path, default=flow.LIBRARY / "reports" / "density.md")
     a = ap.parse_args(argv)
     try:
-        free, source = tap_free_run_sites()
+        free, source = tap_free_runsites_for()
         rows, failed = [], []
         for cell, path, draft in placements():
             if a.cell and cell not in a.cell:
@@ -113,7 +110,7 @@ def main(argv=None) -> int:
                 print(f"error: {e}", file=sys.stderr, flush=True)
                 continue
             rows.append((cell, draft, p))
-            print(f"[density] {cell}: {p['sites']} sites, floor {_sites(p['right_devices'])}", flush=True)
+            print(f"[density] {cell}: {p['sites']} sites, floor {sites_for(p['right_devices'])}", flush=True)
         text = report(rows, free, source)
         if failed:
             text += "\nDid not build:\n\n" + "".join(f"- {f}\n" for f in failed)

@@ -16,7 +16,6 @@ from .maze import RAILS, Wiring, routes
 
 F = grid.frame
 DEBUG = False
-BINDS: list = []   # per column, what set its x in packing: (column, shape, shape) (diagnostics)
 LC = rules.licon
 
 
@@ -296,7 +295,6 @@ def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring, probe: dict | None = N
     if probe is not None:      # diagnostics: the same shapes packed with wiring spacing ignored
         probe["columns"] = ncol
         probe["breaks"] = sum(1 for c in range(ncol) if pl.col_kind(c) == "break")
-        probe["right"] = right
         probe["right_no_li1"] = _pack(cols, tall, acc_cols, relax={"li1"})[1]
         probe["right_devices"] = _pack(cols, tall, acc_cols, relax={"li1", "met1", "mcon"})[1]
     if DEBUG:
@@ -310,7 +308,7 @@ def _build(sub: Subckt, pl: Placement, sizes, rt: Wiring, probe: dict | None = N
     for c in range(1, ncol - 1):
         if all(pl.cols[c][r].kind in ("shared", "pass", "empty") for r in "np"):
             xd[c] = snap((xs[c - 1] + xs[c + 1]) / 2)
-    width = snap(SITE_W * max(1, -(-round(right / SITE_W, 6) // 1)))
+    width = snap(SITE_W * max(1, sites_for(right)))
 
     g = CellGeom(sub.name, width)
     for c in range(ncol):
@@ -367,19 +365,16 @@ def _pack(cols: list[list[R]], tall: dict, acc_cols: set, relax: set = frozenset
     is ignored (diagnostics only: how much of the width the wiring costs)."""
     ncol = len(cols)
     xs = [0.0] * ncol
-    BINDS.clear()
     for i in range(ncol):
         x = max([MARGINS[s.layer] - s.x0 for s in cols[i]] + [0.0])
-        why = None
         for j in range(i):
             for a in cols[j]:
                 for b in cols[i]:
                     if relax and (a.layer.removeprefix("keep_") in relax or b.layer.removeprefix("keep_") in relax):
                         continue
                     s = _space(a, b)
-                    if s is not None and _yclose(a, b, s) and xs[j] + a.x1 + s - b.x0 > x + 1e-9:
-                        x, why = xs[j] + a.x1 + s - b.x0, (j, a, b)
-        BINDS.append(why)
+                    if s is not None and _yclose(a, b, s):
+                        x = max(x, xs[j] + a.x1 + s - b.x0)
         for (c, narrow), t in tall.items():     # tall contact diffusion against the narrow gate's poly
             if i not in (c, narrow) or max(c, narrow) != i:
                 continue
@@ -396,6 +391,11 @@ def _pack(cols: list[list[R]], tall: dict, acc_cols: set, relax: set = frozenset
         xs[i] = snap_up(x)
     right = max(xs[c] + s.x1 + MARGINS[s.layer] for c in range(ncol) for s in cols[c])
     return xs, right
+
+
+def sites_for(right: float) -> int:
+    """Whole sites a cell needs for shapes reaching `right` (um)."""
+    return -int(-round(right / SITE_W, 6) // 1)
 
 
 def _free_of_others(rt: Wiring, c: int, net: str, y0: float, y1: float) -> bool:
