@@ -27,7 +27,7 @@ from .layout import sites_for
 from .. import flow
 
 
-def tap_free_runsites_for() -> tuple[int, str]:
+def tap_free_run_sites() -> tuple[int, str]:
     """Sites between two taps in an interior ORFS sky130hd row, and where that came from."""
     home = os.environ.get("FLOW_HOME")
     if not home:
@@ -97,7 +97,7 @@ def main(argv=None) -> int:
     ap.add_argument("--out", type=Path, default=flow.LIBRARY / "reports" / "density.md")
     a = ap.parse_args(argv)
     try:
-        free, source = tap_free_runsites_for()
+        free, source = tap_free_run_sites()
         rows, failed = [], []
         for cell, path, draft in placements():
             if a.cell and cell not in a.cell:
