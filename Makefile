@@ -29,7 +29,7 @@ TEST_JOBS ?= $(JOBS)
 
 CELL_ARGS = $(if $(strip $(CELL)),--cell $(strip $(CELL)))
 
-.PHONY: all venv layout order density gds lef signoff lib libs verilog datasheets bench-lib test faults harden clean distclean help
+.PHONY: all venv layout order density gds lef signoff lib libs verilog datasheets bench-lib test faults harden unmet release clean distclean help
 
 all: signoff libs verilog datasheets ## venv, layout sources, GDS, LEF, sign-off report, Liberty (tt, ss), Verilog, datasheets
 
@@ -138,6 +138,25 @@ include blocks/block.mk
 # ---------------------------------------------------------------- tests
 test: $(STAMP) ## every check on every cell, plus tests of the checks themselves
 	$(PY) -m pytest -q -n $(TEST_JOBS) tests
+
+# ---------------------------------------------------------------- the brief: what is not met yet
+# brief.yaml lists every cell, view, figure and CI check the library promises; each row is decided
+# by a check (src/tolerant_sizer/unmet.py) from the tree and its measured reports. An unmet row
+# does not fail `make unmet` (CI prints the list after the tests); it stops `make release`.
+unmet: $(STAMP) ## the brief's rows not yet met, one line each (what, why, the deciding check), then the count
+	$(PY) -m tolerant_sizer.unmet --root $(CURDIR)
+
+VERSION  = $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
+RELEASE  = $(BUILD)/release/tolerant-sizer-$(VERSION).tar.gz
+# refused while the unmet list holds a row, then every test, then library/ packed reproducibly
+# (sorted names, fixed owner and time, gzip without a name or time stamp)
+release: $(STAMP) ## cut a release (build/release/): refused while `make unmet` lists a row
+	$(PY) -m tolerant_sizer.unmet --root $(CURDIR) --strict
+	$(MAKE) --no-print-directory test
+	@mkdir -p $(dir $(RELEASE))
+	tar --sort=name --owner=0 --group=0 --numeric-owner --mtime=@0 -cf - $(LIBRARY) README.md brief.yaml \
+	    | gzip -n > $(RELEASE).tmp && mv $(RELEASE).tmp $(RELEASE)
+	@echo "release: $(RELEASE)"
 
 clean:
 	rm -rf $(BUILD)

@@ -1,6 +1,8 @@
 """The checks catch deliberately broken copies of a clean cell (each test fails if its check misses)."""
 from __future__ import annotations
 
+import pytest
+
 from tolerant_sizer import flow
 from tolerant_sizer.gen.emit import component_from, write_gds
 from tolerant_sizer.tech import grid, rules
@@ -27,6 +29,7 @@ def test_clean_copy_passes_drc_and_lvs():
     assert _lvs(gds, "clean").ok
 
 
+@pytest.mark.brief("damaged_spacing", subject=CELL)
 def test_li1_spacing_below_rule_is_caught_by_drc():
     mod = flow.load_layout_module(CELL)
     # the output pin's widest li1 strip, and a li1 square one grid step closer than li.3 beside it
@@ -42,6 +45,7 @@ def test_li1_spacing_below_rule_is_caught_by_drc():
     assert any("li.3" in why for why, _ in r.errors), [why for why, _ in r.errors]
 
 
+@pytest.mark.brief("damaged_contact", subject=CELL)
 def test_removed_gate_contact_is_caught_by_lvs():
     mod = flow.load_layout_module(CELL)
     pads = [r for r in mod.RECTS if r[0] == "poly"]

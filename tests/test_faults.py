@@ -1,5 +1,7 @@
 """The planted faults of cells/faults.yaml are caught by the checks that must catch them, and the
-unchanged cells (controls) raise no flag. Faults of cells not yet built are skipped, not passed."""
+unchanged cells (controls) raise no flag. Only faults of built cells (a layout source in
+library/layout/) are tests; a planted fault of a cell not yet built is a row of the unmet list
+(`make unmet`, brief.yaml's planted_faults), never a skipped test."""
 from __future__ import annotations
 
 import pytest
@@ -7,24 +9,34 @@ import pytest
 from tolerant_sizer import faults as F
 
 ALL = F.all_faults()
-PLANTED = [f for f in ALL if f.planted]
-CONTROLS = [f for f in ALL if f.control]
+PLANTED = [f for f in ALL if f.planted and f.built()]
+CONTROLS = [f for f in ALL if f.control and f.built()]
 WORK = F.flow.BUILD / "test_faults"
+# the brief's damaged copies these faults are: inputs of an asymmetric cell swapped (2), an
+# inner node cut (3)
+DAMAGED_INPUTS = (2, 3)
+
+
+def _planted(f: F.Fault):
+    marks = [pytest.mark.brief("planted_fault", subject=f.name)]
+    if f.planted in DAMAGED_INPUTS:
+        marks.append(pytest.mark.brief("damaged_inputs", subject=f.name))
+    return pytest.param(f, id=f.name, marks=marks)
 
 
 def _run(f: F.Fault, must_only: bool) -> F.FaultResult:
-    if not f.built():
-        pytest.skip(f"{f.cell}: cell not yet built")
     return F.run([f], must_only=must_only, root=WORK)[0]
 
 
 def test_planted_faults_are_listed():
-    assert {1, 2, 3} <= {f.planted for f in PLANTED}
-    assert any(f.planted == 1 and f.built() for f in PLANTED)
-    assert any(f.planted == 3 and f.built() for f in PLANTED)
+    """Every planted kind is in the list, and kinds 1 and 3 run live on a built cell."""
+    listed = {f.planted for f in ALL if f.planted}
+    assert {1, 2, 3} <= listed
+    assert any(f.planted == 1 for f in PLANTED)
+    assert any(f.planted == 3 for f in PLANTED)
 
 
-@pytest.mark.parametrize("fault", PLANTED, ids=lambda f: f.name)
+@pytest.mark.parametrize("fault", [_planted(f) for f in PLANTED])
 def test_planted_fault_is_caught(fault):
     r = _run(fault, must_only=True)
     for c in fault.must_catch:

@@ -20,8 +20,9 @@ BUILD = ROOT / "build"
 LAYOUT_DIR = LIBRARY / "layout"
 
 
-def cells() -> list[str]:
-    return sorted(p.name for p in CELLS_DIR.iterdir()
+def cells(cells_dir: Path = CELLS_DIR) -> list[str]:
+    """The registry: every cell folder of `cells_dir` with a CDL and a placement.yaml."""
+    return sorted(p.name for p in cells_dir.iterdir()
                   if p.is_dir() and (p / f"{p.name}.cdl").exists() and (p / "placement.yaml").exists())
 
 

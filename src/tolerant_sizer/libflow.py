@@ -167,9 +167,10 @@ def load_index(first: float, max_cap: float, n: int = N_LOADS) -> list[float]:
 
 
 # ---------------------------------------------------------------- netlists
-def layout_digest(cell: str) -> str:
-    """'library/layout/<cell>.py sha1 <12 hex>': names the layout a Liberty cell was measured on."""
-    src = flow.LAYOUT_DIR / f"{cell}.py"
+def layout_digest(cell: str, layout_dir: Path = flow.LAYOUT_DIR) -> str:
+    """'library/layout/<cell>.py sha1 <12 hex>': names the layout a Liberty cell was measured on
+    (`layout_dir`: the library/layout folder of another tree, e.g. a copy in a test)."""
+    src = layout_dir / f"{cell}.py"
     return f"library/layout/{cell}.py sha1 {hashlib.sha1(src.read_bytes()).hexdigest()[:12]}"
 
 

@@ -16,6 +16,7 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
 
 | folder | what | who writes it |
 |---|---|---|
+| `brief.yaml` | the brief as data: every cell (first and next release), view, figure and CI check the library promises, each naming the check (`src/tolerant_sizer/unmet.py`) that decides it | the designer |
 | `cells/<cell>/` | `<cell>.cdl` (hand-written netlist, X devices, full kit model names), `placement.yaml` (column order of the two rows), `cell.yaml` (ports and function) | the designer |
 | `tech/` | SKY130 layer map, rule values (named as in the rule manual), grid, tracks, cell frame, corners | the designer, once |
 | `src/tolerant_sizer/` | `gen/` (CDL reader, placement, router, packing, gdsfactory emitter), `verify/` (magic, netgen, openroad, our pin-access checker, abutment), `sim/` (ngspice session, trimmed models, function and mode benches, characterization), `views/` (LEF, Liberty, Verilog, datasheet), `libflow.py` (library views over all cores), `blockgen.py` and `block.py` (the block of issue 8: structural top, SDC, ORFS config, test bench; the run and its checks, with `verify/orfs.py`, `verify/sta.py`, `verify/icarus.py`) | code |
@@ -40,6 +41,8 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
 | `make compare` | `tos_ecff_1` and `tos_sff_1` against the kit's `sdfxtp_1`, `maj3_1` and TMR (3 x `sdfxtp_1` voting in `maj3_1`) on the sizer's bench: D-to-Q, energy per cycle at activity 0.25 (cell and input drivers), leakage (a DC operating point per state), area; each row from our extracted R+C layout or CDL, the kit's SPICE (no parasitics) or its GDS extracted R+C (LVS-checked), at tt and ss, at most two ngspice processes -> `library/reports/comparison.md` |
 | `make block [FLOP=..]` | the block `blocks/lfsr_crc` (66 scan flops of cell `FLOP`, chain stitched SO -> SI, plus `tos_maj3_1`/`tos_cel2i_1` instances) through ORFS sky130hd with our LEF, tt Liberty and GDS (built into `build/` at run time) to a routed final GDS; detailed-route violations, `#stdCellPinNoAp`, DRT-0073; Magic full DRC of the final GDS; netgen LVS of its extraction against the flow's powered netlist (kit SPICE, our CDL); planted DRC, LVS and netlist faults caught; OpenSTA tt and ss; Icarus gate-level run of the routed netlist with `tos.v` in the flop's modes against the RTL; area and flop share against the same design with `REF_FLOP` (sky130_fd_sc_hd__sdfxtp_1) -> `library/reports/block.md`. `FLOP` defaults to the stand-in `tos_sff_1` |
 | `make block-route` | the block to detailed route only (what `tests/test_block.py` runs in `make test`) |
+| `make unmet` | the unmet list: every row of `brief.yaml` the tree does not meet, one line each (what, why: the measured figure against its target or "not built", and the deciding check), then the count. Computed on every call from the registry, the shipped views, the tables of `library/reports/*.md` (never their prose) and the tests marked `@pytest.mark.brief(KEY)` (pytest's collection); `.ci/run` prints it after the tests on every run. An unmet row does not fail it (exit 2 only when the list cannot be computed) |
+| `make release` | refused while `make unmet` lists a row; then `make test`, then `library/` packed reproducibly into `build/release/` |
 | `make test` | pytest: the same checks per cell (one parametrised test per check), planted-fault tests, bad-input tests, views (reduced tables, OpenSTA, Icarus vs SPICE, datasheet pages) |
 
 ## How a cell is made
