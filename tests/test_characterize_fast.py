@@ -5,6 +5,7 @@ shipped Liberty's latch tables measured again with the fast method (equal within
 resolution)."""
 from __future__ import annotations
 
+import os
 import re
 from pathlib import Path
 
@@ -15,6 +16,7 @@ from tolerant_sizer import flow, libflow
 from tolerant_sizer.errors import TosError
 from tolerant_sizer.sim import characterize as C
 from tolerant_sizer.sim import ngspice as N
+from tolerant_sizer.verify import magic
 from tolerant_sizer.views import liberty
 
 RES = C.BISECT_RES
@@ -94,7 +96,6 @@ def _latch_net() -> Path:
     return rc if rc.is_file() else flow.cdl_path("tos_lat2p_1")
 
 
-@pytest.mark.skipif(not flow.cdl_path("tos_lat2p_1").is_file(), reason="no tos_lat2p_1")
 def test_restart_from_set_up_state_continues_the_run():
     """A deck started in the state a set-up run ends in (.ic on every node) follows the set-up
     run continued: every node within 0.5 mV 1 ns later (the measured figure is 25 uV)."""
@@ -128,27 +129,38 @@ def test_restart_from_set_up_state_continues_the_run():
 
 # ---------------------------------------------------------------- the shipped tables, again
 def _shipped(cell: str, corner: str):
+    """`cell`'s group in the shipped Liberty; the test fails when the file is missing or was not
+    measured on the current layout (the Liberty is behind the layout: nothing to compare with)."""
     p = libflow.liberty_path(corner)
-    if not p.is_file():
-        return None
+    assert p.is_file(), f"{p} is missing: the shipped Liberty is committed (git checkout library/liberty)"
     text = p.read_text()
-    if cell in libflow.lib_cells() and (flow.LAYOUT_DIR / f"{cell}.py").is_file() \
-            and libflow.layout_digest(cell) not in text:
-        return None        # the Liberty is behind the layout: nothing to compare with
+    digest = libflow.layout_digest(cell)
+    assert digest in text, (f"{p} was not measured on the current layout ({digest}): the shipped Liberty "
+                            f"is behind the layout; run make lib (or libflow lib --cell {cell} --merge)")
     return liberty.read_liberty(p).one("cell", cell)
 
 
-@pytest.mark.skipif("tos_lat2p_1" not in libflow.lib_cells(), reason="tos_lat2p_1 is not in the registry")
+# one folder per pytest-xdist worker: each worker builds the module fixture itself
+RC_WORK = flow.BUILD / "test_characterize_fast" / os.environ.get("PYTEST_XDIST_WORKER", "main")
+
+
+@pytest.fixture(scope="module")
+def latch_rc() -> Path:
+    """tos_lat2p_1's R+C netlist built the way libflow.netlist_for builds the one the shipped
+    Liberty was measured on: its GDS from the committed layout source, then Magic's R+C extraction."""
+    cell = "tos_lat2p_1"
+    gds = flow.write_gds(cell, out=RC_WORK / "gds" / f"{cell}.gds")
+    return magic.extract_rc(gds, cell, RC_WORK / "rc" / cell)
+
+
 @pytest.mark.parametrize("corner,kind,edge,row", [("tt", "setup", "rise", 0), ("ss", "hold", "fall", 2)])
-def test_latch_constraint_row_equals_shipped_liberty(corner, kind, edge, row):
+def test_latch_constraint_row_equals_shipped_liberty(latch_rc, corner, kind, edge, row):
     """One row (3 data slews) of tos_lat2p_1's D1/C1 setup or hold, measured again on the
     netlist libflow measured the shipped Liberty on, equals the shipped row within the search
     resolution (the old method and the fast one end anywhere within it of the boundary)."""
     cell = "tos_lat2p_1"
     shipped = _shipped(cell, corner)
-    net = libflow.WORK / "rc" / cell / f"{cell}.rc.spice"
-    if shipped is None or not net.is_file():
-        pytest.skip("no shipped Liberty for the current layout, or no R+C netlist in build/lib (run make lib)")
+    net = latch_rc
     pin = next(p for p in shipped.find("pin") if p.args[0] == "D1")
     tg = next(t for t in pin.find("timing") if t.attrs["timing_type"] == f"{kind}_falling"
               and t.attrs["related_pin"].strip('"') == "C1")

@@ -17,8 +17,7 @@ CORNERS = ("tt", "ss")
 
 def _shipped(corner: str) -> str:
     p = libflow.liberty_path(corner)
-    if not p.is_file():
-        pytest.skip(f"{p} not built")
+    assert p.is_file(), f"{p} is missing: the shipped Liberty is committed (git checkout library/liberty)"
     return p.read_text()
 
 

@@ -19,15 +19,13 @@ from tolerant_sizer.gen.emit import component, write_gds
 from tolerant_sizer.gen.layout import build, w_max
 from tolerant_sizer.gen.placement import load_placement
 from tolerant_sizer.verify import netgen
+from tolerant_sizer.verify.tool import require
 
 CELL = "tos_cel2i_1"
 # one folder per pytest-xdist worker: each worker builds the module fixture itself, and a shared
 # folder would be cleared under another worker's feet
 WORK = flow.BUILD / "test_lvt" / os.environ.get("PYTEST_XDIST_WORKER", "main")
 LVT_MODEL = {KIT_DEVICES[m]: m for m in LVT}      # kind -> the kit's lvt model
-
-needs_tools = pytest.mark.skipif(shutil.which("magic") is None or shutil.which("netgen") is None,
-                                 reason="magic or netgen not installed")
 
 
 def stack_devices() -> list[str]:
@@ -103,10 +101,10 @@ def test_lvtn_and_hvtp_as_drawn(variant):
           f"lvt stack {g.width / tech.SITE_W:.0f} sites ({g.width} um)")
 
 
-@needs_tools
 def test_variant_signs_off(variant):
     """Magic full DRC between kit taps 0, LVS match without property errors against the lvt CDL
     (so Magic extracts the lvt models), our pin access, abutment DRC 0."""
+    require("magic", "netgen")               # missing: the test fails, naming what to install
     cdl, _, gds = variant
     work = WORK / "signoff"
     s = flow.signoff(CELL, gds=gds, cdl=cdl, workdir=work, steps=("drc", "lvs", "access", "abut"))
@@ -122,11 +120,10 @@ def test_variant_signs_off(variant):
     print(f"\nDRC {s.drc}, LVS {s.lvs_summary}, access {s.access}, abutment DRC {s.abut_drc}")
 
 
-@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout not installed")
-@needs_tools
 def test_abutment_second_opinion_klayout(variant):
     """Magic checks lvtn and hvtp only through the devices it derives; the kit's KLayout deck checks
     the drawn layers (lvtn.1a, lvtn.2, hvtp.1, hvtp.2): nothing on the abutment composite."""
+    require("magic", "netgen", "klayout")    # missing: the test fails, naming what to install
     from tolerant_sizer.verify import abut
     _, _, gds = variant
     comp = WORK / "klayout" / "abut.gds"
@@ -159,11 +156,11 @@ def test_lvt_gate_sharing_a_column_with_an_hvt_gate_refused():
         generate(cdl)
 
 
-@needs_tools
 def test_vpwr_margin_is_needed(variant, monkeypatch):
     """Planted fault: lvt p gates hung from the ordinary row top (2.485 um) instead of lvtn.9 +
     lvtn.4b below the VPWR edge. The generator's own check refuses it; drawn anyway, Magic's
     abutment DRC finds lvtn.9 against the hvt pfets of the row above."""
+    require("magic", "netgen")               # missing: the test fails, naming what to install
     from tolerant_sizer.gen import layout
     cdl, _, _ = variant
     monkeypatch.setattr(layout, "PDIFF_TOP_LVT", layout.F.pdiff_top)

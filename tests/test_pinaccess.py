@@ -1,6 +1,5 @@
 """Pin access: our own checker, the LEF writer and the OpenROAD harness, on a fake cell drawn here."""
 import re
-import shutil
 
 import klayout.db as kdb
 import pytest
@@ -9,6 +8,7 @@ from tolerant_sizer import tech
 from tolerant_sizer.errors import TosError
 from tolerant_sizer.verify.openroad import openroad_pin_access
 from tolerant_sizer.verify.pinaccess import MIN_POINTS, check_pin_access, pin_access_verdict
+from tolerant_sizer.verify.tool import require
 from tolerant_sizer.views.lef import write_lef, write_lef_library
 
 CELL = "tos_fake_1"
@@ -17,8 +17,6 @@ GOOD_A = (0.425, 0.765, 0.595, 1.615)   # li1 bar on met1 track x=0.51, over cro
 BAD_Y = (1.28, 1.25, 1.52, 1.49)        # li1 square between tracks: no mcon on a crossing fits inside
 TINY_Y = (1.35, 1.32, 1.45, 1.42)       # smaller than an mcon: nothing can land on it
 BLOCKER = (0.70, 1.40, 0.90, 1.90)      # met1 next to A's upper crossings
-
-needs_openroad = pytest.mark.skipif(shutil.which("openroad") is None, reason="openroad not installed")
 
 
 def make_fake_cell(path, y_pin=BAD_Y, blocker=False):
@@ -139,8 +137,8 @@ def _warnings_about(log_text, *names):
             if ("WARNING" in l or "ERROR" in l) and any(n in l for n in names)]
 
 
-@needs_openroad
 def test_openroad_reads_our_lef(tmp_path, fake):
+    require("openroad")                      # missing: the test fails, naming what to install
     macro = write_lef(fake, CELL, tmp_path / f"{CELL}.lef", DIRS)
     lib = write_lef_library([macro], tmp_path / "lib.lef")
     text = lib.read_text()
@@ -152,8 +150,8 @@ def test_openroad_reads_our_lef(tmp_path, fake):
     assert r.per_pin[(f"dut_{CELL}_N", "A")] > 0 and r.per_pin[(f"dut_{CELL}_FS", "A")] > 0
 
 
-@needs_openroad
 def test_openroad_kit_maj3(tmp_path):
+    require("openroad")                      # missing: the test fails, naming what to install
     cell = "sky130_fd_sc_hd__maj3_1"
     r = openroad_pin_access([], [cell], tmp_path / "or")
     assert r.no_ap == 0 and r.violations == 0 and not r.drt_0073 and r.errors == []
@@ -163,8 +161,8 @@ def test_openroad_kit_maj3(tmp_path):
     assert (tmp_path / "or" / "N" / "drc.rpt").exists()
 
 
-@needs_openroad
 def test_openroad_inaccessible_pin_fails(tmp_path):
+    require("openroad")                      # missing: the test fails, naming what to install
     gds = make_fake_cell(tmp_path / "tiny.gds", y_pin=TINY_Y)
     assert check_pin_access(gds, CELL)["Y"] == []
     lib = write_lef_library([write_lef(gds, CELL, tmp_path / "tiny.lef", DIRS)], tmp_path / "lib.lef")
@@ -174,14 +172,14 @@ def test_openroad_inaccessible_pin_fails(tmp_path):
     assert r.per_pin.get((f"dut_{CELL}_N", "Y"), 0) == 0
 
 
-@needs_openroad
 def test_openroad_unknown_cell(tmp_path):
+    require("openroad")                      # missing: the test fails, naming what to install
     with pytest.raises(TosError):
         openroad_pin_access([], ["no_such_cell"], tmp_path / "or")
 
 
-@needs_openroad
 def test_openroad_hang_is_an_error(tmp_path):
+    require("openroad")                      # missing: the test fails, naming what to install
     with pytest.raises(TosError, match="did not finish"):
         openroad_pin_access([], ["sky130_fd_sc_hd__maj3_1"], tmp_path / "or", timeout=0.05)
 

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -12,9 +11,15 @@ import pytest
 from tolerant_sizer import ROOT, tech
 from tolerant_sizer.errors import TosError
 from tolerant_sizer.verify import abut, magic, netgen
+from tolerant_sizer.verify.tool import require
 
-pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="magic binary not installed")
-needs_netgen = pytest.mark.skipif(shutil.which("netgen") is None, reason="netgen binary not installed")
+
+@pytest.fixture(scope="module", autouse=True)
+def magic_on_path():
+    """Every test here runs Magic (module scope: before the module fixtures that run it); a missing
+    one fails the tests, naming what to install."""
+    require("magic")
+
 
 INV = "sky130_fd_sc_hd__inv_1"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
@@ -126,8 +131,8 @@ def inv_lvs_netlist(inv_gds) -> Path:
     return magic.extract_lvs(inv_gds, INV, BUILD / "lvs_extract")
 
 
-@needs_netgen
 def test_lvs_matches_kit_devices(inv_lvs_netlist):
+    require("netgen")
     ports, devs = _kit_devices(INV)
     cdl = _write_cdl(BUILD / "cdl" / "inv_ok.cdl", ports, devs)
     res = netgen.lvs(inv_lvs_netlist, cdl, INV, BUILD / "lvs_ok")
@@ -135,8 +140,8 @@ def test_lvs_matches_kit_devices(inv_lvs_netlist):
     assert res.match_uniquely and not res.property_errors
 
 
-@needs_netgen
 def test_lvs_width_change_fails(inv_lvs_netlist):
+    require("netgen")
     ports, devs = _kit_devices(INV)
     d = devs[0]
     i = next(k for k, t in enumerate(d) if t.lower().startswith("w="))
@@ -148,8 +153,8 @@ def test_lvs_width_change_fails(inv_lvs_netlist):
     assert res.property_errors
 
 
-@needs_netgen
 def test_lvs_swapped_pins_fail(inv_lvs_netlist):
+    require("netgen")
     ports, devs = _kit_devices(INV)
     swap = {"A": "Y", "Y": "A"}
     devs = [[d[0], *(swap.get(t, t) for t in d[1:])] for d in devs]
@@ -159,8 +164,8 @@ def test_lvs_swapped_pins_fail(inv_lvs_netlist):
     assert "pin" in res.summary.lower()
 
 
-@needs_netgen
 def test_lvs_unreadable_reference_raises(inv_lvs_netlist):
+    require("netgen")
     bad = BUILD / "cdl" / "empty.cdl"
     bad.write_text("* nothing\n")
     with pytest.raises(TosError, match=f"{INV}/lvs"):
@@ -195,9 +200,9 @@ def test_rc_has_resistors_and_lvs_port_order(inv_rc):
     assert sum(1 for t in body if t[0].upper().startswith("X")) == 2
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_rc_netlist_loads_in_ngspice(inv_rc):
     """The inverter's output is high with A low and low with A high."""
+    require("ngspice")
     rc, _, _ = inv_rc
     _, ports, _ = magic._read_subckt(rc, INV, "test")
     work = rc.parent

@@ -12,7 +12,6 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import zlib
 from pathlib import Path
@@ -26,6 +25,7 @@ from tolerant_sizer.sim import characterize as C
 from tolerant_sizer.sim.function import check_function
 from tolerant_sizer.sim.ngspice import Session, deck_header
 from tolerant_sizer.verify import magic
+from tolerant_sizer.verify.tool import require
 from tolerant_sizer.views import datasheet, liberty, verilog
 
 REG = libflow.lib_cells()                                   # the registry's cells
@@ -98,8 +98,7 @@ def _reduced(cell: str, corner: str, select=None, tag: str = "") -> dict:
 
 
 def _sta(script: str, tmp: Path) -> str:
-    if shutil.which("sta") is None:
-        pytest.fail("OpenSTA (sta) is not on PATH")
+    require("sta")
     (tmp / "run.tcl").write_text(script + "\nexit\n")
     p = subprocess.run(["sta", "-no_init", "-exit", str(tmp / "run.tcl")], capture_output=True,
                        text=True, timeout=120, cwd=tmp)
@@ -202,7 +201,6 @@ def _lat2p_select(p: str) -> bool:
     return p.startswith(("constraint:D1:C1:", "mpw:C1:"))
 
 
-@pytest.mark.skipif("tos_lat2p_1" not in REG, reason="tos_lat2p_1 is not in the registry")
 def test_latch_constraints_and_pulse_width(tmp_path):
     """Setup, hold and min pulse width of the latch on its R+C netlist (one table point):
     physical relations that a wrong search or a wrong walk breaks, and OpenSTA reads them."""
@@ -417,6 +415,7 @@ def test_report_checks_gives_sane_delays(reduced_libs, tmp_path):
 
 # ---------------------------------------------------------------- Verilog vs SPICE
 def _iverilog(tb: str, vfile: Path, name: str, defines=()) -> str:
+    require("iverilog", "vvp")
     d = WORK / "verilog" / name
     d.mkdir(parents=True, exist_ok=True)
     (d / "tb.v").write_text(tb)

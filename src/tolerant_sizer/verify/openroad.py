@@ -14,6 +14,7 @@ from pathlib import Path
 
 from .. import tech
 from ..errors import TosError
+from . import tool
 
 TCL_DIR = Path(__file__).parent / "tcl_or"
 TIMEOUT_S = 120
@@ -170,6 +171,7 @@ def openroad_pin_access(lef_files: list[Path], cells: list[str], workdir: Path,
     workdir.mkdir(parents=True, exist_ok=True)
     kit_lefs = [tech.kit_techlef(), tech.kit_lef()]
     all_lefs = kit_lefs + [p for p in lefs if p not in kit_lefs]
+    tool.need("openroad", where)
     procs = {}
     for o in ORIENTS:
         d = workdir / o
