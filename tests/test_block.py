@@ -17,7 +17,7 @@ import pytest
 
 from tolerant_sizer import ROOT, block, blockgen, flow
 from tolerant_sizer.errors import TosError
-from tolerant_sizer.verify import icarus, orfs
+from tolerant_sizer.verify import icarus, orfs, tool
 from tolerant_sizer.views.verilog import module_text
 
 DESIGN = "lfsr_crc"
@@ -27,9 +27,8 @@ WORK = ROOT / "build" / "test_block"
 
 
 def need(*tools: str) -> None:
-    missing = [t for t in tools if shutil.which(t) is None]
-    if missing:
-        pytest.fail(f"tool(s) not on PATH: {', '.join(missing)}; the block test needs them (it is not skipped)")
+    """Each tool on PATH, or the test fails naming what to install (it is not skipped)."""
+    tool.require(*tools)
 
 
 def _iverilog(tmp: Path, sources: list[Path], top: str, defines=("-DFUNCTIONAL",)) -> str:
