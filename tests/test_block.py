@@ -25,13 +25,8 @@ BLOCK_DIR = ROOT / "blocks" / DESIGN
 WORK = ROOT / "build" / "test_block"
 
 
-def need(*tools: str) -> None:
-    """Each tool on PATH, or the test fails naming what to install (it is not skipped)."""
-    tool.require(*tools)
-
-
 def _iverilog(tmp: Path, sources: list[Path], top: str, defines=("-DFUNCTIONAL",)) -> str:
-    need("iverilog", "vvp")
+    tool.require("iverilog", "vvp")
     vvp = tmp / f"{top}.vvp"
     comp = subprocess.run(["iverilog", "-g2012", *defines, "-s", top, "-o", str(vvp), *map(str, sources)],
                           capture_output=True, text=True, timeout=300)
@@ -116,7 +111,7 @@ def _rtl_bench(tmp: Path, text: str, des, flop) -> icarus.SimResult:
     top.write_text(text)
     tb = tmp / "tb.v"
     tb.write_text(blockgen.testbench(des, flop, block.sim_modes(flop)))
-    need("iverilog", "vvp")
+    tool.require("iverilog", "vvp")
     return icarus.simulate([tb, top, des.rtl_file, des.logic_file, models], "tb", tmp, block.sim_modes(flop))
 
 
@@ -153,7 +148,7 @@ def test_bench_catches_a_wrong_data_pin(tmp_path):
 
 # ---------------------------------------------------------------- the CI-sized flow
 def test_block_routes_clean_with_the_library_flop():
-    need("make", "yosys", "openroad", "klayout")
+    tool.require("make", "yosys", "openroad", "klayout")
     if not os.environ.get("FLOW_HOME"):
         pytest.fail("FLOW_HOME is not set: the block test needs OpenROAD-flow-scripts")
     cores = min(3, os.cpu_count() or 1)

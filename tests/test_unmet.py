@@ -142,6 +142,9 @@ def test_signoff_fail_or_stale_gains_a_row(tree):
 def test_missing_view_gains_a_row(tree):
     (tree / "library/datasheets/tos_maj3_1.pdf").unlink()
     assert "view:tos_maj3_1:datasheet" in rows(tree)
+    lef = tree / "library/lef/tos.lef"
+    lef.write_text(lef.read_text().replace("MACRO tos_maj3_1\n", "MACRO tos_maj3_9\n"))
+    assert "tos_maj3_1 is not in library/lef/tos.lef" in rows(tree)["view:tos_maj3_1:lef"].why
     lib = tree / "library/liberty/tos__ss_100C_1v60.lib"
     lib.write_text(lib.read_text().replace("library/layout/tos_maj3_1.py sha1", "library/layout/tos_maj3_1.py sha1 0"))
     assert "measured on another layout" in rows(tree)["view:tos_maj3_1:liberty_ss"].why

@@ -31,9 +31,10 @@ from .errors import TosError
 from .verify import orfs
 
 LIB = flow.LIBRARY
-LEF = LIB / "lef" / "tos.lef"
-LIBERTY = {c: LIB / "liberty" / f"tos__{tech.CORNERS[c]['liberty']}.lib" for c in ("tt", "ss")}
-VERILOG = LIB / "verilog" / "tos.v"
+_VIEWS = flow.view_files(LIB)
+LEF = _VIEWS["lef"][0]
+LIBERTY = {c: _VIEWS[f"liberty_{c}"][0] for c in flow.SHIPPED_CORNERS}
+VERILOG = _VIEWS["verilog"][0]
 REPORT = LIB / "reports" / "block.md"
 WORK = flow.BUILD / "block"
 KIT_LIB = {"tt": "sky130_fd_sc_hd__tt_025C_1v80.lib", "ss": "sky130_fd_sc_hd__ss_100C_1v60.lib"}
@@ -50,15 +51,7 @@ def _cells_in(path: Path, pattern: str) -> set[str]:
 
 
 def liberty_cells(corner: str) -> set[str]:
-    return _cells_in(LIBERTY[corner], r'^\s*cell \("?([A-Za-z0-9_]+)"?\)')
-
-
-def lef_cells() -> set[str]:
-    return _cells_in(LEF, r"^MACRO (\S+)")
-
-
-def verilog_cells() -> set[str]:
-    return _cells_in(VERILOG, r"^module (\S+) ")
+    return flow.view_cells(f"liberty_{corner}", LIB)
 
 
 def kit_lib(corner: str) -> Path:
@@ -81,13 +74,10 @@ def require(cells: list[str], views: list[str], flop: blockgen.Flop) -> None:
             if (flow.CELLS_DIR / c / "placement.draft.yaml").is_file():
                 why = " (it has only a draft placement: not a library cell yet, see README status)"
             raise TosError(c, f"not in the registry (no cells/{c}/placement.yaml){why}")
-    have = {"lef": lef_cells, "liberty_tt": lambda: liberty_cells("tt"), "liberty_ss": lambda: liberty_cells("ss"),
-            "verilog": verilog_cells}
-    where = {"lef": LEF, "liberty_tt": LIBERTY["tt"], "liberty_ss": LIBERTY["ss"], "verilog": VERILOG}
     for v in views:
-        missing = sorted(set(cells) - have[v]())
+        missing = sorted(set(cells) - flow.view_cells(v, LIB))
         if missing:
-            raise TosError(str(where[v].relative_to(ROOT)), f"has no {', '.join(missing)}: build it first "
+            raise TosError(str(_VIEWS[v][0].relative_to(ROOT)), f"has no {', '.join(missing)}: build it first "
                            f"({'make lef' if v == 'lef' else 'make libs' if v.startswith('liberty') else 'make verilog'})")
 
 

@@ -6,6 +6,7 @@ Every cell under cells/ with a CDL, a placement and a cell definition is in the 
 from __future__ import annotations
 
 import importlib.util
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,6 +25,29 @@ def cells(cells_dir: Path = CELLS_DIR) -> list[str]:
     """The registry: every cell folder of `cells_dir` with a CDL and a placement.yaml."""
     return sorted(p.name for p in cells_dir.iterdir()
                   if p.is_dir() and (p / f"{p.name}.cdl").exists() and (p / "placement.yaml").exists())
+
+
+SHIPPED_CORNERS = ("tt", "ss")      # the corners whose Liberty the library ships
+_LIB_CELL = r'^\s*cell \("?([A-Za-z0-9_]+)"?\)'
+
+
+def view_files(library: Path = LIBRARY) -> dict[str, tuple[Path, str]]:
+    """The shipped views that name our cells: view -> (its file under `library`, the pattern whose
+    group 1 is a cell's name)."""
+    from .tech import CORNERS
+    return {"lef": (library / "lef" / "tos.lef", r"^MACRO (\S+)"),
+            **{f"liberty_{c}": (library / "liberty" / f"tos__{CORNERS[c]['liberty']}.lib", _LIB_CELL)
+               for c in SHIPPED_CORNERS},
+            "verilog": (library / "verilog" / "tos.v", r"^module (\S+) ")}
+
+
+def view_cells(view: str, library: Path = LIBRARY) -> set[str]:
+    """The cells a shipped view holds (a TosError naming the file when it cannot be read)."""
+    path, pattern = view_files(library)[view]
+    try:
+        return set(re.findall(pattern, path.read_text(errors="replace"), re.M))
+    except OSError as e:
+        raise TosError(str(path), f"cannot read: {e}") from e
 
 
 def cell_dir(cell: str) -> Path:

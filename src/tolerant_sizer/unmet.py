@@ -24,7 +24,7 @@ from pathlib import Path
 
 import yaml
 
-from . import ROOT
+from . import ROOT, flow
 from .errors import TosError
 
 BRIEF = "brief.yaml"
@@ -105,6 +105,7 @@ class Repo:
         self.root = Path(root)
         self._collected = collected
         self._cache: dict = {}
+        self._registry: list[str] | None = None
 
     # -- files
     def path(self, rel: str) -> Path:
@@ -122,8 +123,9 @@ class Repo:
 
     # -- the registry (flow.cells() of this tree)
     def registry(self) -> list[str]:
-        from .flow import cells
-        return cells(self.path("cells"))
+        if self._registry is None:
+            self._registry = flow.cells(self.path("cells"))
+        return self._registry
 
     def cell_yaml(self, cell: str) -> dict:
         p = self.path(f"cells/{cell}/cell.yaml")
@@ -152,8 +154,7 @@ class Repo:
         return {r["cell"]: r for r in t.rows} if t else {}
 
     def built(self, cell: str) -> bool:
-        row = self.signoff().get(cell)
-        return cell in self.registry() and row is not None and row.get("verdict") == "PASS"
+        return not_built_why(self, cell) is None
 
     # -- the tests that CI runs, by brief key
     def collected(self) -> dict[str, list[str]]:
@@ -186,7 +187,7 @@ def check(fn):
     return fn
 
 
-def _signoff_why(repo: Repo, cell: str) -> str | None:
+def not_built_why(repo: Repo, cell: str) -> str | None:
     """Why `cell` is not built, or None when it is."""
     d = repo.path(f"cells/{cell}")
     if not d.is_dir():
@@ -213,41 +214,38 @@ def cell_rows(repo: Repo, brief: dict) -> list[Row]:
     rows = []
     for release, cells in brief["cells"].items():
         for cell, what in cells.items():
-            why = _signoff_why(repo, cell)
+            why = not_built_why(repo, cell)
             if why:
                 rows.append(Row(f"cell:{cell}", f"cell {cell} ({release.replace('_', ' ')}: {what})", why,
                                 "unmet.cell: cells/<cell>/placement.yaml, library/reports/signoff.md"))
     return rows
 
 
-LIBERTY = {"tt": "library/liberty/tos__tt_025C_1v80.lib", "ss": "library/liberty/tos__ss_100C_1v60.lib"}
-# where each view of a cell is looked for (the writer of each view puts it there)
+# where each view of a cell is looked for (the writer of each view puts it there); the views that
+# name cells in one file are flow.view_files()'s
+_NAMED = {v: str(path.relative_to(ROOT)) for v, (path, _) in flow.view_files().items()}
 VIEWS = {
-    "lef": "library/lef/tos.lef (MACRO <cell>)",
-    "liberty_tt": f"{LIBERTY['tt']} (cell group measured on the current layout)",
-    "liberty_ss": f"{LIBERTY['ss']} (cell group measured on the current layout)",
-    "verilog": "library/verilog/tos.v (module <cell>)",
+    "lef": f"{_NAMED['lef']} (MACRO <cell>)",
+    "liberty_tt": f"{_NAMED['liberty_tt']} (cell group measured on the current layout)",
+    "liberty_ss": f"{_NAMED['liberty_ss']} (cell group measured on the current layout)",
+    "verilog": f"{_NAMED['verilog']} (module <cell>)",
     "datasheet": "library/datasheets/<cell>.pdf",
     "sizing_log": "library/reports/sizing/<cell>.csv (one row per sizing step)",
 }
 
 
 def _view_why(repo: Repo, cell: str, view: str) -> str | None:
-    if view == "lef":
-        t = repo.text("library/lef/tos.lef")
-        return None if t and re.search(rf"^MACRO {cell}\s*$", t, re.M) else "no MACRO in library/lef/tos.lef"
-    if view.startswith("liberty_"):
-        rel = LIBERTY[view.split("_", 1)[1]]
-        t = repo.text(rel)
-        if not t or not re.search(rf'^\s*cell \("?{cell}"?\)', t, re.M):
-            return f"no cell group in {rel}"
-        dig = repo.layout_digest(cell)
-        if dig is None or dig not in t:
-            return f"{rel} was measured on another layout than library/layout/{cell}.py (make lib)"
+    if view in _NAMED:
+        rel = _NAMED[view]
+        if not repo.path(rel).is_file():
+            return f"no {rel}"
+        if cell not in flow.view_cells(view, repo.path("library")):
+            return f"{cell} is not in {rel}"
+        if view.startswith("liberty_"):
+            dig = repo.layout_digest(cell)
+            if dig is None or dig not in repo.text(rel):
+                return f"{rel} was measured on another layout than library/layout/{cell}.py (make lib)"
         return None
-    if view == "verilog":
-        t = repo.text("library/verilog/tos.v")
-        return None if t and re.search(rf"^module {cell}\b", t, re.M) else "no module in library/verilog/tos.v"
     if view == "datasheet":
         p = repo.path(f"library/datasheets/{cell}.pdf")
         return None if p.is_file() and p.read_bytes()[:5] == b"%PDF-" else f"no library/datasheets/{cell}.pdf"

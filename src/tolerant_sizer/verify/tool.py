@@ -28,6 +28,7 @@ INSTALL: dict[str, str] = {
     "iverilog": "Icarus Verilog (this image provides /usr/local/bin/iverilog, 13.0; or Debian package iverilog)",
     "vvp": "Icarus Verilog, which brings vvp (this image provides /usr/local/bin/vvp, 13.0; or Debian "
            "package iverilog)",
+    "make": "GNU make (Debian package make)",
     "klayout": "KLayout (this image provides /usr/local/bin/klayout, 0.30.8; or Debian package klayout)",
 }
 
