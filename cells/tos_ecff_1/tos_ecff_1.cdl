@@ -1,118 +1,113 @@
 * tos_ecff_1 -- BISER error-correcting scan flip-flop (the paper's EC design, Fig. 5), drive 1.
-* The reference scan flop tos_sff_1 with the scan portion reused as a redundant flop:
-*   gating: an OR gate in LB's clock path  lb_c  = SCB | CLK,
-*           an AND gate in LA's clock path la_c2 = CAPTURE & !CLK (LA's second clock port C2),
-*   LA's second data port rerouted from PH1 to D,
-*   C: O1 (PH1, ph1_x) and O2 (LB, lb_x) join in an inverting C-element with keeper driving Q;
-*      TEST high bypasses O2's device in each stack, so Q follows O1 alone.
-* Modes (clocks active high):
-*   normal  SCA = SCB = UPDATE = TEST = 0, CAPTURE = 1: PH2 and LA are transparent while CLK is
-*           low, PH1 and LB while CLK is high: two master-slave flops on D in parallel; Q takes D
-*           at the rising edge of CLK; an upset of either PH1 or LB alone is held off Q by C.
-*   test    TEST = 1, CLK low while scanning: SCA loads SI into LA, SCB moves LA into LB (SO),
-*           UPDATE moves LB into PH1 (Q), a CLK pulse captures D into PH1 (Q), CAPTURE (with
-*           CLK low) loads D into LA -- D must still hold the captured value (LA's port 2 is D).
-*   economy CAPTURE = 0, SCB = 1, TEST = 1 (SCA = UPDATE = 0): LA opaque, LB transparent, neither
-*           toggles; Q follows the system flop PH2 -> PH1 alone.
-* Polarity: <latch>_x is a latch's storage node, <latch>_xb = !<latch>_x.
-*   ph2_x = D, ph2_xb = !D, ph1_x = O1 = !Q, la_x = v(LA), la_xb = !v(LA), lb_x = O2 = !SO,
-*   lb_xb = SO, cx = Q (C-element node), cxb = !Q.
-* Internal nets named for the benches: clkb, updb, scab, testb, la_c2, la_c2b, lb_c, lb_cb, ph2_x,
-*   ph2_xb, ph1_x, ph1_xb, la_x, la_xb, lb_x, lb_xb, cx, cxb.
+* The reference scan flop tos_sff_1's latches (system PH2 -> PH1, scan LA -> LB), the scan half
+* reused as a second flop on D, and an inverting C-element with keeper driving Q itself.
+* Clocks (all active high; the paper's gating):
+*   PH2: D while CLK = 0            (TG: n clkb, p CLK)
+*   PH1: PH2 while CLK = 1          (TG: n CLK, p clkb); LB while UPDATE = 1 (clocked inverter from SO)
+*   LA:  SI while SCA = 1; D while CAPTURE & !CLK (the paper's AND gate, made in the stack: n side
+*        CAPTURE then lb_cb, p side capb then CLK, so LA's D port closes on CLK's own edge, exactly
+*        as PH2's does: no hold race between the two masters)
+*   LB:  LA while SCB | CLK         (the paper's OR gate: lb_cb = NOR(CLK, SCB) for the pfet and
+*        LA's n side; nfets on CLK and on SCB in parallel)
+*   Q  = C(O1 = ph1_x, O2 = lb_x): the C-element's stacks drive Q (pull-up O2 at the rail, O1 at Q);
+*        TEST = 1 bypasses O2's device in each stack (Q follows PH1 alone).
+*   keeper: cxb = !Q; a weak pfet on cxb holds Q = 1; the pull-down n(cxb) conducts only through
+*        O1 or (O2 and !TEST), so it never fights Q rising once both inputs agree, nor in economy
+*        or test mode.
+*   SO = LB's forward inverter (lb_x -> SO), which also feeds LB's feedback and PH1's UPDATE port.
+* Modes: normal  SCA = SCB = UPDATE = TEST = 0, CAPTURE = 1: two master-slave flops on D, Q = C.
+*        test    TEST = 1, CLK low while scanning: SCA loads SI into LA, SCB moves LA into LB (SO),
+*                UPDATE moves LB into PH1 (Q), a CLK pulse captures D into PH1 (and LA into LB),
+*                CAPTURE (CLK low) loads D into LA.
+*        economy CAPTURE = 0, SCB = 1, TEST = 1: lb_cb = 0 and LA's D port shut, LA holds, LB is
+*                transparent to it: the scan half does not toggle; Q follows PH2 -> PH1 alone.
+* Polarity: ph2_x = D, ph2_xb = !D, ph1_x = O1 = !Q, ph1_xb = Q, la_x = v(LA), la_xb = !v(LA),
+*   lb_x = O2 = !SO, cxb = !Q.
+* Transistors: 75 (fingers of one device merged; 84 drawn: p at most 1.0 um, n 0.65 um a finger).
 * X devices, full kit model names, d g s b. Widths and lengths in um (the models set scale=1u).
 .subckt tos_ecff_1 CAPTURE CLK D Q SCA SCB SI SO TEST UPDATE VGND VNB VPB VPWR
-* ---- local clock inversion
-XMPCK clkb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
-XMNCK clkb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPUP updb UPDATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMNUP updb UPDATE VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPSA scab SCA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMNSA scab SCA VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPTS testb TEST VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMNTS testb TEST VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-* ---- gating: AND in LA's clock path, la_c2 = CAPTURE & clkb (NAND la_c2b, then inverter)
-XMPG1 la_c2b CAPTURE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMPG2 la_c2b clkb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMNG2 la_c2b clkb ng1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMNG1 ng1 CAPTURE VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPG3 la_c2 la_c2b VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMNG3 la_c2 la_c2b VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-* ---- gating: OR in LB's clock path, lb_c = SCB | CLK (NOR lb_cb, then inverter)
-XMPG4 pg4 SCB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
-XMPG5 lb_cb CLK pg4 VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
-XMNG5 lb_cb CLK VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNG4 lb_cb SCB VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPG6 lb_c lb_cb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
-XMNG6 lb_c lb_cb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* ---- PH2 (system master): D -> ph2_x while CLK is low
-XMN2T D clkb ph2_x VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP2T D CLK ph2_x VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP2F ph2_xb ph2_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
-XMN2F ph2_xb ph2_x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* PH2 feedback tristate inverter ph2_xb -> ph2_x, on while CLK is high
-XMP2B1 p2b1 ph2_xb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP2B2 ph2_x clkb p2b1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN2B2 ph2_x CLK n2b1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMN2B1 n2b1 ph2_xb VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-* ---- PH1 (system slave, two-port, output O1 = ph1_x): port 1 ph2_xb -> ph1_x while CLK is high
-XMN1T ph2_xb CLK ph1_x VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP1T ph2_xb clkb ph1_x VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* PH1 port 2: clocked inverter lb_xb -> ph1_x while UPDATE is high (LB -> PH1)
-XMP1U1 p1u1 lb_xb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP1U2 ph1_x updb p1u1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN1U2 ph1_x UPDATE n1u1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMN1U1 n1u1 lb_xb VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMP1F ph1_xb ph1_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
-XMN1F ph1_xb ph1_x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* PH1 feedback tristate inverter ph1_xb -> ph1_x, on while CLK = UPDATE = 0
-XMP1B1 p1b1 ph1_xb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP1B2 p1b2 UPDATE p1b1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP1B3 ph1_x CLK p1b2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN1B3 ph1_x clkb n1b2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMN1B2 n1b2 updb n1b1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMN1B1 n1b1 ph1_xb VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-* ---- LA (scan master, two-port): port 1 SI -> la_x while SCA is high,
-*      port 2 (rerouted) D -> la_x while la_c2 = CAPTURE & !CLK is high
-XMNAT1 SI SCA la_x VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPAT1 SI scab la_x VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMNAT2 D la_c2 la_x VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPAT2 D la_c2b la_x VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMPAF la_xb la_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
-XMNAF la_xb la_x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* LA feedback tristate inverter la_xb -> la_x, on while SCA = la_c2 = 0
-XMPAB1 pab1 la_xb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMPAB2 pab2 la_c2 pab1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMPAB3 la_x SCA pab2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMNAB3 la_x scab nab2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNAB2 nab2 la_c2b nab1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNAB1 nab1 la_xb VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-* ---- LB (scan slave, output O2 = lb_x): la_xb -> lb_x while lb_c = SCB | CLK is high
-XMNBT la_xb lb_c lb_x VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPBT la_xb lb_cb lb_x VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMPBF lb_xb lb_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMNBF lb_xb lb_x VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-* LB feedback tristate inverter lb_xb -> lb_x, on while lb_c = 0
-XMPBB1 pbb1 lb_xb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMPBB2 lb_x lb_c pbb1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMNBB2 lb_x lb_cb nbb1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNBB1 nbb1 lb_xb VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-* scan-out inverter lb_x -> SO
-XMPSO SO lb_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15
-XMNSO SO lb_x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* ---- C: inverting C-element of O1 = ph1_x and O2 = lb_x, node cx (= Q)
-XMPCA cpa ph1_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XMPCB cx lb_x cpa VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XMNCB cx lb_x cna VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMNCA cna ph1_x VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-* C gating: TEST = 1 bypasses O2's device in each stack (O2 becomes a don't-care)
-XMPCT cx testb cpa VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XMNCT cx TEST cna VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-* keeper: forward inverter cx -> cxb, weak long-L feedback inverter cxb -> cx
-XMPK1 cxb cx VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-XMNK1 cxb cx VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMPK2 cx cxb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.5
-XMNK2 cx cxb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
-* output inverter cxb -> Q
-XMPO Q cxb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XMNO Q cxb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPCK clkb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.650 l=0.15
+XMNCK clkb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.15
+XMPUP updb UPDATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMNUP updb UPDATE VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMPSA scab SCA VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMNSA scab SCA VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMPTS testb TEST VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMNTS testb TEST VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMPCP capb CAPTURE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMNCP capb CAPTURE VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMPG1 pg1 SCB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.650 l=0.15
+XMPG2 lb_cb CLK pg1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.650 l=0.15
+XMNG2 lb_cb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.15
+XMNG1 lb_cb SCB VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMN2T D clkb ph2_x VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.15
+XMP2T D CLK ph2_x VPB sky130_fd_pr__pfet_01v8_hvt w=1.000 l=0.15
+XMP2F ph2_xb ph2_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.000 l=0.15
+XMN2F ph2_xb ph2_x VGND VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.15
+XMP2B1 p2b1 ph2_xb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMP2B2 ph2_x clkb p2b1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMN2B2 ph2_x CLK n2b1 VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMN2B1 n2b1 ph2_xb VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMN1T ph2_xb CLK ph1_x VNB sky130_fd_pr__nfet_01v8 w=0.500 l=0.15
+XMN1T_2 ph2_xb CLK ph1_x VNB sky130_fd_pr__nfet_01v8 w=0.500 l=0.15
+XMP1T ph2_xb clkb ph1_x VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMP1U1 p1u1 SO VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMP1U2 ph1_x updb p1u1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMN1U2 ph1_x UPDATE n1u1 VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMN1U1 n1u1 SO VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMP1F ph1_xb ph1_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMN1F ph1_xb ph1_x VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMP1B1 p1b1 ph1_xb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMP1B2 p1b2 UPDATE p1b1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMP1B3 ph1_x CLK p1b2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMN1B3 ph1_x clkb n1b2 VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMN1B2 n1b2 updb n1b1 VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMN1B1 n1b1 ph1_xb VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMNAT1 SI SCA la_x VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.15
+XMPAT1 SI scab la_x VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMNAT2 D CAPTURE nat2 VNB sky130_fd_pr__nfet_01v8 w=0.500 l=0.15
+XMNAT2_2 D CAPTURE nat2 VNB sky130_fd_pr__nfet_01v8 w=0.500 l=0.15
+XMNAT3 nat2 lb_cb la_x VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.15
+XMPAT2 D capb pat2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.750 l=0.15
+XMPAT2_2 D capb pat2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.750 l=0.15
+XMPAT3 pat2 CLK la_x VPB sky130_fd_pr__pfet_01v8_hvt w=0.750 l=0.15
+XMPAT3_2 pat2 CLK la_x VPB sky130_fd_pr__pfet_01v8_hvt w=0.750 l=0.15
+XMPAF la_xb la_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.000 l=0.15
+XMNAF la_xb la_x VGND VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.15
+XMPAB1 pab1 la_xb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMPAB2 pab2 SCA pab1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMPAB3 la_x CAPTURE pab2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMPAB4 la_x lb_cb pab2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMNAB3 la_x scab nab2 VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMNAB2 nab2 CLK nab1 VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMNAB4 nab2 capb nab1 VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMNAB1 nab1 la_xb VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMNBT la_xb CLK lb_x VNB sky130_fd_pr__nfet_01v8 w=0.500 l=0.15
+XMNBT_2 la_xb CLK lb_x VNB sky130_fd_pr__nfet_01v8 w=0.500 l=0.15
+XMNBS la_xb SCB lb_x VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMPBT la_xb lb_cb lb_x VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMPBF SO lb_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.650 l=0.15
+XMNBF SO lb_x VGND VNB sky130_fd_pr__nfet_01v8 w=0.420 l=0.15
+XMPBB1 pbb1 SO VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMPBB2 pbb2 SCB pbb1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMPBB3 lb_x CLK pbb2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMNBB2 lb_x lb_cb nbb1 VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMNBB1 nbb1 SO VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMPC1 Q ph1_x cpa VPB sky130_fd_pr__pfet_01v8_hvt w=1.000 l=0.15
+XMPC1_2 Q ph1_x cpa VPB sky130_fd_pr__pfet_01v8_hvt w=1.000 l=0.15
+XMPC2 cpa lb_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.000 l=0.15
+XMPC2_2 cpa lb_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.000 l=0.15
+XMPCT cpa testb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.000 l=0.15
+XMNC1 Q ph1_x cna VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.15
+XMNC1_2 Q ph1_x cna VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.15
+XMNC2 cna lb_x VGND VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.15
+XMNC2_2 cna lb_x VGND VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.15
+XMNCT cna TEST VGND VNB sky130_fd_pr__nfet_01v8 w=0.650 l=0.15
+XMPK1 cxb Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMNK1 cxb Q VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMPK2 Q cxb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
+XMNK2 Q cxb nk2 VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMNK3 nk2 ph1_x VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMNK4 nk2 lb_x nk4 VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
+XMNK5 nk4 testb VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
 .ends tos_ecff_1
