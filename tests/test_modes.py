@@ -2,12 +2,13 @@
 broken copies of the netlists are caught (each fault test fails if its bench misses the fault)."""
 from __future__ import annotations
 
+import functools
 import random
 import re
 
 import pytest
 
-from tolerant_sizer import flow
+from tolerant_sizer import flow, tech
 from tolerant_sizer.errors import TosError
 from tolerant_sizer.gen.cdl import parse_cdl
 from tolerant_sizer.sim import modes
@@ -79,6 +80,89 @@ def test_economy(cell, corner):
     assert not any(r.transitions.values())
 
 
+# ---- hold sweep (issue 15) ----------------------------------------------------------------------
+RACE = flow.ROOT / "tests" / "cases" / "tos_ecff_1_race.cdl"   # the old tos_ecff_1 (8b1a77e)
+HOLD_MARGIN = 30e-12   # the EC flops' hold limit: tos_sff_1's own hold time at the corner + this
+
+
+@functools.lru_cache(maxsize=None)
+def _sff_hold(corner):
+    """tos_sff_1's hold sweep at `corner`, measured once per test process."""
+    h = modes.hold_sweep("tos_sff_1", cdl("tos_sff_1"), corner)
+    assert h.checks > 0 and not h.failures, h.failures[:4]
+    assert h.hold_time is not None, f"tos_sff_1 {corner}: no hold time within the sweep: {h.q}"
+    return h
+
+
+def _delays_ps(h):
+    return [round(d * 1e12) for d in h.delays]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_hold_sweep_sff(corner):
+    h = _sff_hold(corner)
+    assert _delays_ps(h) == list(range(0, 201, 10))
+    for v in (1, 0):
+        assert len(h.q[v]) == len(h.delays)
+        assert h.hold[v] is not None and h.q[v][-1] == v
+        i = h.delays.index(h.hold[v])
+        assert all(x == v for x in h.q[v][i:])
+        assert i == 0 or h.q[v][i - 1] != v
+        assert h.prev_kept[v] == [d for d, x in zip(h.delays, h.q[v]) if x == 1 - v]
+    assert h.hold_time == max(h.hold.values())
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", ECFF)
+def test_hold_ecff_within_sff_plus_margin(cell, corner):
+    """Each EC flop's hold time is at most tos_sff_1's (same corner) + 30 ps, and check_hold
+    with that limit passes: Q never keeps the previous value when D is stable past it."""
+    limit = _sff_hold(corner).hold_time + HOLD_MARGIN
+    r = modes.check_hold(cell, cdl(cell), corner, limit)
+    _ok(r)
+    assert r.figures["limit"] == limit
+    assert r.figures["hold_time"] is not None and r.figures["hold_time"] <= limit, r.figures
+
+
+def test_hold_race_copy_fails():
+    """The old tos_ecff_1 (LA's D port closed three gate delays after CLK, LB already open):
+    with D back within the race window, PH1 keeps the captured D but LB takes the new one, and
+    the C-element keeps the previous Q. check_hold at tt with the EC flops' limit must fail,
+    naming a delay at or past the limit where Q kept the previous value."""
+    limit = _sff_hold("tt").hold_time + HOLD_MARGIN
+    r = modes.check_hold("tos_ecff_1", RACE, "tt", limit)
+    assert r.checks > 0 and not r.ok
+    kept = [f for f in r.failures if "kept the previous value" in f]
+    assert kept, r.failures
+    for f in kept:
+        m = re.search(r"D=(\d) captured, back to (\d) (\d+) ps after CLK: Q expected (\d), seen (\d)", f)
+        assert m, f
+        v, back, d, want, seen = (int(x) for x in m.groups())
+        assert back == 1 - v and want == v and seen == 1 - v and d * 1000 >= round(limit * 1e15), f  # fs
+        assert "tos_ecff_1 tt hold" in f
+    assert r.figures["hold_time"] is None or r.figures["hold_time"] > limit, r.figures
+
+
+def test_hold_limit_just_past():
+    """check_hold fails at a limit 10 ps short of a measured hold time and passes at it.
+    tos_sff_1 when its hold time is above the sweep's bottom; at 0 (as measured on the CDL at tt),
+    a limit of 0 must pass on it, and the same boundary is tested on the race copy, whose
+    sweep must give a hold time above that limit."""
+    sff = _sff_hold("tt")
+    if sff.hold_time > 0:
+        cell, net, h = "tos_sff_1", cdl("tos_sff_1"), sff.hold_time
+    else:
+        _ok(modes.check_hold("tos_sff_1", cdl("tos_sff_1"), "tt", 0.0))
+        race = modes.hold_sweep("tos_ecff_1", RACE, "tt")
+        assert not race.failures, race.failures[:4]
+        assert race.hold_time is not None and race.hold_time > 0, race.q
+        cell, net, h = "tos_ecff_1", RACE, race.hold_time
+    short = modes.check_hold(cell, net, "tt", h - 10e-12)
+    assert not short.ok and short.failures, short.figures
+    assert all(f" {round((h - 10e-12) * 1e12)} ps after CLK" in f for f in short.failures), short.failures
+    _ok(modes.check_hold(cell, net, "tt", h))
+
+
 # ---- broken copies ---------------------------------------------------------------------------
 def _edit(cell, tmp_path, fn, name):
     """Copy of the cell's CDL with every device line passed through fn(line) -> line or None."""
@@ -109,6 +193,9 @@ def test_sff_d_si_swapped_fails_normal(tmp_path):
 
 
 def test_ecff_without_keeper_feedback_fails_long_hold(tmp_path):
+    """The C-element's keeper is XMPK2 (pull-up of Q, gate cxb = !Q) and XMNK2 (pull-down of Q,
+    gate cxb, through XMNK3 on O1 or XMNK4/XMNK5 on O2 & !TEST): without XMPK2 and XMNK2 nothing
+    holds Q while O1 and O2 disagree, and the long holds fail at ss."""
     bad = _edit("tos_ecff_1", tmp_path, lambda ln: None if ln.split()[0] in ("XMPK2", "XMNK2") else ln,
                 "nokeeper")
     assert parse_cdl(bad, "tos_ecff_1")
@@ -117,31 +204,57 @@ def test_ecff_without_keeper_feedback_fails_long_hold(tmp_path):
     assert all("long hold" in f for f in r.failures), r.failures
 
 
+# LB's OR gate (SCB | CLK): the NOR lb_cb = !(CLK | SCB) (XMPG1, XMNG1 on SCB) for LB's pfet and
+# LA's n side, and LB's nfets on CLK and on SCB (XMNBS) in parallel; LB's feedback pull-up is off
+# while SCB | CLK (XMPBB2 on SCB). The fault: every SCB input of it on SCA instead.
+OR_SCB = ("XMPG1", "XMNG1", "XMNBS", "XMPBB2")
+
+
+def _or_on_sca(ln):
+    return _nodes(ln, {"SCB": "SCA"}) if ln.split()[0] in OR_SCB else ln
+
+
 def test_ecff_or_gate_on_wrong_scan_clock_toggles_in_economy(tmp_path):
-    # LB's OR gate fed by SCA instead of SCB: in economy LB's clock follows CLK
-    bad = _edit("tos_ecff_1", tmp_path,
-                lambda ln: _nodes(ln, {"SCB": "SCA"}) if ln.split()[0] in ("XMPG4", "XMNG4") else ln,
-                "or_sca")
+    """LB's OR gate fed by SCA instead of SCB (OR_SCB): in economy (SCA = 0) LB's clock lb_cb
+    follows !CLK. (The old netlist's lb_c no longer exists: the gated clock is lb_cb alone.)"""
+    bad = _edit("tos_ecff_1", tmp_path, _or_on_sca, "or_sca")
+    assert sum(ln.split()[0] in OR_SCB and "SCA" in ln.split()[1:4]
+               for ln in bad.read_text().splitlines()) == len(OR_SCB)
     r = modes.check_economy("tos_ecff_1", bad, "tt")
     assert not r.ok
-    assert r.transitions["lb_c"] > 0 and r.transitions["lb_cb"] > 0
-    assert any("economy" in f and "lb_c" in f for f in r.failures)
+    assert r.transitions["lb_cb"] > 0
+    assert any("economy" in f and "lb_cb" in f for f in r.failures)
 
 
 def test_ecff_and_gate_ignoring_capture_toggles_in_economy(tmp_path):
-    # LA's AND gate with its CAPTURE input tied high: LA keeps sampling D every low phase
-    def tie(ln):
+    """LA's AND gate (CAPTURE & !CLK) is the stack of LA's D port: XMNAT2 (gate CAPTURE) and
+    XMNAT3 (gate lb_cb) on the n side, XMPAT2 (gate capb) and XMPAT3 (gate CLK) on the p side.
+    The fault: its CAPTURE input tied high (XMNAT2* gate to VPWR, XMPAT2* gate to VGND): in economy
+    (CAPTURE = 0) the port's p side opens every low CLK phase and D pulls la_x against LA's
+    feedback; the n side stays shut (lb_cb = 0 while SCB = 1), so la_x shows it as an excursion
+    beyond the bench's limit rather than a full transition. (The old fault cut la_c2/la_c2b,
+    which no longer exist; la_x is the scan net that shows it now.)"""
+    tie = {"XMNAT2": "VPWR", "XMPAT2": "VGND"}
+
+    def fn(ln):
         t = ln.split()
-        if t[0] in ("XMPG1", "XMNG1"):
-            t[2] = "VPWR"
+        if t[0].split("_")[0] in tie:
+            t[2] = tie[t[0].split("_")[0]]
         return " ".join(t)
-    bad = _edit("tos_ecff_1", tmp_path, tie, "and_nocapture")
+    bad = _edit("tos_ecff_1", tmp_path, fn, "and_nocapture")
+    assert sum(ln.split()[0].split("_")[0] in tie and ln.split()[2] in ("VPWR", "VGND")
+               for ln in bad.read_text().splitlines()) == 4   # two fingers each
     r = modes.check_economy("tos_ecff_1", bad, "tt")
     assert not r.ok
-    assert r.transitions["la_c2"] > 0 and r.transitions["la_x"] > 0
+    vdd = float(tech.CORNERS["tt"]["vdd"])
+    assert r.transitions["la_x"] > 0 or r.excursion["la_x"] >= modes.LOW * vdd, (r.transitions, r.excursion)
+    assert any("economy" in f and "scan net la_x " in f for f in r.failures), r.failures
 
 
 def test_ecff_without_test_bypass_fails_test_mode(tmp_path):
+    """TEST = 1 bypasses O2's device in each C-element stack: XMPCT (gate testb) beside O2's
+    pfet XMPC2, XMNCT (gate TEST) beside O2's nfet XMNC2. Without them Q does not follow PH1
+    alone in test mode."""
     bad = _edit("tos_ecff_1", tmp_path, lambda ln: None if ln.split()[0] in ("XMPCT", "XMNCT") else ln,
                 "nobypass")
     r = modes.check_test_mode("tos_ecff_1", bad, "tt")
@@ -188,13 +301,13 @@ def test_find_nets_on_renamed_netlist(cell, tmp_path):
 def test_economy_on_renamed_netlist(tmp_path):
     p, _ = _renamed("tos_ecff_1", tmp_path)
     _ok(modes.check_economy("tos_ecff_1", p, "tt"))
-    bad = _edit("tos_ecff_1", tmp_path,
-                lambda ln: _nodes(ln, {"SCB": "SCA"}) if ln.split()[0] in ("XMPG4", "XMNG4") else ln, "or_sca")
+    bad = _edit("tos_ecff_1", tmp_path, _or_on_sca, "or_sca")
     pb, _ = _renamed("tos_ecff_1", tmp_path, seed=2, edit=bad)
     # nodes found by matching against the broken CDL itself (the extraction of a broken layout)
     nodes = modes.find_nets("tos_ecff_1", pb, modes.load_seq_def("tos_ecff_1").spec["scan_nets"], cdl=bad)
+    assert all(n.startswith("a_") for n in nodes.values()), nodes
     r = modes.check_economy("tos_ecff_1", pb, "tt", nodes=nodes)
-    assert not r.ok and r.transitions["lb_c"] > 0
+    assert not r.ok and r.transitions["lb_cb"] > 0
 
 
 def test_find_nets_on_extracted_rc_netlist(tmp_path):
@@ -227,5 +340,9 @@ def test_bad_inputs(tmp_path):
         modes.check_normal("tos_ecff_1", wrong, "tt")
     with pytest.raises(TosError, match="no '.subckt"):
         modes.check_lat2p(cdl("tos_sff_1"), "tt")
+    with pytest.raises(TosError, match="applies to sff/ecff"):
+        modes.hold_sweep("tos_lat2p_1", cdl("tos_lat2p_1"), "tt")
+    with pytest.raises(TosError, match="beyond the sweep"):
+        modes.check_hold("tos_sff_1", cdl("tos_sff_1"), "tt", modes.HOLD_DELAYS[-1] + 10e-12)
     with pytest.raises(TosError, match="cannot be matched uniquely|not in"):
         modes.find_nets("tos_ecff_1", cdl("tos_ecff_1"), ["no_such_net"])

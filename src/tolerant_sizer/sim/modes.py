@@ -21,6 +21,14 @@ Bench conditions:
 Failure messages name the cell, corner, bench (mode), the step (cycle and what was applied),
 the node, and expected vs seen value and time.
 
+Hold sweep of the flops (hold_sweep, check_hold; issue 15): in normal mode, per polarity v and
+per delay d of HOLD_DELAYS (0 to 200 ps in 10 ps, a count of steps), D = v is set up a full
+PHASE before CLK rises and goes back to 1 - v at d after CLK (50 % to 50 %, same ramps), and Q
+is read from SETTLE after D's return to the next rising edge. The old tos_ecff_1 netlist
+(tests/cases/tos_ecff_1_race.cdl) shows why: its LA's D port closed three gate delays after CLK
+rose while LB was already transparent, so a D returning 0-60 ps (tt) after the edge reached LB
+while PH1 kept the captured value, and the C-element kept the previous Q.
+
 Internal nets (economy mode counts transitions of the scan half's nets). Benches probe a net of
 the DUT as ngspice's vector "xdut<k>.<node>". The CDL names them (cell.yaml lists them); an
 extracted netlist has Magic's names (a_123_45.t0 ...). `find_nets` finds the extracted node of a
@@ -61,6 +69,15 @@ LOAD_FANOUT = 3       # kit inv_1 inputs on each output
 LOAD_CELL = "sky130_fd_sc_hd__inv_1"
 HIGH, LOW = 0.8, 0.2  # logic thresholds, fractions of VDD
 PRINT_STEP = 10e-12
+# hold sweep: D goes back HOLD_DELAYS after CLK's rising edge (a count of steps, not a time
+# budget): 0, 10, ..., 200 ps
+HOLD_DELAY_STEP_PS = 10
+HOLD_DELAY_COUNT = 21
+HOLD_DELAYS = tuple(k * HOLD_DELAY_STEP_PS / 1e12 for k in range(HOLD_DELAY_COUNT))
+# hold sweep's TMAX: the race copy of tos_ecff_1 (tests/cases) at tt gave the same Q at every
+# delay with 50, 20 and 5 ps (10, 24 and 85 s); 10 ps, equal to the print step, stopped with
+# "timestep too small" at a clock edge
+HOLD_TMAX = 50e-12
 MAX_STEP = 10e-6      # TMAX: quiet holds run in large steps; every ramp corner is a breakpoint
 OPTIONS = ".options reltol=1e-4 gmin=1e-15 abstol=1e-15"  # low gmin/abstol: leakage shows in long holds
 SUPPLY = {"power": "vpwr", "nwell": "vpwr", "ground": "0", "pwell": "0"}
@@ -270,6 +287,8 @@ class ModeResult:
     # events {node: [(t, level)]}, instances [{port: node}], end time, and per check
     # (node, shown, expected, t0, t1, label, level seen in SPICE: 1, 0 or None)
     trace: dict = field(default_factory=dict)
+    # measured figures of the bench (hold: hold_time, hold_1, hold_0 and the limit, in s)
+    figures: dict[str, float | None] = field(default_factory=dict)
 
     @property
     def ok(self) -> bool:
@@ -298,6 +317,7 @@ class _Bench:
         self.loads: list[str] = []
         self.checks: list[tuple[str, str, int, float, float, str]] = []  # node, shown, want, t0, t1, label
         self.t = 0.0
+        self.max_step = MAX_STEP   # ngspice's TMAX for the transient
 
     def instance(self, conn: dict[str, str]) -> int:
         """Add a DUT instance; conn maps signal port -> deck node (inputs not yet driven get a source)."""
@@ -350,7 +370,7 @@ class _Bench:
         if float(f"{stop:.6g}") < self.t:
             raise TosError(self.where, f"stop time {stop} would be cut short by ngspice's argument format")
         with Session(deck, self.where, timeout=HANG_GUARD) as s:
-            res = s.run_tran(PRINT_STEP, stop, what=f"{self.sd.cell} {self.bench}", max_step=MAX_STEP)
+            res = s.run_tran(PRINT_STEP, stop, what=f"{self.sd.cell} {self.bench}", max_step=self.max_step)
         tt = res["time"]
         vdd = self.vdd
         seen = []
@@ -633,4 +653,123 @@ def check_economy(cell: str, netlist: Path, corner: str, nodes: dict[str, str] |
                 f"{cell} {corner} economy, cycles 0-{len(data) - 1}: scan net {net} expected no "
                 f"transition, seen {cross} transitions, excursion {exc:.3f} V (limit {LOW * b.vdd:.3g} V) "
                 f"at {tt[m][i] * 1e9:.3f} ns")
+    return r
+
+
+# ---- hold sweep (issue 15) -------------------------------------------------------------------
+@dataclass
+class HoldResult:
+    """Q after a capture of D = v with D going back to 1 - v at each delay after CLK's edge.
+
+    delays: the sweep (s); q[v]: Q's level per delay (1, 0, or None between the logic
+    thresholds); hold[v]: the smallest delay d of the sweep with Q == v at every delay >= d
+    (None if the largest delay still fails); prev_kept[v]: delays where Q kept the previous value
+    1 - v. checks/failures: the sweep's own preparing captures (Q = 1 - v before each measured
+    edge); a failure there means the bench did not set up what it measures."""
+    cell: str
+    corner: str
+    netlist: Path
+    delays: list[float]
+    q: dict[int, list[int | None]]
+    hold: dict[int, float | None]
+    prev_kept: dict[int, list[float]]
+    checks: int = 0
+    failures: list[str] = field(default_factory=list)
+    trace: dict = field(default_factory=dict)
+
+    @property
+    def hold_time(self) -> float | None:
+        """The larger hold of the two polarities (None if either has none within the sweep)."""
+        if any(h is None for h in self.hold.values()):
+            return None
+        return max(self.hold.values())
+
+
+def _fs(t: float) -> int:
+    """Time in whole femtoseconds: delays and limits are compared on this integer grid, so that
+    a limit computed as hold + 30e-12 in floating point lands on the sweep's 10 ps grid exactly."""
+    return round(t * 1e15)
+
+
+def _ps(t: float | None) -> str:
+    return "none within the sweep" if t is None else f"{t * 1e12:.0f} ps"
+
+
+def hold_sweep(cell: str, netlist: Path, corner: str, cell_def: Path | None = None) -> HoldResult:
+    """Hold sweep of a flop (sff, ecff) in normal mode: for v in (1, 0) and each delay d of
+    HOLD_DELAYS: a capture sets Q = 1 - v; D = v from the falling CLK edge (a full phase of
+    set-up); CLK rises; D goes back to 1 - v at d after CLK (50 % to 50 %: both inputs have
+    the same INPUT_RAMP at the cell's pins); Q is read from SETTLE after D's return to the next
+    rising edge. One session, one transient for the whole sweep (2 x HOLD_DELAY_COUNT x 4 phases)."""
+    sd, b, _ = _flop_bench(cell, netlist, corner, "hold", "normal", cell_def=cell_def)
+    p = _pins(1)[0]
+    q_node = p["Q"][0]
+    b.max_step = HOLD_TMAX
+    pre = ModeResult("hold", cell, corner, Path(netlist))
+    reads: list[tuple[int, int, float, float]] = []   # v, index of d, t0, t1 of Q's read
+    for v in (1, 0):
+        for i, d in enumerate(HOLD_DELAYS):
+            tag = f"D={v}, back to {1 - v} {d * 1e12:.0f} ps after CLK"
+            b.step(f"{tag}: CLK=0, D={1 - v}", PHASE, {"clk": 0, "d0": 1 - v})
+            b.step(f"{tag}: CLK=1 (captures D={1 - v}: Q={1 - v} before the measured edge)",
+                   PHASE, {"clk": 1}, {p["Q"]: 1 - v})
+            b.step(f"{tag}: CLK=0, D={v} (set-up of a full phase)", PHASE,
+                   {"clk": 0, "d0": v}, {p["Q"]: 1 - v})
+            t_edge = b.t
+            if _fs(d) == 0:
+                b.step(f"{tag}: CLK=1 and D={1 - v} together", PHASE, {"clk": 1, "d0": 1 - v})
+            else:
+                b.step(f"{tag}: CLK=1", d, {"clk": 1})
+                b.step(f"{tag}: D={1 - v}", PHASE - d, {"d0": 1 - v})
+            # read to the next rising edge: the next vector's first phase changes D only with CLK low
+            reads.append((v, i, t_edge + d + SETTLE, t_edge + 2 * PHASE))
+    # the last read runs into one more low phase
+    b.step("end: CLK=0", PHASE, {"clk": 0})
+    res = b.run(pre)
+    tt, w, vdd = res["time"], res.get(q_node.lower()), b.vdd
+    if w is None:
+        raise TosError(b.where, f"no waveform for node {q_node}")
+    q: dict[int, list[int | None]] = {1: [None] * len(HOLD_DELAYS), 0: [None] * len(HOLD_DELAYS)}
+    for v, i, t0, t1 in reads:
+        m = (tt > t0) & (tt < t1)
+        y = np.concatenate([w[m], np.interp([t0, t1], tt, w)])
+        q[v][i] = 1 if y.min() > HIGH * vdd else 0 if y.max() < LOW * vdd else None
+    hold: dict[int, float | None] = {}
+    for v in (1, 0):
+        h = None
+        for i in reversed(range(len(HOLD_DELAYS))):
+            if q[v][i] != v:
+                break
+            h = HOLD_DELAYS[i]
+        hold[v] = h
+    prev = {v: [d for d, x in zip(HOLD_DELAYS, q[v]) if x == 1 - v] for v in (1, 0)}
+    return HoldResult(cell, corner, Path(netlist), list(HOLD_DELAYS), q, hold, prev,
+                      checks=pre.checks, failures=list(pre.failures), trace=pre.trace)
+
+
+def check_hold(cell: str, netlist: Path, corner: str, limit: float,
+               cell_def: Path | None = None) -> ModeResult:
+    """Q never keeps the previous value when D was stable from set-up to hold: with D = v held
+    from a phase before CLK's rising edge to at least `limit` (s) after it, Q must be v, for
+    both polarities, at every sweep delay >= limit. The hold time found is reported in
+    `figures` (hold_time, hold_1, hold_0, limit; s, None if beyond the sweep) and in each failure."""
+    if _fs(limit) > _fs(HOLD_DELAYS[-1]):
+        raise TosError(f"{cell}/hold/{corner}", f"limit {limit * 1e12:.3g} ps is beyond the sweep "
+                                                f"(its largest delay is {_ps(HOLD_DELAYS[-1])})")
+    h = hold_sweep(cell, netlist, corner, cell_def=cell_def)
+    r = ModeResult("hold", cell, corner, Path(netlist), checks=h.checks, failures=list(h.failures),
+                   trace=h.trace)
+    r.figures = {"hold_time": h.hold_time, "hold_1": h.hold[1], "hold_0": h.hold[0], "limit": limit}
+    found = (f"hold time found {_ps(h.hold_time)} (D=1: {_ps(h.hold[1])}, D=0: {_ps(h.hold[0])}), "
+             f"limit {limit * 1e12:.0f} ps")
+    for v in (1, 0):
+        for d, x in zip(h.delays, h.q[v]):
+            if _fs(d) < _fs(limit):
+                continue
+            r.checks += 1
+            if x != v:
+                seen = "kept the previous value" if x == 1 - v else "between the logic thresholds"
+                r.failures.append(
+                    f"{cell} {corner} hold, D={v} captured, back to {1 - v} {d * 1e12:.0f} ps after "
+                    f"CLK: Q expected {v}, seen {'-' if x is None else x} ({seen}); {found}")
     return r
