@@ -3,13 +3,19 @@
 Runs (parallel over processes, one libngspice session per bench and process):
   1. Qcrit of tos_sff_1 at every storage net of every latch holding in a CLK phase (both phases,
      both polarities; sim.harden.StrikeBench.qcrit, bisection to 0.1 fC); Q0 per corner = the
-     smallest. Qcrit of tos_ecff_1's C-element nets (cell.yaml internal 'C').
+     smallest. Qcrit of tos_ecff_1's C-element nets (cell.yaml internal 'C': the C-element's node,
+     now the Q pin, then its keeper node). A net that is a pin of the cell is struck on the
+     instance's port node (sim.harden.StrikeBench), an internal net on the instance's own node.
   2. Strikes of MULTIPLES x Q0 at every such net of both cells: tos_sff_1 must flip (the strike is
      real), tos_ecff_1 must hold Q (sim.harden.Strike.held). The Q0 net is measured again with a
      time step bound 5x smaller.
   3. Energy per cycle on the sizer's flop bench (sizer.bench.bench_flop: activity 0.25, FO4, kit
      inverter buffers) for tos_sff_1 and for tos_ecff_1 in normal and economy mode, and the same
      three on sim.harden.activity_bench, which also counts the scan nets' transitions.
+  4. The issue's targets (issue 15), each with a verdict computed from the runs (verdicts()): the
+     C-element node's smallest Qcrit >= C_TARGET x Q0; Q held at HELD_TARGET x Q0 on every latch
+     storage net, both CLK phases, both polarities; economy mode saving >= ECONOMY_SAVING of normal
+     mode's energy on both benches with no scan-net transition (and Q right every cycle).
 Netlist: the extracted R+C netlist when library/layout/<cell>.py exists (flow.write_gds, then
 verify.magic.extract_rc under build/harden/<cell>/), else the hand-written CDL; the report says
 which. Report: library/reports/hardening.md (write_report only formats results).
@@ -39,6 +45,10 @@ REPORT = flow.LIBRARY / "reports" / "hardening.md"
 WORK = flow.BUILD / "harden"
 MODES = {REF: ("normal",), EC: ("normal", "economy")}
 STEP_CHECK = 5     # the Q0 strike is measured again with TMAX / STEP_CHECK
+# the issue's targets (issue 15): figures a run is judged against, never results
+C_TARGET = 5            # the C-element node's smallest Qcrit >= C_TARGET x Q0
+HELD_TARGET = 20        # Q held at HELD_TARGET x Q0 (and every multiple below) on every latch storage net
+ECONOMY_SAVING = 0.50   # economy mode: 1 - economy / normal energy per cycle, on both benches
 
 
 # ---------------------------------------------------------------- netlists
@@ -191,6 +201,129 @@ def _collect(r: Results, outs) -> None:
             r.energy[(cell, corner, mode)] = (fb, act)
 
 
+# ---------------------------------------------------------------- the issue's targets
+@dataclass
+class Verdict:
+    corner: str
+    claim: str                # what is claimed (with its target figure)
+    ok: bool
+    measured: str             # the measured figure, in words
+    why: list[str] = field(default_factory=list)   # what failed (empty when ok)
+    figures: dict = field(default_factory=dict)    # the numbers of the table row
+
+    @property
+    def verdict(self) -> str:
+        return "PASS" if self.ok else "FAIL"
+
+
+def c_nets(cell: str = EC) -> tuple[str, list[str]]:
+    """(the C-element's node, its keeper nodes) from cell.yaml internal 'C' (node first)."""
+    nets = list(H.load_seq_def(cell).spec.get("internal", {}).get("C") or [])
+    if not nets:
+        raise TosError(f"{cell}/harden", "cell.yaml internal has no 'C' (C-element node, keeper node)")
+    return nets[0], nets[1:]
+
+
+def qcrit_verdict(r: Results, corner: str, net: str, cell: str = EC, what: str = "C-element node") -> Verdict:
+    """The smallest Qcrit of `net` (both CLK phases, both polarities) against C_TARGET x Q0."""
+    claim = f"{what} Qcrit >= {C_TARGET} x Q0"
+    runs = [x for x in r.qcrit.get((cell, corner), []) if x[0] == net]
+    q0 = r.q0.get(corner, (None,))[0]
+    v = Verdict(corner, claim, False, "not measured", figures={"net": net, "q0": q0})
+    if not runs or q0 is None:
+        v.why.append(f"no Qcrit of {net} at {corner}" if runs == [] else f"no Q0 at {corner}")
+        return v
+    found = [(hi, ph, lvl) for n, ph, vv, lvl, hi, lo, k, s in runs if hi is not None]
+    cases = {(ph, lvl) for n, ph, vv, lvl, hi, lo, k, s in runs}
+    if not found:         # no charge up to Q_MAX flipped it in any case
+        v.ok = True
+        v.measured = f"> {H.Q_MAX:g} fC in all {len(cases)} cases (> {H.Q_MAX / q0:.1f} x Q0)"
+        v.figures.update(qcrit=None, multiple=None, at="-")
+        return v
+    hi, ph, lvl = min(found)
+    mult = hi / q0
+    v.ok = mult >= C_TARGET
+    v.measured = f"{hi:.1f} fC = {mult:.1f} x Q0 ({net}, CLK {ph}, {_pol(lvl)})"
+    v.figures.update(qcrit=hi, multiple=mult, at=f"CLK {ph}, {_pol(lvl)}")
+    if not v.ok:
+        v.why.append(f"{net} flips at {hi:.1f} fC = {mult:.1f} x Q0 (CLK {ph}, {_pol(lvl)}), below {C_TARGET} x Q0")
+    return v
+
+
+def latch_verdict(r: Results, corner: str, cell: str = EC) -> Verdict:
+    """Q held at HELD_TARGET x Q0 (and at every multiple run below it) on every latch storage net
+    of cell.yaml (internal, all but 'C'), both CLK phases, both polarities."""
+    claim = f"Q held at {HELD_TARGET} x Q0 on every latch storage net, both phases, both polarities"
+    internal = H.load_seq_def(cell).spec.get("internal") or {}
+    storage = [n for lt, ns in internal.items() if lt != "C" for n in ns]
+    ss = [(m, s) for m, s in r.strikes.get((cell, corner), []) if s.latch != "C"]
+    at = [s for m, s in ss if m == HELD_TARGET]
+    upto = [(m, s) for m, s in ss if m <= HELD_TARGET]
+    missing = [f"{n} {'+' if lvl == 0 else '-'}" for n in storage for lvl in (0, 1)
+               if not any(s.net == n and s.level == lvl for s in at)]
+    phases = sorted({s.phase for s in at})
+    bad = [(m, s) for m, s in upto if not s.held]
+    v = Verdict(corner, claim, False, "", figures={
+        "strikes": len(at), "held": sum(s.held for s in at),
+        "upto": len(upto), "held_upto": len(upto) - len(bad),
+        "nets": len(storage), "nets_struck": len({s.net for s in at} & set(storage)),
+        "pairs": 2 * len(storage), "pairs_struck": 2 * len(storage) - len(missing), "phases": phases})
+    if not at:
+        v.why.append(f"no strike at {HELD_TARGET} x Q0 at {corner}")
+    if missing:
+        v.why.append(f"not struck at {HELD_TARGET} x Q0: {', '.join(missing)}")
+    if not {"low", "high"} <= set(phases):
+        v.why.append(f"struck only with CLK {', '.join(phases) or 'none'}")
+    for m, s in sorted(bad, key=lambda x: x[0])[:3]:
+        v.why.append(f"{s.net} CLK {s.phase} {s.polarity} at {m} x Q0: {', '.join(s.failures())}")
+    if len(bad) > 3:
+        v.why.append(f"and {len(bad) - 3} more strikes not held")
+    v.ok = not v.why
+    v.measured = (f"Q held in {v.figures['held']} of {len(at)} strikes at {HELD_TARGET} x Q0, "
+                  f"{v.figures['held_upto']} of {len(upto)} at every multiple up to it")
+    return v
+
+
+def economy_verdict(r: Results, corner: str, cell: str = EC) -> Verdict:
+    """1 - economy / normal energy per cycle >= ECONOMY_SAVING on the sizer and the activity bench,
+    no transition of a scan net and no Q error in economy mode."""
+    claim = f"economy mode saves >= {100 * ECONOMY_SAVING:.0f} % (both benches), 0 scan-net transitions"
+    v = Verdict(corner, claim, False, "not measured")
+    try:
+        (fn, an), (fe, ae) = r.energy[(cell, corner, "normal")], r.energy[(cell, corner, "economy")]
+    except KeyError:
+        v.why.append(f"no normal and economy runs of {cell} at {corner}")
+        return v
+    sizer = None if isinstance(fn, str) or isinstance(fe, str) or fn.energy <= 0 else 1 - fe.energy / fn.energy
+    act = None if an.energy <= 0 else 1 - ae.energy / an.energy
+    tr = sum(ae.transitions.values())
+    qe = len(ae.q_errors)
+    v.figures = {"sizer": sizer, "activity": act, "transitions": tr, "nets": len(ae.transitions), "q_errors": qe}
+    for name, x in (("sizer", sizer), ("activity", act)):
+        if x is None:
+            v.why.append(f"the {name} bench failed")
+        elif x < ECONOMY_SAVING:
+            v.why.append(f"{name} bench saves {100 * x:.1f} %, below {100 * ECONOMY_SAVING:.0f} %")
+    if tr:
+        v.why.append(f"{tr} scan-net transitions in economy mode")
+    if qe:
+        v.why.append(f"Q wrong in {qe} cycles in economy mode")
+    v.ok = not v.why
+    pc = lambda x: "failed" if x is None else f"{100 * x:.1f} %"    # noqa: E731
+    v.measured = f"saves {pc(sizer)} (sizer bench), {pc(act)} (activity bench); {tr} scan-net transitions"
+    return v
+
+
+def verdicts(r: Results) -> dict[str, list[Verdict]]:
+    """The issue's targets per corner: 'celement' (the C-element node), 'keeper' (the keeper
+    nodes: the same figure, reported, not the issue's claim), 'latches', 'economy'."""
+    node, keepers = c_nets()
+    return {"celement": [qcrit_verdict(r, c, node) for c in r.corners],
+            "keeper": [qcrit_verdict(r, c, k, what="keeper node") for c in r.corners for k in keepers],
+            "latches": [latch_verdict(r, c) for c in r.corners],
+            "economy": [economy_verdict(r, c) for c in r.corners]}
+
+
 # ---------------------------------------------------------------- report (formatting only)
 def _fc(x) -> str:
     return "n/a" if x is None else f"{x:.1f}"
@@ -208,8 +341,16 @@ def _outcome(cell: str, s: H.Strike) -> str:
     return "FAIL: " + "; ".join(s.failures())
 
 
+def _pct(x) -> str:
+    return "failed" if x is None else f"{100 * x:.1f}"
+
+
 def report_text(r: Results) -> str:
     C = r.corners
+    V = verdicts(r)
+    node, keepers = c_nets()
+    sd_ec = H.load_seq_def(EC)
+    pins = [n for lt, ns in sd_ec.spec["internal"].items() for n in ns if n.upper() in {p.upper() for p in sd_ec.ports}]
     L = ["# Hardening: charge injection and economy mode", "",
          "Written by `make harden` (`python -m tolerant_sizer.harden`); every figure below is measured by that run "
          f"(wall time {r.wall:.0f} s).", "",
@@ -229,7 +370,12 @@ def report_text(r: Results) -> str:
           "- Struck nets: both storage nets of every latch while it holds (a transparent latch is overwritten by "
           "its driver): tos_sff_1 PH2 with CLK high, PH1 with CLK low, LA/LB (scan clocks off) in both phases; "
           "tos_ecff_1 PH2 and LA with CLK high, PH1 and LB with CLK low (LA/LB as the redundant flop), "
-          f"the C-element's nets {', '.join(H.load_seq_def(EC).spec['internal']['C'])} (cell.yaml internal 'C') in both phases.",
+          f"the C-element's node {node} and keeper node{'s' if len(keepers) != 1 else ''} {', '.join(keepers)} "
+          "(cell.yaml internal 'C') in both phases.",
+          "- Where the struck net is a pin of the cell (tos_ecff_1: " + (", ".join(pins) or "none") + "), the strike "
+          "and the probe are on the instance's port node, the top-level net the bench wires to that pin (with its "
+          f"{H.LOAD_FANOUT} inv_1 loads); an internal net is made a port of a copy of the subckt and struck on "
+          "its own node.",
           "- One strike on one net per run (the paper's single-event-upset assumption). The paper's key case is "
           "PH1 or LB struck while CLK is low: the C-element holds Q while O1 and O2 disagree, the next capture "
           "repairs the struck latch.",
@@ -264,6 +410,8 @@ def report_text(r: Results) -> str:
     L.append("")
     # C-element
     L += ["## tos_ecff_1: the C-element node (a known single point)", "",
+          f"Qcrit per struck net ({node}: the C-element's node, the Q pin; "
+          f"{', '.join(keepers)}: the keeper node).", "",
           "| net | CLK | polarity | " + " | ".join(f"Qcrit {c} (fC) | x Q0 {c}" for c in C) + " |",
           "|---|---|---|" + "---|---|" * len(C)]
     rows = {}
@@ -283,6 +431,19 @@ def report_text(r: Results) -> str:
         if his:
             L.append(f"- {c}: the C-element/keeper's smallest Qcrit is {min(his):.1f} fC = "
                      f"{min(his) / r.q0[c][0]:.1f} x Q0 ({r.q0[c][0]:.1f} fC).")
+    L += ["", f"The C-element node against the issue's figure (C-element node Qcrit >= {C_TARGET} x Q0; "
+          "smallest over both CLK phases and both polarities); the keeper node with the same figure, reported "
+          "beside it (not the issue's claim):", "",
+          "| corner | net | node | smallest Qcrit (fC) | at | Q0 (fC) | x Q0 | target (x Q0) | verdict |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for role, vs in (("C-element node", V["celement"]), ("keeper node", V["keeper"])):
+        for v in vs:
+            f = v.figures
+            qc = f"> {H.Q_MAX:g}" if f.get("qcrit") is None and v.ok else _fc(f.get("qcrit"))
+            mu = f"> {H.Q_MAX / f['q0']:.1f}" if f.get("qcrit") is None and v.ok else \
+                ("n/a" if f.get("multiple") is None else f"{f['multiple']:.1f}")
+            L.append(f"| {v.corner} | {f['net']} | {role} | {qc} | {f.get('at', '-')} | {_fc(f.get('q0'))} | {mu} | "
+                     f"{C_TARGET} | {v.verdict} |")
     L.append("")
     # the big table
     mults = sorted({m for v in r.strikes.values() for m, _ in v})
@@ -330,6 +491,18 @@ def report_text(r: Results) -> str:
                 cbad = sorted(((m, s) for m, s in ss if s.latch == "C" and not s.held), key=lambda x: x[0])
                 cfirst = f"first fails at {cbad[0][0]} x Q0" if cbad else f"held up to {max(mults)} x Q0"
                 L.append(f"  C-element/keeper nets (the single point, not part of the SEU latch claim): {cfirst}.")
+    L += ["", f"The latch claim: Q held at {HELD_TARGET} x Q0 (and at every multiple run below it) on every latch "
+          "storage net of cell.yaml (internal, all but C), both CLK phases, both polarities:", "",
+          f"| corner | Q0 (fC) | strikes at {HELD_TARGET} x Q0 | Q held at {HELD_TARGET} x Q0 | "
+          f"Q held, every multiple up to {HELD_TARGET} x Q0 | storage nets x polarities struck | CLK phases | "
+          "target | verdict | failed |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    for v in V["latches"]:
+        f = v.figures
+        L.append(f"| {v.corner} | {_fc(r.q0.get(v.corner, (None,))[0])} | {f['strikes']} | {f['held']} | "
+                 f"{f['held_upto']} of {f['upto']} | {f['pairs_struck']} of {f['pairs']} | "
+                 f"{', '.join(f['phases']) or '-'} | {HELD_TARGET} x Q0 held | {v.verdict} | "
+                 f"{'; '.join(v.why) or '-'} |")
     L.append("")
     # economy
     L += ["## Economy mode", "",
@@ -378,7 +551,30 @@ def report_text(r: Results) -> str:
                  f"bench (tos_ecff_1 / tos_sff_1 = {an.energy / ar.energy:.2f} in normal mode, "
                  f"{ae.energy / ar.energy:.2f} in economy mode); {sizer}. Scan-net transitions in economy mode: "
                  f"{sum(ae.transitions.values())} (normal mode: {sum(an.transitions.values())}).")
+    L += ["", f"The economy-mode claim: saving = 1 - economy / normal energy per cycle of {EC}, at least "
+          f"{100 * ECONOMY_SAVING:.0f} % on the sizer bench and on the activity bench, no scan-net transition in "
+          "economy mode (and Q right after every capture):", "",
+          "| corner | saving, sizer bench (%) | saving, activity bench (%) | economy: scan-net transitions | "
+          "economy: Q errors | target | verdict | failed |",
+          "|---|---|---|---|---|---|---|---|"]
+    for v in V["economy"]:
+        f = v.figures
+        if not f:
+            L.append(f"| {v.corner} | - | - | - | - | >= {100 * ECONOMY_SAVING:.0f} %, 0 transitions | "
+                     f"{v.verdict} | {'; '.join(v.why)} |")
+            continue
+        L.append(f"| {v.corner} | {_pct(f['sizer'])} | {_pct(f['activity'])} | {f['transitions']} ({f['nets']} nets) | "
+                 f"{f['q_errors']} | >= {100 * ECONOMY_SAVING:.0f} %, 0 transitions | {v.verdict} | "
+                 f"{'; '.join(v.why) or '-'} |")
     L += [""] + errs + ([""] if errs else [])
+    # every target in one table
+    L += ["## Targets (issue 15)", "",
+          "Each verdict is computed from the runs above (PASS only when every part of the target is met).", "",
+          "| corner | target | measured | verdict |", "|---|---|---|---|"]
+    for key in ("celement", "latches", "economy"):
+        for v in V[key]:
+            L.append(f"| {v.corner} | {v.claim} | {v.measured} | {v.verdict} |")
+    L.append("")
     return "\n".join(L)
 
 
@@ -387,8 +583,8 @@ def write_report(r: Results, path: Path = REPORT) -> Path:
 
 
 def failures(r: Results) -> list[str]:
-    """What the run shows wrong: the EC flop losing Q in a latch strike, or Q errors / scan-net
-    transitions in economy mode."""
+    """What the run shows wrong: the EC flop losing Q in a latch strike, Q errors / scan-net
+    transitions in economy mode, and every target of the issue (verdicts()) not met."""
     out = []
     for (cell, c), ss in r.strikes.items():
         if cell == EC:
@@ -398,6 +594,9 @@ def failures(r: Results) -> list[str]:
         out += [f"{cell} {c} {mode}: {e}" for e in a.q_errors]
         if cell == EC and mode == "economy" and sum(a.transitions.values()):
             out.append(f"{cell} {c} economy: scan nets switch {a.transitions}")
+    V = verdicts(r)
+    out += [f"{v.corner} target '{v.claim}': {'; '.join(v.why)}"
+            for key in ("celement", "latches", "economy") for v in V[key] if not v.ok]
     return out
 
 

@@ -3,8 +3,11 @@
 Strike bench (StrikeBench): one ngspice session per bench, every strike of the bench in it.
   * the DUT in normal mode (static pins from cells/<cell>/cell.yaml 'sequential.modes.normal');
     D, CLK, SI from ideal ramps (IN_RAMP); Q and SO each drive LOAD_FANOUT kit inv_1 inputs;
-  * the struck nets are made ports of a copy of the DUT's subckt (an extracted netlist's node is
-    found with sim.modes.find_nets), each with its own voltage-controlled current source driven by
+  * a struck net that is internal to the cell is made a port of a copy of the DUT's subckt (an
+    extracted netlist's node is found with sim.modes.find_nets) and wired to its own top-level node
+    s_<net>; a struck net that is a pin of the cell (e.g. Q, the C-element's node, or SO, LB's
+    complement) is struck on the instance's port node, the top-level net the bench wires to that
+    pin (with its loads). Each struck net has its own voltage-controlled current source driven by
     one dense piecewise-linear double-exponential pulse (PULSE_POINTS corners starting at the
     .param ts: every corner is a breakpoint, so the injected charge does not depend on the time
     step, unlike ngspice's built-in exp source). The pulse's integral (trapezoid over its corners,
@@ -86,6 +89,43 @@ def pulse_points() -> list[tuple[float, float]]:
 
 
 # ---------------------------------------------------------------- netlists
+def key(net: str) -> str:
+    """Name stem of a struck net in the deck (ngspice names are case-insensitive)."""
+    return re.sub(r"\W", "_", net.lower())
+
+
+def split_port_nets(sd, nets: list[str], where: str) -> tuple[list[str], list[str]]:
+    """(pin nets, internal nets) of `nets`: a pin net is an output pin of cell.yaml (struck or
+    probed on the instance's port node); an input or supply pin is refused (the bench drives it)."""
+    pins, internal = [], []
+    upper = {p.upper(): (p, dr) for p, dr in sd.ports.items()}
+    for n in nets:
+        if n.upper() not in upper:
+            internal.append(n)
+            continue
+        p, dr = upper[n.upper()]
+        if dr != "output":
+            raise TosError(where, f"net {n} is the {dr} pin {p}: the bench drives it, it cannot be struck")
+        pins.append(n)
+    seen: dict[str, str] = {}
+    for n in nets:
+        if key(n) in seen and seen[key(n)] != n:
+            raise TosError(where, f"nets {seen[key(n)]} and {n} have the same name in ngspice")
+        seen[key(n)] = n
+    return pins, internal
+
+
+def pin_nodes(ports: list[str], conn: list[str], pins: list[str], cell: str, where: str) -> dict[str, str]:
+    """{pin net: the top-level node wired to that pin of the instance} (ports/conn in order)."""
+    out = {}
+    for n in pins:
+        hit = [c for p, c in zip(ports, conn) if p.upper() == n.upper()]
+        if len(hit) != 1:
+            raise TosError(where, f"pin {n} is not a port of the netlist's subckt {cell}")
+        out[n] = hit[0]
+    return out
+
+
 def read_text(netlist: Path) -> str:
     try:
         return Path(netlist).read_text()
@@ -188,12 +228,15 @@ class StrikeBench:
         if bad:
             raise TosError(self.where, f"nets {bad} are not in cell.yaml 'sequential.internal'")
         self.all_nets = list(self.latch_of)           # probed for repair
+        self.pins, inner = split_port_nets(self.sd, self.all_nets, self.where)
         text = read_text(netlist)
-        self.nodes = net_nodes(cell, Path(netlist), self.all_nets, text)
-        dut, ports = expose(text, cell, [self.nodes[n] for n in self.all_nets], self.where)
+        self.nodes = net_nodes(cell, Path(netlist), inner, text) if inner else {}
+        dut, ports = expose(text, cell, [self.nodes[n] for n in inner], self.where)
         self.ref: dict[tuple[str, int], dict] = {}
-        self.params = {"v": 0, "ts": 0.0, **{f"g_{n}": 0.0 for n in self.all_nets}}  # as in the deck
-        self.s = Session(self._deck(dut, ports), self.where, timeout=HANG_GUARD)
+        self.params = {"v": 0, "ts": 0.0, **{f"g_{key(n)}": 0.0 for n in self.all_nets}}  # as in the deck
+        self.probe: dict[str, str] = {}   # CDL net -> top-level node struck and probed (set by _deck)
+        self.deck = self._deck(dut, ports)
+        self.s = Session(self.deck, self.where, timeout=HANG_GUARD)
         self.runs = 0
 
     def _deck(self, dut: str, ports: list[str]) -> str:
@@ -201,7 +244,7 @@ class StrikeBench:
         kit = SB.kit_subckt(LOAD_CELL)
         devices = set(re.findall(r"sky130_fd_pr__\w+", dut + kit))
         normal = sd.mode("normal")
-        node_of = {self.nodes[n]: f"s_{n}" for n in self.all_nets}
+        node_of = {self.nodes[n]: f"s_{key(n)}" for n in self.nodes}
         conn = []
         for p in ports:
             dr = sd.ports.get(p) or sd.ports.get(p.upper())
@@ -215,6 +258,8 @@ class StrikeBench:
                 conn.append(p.lower())
             else:
                 raise TosError(self.where, f"port {p} of the netlist is not in cell.yaml")
+        self.probe = {**{n: f"s_{key(n)}" for n in self.nodes},
+                      **pin_nodes(ports, conn, self.pins, self.cell, self.where)}
         r = IN_RAMP
         clk = [("0", "0")]
         for t0, t1 in ((T_EDGE1, T_FALL1), (T_EDGE2, STOP + 1e-9)):
@@ -222,7 +267,7 @@ class StrikeBench:
         body = [f"* strike bench {self.cell} at {self.corner}", deck_header(self.corner, devices), kit,
                 re.sub(r"(?im)^\s*\.end\s*$", "", dut), "Vvpwr vpwr 0 {vdd}",
                 ".options reltol=1e-4 gmin=1e-15 abstol=1e-15",
-                ".param v=0 ts=0 " + " ".join(f"g_{n}=0" for n in self.all_nets),
+                ".param v=0 ts=0 " + " ".join(f"g_{key(n)}=0" for n in self.all_nets),
                 f"Xdut {' '.join(conn)} {self.cell}",
                 "Vclk clk 0 " + _pwl(clk), "Vd d 0 {v*vdd}", "Vsi si 0 {v*vdd}"]
         scan = set()
@@ -243,7 +288,7 @@ class StrikeBench:
                 body.append(f"Xld_{o.lower()}_{j} {' '.join(c[x.upper()] for x in kp)} {LOAD_CELL}")
         body.append("Vshape shape 0 " + _pwl([(f"{{ts+{t:.6g}}}", f"{i:.6g}") for t, i in pulse_points()]))
         for n in self.all_nets:   # G n+ n- : gm * V(shape) flows from n+ through the source into n-
-            body.append(f"G_{n} 0 s_{n} shape 0 {{g_{n}*1e-6}}")
+            body.append(f"G_{key(n)} 0 {self.probe[n]} shape 0 {{g_{key(n)}*1e-6}}")
         return "\n".join(body) + "\n"
 
     def close(self) -> None:
@@ -258,7 +303,7 @@ class StrikeBench:
     def _tran(self, phase: str, v: int, gains: dict[str, float], what: str) -> dict:
         if phase not in TS:
             raise TosError(self.where, f"phase '{phase}' is not low or high")
-        for k, val in (("v", v), ("ts", TS[phase]), *((f"g_{n}", gains.get(n, 0.0)) for n in self.all_nets)):
+        for k, val in (("v", v), ("ts", TS[phase]), *((f"g_{key(n)}", gains.get(n, 0.0)) for n in self.all_nets)):
             if self.params.get(k) != val:     # each alterparam re-evaluates the circuit: only changes
                 self.s.alterparam(k, val)
                 self.params[k] = val
@@ -273,7 +318,7 @@ class StrikeBench:
             t, vdd, ts = res["time"], self.vdd, TS[phase]
             lv = {}
             for when, tag in ((ts - 10e-12, "before"), (STOP - 10e-12, "end")):
-                for n in ["q"] + [f"s_{x}" for x in self.all_nets]:
+                for n in ["q"] + [self.probe[x] for x in self.all_nets]:
                     x = float(np.interp(when, t, res[n]))
                     if 0.2 * vdd < x < 0.8 * vdd:
                         raise TosError(self.where, f"reference run CLK {phase} v={v}: {n} at {x:.3f} V "
@@ -289,7 +334,7 @@ class StrikeBench:
         if net not in self.nets:
             raise TosError(self.where, f"net {net} is not struck by this bench")
         ref = self.reference(phase, v)
-        level = ref[(f"s_{net}", "before")]
+        level = ref[(self.probe[net], "before")]
         sign = 1.0 if level == 0 else -1.0
         res = self._tran(phase, v, {net: sign * q}, f"{net} CLK {phase} v={v} q={q:.4g} fC")
         t, vdd, ts = res["time"], self.vdd, TS[phase]
@@ -303,8 +348,9 @@ class StrikeBench:
             return int(float(np.interp(when, t, res[n])) > vdd / 2)
         st.q_settled_ok = lvl("q", ts + SETTLE) == v
         st.q_capture_ok = lvl("q", STOP - 10e-12) == v
-        st.state_flipped = lvl(f"s_{net}", ts + SETTLE) != level
-        st.unrepaired = [x for x in self.all_nets if lvl(f"s_{x}", STOP - 10e-12) != ref[(f"s_{x}", "end")]]
+        st.state_flipped = lvl(self.probe[net], ts + SETTLE) != level
+        st.unrepaired = [x for x in self.all_nets
+                         if lvl(self.probe[x], STOP - 10e-12) != ref[(self.probe[x], "end")]]
         return st
 
     def qcrit(self, net: str, phase: str, v: int, res: float = Q_RES, q_max: float = Q_MAX,
@@ -357,10 +403,12 @@ def activity_bench(cell: str, netlist: Path, corner: str, mode: str) -> Activity
     vdd = float(tech.CORNERS[corner]["vdd"])
     text = read_text(netlist)
     scan = list(sd.spec.get("scan_nets") or [n for lt in ("LA", "LB") for n in sd.spec["internal"][lt]])
-    nodes = net_nodes(cell, Path(netlist), scan, text)
-    dut, ports = expose(text, cell, [nodes[n] for n in scan], where)
-    node_of = {nodes[n]: f"s_{n}" for n in scan}
+    pins, inner = split_port_nets(sd, scan, where)
+    nodes = net_nodes(cell, Path(netlist), inner, text) if inner else {}
+    dut, ports = expose(text, cell, [nodes[n] for n in inner], where)
+    node_of = {nodes[n]: f"s_{key(n)}" for n in inner}
     conn = {p: SB.SUPPLY.get(p.upper(), node_of.get(p, f"sig_{p.lower()}")) for p in ports}
+    probe = {**{n: f"s_{key(n)}" for n in inner}, **pin_nodes(ports, [conn[p] for p in ports], pins, cell, where)}
     n_tog = round(ALPHA * N_CYCLES)
     # D toggles in evenly spaced cycles; rises and falls alternate (equally likely)
     tog = {N_WARM + (k * N_CYCLES) // n_tog for k in range(n_tog)}
@@ -400,7 +448,7 @@ def activity_bench(cell: str, netlist: Path, corner: str, mode: str) -> Activity
     m = (t >= t0) & (t <= t1)
     trans, exc = {}, {}
     for n in scan:
-        y = res[f"s_{n}"][m]
+        y = res[probe[n]][m]
         trans[n] = int(np.count_nonzero(np.diff(np.sign(y - vdd / 2)) != 0))
         exc[n] = float(np.max(np.abs(y - y[0])))
     return Activity(cell, corner, mode, e, ein, N_CYCLES, n_tog, trans, exc, qerr)
