@@ -129,6 +129,12 @@ harden: $(STAMP) ## charge injection (Qcrit of tos_sff_1, tos_ecff_1 at 1-20 x Q
 compare: $(STAMP) ## tos_ecff_1, tos_sff_1 against the kit's sdfxtp_1, maj3_1 and TMR (3 x sdfxtp_1 + maj3_1): D-to-Q, energy, leakage, area at tt and ss -> library/reports/comparison.md
 	$(PY) -m tolerant_sizer.compare -j 2
 
+# ---------------------------------------------------------------- the EC flops' circuit (issue 15)
+# on the hand-written CDL, tt and ss, against tos_sff_1; targets in brief.yaml's `circuit` section
+.PHONY: circuit
+circuit: $(STAMP) ## tos_ecff_1/_2 on their CDL against tos_sff_1 (tt, ss): D-to-Q, energy, hold, mode benches, transistors, each with its target and verdict -> library/reports/circuit.md
+	$(PY) -m tolerant_sizer.circuit -j $(JOBS)
+
 # ---------------------------------------------------------------- fault campaign
 faults: $(STAMP) ## plant the faults of cells/faults.yaml in copies under build/faults/ and show the checks catch them
 	$(PY) -m tolerant_sizer.faults -j $(JOBS)
