@@ -88,7 +88,8 @@ def test_targets_come_from_the_brief_only(tmp_path):
 # ---------------------------------------------------------------- verdicts on made-up figures
 T = K.Targets(ref="tos_sff_1", cells=("tos_ecff_1", "tos_ecff_2"), corners=("tt", "ss"), dtoq_ratio_max=1.10,
               no_slower_than=(("tos_ecff_2", "tos_ecff_1"),), hold_above_ref_max_ps=30.0, transistors_max=76,
-              energy_ratio_max=2.4, scan_chain_cells=3)
+              energy_ratio_max=2.4, scan_chain_cells=3,
+              energy_cells=("tos_ecff_1",))
 
 
 def _dtoq(d_ps, e_fj, period=1.5e-9, tried=()):
@@ -148,8 +149,10 @@ def test_every_figure_at_its_target_passes():
                             (("tos_ecff_1", 210), ("tos_ecff_2", 210.01))],
      {("drive", "tos_ecff_2", "tt", None)}),
     # energy 2.41 x
-    ("energy", lambda r, n: r[("D-to-Q", "tos_ecff_2", "tt")].update(energy=24.1 * FJ),
-     {("energy", "tos_ecff_2", "tt", None)}),
+    ("energy", lambda r, n: r[("D-to-Q", "tos_ecff_1", "tt")].update(energy=24.1 * FJ),
+     {("energy", "tos_ecff_1", "tt", None)}),
+    # the drive-2 flop's energy is reported, not judged against the drive-1 reference
+    ("energy drive 2", lambda r, n: r[("D-to-Q", "tos_ecff_2", "tt")].update(energy=40 * FJ), set()),
     # cell + inputs is information only: no verdict moves
     ("energy inputs", lambda r, n: r[("D-to-Q", "tos_ecff_2", "tt")].update(energy_in=100 * FJ), set()),
     # hold 31 ps above the reference's (check_hold's own verdict still says ok)

@@ -61,6 +61,7 @@ class Targets:
     transistors_max: int
     energy_ratio_max: float
     scan_chain_cells: int
+    energy_cells: tuple[str, ...]   # the cells the energy target applies to (same drive as ref)
 
     @property
     def flops(self) -> tuple[str, ...]:
@@ -103,12 +104,16 @@ def load_targets(path: Path = BRIEF) -> Targets:
     for a, b in nst.items():
         if a not in cells or b not in cells or a == b:
             raise TosError(where, f"no_slower_than: {a}: {b} must name two different cells of 'cells'")
+    ec = d["energy_cells"]
+    if not (isinstance(ec, list) and ec and all(c in cells for c in ec)):
+        raise TosError(where, f"energy_cells: {ec!r} must list cells of 'cells'")
     for c in flops:
         if not isinstance(c, str) or not (flow.CELLS_DIR / c).is_dir():
             raise TosError(where, f"no cell folder cells/{c}")
     return Targets(d["ref"], tuple(cells), tuple(corners), num("dtoq_ratio_max"),
                    tuple((str(a), str(b)) for a, b in nst.items()), num("hold_above_ref_max_ps"),
-                   num("transistors_max", int), num("energy_ratio_max"), num("scan_chain_cells", int))
+                   num("transistors_max", int), num("energy_ratio_max"), num("scan_chain_cells", int),
+                   tuple(ec))
 
 
 # ---------------------------------------------------------------- transistor count
@@ -299,9 +304,10 @@ def evaluate(T: Targets, results: dict, counts: dict) -> dict:
                                 "target": None if is_ref else T.dtoq_ratio_max,
                                 "verdict": NONE if is_ref else at_most(ratio, T.dtoq_ratio_max)})
             e = r["energy"] / ref["energy"]
+            judged = cell in T.energy_cells
             out["energy"].append({"cell": cell, "corner": c, "r": r, "ratio": e,
-                                  "target": None if is_ref else T.energy_ratio_max,
-                                  "verdict": NONE if is_ref else at_most(e, T.energy_ratio_max)})
+                                  "target": T.energy_ratio_max if judged else None,
+                                  "verdict": at_most(e, T.energy_ratio_max) if judged else NONE})
     for a, b in T.no_slower_than:
         for c in T.corners:
             ra, rb = results[("D-to-Q", a, c)], results[("D-to-Q", b, c)]
@@ -524,7 +530,8 @@ def report_problems(text: str, T: Targets) -> list[str]:
                     out.append(f"{sec}: {' '.join(w)} has no {c}")
             if "verdict" in names:
                 v = r[names["verdict"]]
-                ref = w[0] == T.ref
+                # no target: the reference, and the energy of a cell not of the reference's drive
+                ref = w[0] == T.ref or (sec == "Energy per cycle" and w[0] not in T.energy_cells)
                 if v not in ((NONE,) if ref else (PASS, FAIL)):
                     out.append(f"{sec}: {' '.join(w)} verdict '{v}'")
                 tgt = names.get("target") or names.get("limit ps")
