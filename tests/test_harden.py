@@ -30,7 +30,7 @@ Q0_NET = ("ph1_x", "low", 0)   # PH1's storage net at 1 (Q = 0)
 # tos_ecff_1.cdl by device name (fingers XMPC1_2 ... of a device are matched by its base name):
 C_STACKS = ("XMPC1", "XMPC2", "XMPCT", "XMNC1", "XMNC2", "XMNCT")   # C-element stacks, TEST bypass
 KEEPER_FB = ("XMPK2", "XMNK2")                                        # keeper feedback on Q (gate cxb)
-KEEPER_CUT = ("XMNK3", "XMNK4", "XMNK5")                              # XMNK2's path: O1, or O2 and !TEST
+KEEPER_CUT = ("XMNK3", "XMNK4")                                       # XMNK2's path: O1 or O2
 C_NODE, KEEPER_NODE = "Q", "cxb"                                      # cell.yaml internal 'C'
 
 
@@ -137,7 +137,7 @@ def test_celement_is_the_hardening(q0, tmp_path):
     dv = devices(variant.read_text())
     assert sorted(n for n, w in dv.items() if C_NODE in (w[1], w[3])) == ["XMNCI", "XMPCI"], \
         "Q must be driven by the inverter alone"
-    assert not [n for n, w in dv.items() if set(w[1:5]) & {"cpa", "cna", "nk2", "nk4"}]
+    assert not [n for n, w in dv.items() if set(w[1:5]) & {"cpa", "cna", "nk2"}]
     with H.StrikeBench(EC, variant, CORNER, nets=["ph1_x"]) as b:
         for v in (0, 1):
             s = b.strike("ph1_x", "low", v, 10 * q0)
@@ -170,7 +170,7 @@ def test_celement_node_strike_is_on_the_q_pin(q0):
 def test_keeper_strike_cannot_pull_q_down(q0, tmp_path):
     """Q = 1: the keeper node cxb is at 0; a strike driving it high turns XMNK2 on, but its path to
     ground runs only through O1 or O2 (both 0): Q holds at 20 x Q0. The same cell with XMNK2's
-    source on VGND (the cut-off XMNK3-5 removed) loses Q to the same strike."""
+    source on VGND (the cut-off XMNK3, XMNK4 removed) loses Q to the same strike."""
     text = cdl(EC).read_text()
     variant = tmp_path / f"{EC}_no_cutoff.cdl"
     variant.write_text(edit_cdl(text, KEEPER_CUT,

@@ -164,12 +164,22 @@ def test_hold_limit_just_past():
 
 
 # ---- broken copies ---------------------------------------------------------------------------
+def _base(name: str) -> str:
+    """A device's name without its finger suffix (XMPCT_3 -> XMPCT)."""
+    return re.sub(r"_\d+$", "", name)
+
+
 def _edit(cell, tmp_path, fn, name):
-    """Copy of the cell's CDL with every device line passed through fn(line) -> line or None."""
+    """Copy of the cell's CDL with every device line passed through fn(line) -> line or None;
+    fn sees each finger (NAME_k) under its device's name NAME."""
     out = []
     for ln in cdl(cell).read_text().splitlines():
         if ln.startswith("X"):
-            ln = fn(ln)
+            w = ln.split()
+            k = w[0][len(_base(w[0])):]
+            ln = fn(" ".join([_base(w[0])] + w[1:]))
+            if ln is not None:
+                ln = ln.split()[0] + k + ln[len(ln.split()[0]):]
             if ln is None:
                 continue
         out.append(ln)
@@ -194,7 +204,7 @@ def test_sff_d_si_swapped_fails_normal(tmp_path):
 
 def test_ecff_without_keeper_feedback_fails_long_hold(tmp_path):
     """The C-element's keeper is XMPK2 (pull-up of Q, gate cxb = !Q) and XMNK2 (pull-down of Q,
-    gate cxb, through XMNK3 on O1 or XMNK4/XMNK5 on O2 & !TEST): without XMPK2 and XMNK2 nothing
+    gate cxb, through XMNK3 on O1 or XMNK4 on O2): without XMPK2 and XMNK2 nothing
     holds Q while O1 and O2 disagree, and the long holds fail at ss."""
     bad = _edit("tos_ecff_1", tmp_path, lambda ln: None if ln.split()[0] in ("XMPK2", "XMNK2") else ln,
                 "nokeeper")
@@ -227,23 +237,25 @@ def test_ecff_or_gate_on_wrong_scan_clock_toggles_in_economy(tmp_path):
 
 
 def test_ecff_and_gate_ignoring_capture_toggles_in_economy(tmp_path):
-    """LA's AND gate (CAPTURE & !CLK) is the stack of LA's D port: XMNAT2 (gate CAPTURE) and
-    XMNAT3 (gate lb_cb) on the n side, XMPAT2 (gate capb) and XMPAT3 (gate CLK) on the p side.
-    The fault: its CAPTURE input tied high (XMNAT2* gate to VPWR, XMPAT2* gate to VGND): in economy
-    (CAPTURE = 0) the port's p side opens every low CLK phase and D pulls la_x against LA's
-    feedback; the n side stays shut (lb_cb = 0 while SCB = 1), so la_x shows it as an excursion
-    beyond the bench's limit rather than a full transition. (The old fault cut la_c2/la_c2b,
-    which no longer exist; la_x is the scan net that shows it now.)"""
-    tie = {"XMNAT2": "VPWR", "XMPAT2": "VGND"}
+    """LA's AND gate (CAPTURE & !CLK) is made in LA's D port: XMNAT2 (gate CAPTURE) and XMNAT3
+    (gate lb_cb) on the n side, the pfet XMPAT2 on la_g = CAPTURE ? CLK : 1 (XMNGG/XMPGG pass CLK
+    while CAPTURE = 1, XMPGU pulls la_g high while CAPTURE = 0) on the p side. The fault: its
+    CAPTURE input tied high (XMNAT2, XMNGG and XMPGU gates to VPWR, XMPGG's to VGND): in economy
+    (CAPTURE = 0) la_g follows CLK, the port's pfet opens every low CLK phase and D pulls la_x
+    against LA's feedback; the n side stays shut (lb_cb = 0 while SCB = 1), so la_x shows it as an
+    excursion beyond the bench's limit or a transition. (The old fault cut la_c2/la_c2b, which no
+    longer exist; la_x is the scan net that shows it now.)"""
+    tie = {"XMNAT2": "VPWR", "XMNGG": "VPWR", "XMPGU": "VPWR", "XMPGG": "VGND"}
 
     def fn(ln):
         t = ln.split()
-        if t[0].split("_")[0] in tie:
-            t[2] = tie[t[0].split("_")[0]]
+        if t[0] in tie:
+            t[2] = tie[t[0]]
         return " ".join(t)
+    want = sum(_base(ln.split()[0]) in tie for ln in cdl("tos_ecff_1").read_text().splitlines() if ln.startswith("X"))
     bad = _edit("tos_ecff_1", tmp_path, fn, "and_nocapture")
-    assert sum(ln.split()[0].split("_")[0] in tie and ln.split()[2] in ("VPWR", "VGND")
-               for ln in bad.read_text().splitlines()) == 4   # two fingers each
+    assert want >= len(tie) and sum(_base(ln.split()[0]) in tie and ln.split()[2] in ("VPWR", "VGND")
+                                    for ln in bad.read_text().splitlines()) == want
     r = modes.check_economy("tos_ecff_1", bad, "tt")
     assert not r.ok
     vdd = float(tech.CORNERS["tt"]["vdd"])
