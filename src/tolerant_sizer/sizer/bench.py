@@ -495,14 +495,40 @@ def bench_flop(cell: str, netlist: Path, corner: str, backend: str = "auto", pin
             n_fine = N_FINE
             r_lo = best(m["rise"], COARSE_FIRST, COARSE, "rise")[1] - FINE_BELOW
             f_lo = best(m["fall"], COARSE_FIRST, COARSE, "fall")[1] - FINE_BELOW
+        # every fine trial measured, per kind: grid index of the offset -> the latest run's value;
+        # the window starts visited. Two windows that each point at the other (the curve is flat
+        # where they overlap, and their shared trials differ by more than EDGE_TOL from one time
+        # grid to the other) hold the minimum between them: the window stops there and the kind's
+        # minimum is taken over every offset measured.
+        seen: dict[str, dict[int, tuple | None]] = {"rise": {}, "fall": {}}
+        visited: dict[str, set[int]] = {"rise": set(), "fall": set()}
+        settled: set[str] = set()
+
+        def best_seen(kind):
+            vals = seen[kind]
+            ks = sorted(vals)
+            return best([vals[k] for k in ks], ks[0] * FINE, FINE, kind) if ks == list(range(ks[0], ks[-1] + 1)) \
+                else min(best([vals[k]], k * FINE, FINE, kind) for k in ks if vals[k] is not None)
+
         for it in range(MAX_SHIFTS + 1):
             for lo in (r_lo, f_lo):
                 if lo < -P / 2 + 2 * IDEAL_RAMP or lo + (n_fine - 1) * FINE > P / 2 - 2 * IDEAL_RAMP:
                     raise TosError(where, f"the D-to-Q minimum lies outside the half period (window from "
                                           f"{lo * 1e12:.0f} ps)")
             res, m = run(r_lo, f_lo, FINE, n_fine, FLOP_TMAX, f"fine sweep {it}")
-            rise, fall = best(m["rise"], r_lo, FINE, "rise"), best(m["fall"], f_lo, FINE, "fall")
-            sr, sf = shift(m["rise"]), shift(m["fall"])
+            moves = {}
+            for kind, lo in (("rise", r_lo), ("fall", f_lo)):
+                k0 = round(lo / FINE)
+                visited[kind].add(k0)
+                seen[kind].update({k0 + j: v for j, v in enumerate(m[kind])})
+                sh = shift(m[kind])
+                if sh and k0 + sh in visited[kind]:
+                    settled.add(kind)
+                    sh = 0
+                moves[kind] = sh
+            rise = best_seen("rise") if "rise" in settled else best(m["rise"], r_lo, FINE, "rise")
+            fall = best_seen("fall") if "fall" in settled else best(m["fall"], f_lo, FINE, "fall")
+            sr, sf = moves["rise"], moves["fall"]
             if not sr and not sf:
                 break
             r_lo, f_lo = r_lo + sr * FINE, f_lo + sf * FINE
@@ -521,6 +547,7 @@ def bench_flop(cell: str, netlist: Path, corner: str, backend: str = "auto", pin
         idle = (e_cyc(e0 + 1, br) + e_cyc(e0 + 3, br)) / 2
         energy[key] = ALPHA * toggle + (1 - ALPHA) * idle
     extra = {"setup_rise": rise[2][1], "clk_q_rise": rise[2][2], "setup_fall": fall[2][1],
-             "clk_q_fall": fall[2][2], "offset_rise": rise[1], "offset_fall": fall[1], "runs": runs}
+             "clk_q_fall": fall[2][2], "offset_rise": rise[1], "offset_fall": fall[1], "runs": runs,
+             "settled": sorted(settled)}
     return BenchResult(rise[0], fall[0], energy["cell"], energy["in"], [], t_load=t1 - t0,
                        t_sim=t2 - t1, extra=extra)
