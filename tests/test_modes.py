@@ -211,7 +211,20 @@ def test_ecff_without_keeper_feedback_fails_long_hold(tmp_path):
     assert parse_cdl(bad, "tos_ecff_1")
     r = modes.check_normal("tos_ecff_1", bad, "ss")
     assert not r.ok
-    assert all("long hold" in f for f in r.failures), r.failures
+    # only while O1 != O2 (the long holds, and CAPTURE's step before the recovering capture)
+    assert all("long hold" in f or "CAPTURE=1, D=" in f for f in r.failures), r.failures
+    assert any("long hold" in f for f in r.failures)
+
+
+def test_ecff_without_keeper_o2_branch_loses_q_when_ph1_disagrees(tmp_path):
+    """XMNK4 (gate O2) is the keeper pull-down's path while PH1 is the odd one (O1 = 0, O2 = 1,
+    Q = 0: the state of check_normal's 'PH1 upset' holds): without it Q = 0 is held by nothing
+    and leaks up at ss within the long hold; the LB-upset holds (the XMNK3 path) still pass."""
+    bad = _edit("tos_ecff_1", tmp_path, lambda ln: None if ln.split()[0] == "XMNK4" else ln, "nok4")
+    r = modes.check_normal("tos_ecff_1", bad, "ss")
+    assert not r.ok
+    assert any("PH1" in f and "long hold" in f and "Q expected 0" in f for f in r.failures), r.failures
+    assert not any("LB upset" in f for f in r.failures), r.failures
 
 
 # LB's OR gate (SCB | CLK): the NOR lb_cb = !(CLK | SCB) (XMPG1, XMNG1 on SCB) for LB's pfet and

@@ -465,7 +465,9 @@ def check_normal(cell: str, netlist: Path, corner: str, cell_def: Path | None = 
     """Normal mode: Q takes D at the rising edge of CLK (and SO too in the EC flop); D changing
     while CLK is high does not reach Q; long holds with CLK low and high. EC flop: an upset of
     LB alone (SI loaded through SCA while CLK is high, so O2 != O1) is held off Q by the
-    C-element for HOLD_LONG with CLK high and with CLK low, and the next edge recovers."""
+    C-element for HOLD_LONG with CLK high and with CLK low, and the next edge recovers; so is a
+    PH1 that disagrees with LB (LA loaded through SCA with CAPTURE = 0 while D differs, then
+    captured), each with Q = 1 and Q = 0: every state of the keeper with O1 != O2."""
     sd, b, _ = _flop_bench(cell, netlist, corner, "normal", "normal", cell_def=cell_def)
     ec = sd.kind == "ecff"
     p = _pins(1)[0]
@@ -499,6 +501,23 @@ def check_normal(cell: str, netlist: Path, corner: str, cell_def: Path | None = 
                    {"sca": 0}, {p["Q"]: qv, p["SO"]: 1 - qv})
             b.step(f"cycle {cyc + 1}: LB upset, CLK=0, D={1 - qv}, long hold", HOLD_LONG,
                    {"clk": 0, "d0": 1 - qv}, {p["Q"]: qv, p["SO"]: 1 - qv})
+            b.step(f"cycle {cyc + 1}: CLK=1 (captures D={1 - qv}: recovered)", PHASE, {"clk": 1}, out(1 - qv))
+            v = 1 - qv
+            cyc += 2
+        # the other disagreement, O1 (PH1) the odd one, once with Q = 1 and once with Q = 0: with
+        # CAPTURE = 0 (LA's D port shut) SCA loads LA with Q's value while D = !Q, so the capturing
+        # edge puts !Q into PH1 and Q into LB; the keeper holds Q for HOLD_LONG (CLK high, then
+        # low), and the next capture with CAPTURE = 1 recovers
+        for up in range(2):
+            qv = v
+            b.step(f"cycle {cyc}: CLK=0, D={1 - qv}, CAPTURE=0, SI={qv}, SCA=1 (LA <- {qv})", PHASE,
+                   {"clk": 0, "d0": 1 - qv, "capture": 0, "si": qv, "sca": 1}, {p["Q"]: qv})
+            b.step(f"cycle {cyc}: SCA=0", PHASE, {"sca": 0}, {p["Q"]: qv})
+            b.step(f"cycle {cyc}: CLK=1 (PH1 <- {1 - qv}, LB <- {qv}: O1 != O2), long hold", HOLD_LONG,
+                   {"clk": 1}, {p["Q"]: qv, p["SO"]: qv})
+            b.step(f"cycle {cyc + 1}: PH1 upset, CLK=0, long hold", HOLD_LONG, {"clk": 0},
+                   {p["Q"]: qv, p["SO"]: qv})
+            b.step(f"cycle {cyc + 1}: CAPTURE=1, D={1 - qv}", PHASE, {"capture": 1}, {p["Q"]: qv})
             b.step(f"cycle {cyc + 1}: CLK=1 (captures D={1 - qv}: recovered)", PHASE, {"clk": 1}, out(1 - qv))
             v = 1 - qv
             cyc += 2
