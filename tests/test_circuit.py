@@ -261,3 +261,13 @@ def test_a_failing_bench_is_named(monkeypatch):
     assert "tos_sff_1 tt hold: RuntimeError: sweep broke" in msg
     assert "tos_ecff_1 tt hold: not run (no limit: tos_sff_1's hold sweep failed)" in msg
     assert "no report written" in msg
+
+
+def test_committed_report_is_complete_and_names_the_current_netlists():
+    """library/reports/circuit.md (written by make circuit): every table, cell, corner and verdict,
+    and the netlists it measured are the CDLs in the tree now (a stale report fails)."""
+    T2 = K.load_targets()
+    text = K.REPORT.read_text()
+    assert K.report_problems(text, T2) == []
+    nets = {r["cell"]: r["sha256 (first 12)"] for t in md_tables(text) if t.section == "Netlists" for r in t.rows}
+    assert nets == {c: K._sha(flow.cdl_path(c)) for c in T2.flops}

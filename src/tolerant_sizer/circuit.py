@@ -385,7 +385,7 @@ def _bench_lines(T: Targets) -> list[str]:
         "the limit where Q must not keep the previous value.",
         "- **normal**: `sim/modes.py` check_normal: Q and SO take D at CLK's rising edge, D changing with CLK "
         f"high does not reach Q, long holds ({modes.HOLD_LONG * 1e3:g} ms) with CLK low and high, and with the "
-        "C-element's inputs disagreeing (LB upset, O1 != O2) Q held by its keeper.",
+        "C-element's inputs disagreeing (LB upset, and PH1 upset; O1 != O2, Q = 1 and 0) Q held by its keeper.",
         "- **test**: `sim/modes.py` check_test_mode: the paper's Fig. 4 sequence on one cell, both data "
         "polarities (shift in, UPDATE, CLK capture, CAPTURE, shift out; Q still during shifts).",
         f"- **scan_chain**: `sim/modes.py` check_scan_chain: {T.scan_chain_cells} cells chained SO -> SI through "
