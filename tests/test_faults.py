@@ -53,6 +53,51 @@ def test_unchanged_cell_raises_no_flag(fault):
     assert r.outcomes["charge_injection"].status == "n.a."   # never reported as a pass
 
 
+# faults of cells not built yet that have a draft placement (cells/<cell>/placement.draft.yaml, e.g.
+# the EC flops, too wide for a row): checked against the draft without building it
+DRAFTED = [f for f in ALL if not f.control and not f.built()
+           and (F.flow.CELLS_DIR / f.cell / "placement.draft.yaml").is_file()]
+DEVICE_KEYS = ("gate_of", "in_column_of", "channel_of")
+
+
+def _devices_named(node) -> set[str]:
+    """Devices a fault's operations name in their selectors and refs."""
+    out = set()
+    if isinstance(node, dict):
+        for k, v in node.items():
+            if k in DEVICE_KEYS and isinstance(v, str):
+                out.add(v)
+            else:
+                out |= _devices_named(v)
+    elif isinstance(node, list):
+        for v in node:
+            out |= _devices_named(v)
+    return out
+
+
+@pytest.mark.parametrize("fault", DRAFTED, ids=lambda f: f.name)
+def test_unbuilt_cell_fault_matches_its_draft(fault):
+    """A fault of a cell without a layout source names devices that its draft placement puts in gate
+    columns, and its generator edits (connect, placement_replace) give a CDL and placement that load
+    and agree (every gate between the nodes it connects): so it goes live as written once the draft
+    becomes the cell's placement.yaml."""
+    from tolerant_sizer.gen.cdl import parse_cdl
+    from tolerant_sizer.gen.placement import load_placement
+    draft = F.flow.CELLS_DIR / fault.cell / "placement.draft.yaml"
+    sub = parse_cdl(F.flow.cdl_path(fault.cell), fault.cell)
+    cols, _ = F._columns(load_placement(draft, sub), sub)
+    placed = {d for c in cols for d in c}
+    named = _devices_named(F.expand_ops(fault))
+    assert named <= placed, f"{fault.name}: {sorted(named - placed)} not in a gate column of {draft}"
+    if fault.generator:
+        text, rows = F.generator_inputs(fault, draft)
+        d = F.flow.BUILD / "test_faults" / "drafted" / fault.name
+        d.mkdir(parents=True, exist_ok=True)
+        (d / f"{fault.cell}.cdl").write_text(text)
+        (d / "placement.yaml").write_text(F.yaml.safe_dump(rows, default_flow_style=True))
+        load_placement(d / "placement.yaml", parse_cdl(d / f"{fault.cell}.cdl", fault.cell))
+
+
 def test_selector_that_matches_nothing_is_an_error(tmp_path):
     f = F.Fault("no_such_shape", "tos_maj3_1", must_catch=["lvs"],
                 ops=[{"remove": {"layer": "mcon", "net": "NO_SUCH_NET"}}])

@@ -150,6 +150,18 @@ class Shapes:
         return cls(g.name, rects, g.labels, g.width, [r.net for r in g.rects], *_columns(pl, sub))
 
     @classmethod
+    def from_draft(cls, cell: str, placement: Path) -> "Shapes":
+        """The generator's layout of `cell` on a draft placement (a cell outside the registry has no
+        layout source to edit): nets known."""
+        from .gen.cdl import parse_cdl
+        from .gen.layout import build
+        from .gen.placement import load_placement
+        from .sizer.spec import load_sizes
+        sub = parse_cdl(flow.cdl_path(cell), cell)
+        pl = load_placement(placement, sub)
+        return cls.from_geom(build(sub, pl, load_sizes(cell)), pl, sub)
+
+    @classmethod
     def from_library(cls, cell: str) -> "Shapes":
         from .gen.cdl import parse_cdl
         from .gen.placement import load_placement
@@ -435,11 +447,34 @@ def _eval(expr, env: dict, width: float, where: str) -> float:
 
 
 # ================================================================ applying a fault
-def _generate(f: Fault, work: Path) -> Shapes:
-    """Re-run the generator on edited copies of the cell's CDL and placement."""
-    from .gen.cdl import parse_cdl
-    from .gen.layout import build
-    from .gen.placement import load_placement
+def placement_rows(f: Fault, placement: Path | None = None) -> dict[str, list[str]]:
+    """The placement rows the fault's generator edits are applied to (the cell's placement.yaml,
+    or `placement`), with its placement_replace runs applied; a run that is not there is an error."""
+    where = f"{f.cell}/fault {f.name} generator"
+    path = Path(placement) if placement else flow.cell_dir(f.cell) / "placement.yaml"
+    try:
+        rows = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise TosError(str(path), f"cannot read the placement: {e}") from e
+    rows = {r: [str(t) for t in rows[r]] for r in "np"}
+    sw = (f.generator or {}).get("swap_nets")
+    if sw:
+        swap = {sw["a"]: sw["b"], sw["b"]: sw["a"]}
+        rows = {r: [swap.get(t, t) for t in items] for r, items in rows.items()}
+    for r, (old, new) in ((f.generator or {}).get("placement_replace") or {}).items():
+        old, new = [str(t) for t in old], [str(t) for t in new]
+        items = rows[r]
+        at = next((k for k in range(len(items) - len(old) + 1) if items[k:k + len(old)] == old), None)
+        if at is None:
+            raise TosError(where, f"row {r} of {path} has no run {old}")
+        rows[r] = items[:at] + new + items[at + len(old):]
+    return rows
+
+
+def generator_inputs(f: Fault, placement: Path | None = None) -> tuple[str, dict[str, list[str]]]:
+    """The fault's edited copies of the cell's CDL (text) and placement rows (its placement.yaml,
+    or `placement`, a draft): connect and swap_nets applied to the CDL, placement_replace (and the
+    swap) to the rows."""
     where = f"{f.cell}/fault {f.name} generator"
     gen = f.generator or {}
     lines = flow.cdl_path(f.cell).read_text().splitlines()
@@ -460,42 +495,79 @@ def _generate(f: Fault, work: Path) -> Shapes:
     for c in gen.get("connect", []):
         edit(c["device"], c["pin"], lambda _old, n=c["net"]: n)
     sw = gen.get("swap_nets")
-    swap = {}
     if sw:
         swap = {sw["a"]: sw["b"], sw["b"]: sw["a"]}
         for dev in sw["devices"]:
             for pin in "dgs":
                 edit(dev, pin, lambda old: swap.get(old, old))
-    rows = yaml.safe_load((flow.cell_dir(f.cell) / "placement.yaml").read_text())
-    rows = {r: [str(t) for t in rows[r]] for r in "np"}
-    if swap:
-        rows = {r: [swap.get(t, t) for t in items] for r, items in rows.items()}
-    for r, (old, new) in (gen.get("placement_replace") or {}).items():
-        old, new = [str(t) for t in old], [str(t) for t in new]
-        items = rows[r]
-        at = next((k for k in range(len(items) - len(old) + 1) if items[k:k + len(old)] == old), None)
-        if at is None:
-            raise TosError(where, f"row {r} has no run {old}")
-        rows[r] = items[:at] + new + items[at + len(old):]
+    return "\n".join(lines) + "\n", placement_rows(f, placement)
+
+
+def _generate(f: Fault, work: Path, placement: Path | None = None) -> Shapes:
+    """Re-run the generator on edited copies of the cell's CDL and placement (its placement.yaml,
+    or `placement`, a draft)."""
+    from .gen.cdl import parse_cdl
+    from .gen.layout import build
+    from .gen.placement import load_placement
+    text, rows = generator_inputs(f, placement)
     d = work / "gen"
     d.mkdir(parents=True, exist_ok=True)
-    (d / f"{f.cell}.cdl").write_text("\n".join(lines) + "\n")
+    (d / f"{f.cell}.cdl").write_text(text)
     (d / "placement.yaml").write_text(yaml.safe_dump(rows, default_flow_style=True))
     sub = parse_cdl(d / f"{f.cell}.cdl", f.cell)
     pl = load_placement(d / "placement.yaml", sub)
     return Shapes.from_geom(build(sub, pl), pl, sub)
 
 
-def prepare(f: Fault, root: Path = WORK) -> Path:
-    """Apply `f` to a copy in root/<name>/: layout source and GDS. Returns the GDS."""
+FINGER = "FINGER"
+
+
+def fingers_of(cell: str, device: str) -> list[str]:
+    """The fingers DEVICE, DEVICE_2, DEVICE_3 ... of a device of the cell's CDL (a device wider than
+    a row's finger is drawn as several), in finger order; an error if the CDL has none."""
+    from .gen.cdl import parse_cdl
+    devs = parse_cdl(flow.cdl_path(cell), cell).devices
+    out = [d for d in devs if d == device or re.fullmatch(re.escape(device) + r"_\d+", d)]
+    if not out:
+        raise TosError(f"{cell}/faults", f"each_finger: no device {device} in {flow.cdl_path(cell)}")
+    return sorted(out, key=lambda d: 1 if d == device else int(d.rsplit("_", 1)[1]))
+
+
+def expand_ops(f: Fault) -> list[dict]:
+    """The fault's operations with every `each_finger: DEVICE` operation repeated once per finger of
+    DEVICE, the value FINGER in its arguments replaced by the finger's name."""
+    def sub(node, name):
+        if isinstance(node, dict):
+            return {k: sub(v, name) for k, v in node.items()}
+        if isinstance(node, list):
+            return [sub(v, name) for v in node]
+        return name if node == FINGER else node
+    out = []
+    for op in f.ops:
+        kind, a = next(iter(op.items()))
+        if isinstance(a, dict) and "each_finger" in a:
+            rest = {k: v for k, v in a.items() if k != "each_finger"}
+            out += [{kind: sub(rest, d)} for d in fingers_of(f.cell, a["each_finger"])]
+        else:
+            out.append(op)
+    return out
+
+
+def prepare(f: Fault, root: Path = WORK, placement: Path | None = None) -> Path:
+    """Apply `f` to a copy in root/<name>/: layout source and GDS. Returns the GDS. With
+    `placement` (a draft placement of a cell outside the registry) the fault is applied to the
+    generator's layout on it instead of the committed layout source."""
     from .gen.emit import write_source
     from .gen.layout import CellGeom, R
     work = root / f.name
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    s = _generate(f, work) if f.generator else Shapes.from_library(f.cell)
-    for op in f.ops:
+    if f.generator:
+        s = _generate(f, work, placement)
+    else:
+        s = Shapes.from_draft(f.cell, placement) if placement else Shapes.from_library(f.cell)
+    for op in expand_ops(f):
         s.apply(op)
     g = CellGeom(f.cell, s.width, [R(*r) for r in s.rects], list(s.labels), {})
     write_source(g, work / "layout" / f"{f.cell}.py", header=f"FAULT {f.name}")
