@@ -59,6 +59,35 @@ def test_every_committed_spec_loads():
         assert load_spec(c).groups
 
 
+def test_every_spec_loads_against_its_cdl():
+    """Also the specs of cells outside the registry (the EC flops' drafts): every device a group
+    names is in the cell's CDL, each finger in one group only, bounds within the rules."""
+    from tolerant_sizer.sizer.__main__ import spec_cells
+    cells = spec_cells()
+    assert "tos_ecff_1" in cells
+    for c in cells:
+        sp = load_spec(c)
+        assert sp.groups
+        # the start is the CDL: a group ties only devices the CDL sizes alike
+        assert sp.sizes(sp.start()) == sp.cdl_sizes, c
+
+
+def test_group_takes_every_finger_of_a_device(tmp_path):
+    """A device drawn in fingers (NAME, NAME_2 ... in the CDL) is named once in a group; naming a
+    finger again in another group is an error."""
+    cell = "tos_ecff_2"
+    fingers = [d for d in parse_cdl(flow.cdl_path(cell), cell).devices if d.split("_")[0] == "XMNC2"]
+    assert len(fingers) > 1
+    p = tmp_path / "spec.yaml"
+    p.write_text(f"cell: {cell}\nbench: flop\ngroups:\n  c: {{devices: [XMNC2], w: [0.36, 0.65]}}\n")
+    sp = load_spec(cell, p)
+    assert sp.groups[0].devices == sorted(fingers, key=lambda d: int(d.rsplit("_", 1)[1]) if "_" in d else 1)
+    assert all(w == 0.5 for w, _ in (sp.sizes((0.5,))[d] for d in fingers))
+    p.write_text(p.read_text() + f"  d: {{devices: [{fingers[1]}], w: [0.36, 0.65]}}\n")
+    with pytest.raises(TosError, match="already in group"):
+        load_spec(cell, p)
+
+
 def test_spec_unknown_key(tmp_path):
     msg = _spec_error(tmp_path, GOOD + "speed: fast\n")
     assert "spec.yaml:5" in msg and "speed" in msg and "unknown key" in msg
@@ -235,3 +264,4 @@ def test_make_deps_order_ecff_after_sff():
     for c in spec_cells():
         other = load_spec(c).target.get("cell")
         assert (f"size-{c}: $(filter size-{other}," in text) == bool(other)
+

@@ -18,7 +18,9 @@ spec.yaml keys (unknown keys are errors; errors name the file, the key and its l
   groups:    name -> {devices: [..], w: [lo, hi]} or {devices: [..], l: [lo, hi]}, optional
              model: the kit model family every device of the group has (a declared device type;
              lvt devices need l >= 0.35 um, poly.1b). Devices of one group are tied:
-             one free value. Devices in no group keep their CDL size.
+             one free value. Devices in no group keep their CDL size. A device drawn in fingers
+             (NAME, NAME_2, NAME_3 ... in the CDL: wider than a row holds) is named once, NAME:
+             the group takes all its fingers, one width per finger, whatever their count.
 Bounds are on the 5 nm grid and at or above the rules (pfet w >= difftap.2 0.42, nfet w >= 0.36
 under areaid.standardc, where w < 0.42 means special_nfet_01v8 with l = 0.15; l >= 0.15).
 Upper bounds are not checked against the row height: the generator refuses what does not fit,
@@ -226,16 +228,19 @@ def load_spec(cell: str, path: Path | None = None) -> Spec:
         for k in g:
             if k not in GROUP_KEYS:
                 raise err(f"{key}.{k}", f"unknown key (known: {', '.join(sorted(GROUP_KEYS))})")
-        devs = g.get("devices")
-        if not isinstance(devs, list) or not devs:
+        named = g.get("devices")
+        if not isinstance(named, list) or not named:
             raise err(f"{key}.devices", "must be a non-empty list of CDL device names")
-        for dv in devs:
-            if dv not in sub.devices:
-                raise err(f"{key}.devices", f"device '{dv}' is not in {cdl} "
+        devs = []
+        for nm in named:
+            if nm not in sub.devices:
+                raise err(f"{key}.devices", f"device '{nm}' is not in {cdl} "
                                             f"(devices: {', '.join(sub.devices)})")
-            if dv in owner:
-                raise err(f"{key}.devices", f"device '{dv}' is already in group '{owner[dv]}'")
-            owner[dv] = gname
+            for dv in fingers(sub.devices, nm):
+                if dv in owner:
+                    raise err(f"{key}.devices", f"device '{dv}' is already in group '{owner[dv]}'")
+                owner[dv] = gname
+                devs.append(dv)
         params = [p for p in ("w", "l") if p in g]
         if len(params) != 1:
             raise err(key, "needs exactly one of w: [lo, hi] or l: [lo, hi]")
@@ -263,6 +268,12 @@ def load_spec(cell: str, path: Path | None = None) -> Spec:
         v0 = sub.devices[devs[0]].w if p == "w" else sub.devices[devs[0]].l
         sp.groups.append(Group(str(gname), list(devs), p, lo, hi, min(max(v0, lo), hi)))
     return sp
+
+
+def fingers(devices, name: str) -> list[str]:
+    """name and its further fingers name_2, name_3 ... among `devices`, in finger order."""
+    more = [d for d in devices if re.fullmatch(re.escape(name) + r"_\d+", d)]
+    return [name] + sorted(more, key=lambda d: int(d.rsplit("_", 1)[1]))
 
 
 def _family(model: str) -> str:
