@@ -101,3 +101,52 @@ def test_split_column_refuses_a_wide_pfet(tmp_path):
     pl2 = load_placement(_placement(), sub)
     with pytest.raises(TosError, match=rf"{dev}: w=1.0 too wide for a split gate column"):
         build(sub, pl2)
+
+
+# ---------------------------------------------------------------- the EC flops' chains and drafts
+@pytest.mark.parametrize("cell", ["tos_ecff_1", "tos_ecff_2"])
+def test_ecff_chains_follow_the_cdl(cell):
+    """cells/<ecff>/chains.yaml is what gen/ecff_chains composes from the cell's CDL now (the
+    finger counts follow the sizes): after a netlist change this fails until the chains are
+    composed again (python -m tolerant_sizer.gen.ecff_chains CELL --out cells/CELL/chains.yaml)."""
+    from tolerant_sizer.gen import ecff_chains
+    path = flow.cell_dir(cell) / "chains.yaml"
+    assert path.read_text() == ecff_chains.chains_text(cell)
+    sub = parse_cdl(flow.cdl_path(cell), cell)
+    pl = load_placement(path, sub)
+    # a p gate beside a different n gate in one column (split) is narrow enough for it
+    for c in range(len(pl.cols)):
+        if pl.split(c):
+            assert pl.cols[c]["p"].dev.w <= ecff_chains.SPLIT_P_MAX + 1e-9
+
+
+def test_composer_expands_fingers_and_names_a_missing_device(tmp_path):
+    """A device's fingers come from the CDL: one more finger of the C-element's O2 pfet adds one
+    column to its run; a device the runs name but the CDL lacks is an error naming it."""
+    from tolerant_sizer.gen import ecff_chains
+    cell = "tos_ecff_1"
+    text = flow.cdl_path(cell).read_text()
+    base = ecff_chains.compose(cell)
+    last = [ln for ln in text.splitlines() if ln.startswith("XMPC2")][-1]
+    k = len(ecff_chains.fingers(parse_cdl(flow.cdl_path(cell), cell).devices, "XMPC2"))
+    more = text.replace(last, last + "\n" + last.replace(last.split()[0], f"XMPC2_{k + 1}", 1))
+    p = tmp_path / f"{cell}.cdl"
+    p.write_text(more)
+    got = ecff_chains.compose(cell, p)
+    placed = {t for n, q in got.values() for t in n + q}
+    assert f"XMPC2_{k + 1}" in placed
+    assert sum(len(n) for n, _ in got.values()) > sum(len(n) for n, _ in base.values())
+    p.write_text("\n".join(ln for ln in text.splitlines() if not ln.startswith("XMNK3 ")) + "\n")
+    with pytest.raises(TosError, match="XMNK3"):
+        ecff_chains.compose(cell, p)
+
+
+def test_every_draft_placement_loads_against_its_cdl():
+    """A draft placement (a cell outside the registry: cells/<cell>/placement.draft.yaml) names the
+    devices and nets of the cell's CDL now, as a registry placement must."""
+    drafts = sorted(flow.CELLS_DIR.glob("*/placement.draft.yaml"))
+    assert drafts
+    for path in drafts:
+        cell = path.parent.name
+        load_placement(path, parse_cdl(flow.cdl_path(cell), cell))
+
