@@ -9,8 +9,6 @@ Free run between taps of an ORFS sky130hd row: **59 sites** (27.14 um), from $FL
 |---|---|---|---|---|---|---|---|---|---|
 | tos_cel2i_1 | registry | 10 | 11 | 0 | 13 | 12 | 11 | 15% | yes |
 | tos_cel2i_2 | registry | 12 | 13 | 0 | 16 | 14 | 12 | 25% | yes |
-| tos_ecff_1 | draft | 76 | 100 | 11 | 85 | 69 | 62 | 27% | no (26 over) |
-| tos_ecff_2 | draft | 78 | 102 | 11 | 85 | 68 | 61 | 28% | no (26 over) |
 | tos_lat2p_1 | registry | 18 | 29 | 3 | 25 | 22 | 20 | 20% | yes |
 | tos_maj3_1 | registry | 12 | 13 | 0 | 12 | 11 | 10 | 17% | yes |
 | tos_maj3_2 | registry | 14 | 15 | 0 | 13 | 12 | 11 | 15% | yes |
@@ -30,8 +28,6 @@ gives it without them.
 |---|---|---|---|---|---|---|---|
 | tos_cel2i_1 | 5.98 | 1.86 (31%) | 0.86 (14%) | 2.17 (36%) | 0.22 (4%) | 0.00 (0%) | 10 |
 | tos_cel2i_2 | 7.36 | 1.86 (25%) | 1.72 (23%) | 2.17 (30%) | 0.63 (9%) | 0.00 (0%) | 11 |
-| tos_ecff_1 | 39.10 | 16.72 (43%) | 11.45 (29%) | 8.34 (21%) | 1.81 (5%) | 0.00 (0%) | 57 |
-| tos_ecff_2 | 39.10 | 20.74 (53%) | 7.65 (20%) | 8.49 (22%) | 1.54 (4%) | 0.00 (0%) | 58 |
 | tos_lat2p_1 | 11.50 | 4.14 (36%) | 2.08 (18%) | 3.48 (30%) | 0.85 (7%) | 0.00 (0%) | 18 |
 | tos_maj3_1 | 5.52 | 1.80 (33%) | 1.29 (23%) | 0.86 (16%) | 0.39 (7%) | 0.00 (0%) | 8 |
 | tos_maj3_2 | 5.98 | 2.23 (37%) | 1.29 (22%) | 1.07 (18%) | 0.68 (11%) | 0.00 (0%) | 9 |
@@ -58,9 +54,12 @@ Kit median: 0.66 sites per transistor.
 |---|---|---|---|---|
 | tos_cel2i_1 | 10 | 13 | 1.30 | 7 |
 | tos_cel2i_2 | 12 | 16 | 1.33 | 8 |
-| tos_ecff_1 | 76 | 85 | 1.12 | 51 |
-| tos_ecff_2 | 78 | 85 | 1.09 | 52 |
 | tos_lat2p_1 | 18 | 25 | 1.39 | 12 |
 | tos_maj3_1 | 12 | 12 | 1.00 | 8 |
 | tos_maj3_2 | 14 | 13 | 0.93 | 10 |
 | tos_sff_1 | 56 | 59 | 1.05 | 38 |
+
+Did not build:
+
+- tos_ecff_1: tos_ecff_1/route: routing did not converge in 200 passes; still shared: ('L', 20, 4):['clkb', 'ph1_x'], ('L', 58, 4):['CLK', 'lb_cb'], ('L', 59, 1):['lb_cb', 'lb_x'], ('L', 59, 2):['SCB', 'lb_cb'], ('L', 59, 3):['SCB', 'lb_cb'], ('L', 65, 4):['D', 'lb_cb']; change the column order in /work/main/cells/tos_ecff_1/placement.draft.yaml
+- tos_ecff_2: tos_ecff_2/route: routing did not converge in 200 passes; still shared: ('L', 4, 1):['CLK', 'D'], ('L', 35, 1):['ph1_xb', 'updb'], ('L', 42, 1):['ph1_x', 'updb'], ('L', 49, 1):['CLK', 'capb'], ('L', 54, 2):['la_g', 'la_x'], ('L', 59, 2):['D', 'la_g']; change the column order in /work/main/cells/tos_ecff_2/placement.draft.yaml
