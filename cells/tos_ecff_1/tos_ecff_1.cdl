@@ -25,7 +25,7 @@
 *                transparent to it: the scan half does not toggle; Q follows PH2 -> PH1 alone.
 * Polarity: ph2_x = D, ph2_xb = !D, ph1_x = O1 = !Q, ph1_xb = Q, la_x = v(LA), la_xb = !v(LA),
 *   lb_x = O2 = !SO, cxb = !Q.
-* Transistors: 76 (fingers of one device merged; 96 drawn: p at most 1.0 um, n 0.65 um a finger).
+* Transistors: 76 (fingers of one device merged; 97 drawn: p at most 1.0 um, n 0.65 um a finger).
 * X devices, full kit model names, d g s b. Widths and lengths in um (the models set scale=1u).
 .subckt tos_ecff_1 CAPTURE CLK D Q SCA SCB SI SO TEST UPDATE VGND VNB VPB VPWR
 * ---- local inversions of CLK, UPDATE, SCA, TEST, CAPTURE
@@ -111,11 +111,12 @@ XMPBB3 lb_x CLK pbb2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.420 l=0.15
 XMNBB2 lb_x lb_cb nbb1 VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
 XMNBB1 nbb1 SO VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.360 l=0.15
 * ---- C-element driving Q (O1 at Q, O2 and the TEST bypass at the rails)
-XMPC1 Q ph1_x cpa VPB sky130_fd_pr__pfet_01v8_hvt w=0.640 l=0.15
-XMPC1_2 Q ph1_x cpa VPB sky130_fd_pr__pfet_01v8_hvt w=0.640 l=0.15
-XMPC2 cpa lb_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.960 l=0.15
-XMPC2_2 cpa lb_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.960 l=0.15
-XMPC2_3 cpa lb_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.960 l=0.15
+XMPC1 Q ph1_x cpa VPB sky130_fd_pr__pfet_01v8_hvt w=0.750 l=0.15
+XMPC1_2 Q ph1_x cpa VPB sky130_fd_pr__pfet_01v8_hvt w=0.750 l=0.15
+XMPC2 cpa lb_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.900 l=0.15
+XMPC2_2 cpa lb_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.900 l=0.15
+XMPC2_3 cpa lb_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.900 l=0.15
+XMPC2_4 cpa lb_x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.900 l=0.15
 XMPCT cpa testb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.920 l=0.15
 XMPCT_2 cpa testb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.920 l=0.15
 XMPCT_3 cpa testb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.920 l=0.15

@@ -16,9 +16,10 @@ Runs (parallel over processes, one libngspice session per bench and process):
      C-element node's smallest Qcrit >= C_TARGET x Q0; Q held at HELD_TARGET x Q0 on every latch
      storage net, both CLK phases, both polarities; economy mode saving >= ECONOMY_SAVING of normal
      mode's energy on both benches with no scan-net transition (and Q right every cycle).
-Netlist: the extracted R+C netlist when library/layout/<cell>.py exists (flow.write_gds, then
-verify.magic.extract_rc under build/harden/<cell>/), else the hand-written CDL; the report says
-which. Report: library/reports/hardening.md (write_report only formats results).
+Netlist: like with like (Q0 is the reference flop's, and the EC flop is judged against it): the
+extracted R+C netlists when every cell has library/layout/<cell>.py (flow.write_gds, then
+verify.magic.extract_rc under build/harden/<cell>/), else every cell's hand-written CDL; the report
+says which. Report: library/reports/hardening.md (write_report only formats results).
 """
 from __future__ import annotations
 
@@ -52,7 +53,17 @@ ECONOMY_SAVING = 0.50   # economy mode: 1 - economy / normal energy per cycle, o
 
 
 # ---------------------------------------------------------------- netlists
-def netlist_for(cell: str, workdir: Path = WORK, prefer_extracted: bool = True) -> tuple[Path, str]:
+def netlists(cells=None, workdir: Path = WORK, prefer_extracted: bool = True) -> dict[str, tuple[Path, str]]:
+    """{cell: (netlist, description)}, like with like: extracted R+C for every cell when every cell
+    has a layout source, else every cell's CDL (a cell with a layout then says why)."""
+    cells = list(cells or CELLS)
+    missing = [c for c in cells if not (flow.LAYOUT_DIR / f"{c}.py").is_file()]
+    extracted = prefer_extracted and not missing
+    why = f"like with like: {', '.join(missing)} has no layout source yet" if prefer_extracted and missing else ""
+    return {c: netlist_for(c, workdir, extracted, why) for c in cells}
+
+
+def netlist_for(cell: str, workdir: Path = WORK, prefer_extracted: bool = True, why: str = "") -> tuple[Path, str]:
     """(netlist, description): extracted R+C if the cell has a layout source, else its CDL."""
     src = flow.LAYOUT_DIR / f"{cell}.py"
     if prefer_extracted and src.is_file():
@@ -60,7 +71,10 @@ def netlist_for(cell: str, workdir: Path = WORK, prefer_extracted: bool = True) 
         gds = flow.write_gds(cell, out=workdir / cell / f"{cell}.gds")
         rc = magic.extract_rc(gds, cell, workdir / cell / "rc")
         return rc, f"extracted R+C netlist ({src.relative_to(flow.ROOT)} -> Magic extract_rc)"
-    return flow.cdl_path(cell), f"hand-written CDL ({flow.cdl_path(cell).relative_to(flow.ROOT)}; no layout source yet)"
+    reason = why if src.is_file() else "no layout source yet"
+    if not reason:
+        reason = "the CDL asked for"
+    return flow.cdl_path(cell), f"hand-written CDL ({flow.cdl_path(cell).relative_to(flow.ROOT)}; {reason})"
 
 
 def strike_plan(cell: str) -> list[tuple[str, str, str]]:
@@ -148,7 +162,7 @@ class Results:
 def run_all(corners=CORNERS, jobs: int = os.cpu_count() or 1, prefer_extracted: bool = True,
             multiples=MULTIPLES) -> Results:
     t0 = time.monotonic()
-    nets = {c: netlist_for(c, prefer_extracted=prefer_extracted) for c in CELLS}
+    nets = netlists(CELLS, prefer_extracted=prefer_extracted)
     r = Results(tuple(corners), nets)
     plans = {c: strike_plan(c) for c in CELLS}
 

@@ -17,8 +17,8 @@ Benches:
 | cell | netlist | sha256 (first 12) |
 |---|---|---|
 | tos_sff_1 | cells/tos_sff_1/tos_sff_1.cdl | c7319b03c52e |
-| tos_ecff_1 | cells/tos_ecff_1/tos_ecff_1.cdl | 8f9a3d1356f6 |
-| tos_ecff_2 | cells/tos_ecff_2/tos_ecff_2.cdl | 4c5e6eede712 |
+| tos_ecff_1 | cells/tos_ecff_1/tos_ecff_1.cdl | 39db9abdc04e |
+| tos_ecff_2 | cells/tos_ecff_2/tos_ecff_2.cdl | dec7e732309d |
 
 ## D-to-Q
 
@@ -26,17 +26,17 @@ Benches:
 |---|---|---|---|---|---|---|---|---|---|---|
 | tos_sff_1 | tt | 230.5 | 224.6 | 230.5 | 65.9 + 158.7 | 42.5 + 188.0 | 1.5 | 1.000 | - | - |
 | tos_sff_1 | ss | 377.4 | 364.0 | 377.4 | 108.8 + 255.2 | 59.8 + 317.6 | 1.5 | 1.000 | - | - |
-| tos_ecff_1 | tt | 277.1 | 277.1 | 268.0 | 84.9 + 192.2 | 57.3 + 210.7 | 1.5 | 1.202 | 1.10 | FAIL |
-| tos_ecff_1 | ss | 452.8 | 440.9 | 452.8 | 139.8 + 301.1 | 94.6 + 358.2 | 1.5 | 1.200 | 1.10 | FAIL |
-| tos_ecff_2 | tt | 266.0 | 256.0 | 266.0 | 100.2 + 155.8 | 63.6 + 202.4 | 1.5 | 1.154 | 1.10 | FAIL |
-| tos_ecff_2 | ss | 433.1 | 393.0 | 433.1 | 151.7 + 241.3 | 101.2 + 331.9 | 1.5 | 1.148 | 1.10 | FAIL |
+| tos_ecff_1 | tt | 275.5 | 260.7 | 275.5 | 84.9 + 175.8 | 60.7 + 214.8 | 1.5 | 1.195 | 1.10 | FAIL |
+| tos_ecff_1 | ss | 466.0 | 418.1 | 466.0 | 139.8 + 278.3 | 98.2 + 367.7 | 1.5 | 1.235 | 1.10 | FAIL |
+| tos_ecff_2 | tt | 267.9 | 251.8 | 267.9 | 103.6 + 148.2 | 65.2 + 202.8 | 1.5 | 1.162 | 1.10 | FAIL |
+| tos_ecff_2 | ss | 434.3 | 383.5 | 434.3 | 154.2 + 229.4 | 102.7 + 331.7 | 1.5 | 1.151 | 1.10 | FAIL |
 
 ## D-to-Q by drive
 
 | cell | corner | D-to-Q ps | against | its D-to-Q ps | ratio | target (at most) | verdict |
 |---|---|---|---|---|---|---|---|
-| tos_ecff_2 | tt | 266.0 | tos_ecff_1 | 277.1 | 0.960 | 1.00 | PASS |
-| tos_ecff_2 | ss | 433.1 | tos_ecff_1 | 452.8 | 0.957 | 1.00 | PASS |
+| tos_ecff_2 | tt | 267.9 | tos_ecff_1 | 275.5 | 0.972 | 1.00 | PASS |
+| tos_ecff_2 | ss | 434.3 | tos_ecff_1 | 466.0 | 0.932 | 1.00 | PASS |
 
 ## Energy per cycle
 
@@ -44,10 +44,10 @@ Benches:
 |---|---|---|---|---|---|---|---|
 | tos_sff_1 | tt | 15.12 | 1.000 | - | - | 31.17 | 1.5 |
 | tos_sff_1 | ss | 11.66 | 1.000 | - | - | 24.33 | 1.5 |
-| tos_ecff_1 | tt | 35.09 | 2.321 | 2.4 | PASS | 80.01 | 1.5 |
-| tos_ecff_1 | ss | 27.50 | 2.358 | 2.4 | PASS | 62.03 | 1.5 |
-| tos_ecff_2 | tt | 40.30 | 2.666 | - | - | 91.13 | 1.5 |
-| tos_ecff_2 | ss | 31.51 | 2.701 | - | - | 70.91 | 1.5 |
+| tos_ecff_1 | tt | 35.52 | 2.350 | 2.4 | PASS | 80.44 | 1.5 |
+| tos_ecff_1 | ss | 27.89 | 2.391 | 2.4 | PASS | 62.42 | 1.5 |
+| tos_ecff_2 | tt | 42.06 | 2.782 | - | - | 95.87 | 1.5 |
+| tos_ecff_2 | ss | 32.91 | 2.822 | - | - | 74.62 | 1.5 |
 
 ## Hold
 
@@ -86,9 +86,9 @@ Benches:
 | cell | transistors | devices drawn (fingers) | target (at most) | verdict |
 |---|---|---|---|---|
 | tos_sff_1 | 56 | 56 | - | - |
-| tos_ecff_1 | 76 | 96 | 76 | PASS |
-| tos_ecff_2 | 76 | 113 | 76 | PASS |
+| tos_ecff_1 | 76 | 97 | 76 | PASS |
+| tos_ecff_2 | 76 | 115 | 76 | PASS |
 
-Devices drawn as fingers: tos_ecff_1: XMN1T x2, XMN2F x2, XMNAF x2, XMNAT2 x2, XMNBT x3, XMNC2 x3, XMNCT x3, XMP2F x2, XMP2T x2, XMPAF x2, XMPAT2 x3, XMPC1 x2, XMPC2 x3, XMPCT x3; tos_ecff_2: XMN1T x2, XMN2F x2, XMNAF x3, XMNAT2 x3, XMNBT x3, XMNC1 x2, XMNC2 x5, XMNCT x6, XMP2F x2, XMP2T x2, XMPAF x3, XMPAT2 x3, XMPBT x2, XMPC1 x3, XMPC2 x6, XMPCT x6.
+Devices drawn as fingers: tos_ecff_1: XMN1T x2, XMN2F x2, XMNAF x2, XMNAT2 x2, XMNBT x3, XMNC2 x3, XMNCT x3, XMP2F x2, XMP2T x2, XMPAF x2, XMPAT2 x3, XMPC1 x2, XMPC2 x4, XMPCT x3; tos_ecff_2: XMN1T x2, XMN2F x2, XMNAF x3, XMNAT2 x3, XMNBT x3, XMNC1 x2, XMNC2 x5, XMNCT x6, XMP2F x2, XMP2T x2, XMPAF x3, XMPAT2 x3, XMPBT x2, XMPC1 x3, XMPC2 x8, XMPCT x6.
 
 26 of 30 verdicts PASS; FAIL: tos_ecff_1 tt D-to-Q, tos_ecff_1 ss D-to-Q, tos_ecff_2 tt D-to-Q, tos_ecff_2 ss D-to-Q.
