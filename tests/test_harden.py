@@ -2,7 +2,7 @@
 
 Q0 here is the first steps of the bisection on tos_sff_1's PH1 (CLK low, to 1 fC): a bound the
 full run's Q0 (smallest over every latch, to 0.1 fC) does not exceed. tos_ecff_1 must hold Q at
-Q0 and 10 x Q0 (on internal latch nets and on SO, LB's complement, a pin of the cell); the same
+Q0 and 20 x Q0 (on internal latch nets and on SO, LB's complement, a pin of the cell); the same
 strikes flip tos_sff_1 (the strike is real), and tos_ecff_1 with its C-element replaced by an
 inverter of O1 loses Q (the hardening comes from the C-element). The C-element's node is the Q pin:
 a strike on it lands on the instance's Q port node and moves Q. The keeper's pull-down conducts only
@@ -110,11 +110,11 @@ HANDFUL = [("ph1_x", "low"), ("lb_x", "low"), ("SO", "low"), ("ph2_x", "high"), 
 def test_ecff_holds(net, phase, q0):
     with H.StrikeBench(EC, cdl(EC), CORNER, nets=[net]) as b:
         for v in (0, 1):
-            for m in (1, 10):
+            for m in (1, 20):   # 20 x Q0: the issue's figure (LA's larger forward inverter holds la_xb at 10 x)
                 s = b.strike(net, phase, v, m * q0)
                 assert s.held, f"{EC} {net} CLK {phase} v={v} {m} x Q0 ({m * q0:.1f} fC): {s.failures()}"
-                if m == 10:
-                    assert s.state_flipped, f"10 x Q0 did not upset {net}: the strike proves nothing"
+                if m == 20:
+                    assert s.state_flipped, f"20 x Q0 did not upset {net}: the strike proves nothing"
 
 
 @pytest.mark.parametrize("net,phase", [("ph1_x", "low"), ("ph2_x", "high")])

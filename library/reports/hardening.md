@@ -1,14 +1,15 @@
 # Hardening: charge injection and economy mode
 
-Written by `make harden` (`python -m tolerant_sizer.harden`); every figure below is measured by that run (wall time 1265 s).
+Written by `make harden` (`python -m tolerant_sizer.harden`); every figure below is measured by that run (wall time 150 s).
 
 ## Set-up
 
-- tos_sff_1: hand-written CDL (cells/tos_sff_1/tos_sff_1.cdl; no layout source yet).
+- tos_sff_1: hand-written CDL (cells/tos_sff_1/tos_sff_1.cdl; like with like: tos_ecff_1 has no layout source yet).
 - tos_ecff_1: hand-written CDL (cells/tos_ecff_1/tos_ecff_1.cdl; no layout source yet).
 - Strike: a current source on the struck net, driven by a dense piecewise-linear double-exponential pulse (80 corners, tau rise 10 ps, tau fall 100 ps, last corner 1200 ps); its charge is the pulse's exact integral. The sign pulls the net toward the opposite of its stored value (measured in a zero-charge run): + injects into a net at 0, - draws from a net at 1.
 - Bench: normal mode (cell.yaml), Q and SO each loaded by 4 kit inv_1; D = v captured at 1.5 ns; strike at 2.3 ns (CLK high) or 4.3 ns (CLK low); next capture (D still v) at 5.5 ns; end 7.5 ns; time step <= 10 ps. tos_sff_1's scan latches are loaded with v by an SCA, SCB pulse first (they hold in normal mode).
-- Struck nets: both storage nets of every latch while it holds (a transparent latch is overwritten by its driver): tos_sff_1 PH2 with CLK high, PH1 with CLK low, LA/LB (scan clocks off) in both phases; tos_ecff_1 PH2 and LA with CLK high, PH1 and LB with CLK low (LA/LB as the redundant flop), the C-element node cx and keeper node cxb in both phases.
+- Struck nets: both storage nets of every latch while it holds (a transparent latch is overwritten by its driver): tos_sff_1 PH2 with CLK high, PH1 with CLK low, LA/LB (scan clocks off) in both phases; tos_ecff_1 PH2 and LA with CLK high, PH1 and LB with CLK low (LA/LB as the redundant flop), the C-element's node Q and keeper node cxb (cell.yaml internal 'C') in both phases.
+- Where the struck net is a pin of the cell (tos_ecff_1: SO, Q), the strike and the probe are on the instance's port node, the top-level net the bench wires to that pin (with its 4 inv_1 loads); an internal net is made a port of a copy of the subckt and struck on its own node.
 - One strike on one net per run (the paper's single-event-upset assumption). The paper's key case is PH1 or LB struck while CLK is low: the C-element holds Q while O1 and O2 disagree, the next capture repairs the struck latch.
 - Flipped (Qcrit criterion): Q crosses VDD/2 after the strike, or Q is wrong 1 ns after it or after the next capture, or the struck latch's net is on the wrong side of VDD/2 1 ns after it. Held (tos_ecff_1): Q never crosses VDD/2, is right 1 ns after the strike and after the next capture, and every latch is back to its reference value at the end. 'held, latch upset': the struck latch did flip and Q still held.
 - Qcrit: doubling from 2 fC, then bisection to 0.1 fC (the figure is the smallest charge seen to flip).
@@ -21,7 +22,7 @@ Written by `make harden` (`python -m tolerant_sizer.harden`); every figure below
 | ph2_x | PH2 | high | - (node at 1) | 7.9 | 5.6 |
 | ph2_xb | PH2 | high | + (node at 0) | 34.0 | 22.8 |
 | ph2_xb | PH2 | high | - (node at 1) | 23.2 | 18.8 |
-| ph1_x | PH1 | low | + (node at 0) | 17.7 | 10.0 |
+| ph1_x | PH1 | low | + (node at 0) | 17.8 | 10.0 |
 | ph1_x | PH1 | low | - (node at 1) | 8.8 | 6.4 |
 | ph1_xb | PH1 | low | + (node at 0) | 27.7 | 18.0 |
 | ph1_xb | PH1 | low | - (node at 1) | 22.1 | 28.8 |
@@ -49,19 +50,30 @@ Written by `make harden` (`python -m tolerant_sizer.harden`); every figure below
 
 ## tos_ecff_1: the C-element node (a known single point)
 
+Qcrit per struck net (Q: the C-element's node, the Q pin; cxb: the keeper node).
+
 | net | CLK | polarity | Qcrit tt (fC) | x Q0 tt | Qcrit ss (fC) | x Q0 ss |
 |---|---|---|---|---|---|---|
-| cx | high | + (node at 0) | 39.6 | 6.0 | 24.9 | 5.2 |
-| cx | high | - (node at 1) | 22.0 | 3.3 | 17.1 | 3.6 |
-| cx | low | + (node at 0) | 39.8 | 6.0 | 26.4 | 5.6 |
-| cx | low | - (node at 1) | 21.9 | 3.3 | 17.2 | 3.6 |
-| cxb | high | + (node at 0) | 58.1 | 8.8 | 41.9 | 8.8 |
-| cxb | high | - (node at 1) | 38.7 | 5.8 | 28.7 | 6.0 |
-| cxb | low | + (node at 0) | 58.1 | 8.8 | 41.9 | 8.8 |
-| cxb | low | - (node at 1) | 38.7 | 5.8 | 30.9 | 6.5 |
+| Q | high | + (node at 0) | 60.8 | 9.2 | 37.4 | 7.9 |
+| Q | high | - (node at 1) | 34.6 | 5.2 | 24.8 | 5.2 |
+| Q | low | + (node at 0) | 61.1 | 9.2 | 37.6 | 7.9 |
+| Q | low | - (node at 1) | 35.2 | 5.3 | 25.5 | 5.4 |
+| cxb | high | + (node at 0) | > 640 | - | > 640 | - |
+| cxb | high | - (node at 1) | > 640 | - | > 640 | - |
+| cxb | low | + (node at 0) | > 640 | - | > 640 | - |
+| cxb | low | - (node at 1) | > 640 | - | > 640 | - |
 
-- tt: the C-element/keeper's smallest Qcrit is 21.9 fC = 3.3 x Q0 (6.6 fC).
-- ss: the C-element/keeper's smallest Qcrit is 17.1 fC = 3.6 x Q0 (4.8 fC).
+- tt: the C-element/keeper's smallest Qcrit is 34.6 fC = 5.2 x Q0 (6.6 fC).
+- ss: the C-element/keeper's smallest Qcrit is 24.8 fC = 5.2 x Q0 (4.8 fC).
+
+The C-element node against the issue's figure (C-element node Qcrit >= 5 x Q0; smallest over both CLK phases and both polarities); the keeper node with the same figure, reported beside it (not the issue's claim):
+
+| corner | net | node | smallest Qcrit (fC) | at | Q0 (fC) | x Q0 | target (x Q0) | verdict |
+|---|---|---|---|---|---|---|---|---|
+| tt | Q | C-element node | 34.6 | CLK high, - (node at 1) | 6.6 | 5.2 | 5 | PASS |
+| ss | Q | C-element node | 24.8 | CLK high, - (node at 1) | 4.8 | 5.2 | 5 | PASS |
+| tt | cxb | keeper node | > 640 | - | 6.6 | > 96.6 | 5 | PASS |
+| ss | cxb | keeper node | > 640 | - | 4.8 | > 134.7 | 5 | PASS |
 
 ## Strikes at multiples of Q0
 
@@ -97,28 +109,28 @@ Outcome per net, CLK phase, polarity and multiple of the corner's Q0 (tos_sff_1:
 | tos_sff_1 | lb_xb | LB | low | - (node at 1) | held | flipped | flipped | flipped | flipped |
 | tos_ecff_1 | ph2_x | PH2 | high | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
 | tos_ecff_1 | ph2_x | PH2 | high | - (node at 1) | held | held, latch upset | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | ph2_xb | PH2 | high | + (node at 0) | held | held | held | held, latch upset | held, latch upset |
-| tos_ecff_1 | ph2_xb | PH2 | high | - (node at 1) | held | held | held, latch upset | held, latch upset | held, latch upset |
+| tos_ecff_1 | ph2_xb | PH2 | high | + (node at 0) | held | held | held | held | held, latch upset |
+| tos_ecff_1 | ph2_xb | PH2 | high | - (node at 1) | held | held | held | held, latch upset | held, latch upset |
 | tos_ecff_1 | ph1_x | PH1 | low | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
 | tos_ecff_1 | ph1_x | PH1 | low | - (node at 1) | held | held, latch upset | held, latch upset | held, latch upset | held, latch upset |
 | tos_ecff_1 | ph1_xb | PH1 | low | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
 | tos_ecff_1 | ph1_xb | PH1 | low | - (node at 1) | held | held | held, latch upset | held, latch upset | held, latch upset |
 | tos_ecff_1 | la_x | LA | high | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
 | tos_ecff_1 | la_x | LA | high | - (node at 1) | held | held, latch upset | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | la_xb | LA | high | + (node at 0) | held | held | held | held, latch upset | held, latch upset |
-| tos_ecff_1 | la_xb | LA | high | - (node at 1) | held | held | held, latch upset | held, latch upset | held, latch upset |
+| tos_ecff_1 | la_xb | LA | high | + (node at 0) | held | held | held | held | held, latch upset |
+| tos_ecff_1 | la_xb | LA | high | - (node at 1) | held | held | held | held | held, latch upset |
+| tos_ecff_1 | SO | LB | low | + (node at 0) | held | held | held | held, latch upset | held, latch upset |
+| tos_ecff_1 | SO | LB | low | - (node at 1) | held | held | held | held, latch upset | held, latch upset |
 | tos_ecff_1 | lb_x | LB | low | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | lb_x | LB | low | - (node at 1) | held | held, latch upset | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | lb_xb | LB | low | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | lb_xb | LB | low | - (node at 1) | held | held, latch upset | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | cx | C | high | + (node at 0) | held | held | held | FAIL: Q glitch (to 1.84 V) | FAIL: Q glitch (to 1.84 V) |
-| tos_ecff_1 | cx | C | high | - (node at 1) | held | held | FAIL: Q glitch (to -0.02 V) | FAIL: Q glitch (to -0.02 V) | FAIL: Q glitch (to -0.02 V) |
-| tos_ecff_1 | cx | C | low | + (node at 0) | held | held | held | FAIL: Q glitch (to 1.84 V) | FAIL: Q glitch (to 1.84 V) |
-| tos_ecff_1 | cx | C | low | - (node at 1) | held | held | FAIL: Q glitch (to -0.02 V) | FAIL: Q glitch (to -0.02 V) | FAIL: Q glitch (to -0.02 V) |
-| tos_ecff_1 | cxb | C | high | + (node at 0) | held | held | held | FAIL: Q glitch (to -0.01 V) | FAIL: Q glitch (to -0.02 V) |
-| tos_ecff_1 | cxb | C | high | - (node at 1) | held | held | held | FAIL: Q glitch (to 1.84 V) | FAIL: Q glitch (to 1.84 V) |
-| tos_ecff_1 | cxb | C | low | + (node at 0) | held | held | held | FAIL: Q glitch (to -0.01 V) | FAIL: Q glitch (to -0.02 V) |
-| tos_ecff_1 | cxb | C | low | - (node at 1) | held | held | held | FAIL: Q glitch (to 1.84 V) | FAIL: Q glitch (to 1.84 V) |
+| tos_ecff_1 | lb_x | LB | low | - (node at 1) | held | held | held, latch upset | held, latch upset | held, latch upset |
+| tos_ecff_1 | Q | C | high | + (node at 0) | held | held | held | FAIL: Q glitch (to 1.15 V) | FAIL: Q glitch (to 2.64 V) |
+| tos_ecff_1 | Q | C | high | - (node at 1) | held | held | held | FAIL: Q glitch (to -0.53 V) | FAIL: Q glitch (to -0.86 V) |
+| tos_ecff_1 | Q | C | low | + (node at 0) | held | held | held | FAIL: Q glitch (to 1.11 V) | FAIL: Q glitch (to 2.64 V) |
+| tos_ecff_1 | Q | C | low | - (node at 1) | held | held | held | FAIL: Q glitch (to -0.48 V) | FAIL: Q glitch (to -0.86 V) |
+| tos_ecff_1 | cxb | C | high | + (node at 0) | held | held | held | held | held |
+| tos_ecff_1 | cxb | C | high | - (node at 1) | held | held | held | held | held |
+| tos_ecff_1 | cxb | C | low | + (node at 0) | held | held | held | held | held |
+| tos_ecff_1 | cxb | C | low | - (node at 1) | held | held | held | held | held |
 
 ### ss (Q0 = 4.8 fC)
 
@@ -148,39 +160,46 @@ Outcome per net, CLK phase, polarity and multiple of the corner's Q0 (tos_sff_1:
 | tos_sff_1 | lb_xb | LB | high | - (node at 1) | held | flipped | flipped | flipped | flipped |
 | tos_sff_1 | lb_xb | LB | low | + (node at 0) | held | held | flipped | flipped | flipped |
 | tos_sff_1 | lb_xb | LB | low | - (node at 1) | held | flipped | flipped | flipped | flipped |
-| tos_ecff_1 | ph2_x | PH2 | high | + (node at 0) | held | held, latch upset | held, latch upset | held, latch upset | held, latch upset |
+| tos_ecff_1 | ph2_x | PH2 | high | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
 | tos_ecff_1 | ph2_x | PH2 | high | - (node at 1) | held | held, latch upset | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | ph2_xb | PH2 | high | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | ph2_xb | PH2 | high | - (node at 1) | held | held | held, latch upset | held, latch upset | held, latch upset |
+| tos_ecff_1 | ph2_xb | PH2 | high | + (node at 0) | held | held | held | held, latch upset | held, latch upset |
+| tos_ecff_1 | ph2_xb | PH2 | high | - (node at 1) | held | held | held | held, latch upset | held, latch upset |
 | tos_ecff_1 | ph1_x | PH1 | low | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
 | tos_ecff_1 | ph1_x | PH1 | low | - (node at 1) | held | held, latch upset | held, latch upset | held, latch upset | held, latch upset |
 | tos_ecff_1 | ph1_xb | PH1 | low | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | ph1_xb | PH1 | low | - (node at 1) | held | held | held | held, latch upset | held, latch upset |
-| tos_ecff_1 | la_x | LA | high | + (node at 0) | held | held, latch upset | held, latch upset | held, latch upset | held, latch upset |
+| tos_ecff_1 | ph1_xb | PH1 | low | - (node at 1) | held | held | held, latch upset | held, latch upset | held, latch upset |
+| tos_ecff_1 | la_x | LA | high | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
 | tos_ecff_1 | la_x | LA | high | - (node at 1) | held | held, latch upset | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | la_xb | LA | high | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | la_xb | LA | high | - (node at 1) | held | held | held, latch upset | held, latch upset | held, latch upset |
+| tos_ecff_1 | la_xb | LA | high | + (node at 0) | held | held | held | held | held, latch upset |
+| tos_ecff_1 | la_xb | LA | high | - (node at 1) | held | held | held | held | held, latch upset |
+| tos_ecff_1 | SO | LB | low | + (node at 0) | held | held | held | held, latch upset | held, latch upset |
+| tos_ecff_1 | SO | LB | low | - (node at 1) | held | held | held | held, latch upset | held, latch upset |
 | tos_ecff_1 | lb_x | LB | low | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | lb_x | LB | low | - (node at 1) | held | held, latch upset | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | lb_xb | LB | low | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | lb_xb | LB | low | - (node at 1) | held | held, latch upset | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | cx | C | high | + (node at 0) | held | held | held | FAIL: Q glitch (to 1.64 V) | FAIL: Q glitch (to 1.64 V) |
-| tos_ecff_1 | cx | C | high | - (node at 1) | held | held | FAIL: Q glitch (to -0.02 V) | FAIL: Q glitch (to -0.02 V) | FAIL: Q glitch (to -0.02 V); Q wrong after settling |
-| tos_ecff_1 | cx | C | low | + (node at 0) | held | held | held | FAIL: Q glitch (to 1.64 V) | FAIL: Q glitch (to 1.64 V) |
-| tos_ecff_1 | cx | C | low | - (node at 1) | held | held | FAIL: Q glitch (to -0.02 V) | FAIL: Q glitch (to -0.02 V) | FAIL: Q glitch (to -0.02 V); Q wrong after settling |
-| tos_ecff_1 | cxb | C | high | + (node at 0) | held | held | held | FAIL: Q glitch (to 0.01 V) | FAIL: Q glitch (to -0.02 V) |
-| tos_ecff_1 | cxb | C | high | - (node at 1) | held | held | held | FAIL: Q glitch (to 1.64 V) | FAIL: Q glitch (to 1.64 V) |
-| tos_ecff_1 | cxb | C | low | + (node at 0) | held | held | held | FAIL: Q glitch (to 0.01 V) | FAIL: Q glitch (to -0.02 V) |
-| tos_ecff_1 | cxb | C | low | - (node at 1) | held | held | held | FAIL: Q glitch (to 1.64 V) | FAIL: Q glitch (to 1.64 V) |
+| tos_ecff_1 | lb_x | LB | low | - (node at 1) | held | held | held, latch upset | held, latch upset | held, latch upset |
+| tos_ecff_1 | Q | C | high | + (node at 0) | held | held | held | FAIL: Q glitch (to 1.19 V) | FAIL: Q glitch (to 2.58 V) |
+| tos_ecff_1 | Q | C | high | - (node at 1) | held | held | held | FAIL: Q glitch (to -0.38 V) | FAIL: Q glitch (to -1.02 V) |
+| tos_ecff_1 | Q | C | low | + (node at 0) | held | held | held | FAIL: Q glitch (to 1.15 V) | FAIL: Q glitch (to 2.57 V) |
+| tos_ecff_1 | Q | C | low | - (node at 1) | held | held | held | FAIL: Q glitch (to -0.31 V) | FAIL: Q glitch (to -1.02 V) |
+| tos_ecff_1 | cxb | C | high | + (node at 0) | held | held | held | held | held |
+| tos_ecff_1 | cxb | C | high | - (node at 1) | held | held | held | held | held |
+| tos_ecff_1 | cxb | C | low | + (node at 0) | held | held | held | held | held |
+| tos_ecff_1 | cxb | C | low | - (node at 1) | held | held | held | held | held |
 
 ### Summary
 
 - **tos_sff_1 tt**: flipped in 1/24 at 1 x Q0, 10/24 at 2 x Q0, 23/24 at 5 x Q0, 24/24 at 10 x Q0, 24/24 at 20 x Q0 (Q0 = 6.6 fC).
-- **tos_ecff_1 tt**: Q held in all 80 latch strikes up to 20 x Q0 (132.5 fC), every net, both phases, both polarities; the struck latch itself flipped in 51 of them.
-  C-element/keeper nets (the single point, not part of the SEU latch claim): first fails at 5 x Q0.
+- **tos_ecff_1 tt**: Q held in all 80 latch strikes up to 20 x Q0 (132.5 fC), every net, both phases, both polarities; the struck latch itself flipped in 42 of them.
+  C-element/keeper nets (the single point, not part of the SEU latch claim): first fails at 10 x Q0.
 - **tos_sff_1 ss**: flipped in 1/24 at 1 x Q0, 11/24 at 2 x Q0, 23/24 at 5 x Q0, 24/24 at 10 x Q0, 24/24 at 20 x Q0 (Q0 = 4.8 fC).
-- **tos_ecff_1 ss**: Q held in all 80 latch strikes up to 20 x Q0 (95.0 fC), every net, both phases, both polarities; the struck latch itself flipped in 54 of them.
-  C-element/keeper nets (the single point, not part of the SEU latch claim): first fails at 5 x Q0.
+- **tos_ecff_1 ss**: Q held in all 80 latch strikes up to 20 x Q0 (95.0 fC), every net, both phases, both polarities; the struck latch itself flipped in 43 of them.
+  C-element/keeper nets (the single point, not part of the SEU latch claim): first fails at 10 x Q0.
+
+The latch claim: Q held at 20 x Q0 (and at every multiple run below it) on every latch storage net of cell.yaml (internal, all but C), both CLK phases, both polarities:
+
+| corner | Q0 (fC) | strikes at 20 x Q0 | Q held at 20 x Q0 | Q held, every multiple up to 20 x Q0 | storage nets x polarities struck | CLK phases | target | verdict | failed |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.6 | 16 | 16 | 80 of 80 | 16 of 16 | high, low | 20 x Q0 held | PASS | - |
+| ss | 4.8 | 16 | 16 | 80 of 80 | 16 of 16 | high, low | 20 x Q0 held | PASS | - |
 
 ## Economy mode
 
@@ -188,15 +207,32 @@ Energy per clock cycle drawn by the cell's own supply (the inverters driving its
 
 | corner | cell | mode | energy, sizer bench (fJ) | energy, activity bench (fJ) | input drive, sizer / activity (fJ) | D-to-Q rise / fall, sizer bench (ps) | scan-net transitions | max scan-net excursion (V) | Q errors |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | tos_sff_1 | normal | 16.63 | 16.29 | 20.75 / 20.79 | 229 / 232 | 0 (4 nets) | 0.000 | 0 |
-| tt | tos_ecff_1 | normal | 59.37 | 58.67 | 21.90 / 21.87 | 576 / 478 | 144 (8 nets) | 1.964 | 0 |
-| tt | tos_ecff_1 | economy | 26.24 | 25.78 | 18.90 / 18.94 | 493 / 451 | 0 (8 nets) | 0.096 | 0 |
-| ss | tos_sff_1 | normal | 12.95 | 12.60 | 16.28 / 16.27 | 370 / 381 | 0 (4 nets) | 0.000 | 0 |
-| ss | tos_ecff_1 | normal | failed (below) | 44.99 | - / 17.03 | - | 144 (8 nets) | 1.792 | 0 |
-| ss | tos_ecff_1 | economy | failed (below) | 19.87 | - / 14.82 | - | 0 (8 nets) | 0.093 | 0 |
+| tt | tos_sff_1 | normal | 15.12 | 14.65 | 16.05 / 16.11 | 225 / 231 | 0 (4 nets) | 0.000 | 0 |
+| tt | tos_ecff_1 | normal | 35.52 | 34.74 | 44.92 / 44.85 | 261 / 276 | 44 (4 nets) | 1.950 | 0 |
+| tt | tos_ecff_1 | economy | 17.53 | 17.07 | 29.13 / 29.15 | 224 / 236 | 0 (4 nets) | 0.096 | 0 |
+| ss | tos_sff_1 | normal | 11.66 | 11.30 | 12.67 / 12.67 | 364 / 377 | 0 (4 nets) | 0.000 | 0 |
+| ss | tos_ecff_1 | normal | 27.89 | 26.79 | 34.53 / 34.52 | 418 / 466 | 44 (4 nets) | 1.750 | 0 |
+| ss | tos_ecff_1 | economy | 13.54 | 13.12 | 22.59 / 22.59 | 360 / 404 | 0 (4 nets) | 0.077 | 0 |
 
-- **tt**: economy mode saves 56.1 % of tos_ecff_1's energy per cycle on the activity bench (tos_ecff_1 / tos_sff_1 = 3.60 in normal mode, 1.58 in economy mode); 55.8 % on the sizer bench, where tos_ecff_1 / tos_sff_1 = 3.57 in normal mode and 1.58 in economy mode. Scan-net transitions in economy mode: 0 (normal mode: 144).
-- **ss**: economy mode saves 55.8 % of tos_ecff_1's energy per cycle on the activity bench (tos_ecff_1 / tos_sff_1 = 3.57 in normal mode, 1.58 in economy mode); the sizer bench failed (below). Scan-net transitions in economy mode: 0 (normal mode: 144).
+- **tt**: economy mode saves 50.9 % of tos_ecff_1's energy per cycle on the activity bench (tos_ecff_1 / tos_sff_1 = 2.37 in normal mode, 1.17 in economy mode); 50.6 % on the sizer bench, where tos_ecff_1 / tos_sff_1 = 2.35 in normal mode and 1.16 in economy mode. Scan-net transitions in economy mode: 0 (normal mode: 44).
+- **ss**: economy mode saves 51.0 % of tos_ecff_1's energy per cycle on the activity bench (tos_ecff_1 / tos_sff_1 = 2.37 in normal mode, 1.16 in economy mode); 51.4 % on the sizer bench, where tos_ecff_1 / tos_sff_1 = 2.39 in normal mode and 1.16 in economy mode. Scan-net transitions in economy mode: 0 (normal mode: 44).
 
-- sizer bench, tos_ecff_1 normal ss: tos_ecff_1/flop bench/ss: trial 0 rise: Q = 0.113 V after the hold cycle, expected 1: the flop does not capture
-- sizer bench, tos_ecff_1 economy ss: tos_ecff_1/flop bench/ss: trial 0 rise: Q = 0.331 V after the hold cycle, expected 1: the flop does not capture
+The economy-mode claim: saving = 1 - economy / normal energy per cycle of tos_ecff_1, at least 50 % on the sizer bench and on the activity bench, no scan-net transition in economy mode (and Q right after every capture):
+
+| corner | saving, sizer bench (%) | saving, activity bench (%) | economy: scan-net transitions | economy: Q errors | target | verdict | failed |
+|---|---|---|---|---|---|---|---|
+| tt | 50.6 | 50.9 | 0 (4 nets) | 0 | >= 50 %, 0 transitions | PASS | - |
+| ss | 51.4 | 51.0 | 0 (4 nets) | 0 | >= 50 %, 0 transitions | PASS | - |
+
+## Targets (issue 15)
+
+Each verdict is computed from the runs above (PASS only when every part of the target is met).
+
+| corner | target | measured | verdict |
+|---|---|---|---|
+| tt | C-element node Qcrit >= 5 x Q0 | 34.6 fC = 5.2 x Q0 (Q, CLK high, - (node at 1)) | PASS |
+| ss | C-element node Qcrit >= 5 x Q0 | 24.8 fC = 5.2 x Q0 (Q, CLK high, - (node at 1)) | PASS |
+| tt | Q held at 20 x Q0 on every latch storage net, both phases, both polarities | Q held in 16 of 16 strikes at 20 x Q0, 80 of 80 at every multiple up to it | PASS |
+| ss | Q held at 20 x Q0 on every latch storage net, both phases, both polarities | Q held in 16 of 16 strikes at 20 x Q0, 80 of 80 at every multiple up to it | PASS |
+| tt | economy mode saves >= 50 % (both benches), 0 scan-net transitions | saves 50.6 % (sizer bench), 50.9 % (activity bench); 0 scan-net transitions | PASS |
+| ss | economy mode saves >= 50 % (both benches), 0 scan-net transitions | saves 51.4 % (sizer bench), 51.0 % (activity bench); 0 scan-net transitions | PASS |
