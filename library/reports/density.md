@@ -61,5 +61,5 @@ Kit median: 0.66 sites per transistor.
 
 Did not build:
 
-- tos_ecff_1: tos_ecff_1/route: routing did not converge in 200 passes; still shared: ('L', 20, 4):['clkb', 'ph1_x'], ('L', 58, 4):['CLK', 'lb_cb'], ('L', 59, 1):['lb_cb', 'lb_x'], ('L', 59, 2):['SCB', 'lb_cb'], ('L', 59, 3):['SCB', 'lb_cb'], ('L', 65, 4):['D', 'lb_cb']; change the column order in /work/main/cells/tos_ecff_1/placement.draft.yaml
-- tos_ecff_2: tos_ecff_2/route: routing did not converge in 200 passes; still shared: ('L', 4, 1):['CLK', 'D'], ('L', 35, 1):['ph1_xb', 'updb'], ('L', 42, 1):['ph1_x', 'updb'], ('L', 49, 1):['CLK', 'capb'], ('L', 54, 2):['la_g', 'la_x'], ('L', 59, 2):['D', 'la_g']; change the column order in /work/main/cells/tos_ecff_2/placement.draft.yaml
+- tos_ecff_1: tos_ecff_1/route: routing did not converge in 200 passes; still shared: ('L', 6, 3):['CLK', 'clkb'], ('L', 31, 2):['UPDATE', 'updb'], ('L', 41, 2):['SO', 'UPDATE'], ('L', 64, 1):['D', 'nat2'], ('L', 68, 2):['SO', 'lb_cb'], ('L', 77, 1):['SO', 'scab']; change the column order in /work/main/cells/tos_ecff_1/placement.draft.yaml
+- tos_ecff_2: tos_ecff_2/route: routing did not converge in 200 passes; still shared: ('L', 4, 1):['CLK', 'D'], ('L', 40, 1):['D', 'ph1_x'], ('L', 49, 4):['CLK', 'capb'], ('L', 56, 1):['D', 'la_g'], ('L', 57, 4):['D', 'la_x'], ('L', 58, 4):['D', 'la_x']; change the column order in /work/main/cells/tos_ecff_2/placement.draft.yaml
