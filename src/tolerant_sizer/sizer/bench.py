@@ -505,10 +505,10 @@ def bench_flop(cell: str, netlist: Path, corner: str, backend: str = "auto", pin
         settled: set[str] = set()
 
         def best_seen(kind):
-            vals = seen[kind]
-            ks = sorted(vals)
-            return best([vals[k] for k in ks], ks[0] * FINE, FINE, kind) if ks == list(range(ks[0], ks[-1] + 1)) \
-                else min(best([vals[k]], k * FINE, FINE, kind) for k in ks if vals[k] is not None)
+            ok = [(v[0], round(k * FINE, 15), v) for k, v in seen[kind].items() if v is not None]
+            if not ok:
+                raise TosError(where, f"no {kind} trial of the fine windows captured D")
+            return min(ok)
 
         for it in range(MAX_SHIFTS + 1):
             for lo in (r_lo, f_lo):
