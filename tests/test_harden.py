@@ -269,3 +269,42 @@ def test_verdicts_follow_the_figures(tmp_path):
         assert _targets(text)[("tt", "economy")] == "FAIL"
         assert all(why in "; ".join(v.why) for v in HD.verdicts(r)["economy"])
         assert ("transitions" in kw) == any(k == "tt" for k, w in _unmet(_tree(tmp_path, text)))
+
+
+# ---------------------------------------------------------------- targets from brief.yaml `harden`
+def test_targets_come_from_the_brief():
+    """The figures the runs are judged against are brief.yaml's `harden` section (one place)."""
+    import yaml
+    d = yaml.safe_load((flow.ROOT / "brief.yaml").read_text())["harden"]
+    assert (HD.C_TARGET, HD.HELD_TARGET, HD.ECONOMY_SAVING) == (
+        d["celement_qcrit_min_q0"], d["held_min_q0"], d["economy_saving_min"])
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda d: d.pop("held_min_q0"), r"keys missing \['held_min_q0'\]"),
+    (lambda d: d.update(qcrit_q0=5), r"unknown \['qcrit_q0'\]"),
+    (lambda d: d.update(celement_qcrit_min_q0=0), "celement_qcrit_min_q0: 0 is not a positive number"),
+    (lambda d: d.update(celement_qcrit_min_q0="5"), "celement_qcrit_min_q0: '5' is not a positive number"),
+    (lambda d: d.update(held_min_q0=15), r"held_min_q0: 15 is not a multiple the strikes run"),
+    (lambda d: d.update(economy_saving_min=1.0), "economy_saving_min: 1.0 is not a fraction below 1"),
+    (lambda d: d.clear(), "keys missing"),
+])
+def test_bad_targets_name_the_brief_and_key(edit, match, tmp_path):
+    """A missing, unknown or out-of-range target is an error naming brief.yaml:harden and the key."""
+    import yaml
+    from tolerant_sizer.errors import TosError
+    brief = yaml.safe_load((flow.ROOT / "brief.yaml").read_text())
+    edit(brief["harden"])
+    path = tmp_path / "brief.yaml"
+    path.write_text(yaml.safe_dump(brief))
+    with pytest.raises(TosError, match=match) as e:
+        HD.load_targets(path)
+    assert e.value.where == f"{path}:harden"
+
+
+def test_no_harden_section_is_an_error(tmp_path):
+    from tolerant_sizer.errors import TosError
+    path = tmp_path / "brief.yaml"
+    path.write_text("circuit: {}\n")
+    with pytest.raises(TosError, match="no 'harden' mapping"):
+        HD.load_targets(path)

@@ -12,7 +12,7 @@ Runs (parallel over processes, one libngspice session per bench and process):
   3. Energy per cycle on the sizer's flop bench (sizer.bench.bench_flop: activity 0.25, FO4, kit
      inverter buffers) for tos_sff_1 and for tos_ecff_1 in normal and economy mode, and the same
      three on sim.harden.activity_bench, which also counts the scan nets' transitions.
-  4. The issue's targets (issue 15), each with a verdict computed from the runs (verdicts()): the
+  4. The issue's targets (issue 15, brief.yaml's `harden` section), each with a verdict computed from the runs (verdicts()): the
      C-element node's smallest Qcrit >= C_TARGET x Q0; Q held at HELD_TARGET x Q0 on every latch
      storage net, both CLK phases, both polarities; economy mode saving >= ECONOMY_SAVING of normal
      mode's energy on both benches with no scan-net transition (and Q right every cycle).
@@ -46,10 +46,38 @@ REPORT = flow.LIBRARY / "reports" / "hardening.md"
 WORK = flow.BUILD / "harden"
 MODES = {REF: ("normal",), EC: ("normal", "economy")}
 STEP_CHECK = 5     # the Q0 strike is measured again with TMAX / STEP_CHECK
-# the issue's targets (issue 15): figures a run is judged against, never results
-C_TARGET = 5            # the C-element node's smallest Qcrit >= C_TARGET x Q0
-HELD_TARGET = 20        # Q held at HELD_TARGET x Q0 (and every multiple below) on every latch storage net
-ECONOMY_SAVING = 0.50   # economy mode: 1 - economy / normal energy per cycle, on both benches
+BRIEF = flow.ROOT / "brief.yaml"
+SECTION = "harden"
+TARGET_KEYS = ("celement_qcrit_min_q0", "held_min_q0", "economy_saving_min")
+
+
+def load_targets(path: Path = BRIEF) -> tuple[float, int, float]:
+    """The issue's targets (issue 15) from brief.yaml's `harden` section, checked (every key, nothing
+    else, positive numbers; the held multiple one of MULTIPLES, the saving below 1): figures a run
+    is judged against, never results. Returns (C_TARGET, HELD_TARGET, ECONOMY_SAVING)."""
+    import yaml
+    where = f"{path}:{SECTION}"
+    try:
+        d = (yaml.safe_load(Path(path).read_text()) or {}).get(SECTION)
+    except (OSError, yaml.YAMLError, AttributeError) as e:
+        raise TosError(str(path), f"cannot read the brief: {e}") from e
+    if not isinstance(d, dict):
+        raise TosError(where, "no 'harden' mapping (the targets of make harden)")
+    missing, extra = sorted(set(TARGET_KEYS) - set(d)), sorted(set(d) - set(TARGET_KEYS))
+    if missing or extra:
+        raise TosError(where, f"keys missing {missing}, unknown {extra}")
+    for k in TARGET_KEYS:
+        v = d[k]
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0:
+            raise TosError(where, f"{k}: {v!r} is not a positive number")
+    if d["held_min_q0"] not in MULTIPLES:
+        raise TosError(where, f"held_min_q0: {d['held_min_q0']!r} is not a multiple the strikes run ({MULTIPLES})")
+    if not d["economy_saving_min"] < 1:
+        raise TosError(where, f"economy_saving_min: {d['economy_saving_min']!r} is not a fraction below 1")
+    return float(d["celement_qcrit_min_q0"]), int(d["held_min_q0"]), float(d["economy_saving_min"])
+
+
+C_TARGET, HELD_TARGET, ECONOMY_SAVING = load_targets()
 
 
 # ---------------------------------------------------------------- netlists
@@ -240,7 +268,7 @@ def c_nets(cell: str = EC) -> tuple[str, list[str]]:
 
 def qcrit_verdict(r: Results, corner: str, net: str, cell: str = EC, what: str = "C-element node") -> Verdict:
     """The smallest Qcrit of `net` (both CLK phases, both polarities) against C_TARGET x Q0."""
-    claim = f"{what} Qcrit >= {C_TARGET} x Q0"
+    claim = f"{what} Qcrit >= {C_TARGET:g} x Q0"
     runs = [x for x in r.qcrit.get((cell, corner), []) if x[0] == net]
     q0 = r.q0.get(corner, (None,))[0]
     v = Verdict(corner, claim, False, "not measured", figures={"net": net, "q0": q0})
@@ -260,7 +288,7 @@ def qcrit_verdict(r: Results, corner: str, net: str, cell: str = EC, what: str =
     v.measured = f"{hi:.1f} fC = {mult:.1f} x Q0 ({net}, CLK {ph}, {_pol(lvl)})"
     v.figures.update(qcrit=hi, multiple=mult, at=f"CLK {ph}, {_pol(lvl)}")
     if not v.ok:
-        v.why.append(f"{net} flips at {hi:.1f} fC = {mult:.1f} x Q0 (CLK {ph}, {_pol(lvl)}), below {C_TARGET} x Q0")
+        v.why.append(f"{net} flips at {hi:.1f} fC = {mult:.1f} x Q0 (CLK {ph}, {_pol(lvl)}), below {C_TARGET:g} x Q0")
     return v
 
 
@@ -445,7 +473,7 @@ def report_text(r: Results) -> str:
         if his:
             L.append(f"- {c}: the C-element/keeper's smallest Qcrit is {min(his):.1f} fC = "
                      f"{min(his) / r.q0[c][0]:.1f} x Q0 ({r.q0[c][0]:.1f} fC).")
-    L += ["", f"The C-element node against the issue's figure (C-element node Qcrit >= {C_TARGET} x Q0; "
+    L += ["", f"The C-element node against the issue's figure (C-element node Qcrit >= {C_TARGET:g} x Q0; "
           "smallest over both CLK phases and both polarities); the keeper node with the same figure, reported "
           "beside it (not the issue's claim):", "",
           "| corner | net | node | smallest Qcrit (fC) | at | Q0 (fC) | x Q0 | target (x Q0) | verdict |",
@@ -457,7 +485,7 @@ def report_text(r: Results) -> str:
             mu = f"> {H.Q_MAX / f['q0']:.1f}" if f.get("qcrit") is None and v.ok else \
                 ("n/a" if f.get("multiple") is None else f"{f['multiple']:.1f}")
             L.append(f"| {v.corner} | {f['net']} | {role} | {qc} | {f.get('at', '-')} | {_fc(f.get('q0'))} | {mu} | "
-                     f"{C_TARGET} | {v.verdict} |")
+                     f"{C_TARGET:g} | {v.verdict} |")
     L.append("")
     # the big table
     mults = sorted({m for v in r.strikes.values() for m, _ in v})

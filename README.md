@@ -39,7 +39,7 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
 | `make datasheets` | `library/datasheets/<cell>.pdf`, one page per cell (tt and ss) |
 | `make bench-lib` | full characterization at tt and ss, timed: wall time, ngspice sessions -> `library/reports/bench_lib.md` |
 | `make compare` | `tos_ecff_1` and `tos_sff_1` against the kit's `sdfxtp_1`, `maj3_1` and TMR (3 x `sdfxtp_1` voting in `maj3_1`) on the sizer's bench: D-to-Q, energy per cycle at activity 0.25 (cell and input drivers), leakage (a DC operating point per state), area; each row from our extracted R+C layout or CDL, the kit's SPICE (no parasitics) or its GDS extracted R+C (LVS-checked), at tt and ss, at most two ngspice processes -> `library/reports/comparison.md` |
-| `make harden` | charge injection on `tos_sff_1` and `tos_ecff_1` (like with like: both extracted R+C when both have a layout, else both hand-written CDL): Qcrit of every storage net of `tos_sff_1` (Q0 = the smallest), `tos_ecff_1` struck at 1, 2, 5, 10, 20 x Q0 on every storage net of PH2, PH1, LA, LB (both CLK phases, both polarities), the C-element's node (the Q pin) and keeper node; economy mode against normal mode on the sizer's and an activity bench, with the scan half's transitions; each of issue 15's targets (C-element node Qcrit >= 5 x Q0, Q held at 20 x Q0, economy saving >= 50 % with 0 transitions) with a computed verdict, exit 1 on a FAIL -> `library/reports/hardening.md` |
+| `make harden` | charge injection on `tos_sff_1` and `tos_ecff_1` (like with like: both extracted R+C when both have a layout, else both hand-written CDL): Qcrit of every storage net of `tos_sff_1` (Q0 = the smallest), `tos_ecff_1` struck at 1, 2, 5, 10, 20 x Q0 on every storage net of PH2, PH1, LA, LB (both CLK phases, both polarities), the C-element's node (the Q pin) and keeper node; economy mode against normal mode on the sizer's and an activity bench, with the scan half's transitions; each of issue 15's targets (brief.yaml's `harden` section: C-element node Qcrit >= 5 x Q0, Q held at 20 x Q0, economy saving >= 50 % with 0 transitions) with a computed verdict, exit 1 on a FAIL -> `library/reports/hardening.md` |
 | `make circuit` | issue 15: `tos_ecff_1`/`_2` against `tos_sff_1` on their hand-written CDL at tt and ss, each figure with its target (brief.yaml's `circuit` section) and a computed PASS/FAIL: D-to-Q (the sizer's bench as `make compare` runs it, SI = 0, the period doubled for a flop not settled half a period after the edge), energy per cycle at activity 0.25 (the cell's own; cell + input drivers beside it), ecff_2 no slower than ecff_1, hold time (`hold_sweep`/`check_hold`, limit `tos_sff_1`'s + the margin), the normal, test, 3-cell scan-chain and economy mode benches, transistors per cell (fingers `NAME`, `NAME_2` ... one device); one ngspice per job over `JOBS` workers; no report when a bench cannot run (the error names cell, corner and bench), exit 1 on a FAIL -> `library/reports/circuit.md` |
 | `make block [FLOP=..]` | the block `blocks/lfsr_crc` (66 scan flops of cell `FLOP`, chain stitched SO -> SI, plus `tos_maj3_1`/`tos_cel2i_1` instances) through ORFS sky130hd with our LEF, tt Liberty and GDS (built into `build/` at run time) to a routed final GDS; detailed-route violations, `#stdCellPinNoAp`, DRT-0073; Magic full DRC of the final GDS; netgen LVS of its extraction against the flow's powered netlist (kit SPICE, our CDL); planted DRC, LVS and netlist faults caught; OpenSTA tt and ss; Icarus gate-level run of the routed netlist with `tos.v` in the flop's modes against the RTL; area and flop share against the same design with `REF_FLOP` (sky130_fd_sc_hd__sdfxtp_1) -> `library/reports/block.md`. `FLOP` defaults to the stand-in `tos_sff_1` |
 | `make block-route` | the block to detailed route only (what `tests/test_block.py` runs in `make test`) |
