@@ -17,8 +17,8 @@ Benches:
 | cell | netlist | sha256 (first 12) |
 |---|---|---|
 | tos_sff_1 | cells/tos_sff_1/tos_sff_1.cdl | c7319b03c52e |
-| tos_ecff_1 | cells/tos_ecff_1/tos_ecff_1.cdl | 39db9abdc04e |
-| tos_ecff_2 | cells/tos_ecff_2/tos_ecff_2.cdl | dec7e732309d |
+| tos_ecff_1 | cells/tos_ecff_1/tos_ecff_1.cdl | e7e2c6363664 |
+| tos_ecff_2 | cells/tos_ecff_2/tos_ecff_2.cdl | a7c0a8070e4b |
 
 ## D-to-Q
 
@@ -26,17 +26,17 @@ Benches:
 |---|---|---|---|---|---|---|---|---|---|---|
 | tos_sff_1 | tt | 230.5 | 224.6 | 230.5 | 65.9 + 158.7 | 42.5 + 188.0 | 1.5 | 1.000 | - | - |
 | tos_sff_1 | ss | 377.4 | 364.0 | 377.4 | 108.8 + 255.2 | 59.8 + 317.6 | 1.5 | 1.000 | - | - |
-| tos_ecff_1 | tt | 275.5 | 260.7 | 275.5 | 84.9 + 175.8 | 60.7 + 214.8 | 1.5 | 1.195 | 1.10 | FAIL |
-| tos_ecff_1 | ss | 466.0 | 418.1 | 466.0 | 139.8 + 278.3 | 98.2 + 367.7 | 1.5 | 1.235 | 1.10 | FAIL |
-| tos_ecff_2 | tt | 267.9 | 251.8 | 267.9 | 103.6 + 148.2 | 65.2 + 202.8 | 1.5 | 1.162 | 1.10 | FAIL |
-| tos_ecff_2 | ss | 434.3 | 383.5 | 434.3 | 154.2 + 229.4 | 102.7 + 331.7 | 1.5 | 1.151 | 1.10 | FAIL |
+| tos_ecff_1 | tt | 261.2 | 261.2 | 258.1 | 88.5 + 172.7 | 57.1 + 201.0 | 1.5 | 1.133 | 1.10 | FAIL |
+| tos_ecff_1 | ss | 427.8 | 423.1 | 427.8 | 137.3 + 285.8 | 90.1 + 337.7 | 1.5 | 1.133 | 1.10 | FAIL |
+| tos_ecff_2 | tt | 259.0 | 259.0 | 253.7 | 103.2 + 155.8 | 62.5 + 191.2 | 1.5 | 1.124 | 1.10 | FAIL |
+| tos_ecff_2 | ss | 408.7 | 391.1 | 408.7 | 152.2 + 238.9 | 99.1 + 309.6 | 1.5 | 1.083 | 1.10 | PASS |
 
 ## D-to-Q by drive
 
 | cell | corner | D-to-Q ps | against | its D-to-Q ps | ratio | target (at most) | verdict |
 |---|---|---|---|---|---|---|---|
-| tos_ecff_2 | tt | 267.9 | tos_ecff_1 | 275.5 | 0.972 | 1.00 | PASS |
-| tos_ecff_2 | ss | 434.3 | tos_ecff_1 | 466.0 | 0.932 | 1.00 | PASS |
+| tos_ecff_2 | tt | 259.0 | tos_ecff_1 | 261.2 | 0.992 | 1.00 | PASS |
+| tos_ecff_2 | ss | 408.7 | tos_ecff_1 | 427.8 | 0.956 | 1.00 | PASS |
 
 ## Energy per cycle
 
@@ -44,10 +44,10 @@ Benches:
 |---|---|---|---|---|---|---|---|
 | tos_sff_1 | tt | 15.12 | 1.000 | - | - | 31.17 | 1.5 |
 | tos_sff_1 | ss | 11.66 | 1.000 | - | - | 24.33 | 1.5 |
-| tos_ecff_1 | tt | 35.52 | 2.350 | 2.4 | PASS | 80.44 | 1.5 |
-| tos_ecff_1 | ss | 27.89 | 2.391 | 2.4 | PASS | 62.42 | 1.5 |
-| tos_ecff_2 | tt | 42.06 | 2.782 | - | - | 95.87 | 1.5 |
-| tos_ecff_2 | ss | 32.91 | 2.822 | - | - | 74.62 | 1.5 |
+| tos_ecff_1 | tt | 35.42 | 2.343 | 2.4 | PASS | 82.92 | 1.5 |
+| tos_ecff_1 | ss | 27.76 | 2.380 | 2.4 | PASS | 64.32 | 1.5 |
+| tos_ecff_2 | tt | 41.70 | 2.759 | - | - | 98.90 | 1.5 |
+| tos_ecff_2 | ss | 32.89 | 2.820 | - | - | 77.20 | 1.5 |
 
 ## Hold
 
@@ -86,9 +86,9 @@ Benches:
 | cell | transistors | devices drawn (fingers) | target (at most) | verdict |
 |---|---|---|---|---|
 | tos_sff_1 | 56 | 56 | - | - |
-| tos_ecff_1 | 76 | 97 | 76 | PASS |
-| tos_ecff_2 | 76 | 115 | 76 | PASS |
+| tos_ecff_1 | 76 | 99 | 76 | PASS |
+| tos_ecff_2 | 76 | 117 | 76 | PASS |
 
-Devices drawn as fingers: tos_ecff_1: XMN1T x2, XMN2F x2, XMNAF x2, XMNAT2 x2, XMNBT x3, XMNC2 x3, XMNCT x3, XMP2F x2, XMP2T x2, XMPAF x2, XMPAT2 x3, XMPC1 x2, XMPC2 x4, XMPCT x3; tos_ecff_2: XMN1T x2, XMN2F x2, XMNAF x3, XMNAT2 x3, XMNBT x3, XMNC1 x2, XMNC2 x5, XMNCT x6, XMP2F x2, XMP2T x2, XMPAF x3, XMPAT2 x3, XMPBT x2, XMPC1 x3, XMPC2 x8, XMPCT x6.
+Devices drawn as fingers: tos_ecff_1: XMN1T x2, XMN2F x2, XMNAF x2, XMNAT2 x4, XMNBT x3, XMNC2 x2, XMNCT x3, XMP2F x2, XMP2T x3, XMPAF x2, XMPAT2 x3, XMPC1 x2, XMPC2 x4, XMPCT x3; tos_ecff_2: XMN1T x2, XMN2F x2, XMNAF x2, XMNAT2 x6, XMNBT x3, XMNC1 x2, XMNC2 x4, XMNCT x6, XMP2F x2, XMP2T x3, XMPAF x3, XMPAT2 x3, XMPBT x2, XMPC1 x3, XMPC2 x8, XMPCT x6.
 
-26 of 30 verdicts PASS; FAIL: tos_ecff_1 tt D-to-Q, tos_ecff_1 ss D-to-Q, tos_ecff_2 tt D-to-Q, tos_ecff_2 ss D-to-Q.
+27 of 30 verdicts PASS; FAIL: tos_ecff_1 tt D-to-Q, tos_ecff_1 ss D-to-Q, tos_ecff_2 tt D-to-Q.

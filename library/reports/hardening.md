@@ -1,6 +1,6 @@
 # Hardening: charge injection and economy mode
 
-Written by `make harden` (`python -m tolerant_sizer.harden`); every figure below is measured by that run (wall time 150 s).
+Written by `make harden` (`python -m tolerant_sizer.harden`); every figure below is measured by that run (wall time 310 s).
 
 ## Set-up
 
@@ -54,9 +54,9 @@ Qcrit per struck net (Q: the C-element's node, the Q pin; cxb: the keeper node).
 
 | net | CLK | polarity | Qcrit tt (fC) | x Q0 tt | Qcrit ss (fC) | x Q0 ss |
 |---|---|---|---|---|---|---|
-| Q | high | + (node at 0) | 60.8 | 9.2 | 37.4 | 7.9 |
+| Q | high | + (node at 0) | 59.0 | 8.9 | 36.1 | 7.6 |
 | Q | high | - (node at 1) | 34.6 | 5.2 | 24.8 | 5.2 |
-| Q | low | + (node at 0) | 61.1 | 9.2 | 37.6 | 7.9 |
+| Q | low | + (node at 0) | 59.6 | 9.0 | 36.6 | 7.7 |
 | Q | low | - (node at 1) | 35.2 | 5.3 | 25.5 | 5.4 |
 | cxb | high | + (node at 0) | > 640 | - | > 640 | - |
 | cxb | high | - (node at 1) | > 640 | - | > 640 | - |
@@ -123,9 +123,9 @@ Outcome per net, CLK phase, polarity and multiple of the corner's Q0 (tos_sff_1:
 | tos_ecff_1 | SO | LB | low | - (node at 1) | held | held | held | held, latch upset | held, latch upset |
 | tos_ecff_1 | lb_x | LB | low | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
 | tos_ecff_1 | lb_x | LB | low | - (node at 1) | held | held | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | Q | C | high | + (node at 0) | held | held | held | FAIL: Q glitch (to 1.15 V) | FAIL: Q glitch (to 2.64 V) |
+| tos_ecff_1 | Q | C | high | + (node at 0) | held | held | held | FAIL: Q glitch (to 1.32 V) | FAIL: Q glitch (to 2.65 V) |
 | tos_ecff_1 | Q | C | high | - (node at 1) | held | held | held | FAIL: Q glitch (to -0.53 V) | FAIL: Q glitch (to -0.86 V) |
-| tos_ecff_1 | Q | C | low | + (node at 0) | held | held | held | FAIL: Q glitch (to 1.11 V) | FAIL: Q glitch (to 2.64 V) |
+| tos_ecff_1 | Q | C | low | + (node at 0) | held | held | held | FAIL: Q glitch (to 1.22 V) | FAIL: Q glitch (to 2.64 V) |
 | tos_ecff_1 | Q | C | low | - (node at 1) | held | held | held | FAIL: Q glitch (to -0.48 V) | FAIL: Q glitch (to -0.86 V) |
 | tos_ecff_1 | cxb | C | high | + (node at 0) | held | held | held | held | held |
 | tos_ecff_1 | cxb | C | high | - (node at 1) | held | held | held | held | held |
@@ -170,15 +170,15 @@ Outcome per net, CLK phase, polarity and multiple of the corner's Q0 (tos_sff_1:
 | tos_ecff_1 | ph1_xb | PH1 | low | - (node at 1) | held | held | held, latch upset | held, latch upset | held, latch upset |
 | tos_ecff_1 | la_x | LA | high | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
 | tos_ecff_1 | la_x | LA | high | - (node at 1) | held | held, latch upset | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | la_xb | LA | high | + (node at 0) | held | held | held | held | held, latch upset |
+| tos_ecff_1 | la_xb | LA | high | + (node at 0) | held | held | held | held, latch upset | held, latch upset |
 | tos_ecff_1 | la_xb | LA | high | - (node at 1) | held | held | held | held | held, latch upset |
 | tos_ecff_1 | SO | LB | low | + (node at 0) | held | held | held | held, latch upset | held, latch upset |
 | tos_ecff_1 | SO | LB | low | - (node at 1) | held | held | held | held, latch upset | held, latch upset |
 | tos_ecff_1 | lb_x | LB | low | + (node at 0) | held | held | held, latch upset | held, latch upset | held, latch upset |
 | tos_ecff_1 | lb_x | LB | low | - (node at 1) | held | held | held, latch upset | held, latch upset | held, latch upset |
-| tos_ecff_1 | Q | C | high | + (node at 0) | held | held | held | FAIL: Q glitch (to 1.19 V) | FAIL: Q glitch (to 2.58 V) |
-| tos_ecff_1 | Q | C | high | - (node at 1) | held | held | held | FAIL: Q glitch (to -0.38 V) | FAIL: Q glitch (to -1.02 V) |
-| tos_ecff_1 | Q | C | low | + (node at 0) | held | held | held | FAIL: Q glitch (to 1.15 V) | FAIL: Q glitch (to 2.57 V) |
+| tos_ecff_1 | Q | C | high | + (node at 0) | held | held | held | FAIL: Q glitch (to 1.32 V) | FAIL: Q glitch (to 2.58 V) |
+| tos_ecff_1 | Q | C | high | - (node at 1) | held | held | held | FAIL: Q glitch (to -0.37 V) | FAIL: Q glitch (to -1.02 V) |
+| tos_ecff_1 | Q | C | low | + (node at 0) | held | held | held | FAIL: Q glitch (to 1.24 V) | FAIL: Q glitch (to 2.58 V) |
 | tos_ecff_1 | Q | C | low | - (node at 1) | held | held | held | FAIL: Q glitch (to -0.31 V) | FAIL: Q glitch (to -1.02 V) |
 | tos_ecff_1 | cxb | C | high | + (node at 0) | held | held | held | held | held |
 | tos_ecff_1 | cxb | C | high | - (node at 1) | held | held | held | held | held |
@@ -191,7 +191,7 @@ Outcome per net, CLK phase, polarity and multiple of the corner's Q0 (tos_sff_1:
 - **tos_ecff_1 tt**: Q held in all 80 latch strikes up to 20 x Q0 (132.5 fC), every net, both phases, both polarities; the struck latch itself flipped in 42 of them.
   C-element/keeper nets (the single point, not part of the SEU latch claim): first fails at 10 x Q0.
 - **tos_sff_1 ss**: flipped in 1/24 at 1 x Q0, 11/24 at 2 x Q0, 23/24 at 5 x Q0, 24/24 at 10 x Q0, 24/24 at 20 x Q0 (Q0 = 4.8 fC).
-- **tos_ecff_1 ss**: Q held in all 80 latch strikes up to 20 x Q0 (95.0 fC), every net, both phases, both polarities; the struck latch itself flipped in 43 of them.
+- **tos_ecff_1 ss**: Q held in all 80 latch strikes up to 20 x Q0 (95.0 fC), every net, both phases, both polarities; the struck latch itself flipped in 44 of them.
   C-element/keeper nets (the single point, not part of the SEU latch claim): first fails at 10 x Q0.
 
 The latch claim: Q held at 20 x Q0 (and at every multiple run below it) on every latch storage net of cell.yaml (internal, all but C), both CLK phases, both polarities:
@@ -208,21 +208,21 @@ Energy per clock cycle drawn by the cell's own supply (the inverters driving its
 | corner | cell | mode | energy, sizer bench (fJ) | energy, activity bench (fJ) | input drive, sizer / activity (fJ) | D-to-Q rise / fall, sizer bench (ps) | scan-net transitions | max scan-net excursion (V) | Q errors |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | tos_sff_1 | normal | 15.12 | 14.65 | 16.05 / 16.11 | 225 / 231 | 0 (4 nets) | 0.000 | 0 |
-| tt | tos_ecff_1 | normal | 35.52 | 34.74 | 44.92 / 44.85 | 261 / 276 | 44 (4 nets) | 1.950 | 0 |
-| tt | tos_ecff_1 | economy | 17.53 | 17.07 | 29.13 / 29.15 | 224 / 236 | 0 (4 nets) | 0.096 | 0 |
+| tt | tos_ecff_1 | normal | 35.42 | 34.63 | 47.50 / 47.42 | 261 / 258 | 44 (4 nets) | 1.967 | 0 |
+| tt | tos_ecff_1 | economy | 17.65 | 17.20 | 31.89 / 31.91 | 227 / 217 | 0 (4 nets) | 0.099 | 0 |
 | ss | tos_sff_1 | normal | 11.66 | 11.30 | 12.67 / 12.67 | 364 / 377 | 0 (4 nets) | 0.000 | 0 |
-| ss | tos_ecff_1 | normal | 27.89 | 26.79 | 34.53 / 34.52 | 418 / 466 | 44 (4 nets) | 1.750 | 0 |
-| ss | tos_ecff_1 | economy | 13.54 | 13.12 | 22.59 / 22.59 | 360 / 404 | 0 (4 nets) | 0.077 | 0 |
+| ss | tos_ecff_1 | normal | 27.76 | 26.60 | 36.55 / 36.55 | 423 / 428 | 44 (4 nets) | 1.748 | 0 |
+| ss | tos_ecff_1 | economy | 13.60 | 13.22 | 24.78 / 24.78 | 364 / 361 | 0 (4 nets) | 0.080 | 0 |
 
-- **tt**: economy mode saves 50.9 % of tos_ecff_1's energy per cycle on the activity bench (tos_ecff_1 / tos_sff_1 = 2.37 in normal mode, 1.17 in economy mode); 50.6 % on the sizer bench, where tos_ecff_1 / tos_sff_1 = 2.35 in normal mode and 1.16 in economy mode. Scan-net transitions in economy mode: 0 (normal mode: 44).
-- **ss**: economy mode saves 51.0 % of tos_ecff_1's energy per cycle on the activity bench (tos_ecff_1 / tos_sff_1 = 2.37 in normal mode, 1.16 in economy mode); 51.4 % on the sizer bench, where tos_ecff_1 / tos_sff_1 = 2.39 in normal mode and 1.16 in economy mode. Scan-net transitions in economy mode: 0 (normal mode: 44).
+- **tt**: economy mode saves 50.3 % of tos_ecff_1's energy per cycle on the activity bench (tos_ecff_1 / tos_sff_1 = 2.36 in normal mode, 1.17 in economy mode); 50.2 % on the sizer bench, where tos_ecff_1 / tos_sff_1 = 2.34 in normal mode and 1.17 in economy mode. Scan-net transitions in economy mode: 0 (normal mode: 44).
+- **ss**: economy mode saves 50.3 % of tos_ecff_1's energy per cycle on the activity bench (tos_ecff_1 / tos_sff_1 = 2.35 in normal mode, 1.17 in economy mode); 51.0 % on the sizer bench, where tos_ecff_1 / tos_sff_1 = 2.38 in normal mode and 1.17 in economy mode. Scan-net transitions in economy mode: 0 (normal mode: 44).
 
 The economy-mode claim: saving = 1 - economy / normal energy per cycle of tos_ecff_1, at least 50 % on the sizer bench and on the activity bench, no scan-net transition in economy mode (and Q right after every capture):
 
 | corner | saving, sizer bench (%) | saving, activity bench (%) | economy: scan-net transitions | economy: Q errors | target | verdict | failed |
 |---|---|---|---|---|---|---|---|
-| tt | 50.6 | 50.9 | 0 (4 nets) | 0 | >= 50 %, 0 transitions | PASS | - |
-| ss | 51.4 | 51.0 | 0 (4 nets) | 0 | >= 50 %, 0 transitions | PASS | - |
+| tt | 50.2 | 50.3 | 0 (4 nets) | 0 | >= 50 %, 0 transitions | PASS | - |
+| ss | 51.0 | 50.3 | 0 (4 nets) | 0 | >= 50 %, 0 transitions | PASS | - |
 
 ## Targets (issue 15)
 
@@ -234,5 +234,5 @@ Each verdict is computed from the runs above (PASS only when every part of the t
 | ss | C-element node Qcrit >= 5 x Q0 | 24.8 fC = 5.2 x Q0 (Q, CLK high, - (node at 1)) | PASS |
 | tt | Q held at 20 x Q0 on every latch storage net, both phases, both polarities | Q held in 16 of 16 strikes at 20 x Q0, 80 of 80 at every multiple up to it | PASS |
 | ss | Q held at 20 x Q0 on every latch storage net, both phases, both polarities | Q held in 16 of 16 strikes at 20 x Q0, 80 of 80 at every multiple up to it | PASS |
-| tt | economy mode saves >= 50 % (both benches), 0 scan-net transitions | saves 50.6 % (sizer bench), 50.9 % (activity bench); 0 scan-net transitions | PASS |
-| ss | economy mode saves >= 50 % (both benches), 0 scan-net transitions | saves 51.4 % (sizer bench), 51.0 % (activity bench); 0 scan-net transitions | PASS |
+| tt | economy mode saves >= 50 % (both benches), 0 scan-net transitions | saves 50.2 % (sizer bench), 50.3 % (activity bench); 0 scan-net transitions | PASS |
+| ss | economy mode saves >= 50 % (both benches), 0 scan-net transitions | saves 51.0 % (sizer bench), 50.3 % (activity bench); 0 scan-net transitions | PASS |
