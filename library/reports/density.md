@@ -61,5 +61,5 @@ Kit median: 0.66 sites per transistor.
 
 Did not build:
 
-- tos_ecff_1: tos_ecff_1/route: routing did not converge in 200 passes; still shared: ('L', 6, 3):['CLK', 'clkb'], ('L', 31, 2):['UPDATE', 'updb'], ('L', 41, 2):['SO', 'UPDATE'], ('L', 64, 1):['D', 'nat2'], ('L', 68, 2):['SO', 'lb_cb'], ('L', 77, 1):['SO', 'scab']; change the column order in /work/main/cells/tos_ecff_1/placement.draft.yaml
-- tos_ecff_2: tos_ecff_2/route: routing did not converge in 200 passes; still shared: ('L', 4, 1):['CLK', 'D'], ('L', 40, 1):['D', 'ph1_x'], ('L', 49, 4):['CLK', 'capb'], ('L', 56, 1):['D', 'la_g'], ('L', 57, 4):['D', 'la_x'], ('L', 58, 4):['D', 'la_x']; change the column order in /work/main/cells/tos_ecff_2/placement.draft.yaml
+- tos_ecff_1: tos_ecff_1/route: routing did not converge in 200 passes; still shared: ('L', 50, 2):['D', 'SO'], ('L', 83, 3):['D', 'lb_cb'], ('L', 84, 0):['D', 'nat2'], ('L', 84, 1):['D', 'nat2'], ('L', 90, 0):['D', 'nat2'], ('L', 90, 1):['D', 'nat2']; change the column order in /work/main/cells/tos_ecff_1/placement.draft.yaml
+- tos_ecff_2: tos_ecff_2/route: routing did not converge in 200 passes; still shared: ('L', 18, 1):['D', 'ph2_xb'], ('L', 46, 3):['SO', 'ph1_x'], ('L', 57, 1):['SCB', 'lb_cb'], ('L', 60, 2):['CLK', 'lb_cb'], ('L', 62, 2):['SCB', 'la_xb'], ('L', 62, 3):['la_xb', 'lb_x']; change the column order in /work/main/cells/tos_ecff_2/placement.draft.yaml
