@@ -36,14 +36,12 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
-from . import ROOT, flow, tech
+from . import brief, flow, tech
 from .atomic import write_text_atomic
 from .errors import TosError
 
 REPORT = flow.LIBRARY / "reports" / "circuit.md"
-BRIEF = ROOT / "brief.yaml"
+BRIEF = brief.BRIEF
 SECTION = "circuit"
 MODE_BENCHES = ("normal", "test", "scan_chain", "economy")
 PASS, FAIL, NONE = "PASS", "FAIL", "-"
@@ -73,22 +71,10 @@ def load_targets(path: Path = BRIEF) -> Targets:
     folder under cells/, corners known to tech/corners.yaml."""
     path = Path(path)
     where = f"{path}:{SECTION}"
-    try:
-        d = (yaml.safe_load(path.read_text()) or {}).get(SECTION)
-    except (OSError, yaml.YAMLError, AttributeError) as e:
-        raise TosError(str(path), f"cannot read the brief: {e}") from e
-    if not isinstance(d, dict):
-        raise TosError(where, "no 'circuit' mapping (the targets of make circuit)")
-    need = set(Targets.__dataclass_fields__)
-    missing, extra = sorted(need - set(d)), sorted(set(d) - need)
-    if missing or extra:
-        raise TosError(where, f"keys missing {missing}, unknown {extra}")
+    d = brief.section(path, SECTION, Targets.__dataclass_fields__, "make circuit")
 
     def num(k, kind=float):
-        v = d[k]
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0 or (kind is int and v != int(v)):
-            raise TosError(where, f"{k}: {v!r} is not a positive {'integer' if kind is int else 'number'}")
-        return kind(v)
+        return brief.positive(where, k, d[k], kind)
     cells = d["cells"]
     if not (isinstance(cells, list) and cells and all(isinstance(c, str) for c in cells)):
         raise TosError(where, f"cells: {cells!r} is not a list of cell names")

@@ -12,10 +12,11 @@ Runs (parallel over processes, one libngspice session per bench and process):
   3. Energy per cycle on the sizer's flop bench (sizer.bench.bench_flop: activity 0.25, FO4, kit
      inverter buffers) for tos_sff_1 and for tos_ecff_1 in normal and economy mode, and the same
      three on sim.harden.activity_bench, which also counts the scan nets' transitions.
-  4. The issue's targets (issue 15, brief.yaml's `harden` section), each with a verdict computed from the runs (verdicts()): the
-     C-element node's smallest Qcrit >= C_TARGET x Q0; Q held at HELD_TARGET x Q0 on every latch
-     storage net, both CLK phases, both polarities; economy mode saving >= ECONOMY_SAVING of normal
-     mode's energy on both benches with no scan-net transition (and Q right every cycle).
+  4. The issue's targets (issue 15; brief.yaml's `harden` section, load_targets), each with a
+     verdict computed from the runs (verdicts()): the C-element node's smallest Qcrit >= C_TARGET x
+     Q0; Q held at HELD_TARGET x Q0 on every latch storage net, both CLK phases, both polarities;
+     economy mode saving >= ECONOMY_SAVING of normal mode's energy on both benches with no scan-net
+     transition (and Q right every cycle).
 Netlist: like with like (Q0 is the reference flop's, and the EC flop is judged against it): the
 extracted R+C netlists when every cell has library/layout/<cell>.py (flow.write_gds, then
 verify.magic.extract_rc under build/harden/<cell>/), else every cell's hand-written CDL; the report
@@ -33,7 +34,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import flow, tech
+from . import brief, flow, tech
 from .atomic import write_text_atomic
 from .errors import TosError
 from .sim import harden as H
@@ -46,35 +47,22 @@ REPORT = flow.LIBRARY / "reports" / "hardening.md"
 WORK = flow.BUILD / "harden"
 MODES = {REF: ("normal",), EC: ("normal", "economy")}
 STEP_CHECK = 5     # the Q0 strike is measured again with TMAX / STEP_CHECK
-BRIEF = flow.ROOT / "brief.yaml"
 SECTION = "harden"
 TARGET_KEYS = ("celement_qcrit_min_q0", "held_min_q0", "economy_saving_min")
 
 
-def load_targets(path: Path = BRIEF) -> tuple[float, int, float]:
+def load_targets(path: Path = brief.BRIEF) -> tuple[float, int, float]:
     """The issue's targets (issue 15) from brief.yaml's `harden` section, checked (every key, nothing
     else, positive numbers; the held multiple one of MULTIPLES, the saving below 1): figures a run
     is judged against, never results. Returns (C_TARGET, HELD_TARGET, ECONOMY_SAVING)."""
-    import yaml
     where = f"{path}:{SECTION}"
-    try:
-        d = (yaml.safe_load(Path(path).read_text()) or {}).get(SECTION)
-    except (OSError, yaml.YAMLError, AttributeError) as e:
-        raise TosError(str(path), f"cannot read the brief: {e}") from e
-    if not isinstance(d, dict):
-        raise TosError(where, "no 'harden' mapping (the targets of make harden)")
-    missing, extra = sorted(set(TARGET_KEYS) - set(d)), sorted(set(d) - set(TARGET_KEYS))
-    if missing or extra:
-        raise TosError(where, f"keys missing {missing}, unknown {extra}")
-    for k in TARGET_KEYS:
-        v = d[k]
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0:
-            raise TosError(where, f"{k}: {v!r} is not a positive number")
-    if d["held_min_q0"] not in MULTIPLES:
+    d = brief.section(path, SECTION, TARGET_KEYS, "make harden")
+    c, held, saving = (brief.positive(where, k, d[k]) for k in TARGET_KEYS)
+    if held not in MULTIPLES:
         raise TosError(where, f"held_min_q0: {d['held_min_q0']!r} is not a multiple the strikes run ({MULTIPLES})")
-    if not d["economy_saving_min"] < 1:
+    if not saving < 1:
         raise TosError(where, f"economy_saving_min: {d['economy_saving_min']!r} is not a fraction below 1")
-    return float(d["celement_qcrit_min_q0"]), int(d["held_min_q0"]), float(d["economy_saving_min"])
+    return c, int(held), saving
 
 
 C_TARGET, HELD_TARGET, ECONOMY_SAVING = load_targets()
