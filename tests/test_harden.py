@@ -276,8 +276,7 @@ def test_targets_come_from_the_brief():
     """The figures the runs are judged against are brief.yaml's `harden` section (one place)."""
     import yaml
     d = yaml.safe_load((flow.ROOT / "brief.yaml").read_text())["harden"]
-    assert (HD.C_TARGET, HD.HELD_TARGET, HD.ECONOMY_SAVING) == (
-        d["celement_qcrit_min_q0"], d["held_min_q0"], d["economy_saving_min"])
+    assert HD.targets() == (d["celement_qcrit_min_q0"], d["held_min_q0"], d["economy_saving_min"])
 
 
 @pytest.mark.parametrize("edit, match", [
@@ -308,3 +307,23 @@ def test_no_harden_section_is_an_error(tmp_path):
     path.write_text("circuit: {}\n")
     with pytest.raises(TosError, match="no 'harden' mapping"):
         HD.load_targets(path)
+
+
+def test_bad_brief_stops_make_harden_before_it_runs(tmp_path, monkeypatch, capsys):
+    """`python -m tolerant_sizer.harden` with a bad `harden` section exits 2 naming brief.yaml:harden
+    and the key, before any bench runs (the targets are read when the run starts, not at import)."""
+    import functools
+    import yaml
+    brief = yaml.safe_load((flow.ROOT / "brief.yaml").read_text())
+    brief["harden"]["economy_saving_min"] = 50
+    path = tmp_path / "brief.yaml"
+    path.write_text(yaml.safe_dump(brief))
+    monkeypatch.setattr(HD, "targets", functools.cache(lambda: HD.load_targets(path)))
+
+    def no_run(*a, **k):
+        raise AssertionError("run_all must not start with a bad brief")
+    monkeypatch.setattr(HD, "run_all", no_run)
+    assert HD.main(["--out", str(tmp_path / "hardening.md")]) == 2
+    err = capsys.readouterr().err
+    assert f"{path}:harden" in err and "economy_saving_min: 50 is not a fraction below 1" in err
+    assert not (tmp_path / "hardening.md").exists()

@@ -25,6 +25,7 @@ says which. Report: library/reports/hardening.md (write_report only formats resu
 from __future__ import annotations
 
 import argparse
+import functools
 import multiprocessing as mp
 import os
 import pickle
@@ -65,7 +66,7 @@ def load_targets(path: Path = brief.BRIEF) -> tuple[float, int, float]:
     return c, int(held), saving
 
 
-C_TARGET, HELD_TARGET, ECONOMY_SAVING = load_targets()
+targets = functools.cache(load_targets)   # read once, when a verdict or report first needs them
 
 
 # ---------------------------------------------------------------- netlists
@@ -256,6 +257,7 @@ def c_nets(cell: str = EC) -> tuple[str, list[str]]:
 
 def qcrit_verdict(r: Results, corner: str, net: str, cell: str = EC, what: str = "C-element node") -> Verdict:
     """The smallest Qcrit of `net` (both CLK phases, both polarities) against C_TARGET x Q0."""
+    C_TARGET = targets()[0]
     claim = f"{what} Qcrit >= {C_TARGET:g} x Q0"
     runs = [x for x in r.qcrit.get((cell, corner), []) if x[0] == net]
     q0 = r.q0.get(corner, (None,))[0]
@@ -283,6 +285,7 @@ def qcrit_verdict(r: Results, corner: str, net: str, cell: str = EC, what: str =
 def latch_verdict(r: Results, corner: str, cell: str = EC) -> Verdict:
     """Q held at HELD_TARGET x Q0 (and at every multiple run below it) on every latch storage net
     of cell.yaml (internal, all but 'C'), both CLK phases, both polarities."""
+    HELD_TARGET = targets()[1]
     claim = f"Q held at {HELD_TARGET} x Q0 on every latch storage net, both phases, both polarities"
     internal = H.load_seq_def(cell).spec.get("internal") or {}
     storage = [n for lt, ns in internal.items() if lt != "C" for n in ns]
@@ -317,6 +320,7 @@ def latch_verdict(r: Results, corner: str, cell: str = EC) -> Verdict:
 def economy_verdict(r: Results, corner: str, cell: str = EC) -> Verdict:
     """1 - economy / normal energy per cycle >= ECONOMY_SAVING on the sizer and the activity bench,
     no transition of a scan net and no Q error in economy mode."""
+    ECONOMY_SAVING = targets()[2]
     claim = f"economy mode saves >= {100 * ECONOMY_SAVING:.0f} % (both benches), 0 scan-net transitions"
     v = Verdict(corner, claim, False, "not measured")
     try:
@@ -376,6 +380,7 @@ def _pct(x) -> str:
 
 
 def report_text(r: Results) -> str:
+    C_TARGET, HELD_TARGET, ECONOMY_SAVING = targets()
     C = r.corners
     V = verdicts(r)
     node, keepers = c_nets()
@@ -640,6 +645,11 @@ def main(argv=None) -> int:
                     help="where the run's results are kept (pickle)")
     ap.add_argument("--report-only", action="store_true", help="re-write the report from --results")
     a = ap.parse_args(argv)
+    try:
+        targets()                         # a bad brief stops the run before it starts
+    except TosError as e:
+        print(f"harden: {e}", file=sys.stderr)
+        return 2
     if a.report_only:
         r = pickle.loads(a.results.read_bytes())
     else:
