@@ -281,7 +281,8 @@ def test_flop_clk_to_q_and_setup_match_direct(cell):
     tc = 4e-9
     clk = f"pwl(0 0 1n 0 {1e-9 + tr:.6g} {vdd} 2n {vdd} {2e-9 + tr:.6g} 0 {tc:.6g} 0 {tc + tr:.6g} {vdd})"
     d = f"pwl(0 0 {{td}} 0 {{td+{tr:.6g}}} {vdd})"
-    deck = _sff_deck(net, VIO[0], VIO[0], max(LOADS), d, clk) + "\n.param td=3n\n"
+    load = C.part_load({"Q": LOADS})     # the constraint parts' load
+    deck = _sff_deck(net, VIO[0], VIO[0], load, d, clk) + "\n.param td=3n\n"
     with Session(deck, f"{cell}/direct setup", timeout=900) as s:
         def run(setup):   # data 50 % this long before clock 50 %
             s.alterparam("td", tc - setup)
@@ -303,6 +304,31 @@ def test_flop_clk_to_q_and_setup_match_direct(cell):
                 bad = mid
     con = next(c for c in rec["constraints"] if c["pin"] == "D" and c["related"] == "CLK")
     assert con["setup"]["rise"][0][0] == pytest.approx(good * 1e9, rel=0.15)
+    # hold of a falling D (the Liberty's hold fall_constraint: D falls after the clock edge
+    # that must capture its 1): D rises at 2.5 ns, Q 0 before the clock edge at tc, D falls
+    # th after it; pass = Q ends high and crosses at most 10 % later than with D 1 ns late
+    d = f"pwl(0 0 2.5n 0 {2.5e-9 + tr:.6g} {vdd} {{tf}} {vdd} {{tf+{tr:.6g}}} 0)"
+    deck = _sff_deck(net, VIO[0], VIO[0], load, d, clk) + "\n.param tf=5n\n"
+    with Session(deck, f"{cell}/direct hold", timeout=900) as s:
+        def run_h(hold):   # data 50 % this long after clock 50 %
+            s.alterparam("tf", tc + hold)
+            r = s.run_tran(1e-12, 7e-9, max_step=2e-12)
+            t, q = r["time"], r["q"]
+            tq = _cross(t, q, vdd / 2, tc - 1e-9, 7e-9, last=True)
+            tck = _cross(t, r["clk"], vdd / 2, tc - 1e-12, 7e-9)
+            return float(np.interp(tc + 2.5e-9, t, q)) > 0.8 * vdd, (None if tq is None else tq - tck)
+        ok, ref = run_h(1e-9)
+        assert ok and ref and ref > 0
+        good, bad = 1e-9, -0.5e-9
+        assert not run_h(bad)[0]
+        while good - bad > 1e-12:
+            mid = (good + bad) / 2
+            ok, dq = run_h(mid)
+            if ok and dq is not None and dq <= 1.1 * ref:
+                good = mid
+            else:
+                bad = mid
+    assert con["hold"]["fall"][0][0] == pytest.approx(good * 1e9, abs=max(0.005, 0.15 * abs(good * 1e9)))
 
 
 # ---------------------------------------------------------------- Liberty + OpenSTA

@@ -369,14 +369,14 @@ module tos_lat2p_1 (
     assign Q = pwrgood ? Q_int : 1'bx;
 `ifndef FUNCTIONAL
     specify
-        $setup(D1, negedge C1, 0.5063);
+        $setup(D1, negedge C1, 0.5104);
         $hold(negedge C1, D1, 0.0000);
-        $setup(D2, negedge C2, 0.5287);
+        $setup(D2, negedge C2, 0.5323);
         $hold(negedge C2, D2, 0.0000);
         (posedge C1 => (Q : 1'bx)) = (0.3534, 0.2711);
-        (posedge C2 => (Q : 1'bx)) = (0.3582, 0.2860);
+        (posedge C2 => (Q : 1'bx)) = (0.3581, 0.2859);
         (D1 +=> Q) = (0.3059, 0.2563);
-        (D2 +=> Q) = (0.3179, 0.2725);
+        (D2 +=> Q) = (0.3179, 0.2726);
     endspecify
 `endif
 endmodule
@@ -417,8 +417,8 @@ module tos_maj3_1 (
 `ifndef FUNCTIONAL
     specify
         (A +=> X) = (0.2203, 0.3089);
-        (B +=> X) = (0.2289, 0.3267);
-        (C +=> X) = (0.2153, 0.2867);
+        (B +=> X) = (0.2289, 0.3268);
+        (C +=> X) = (0.2152, 0.2867);
     endspecify
 `endif
 endmodule
@@ -459,8 +459,8 @@ module tos_maj3_2 (
 `ifndef FUNCTIONAL
     specify
         (A +=> X) = (0.2331, 0.3656);
-        (B +=> X) = (0.2422, 0.3866);
-        (C +=> X) = (0.2281, 0.3469);
+        (B +=> X) = (0.2422, 0.3865);
+        (C +=> X) = (0.2284, 0.3470);
     endspecify
 `endif
 endmodule
@@ -960,13 +960,13 @@ module tos_sff_1 (
     assign SO = pwrgood ? SO_int : 1'bx;
 `ifndef FUNCTIONAL
     specify
-        $setup(D, posedge CLK, 0.5081);
+        $setup(D, posedge CLK, 0.5211);
         $hold(posedge CLK, D, 0.0000);
-        (posedge CLK => (Q : 1'bx)) = (0.2594, 0.3444);
-        (posedge UPDATE => (Q : 1'bx)) = (0.2741, 0.6206);
-        $setup(SI, negedge SCA, 0.4339);
+        (posedge CLK => (Q : 1'bx)) = (0.2594, 0.3443);
+        (posedge UPDATE => (Q : 1'bx)) = (0.2741, 0.6203);
+        $setup(SI, negedge SCA, 0.4377);
         $hold(negedge SCA, SI, 0.0000);
-        (posedge SCB => (SO : 1'bx)) = (0.2262, 0.3311);
+        (posedge SCB => (SO : 1'bx)) = (0.2262, 0.3304);
     endspecify
 `endif
 endmodule

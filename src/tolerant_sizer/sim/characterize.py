@@ -12,7 +12,8 @@ per grid point) and every vector runs in that session. A part is one of:
     of setup or hold of one data pin against one clock edge on a vio_3_3_1 grid. Per grid point
     a set-up run brings one DUT copy into the state before the closing edge once; the search's
     transients start in that state (``.ic``) and hold only the closing and observation steps
-    (see _constraint). "mpw:<clock>:<high|low>" (min_pulse_width) is run the same way.
+    (see _constraint). "mpw:<clock>:<high|low>:<variant>" (min_pulse_width of the pulse that
+    writes what <variant> names, e.g. PH1=0) is run the same way.
 
 Conventions (those of sky130_fd_sc_hd's Liberty, whose header libflow reads at run time):
   * input slew = 20-80 % time of a linear 0-100 % ramp (full ramp = slew / 0.6), delays at
@@ -21,14 +22,23 @@ Conventions (those of sky130_fd_sc_hd's Liberty, whose header libflow reads at r
     minus C_load * VDD^2 / 2 (the kit's switching_power_split_model); input pin power = energy
     drawn from VPWR when the pin toggles and no output does;
   * pin capacitance = charge the pin's ideal source delivers over a vector / VDD (rise and
-    fall separately, smallest load, worst condition, median over slews);
+    fall separately, smallest load, worst condition, median over slews); the walk toggles each
+    pin in every state of the latch ports it feeds (pin_state), so the worst is the largest;
   * leakage = VDD * mean supply current at the end of a long hold (HOLD_LEAK) per state,
     gear integration and gmin/abstol 1e-15 (see the tool notes: nanosecond transients and the
     default gmin cannot resolve picowatts); a state whose current still drifts is an error;
   * setup/hold: data-edge offset (50 % data to 50 % clock) at which the captured value is
-    still right and the output's crossing is at most PUSHOUT (10 %, the kit's
-    violation_delay_degrade_pct) later than with the data far away. An output that shows the
-    captured value only after later vectors is checked on the value alone.
+    still right and the output's delay from its trigger edge is at most PUSHOUT (10 %, the
+    kit's violation_delay_degrade_pct) longer than with the data far away. rise_constraint
+    and fall_constraint are the data pin's edge at the clock: in setup the edge to the value
+    captured, in hold the edge away from it (a hold rise_constraint: the data rises after a 0
+    was captured). The walk starts where the output changes in the passing history (a flop's
+    Q at the clock edge), so the push-out is judged; an output that cannot (a latch's hold)
+    or that shows the captured value only after later vectors is checked on the value alone.
+    Measured with the outputs at the smallest load (part_load: the strictest push-out);
+    setup + hold of one data edge must not be negative (_pairs);
+  * min_pulse_width: per clock pin and level, the widest over what the pulse can write
+    (pulse_variants: writing a 0 and writing a 1 differ).
 
 Which vectors: the cell's logic model (Logic, from cells/<cell>/cell.yaml) is walked: every
 (pin, edge) that changes an output is an arc, measured under up to CONDITIONS different
@@ -41,6 +51,7 @@ from __future__ import annotations
 import math
 import re
 from collections import deque
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
@@ -406,12 +417,22 @@ class Step:
     label: str = ""
 
 
+def pin_state(lg: Logic, pin: str, env: dict) -> tuple:
+    """What a pin's load depends on besides its own gates: whether each latch port it feeds
+    (as data or enable) is open under the input levels `env`. A data pin loads several times
+    more while its port is open (tos_sff_1's SI: 1.5 fF with SCA = 0, 7.3 fF with SCA = 1)."""
+    return tuple(_ev(en, env) for s, prs in lg.states.items() if lg.state_kind[s] == "latch"
+                 for en, dd in prs if pin in names_in(dd) | names_in(en))
+
+
 def timing_walk(lg: Logic) -> list[Step]:
     """Steps covering every (pin, edge) -> output change, under up to CONDITIONS conditions
-    each, and up to CONDITIONS 'hidden' toggles (no output change) per (pin, edge)."""
+    each, up to CONDITIONS 'hidden' toggles (no output change) per (pin, edge), and every
+    pin's edges in every reachable pin_state (its capacitance is the largest over them)."""
     envs, cur = _init(lg)
     steps: list[Step] = [Step(e, label="initialize") for e in envs]
     count: dict = {}   # (pin, edge, output, output edge) -> conditions taken, over all modes
+    caps: set = set()  # (pin, edge, pin_state) toggled, over all modes
     for mode in lg.modes:
         w = _Walker(lg, mode)
         cur = w.start(cur)
@@ -437,12 +458,15 @@ def timing_walk(lg: Logic) -> list[Step]:
                 edge = 1 if env2[p] else -1
                 cond = (tuple(sorted(env.items())), tuple(sorted(o0.items())))
                 keys = [(p, edge, o, d) for o, d in ch] or [(p, edge, None, 0)]
-                # useful if it adds a condition to an output edge (in any mode) with fewer than CONDITIONS
+                cap = (p, edge, pin_state(lg, p, env))
+                # useful if it adds a condition to an output edge (in any mode) with fewer than
+                # CONDITIONS, or toggles the pin in a state of its latch ports not seen yet
                 for kk in keys:
                     count.setdefault(kk, set())
-                if any(len(count[kk]) < CONDITIONS and cond not in count[kk] for kk in keys):
+                if cap not in caps or any(len(count[kk]) < CONDITIONS and cond not in count[kk] for kk in keys):
                     for kk in keys:
                         count[kk].add(cond)
+                    caps.add(cap)
                     targets[(p, edge, ch, cond)] = (k, env2)
         todo = [(p, edge, ch, k, env2) for (p, edge, ch, _), (k, env2) in targets.items()]
         while todo:  # greedy: the target nearest to the present state next
@@ -546,16 +570,28 @@ def constraint_plans(lg: Logic) -> list[ConstraintPlan]:
 
 
 def constraint_walk(lg: Logic, plan: ConstraintPlan, data_edge: int, kind: str):
-    """Steps of one setup ('setup') or hold ('hold') measurement of `plan` with the data pin
-    going to (data_edge > 0: 1, else 0) for setup, or pulsing to it and back for hold.
+    """Steps of one setup ('setup') or hold ('hold') measurement of `plan` for the data edge
+    `data_edge` (+1 rise, -1 fall: the Liberty's rise_constraint / fall_constraint), which is
+    the data pin's edge near the closing clock edge: in setup the data goes to the value to be
+    captured there (old -> new), in hold it leaves the captured value there (new -> old), so a
+    hold rise_constraint is a data pin rising after a 0 was captured.
+
+    The state before the closing edge is chosen (shortest walk among equals) so that the
+    observed output first shows the capture at the closing step itself and, where the cell
+    allows it, changes its value in the passing history (a flop's Q toggles at the clock edge,
+    a latch's at the data edge): only then does the push-out criterion judge a crossing time;
+    an output that keeps its value is judged on the value alone, which misses a capture that
+    is right but late (measured: tos_sff_1's D setup fall 0.002 ns on the value, 0.09 ns with
+    the push-out).
 
     Returns (steps, closing step index, observed output, expected final value of it,
     index of the step in which the observed output first differs between the two captures).
     In the closing step the clock edge is at the step start and the data edge at the offset
-    parameter; in setup the data goes old -> new there, in hold new -> old.
+    parameter.
     """
     w = _Walker(lg, plan.mode)
-    new = 1 if data_edge > 0 else 0
+    rising = data_edge > 0
+    new = (1 if rising else 0) if kind == "setup" else (0 if rising else 1)   # the value captured
     old = 1 - new
     envs, cur = _init(lg)
     cur = w.start(cur)
@@ -576,57 +612,42 @@ def constraint_walk(lg: Logic, plan: ConstraintPlan, data_edge: int, kind: str):
         cands.append((len(w.path(prev, k)), repr(k), k, v2))
     if not cands:
         raise TosError(f"{lg.cell}/{plan.name}", "no state in which the latch is open before the edge")
-    _, _, k0, v_close = min(cands)
     where = f"{lg.cell}/{plan.name}"
+    final_data = old if kind == "hold" else new
+    vecs = [v for v in w.vecs if v[plan.data] == final_data]
+    best = None
+    for plen, rk, k0, v_close in sorted(cands):
+        # two histories: the latch captured `new` or kept `old`
+        k_new_open = w.apply(k0, {**w.env(k0), plan.data: new})
+        if kind == "hold":
+            k_cap_new = w.apply(k_new_open, {**v_close, plan.data: new})
+            k_cap_old = w.apply(w.apply(k_new_open, w.env(k0)), {**v_close, plan.data: old})  # reverted in time
+        else:
+            k_cap_new = w.apply(k_new_open, {**v_close, plan.data: new})
+            k_cap_old = w.apply(k0, {**v_close, plan.data: old})
+        k_cap_new = w.apply(k_cap_new, {**v_close, plan.data: final_data})
+        k_cap_old = w.apply(k_cap_old, {**v_close, plan.data: final_data})
+        d = _distinguish(w, k_cap_new, k_cap_old, vecs)
+        if d is None:
+            continue
+        seq, obs, final = d
+        before = w.outs(k_new_open if kind == "hold" else k0)[obs]
+        rank = (len(seq) > 0, before == final, plen, rk)
+        if best is None or rank < best[0]:
+            best = (rank, k0, v_close, k_new_open, seq, obs, final)
+        if rank[:2] == (False, False):
+            break     # immediate and toggling, on the shortest walk that has one
+    if best is None:
+        raise TosError(where, "no vector sequence shows the captured value at an output")
+    _, k0, v_close, k_new_open, seq, obs, final = best
     steps = [Step(e) for e in envs] + [Step(w.env(kk)) for kk in [cur] + w.path(prev, k0)]
-    # two histories: the latch captured `new` or kept `old`
-    env_new = {**w.env(k0), plan.data: new}
-    k_new_open = w.apply(k0, env_new)
     if kind == "hold":
-        steps.append(Step(env_new, label="data new"))
-        k_cap_new = w.apply(k_new_open, {**v_close, plan.data: new})
-        k_cap_old = w.apply(w.apply(k_new_open, w.env(k0)), {**v_close, plan.data: old})  # reverted in time
-        final_data = old
-    else:
-        k_cap_new = w.apply(k_new_open, {**v_close, plan.data: new})
-        k_cap_old = w.apply(k0, {**v_close, plan.data: old})
-        final_data = new
-    k_cap_new = w.apply(k_cap_new, {**v_close, plan.data: final_data})
-    k_cap_old = w.apply(k_cap_old, {**v_close, plan.data: final_data})
+        steps.append(Step(w.env(k_new_open), label="data new"))
     close_idx = len(steps)
     steps.append(Step({**v_close, plan.data: final_data}, plan.clock, plan.clock_edge, label="closing edge"))
     # distinguishing sequence: vectors with the data pin held, until an output differs
-    vecs = [v for v in w.vecs if v[plan.data] == final_data]
-
-    def differ(a, b):
-        oa, ob = w.outs(a), w.outs(b)
-        return [o for o in oa if oa[o] is not None and ob[o] is not None and oa[o] != ob[o]]
-
-    seen = {(k_cap_new, k_cap_old): None}
-    q = deque([(k_cap_new, k_cap_old)])
-    goal = None
-    while q:
-        pr = q.popleft()
-        if differ(*pr):
-            goal = pr
-            break
-        for v in vecs:
-            n = (w.apply(pr[0], v), w.apply(pr[1], v))
-            if n not in seen:
-                seen[n] = pr
-                q.append(n)
-    if goal is None:
-        raise TosError(where, "no vector sequence shows the captured value at an output")
-    seq = []
-    g = goal
-    while seen[g] is not None:
-        seq.append(g)
-        g = seen[g]
-    seq = seq[::-1]
-    for a, _ in seq:
+    for a in seq:
         steps.append(Step(w.env(a), label="observe"))
-    obs = differ(*goal)[0]
-    final = w.outs(goal[0])[obs]
     first_diff = close_idx + len(seq)
     # give the output one more quiet step to settle
     steps.append(Step(dict(steps[-1].env), label="settle"))
@@ -968,14 +989,10 @@ def _settled(r, steps, lg, nload, per, vdd) -> list[str]:
 
 
 # ---------------------------------------------------------------- constraint part
-def _constraint(lg: Logic, netlist: Path, corner: str, plan: ConstraintPlan, kind: str, slews_c: list[float],
-                slews_d: list[float], load: float, log=None, edges: tuple[int, ...] = (1, -1),
-                i_c: int = 0) -> dict:
-    """Setup or hold (`kind`) of `plan` on the slews_c x slews_d grid for the data `edges`
-    (+1 rise, -1 fall); slews_c[0] is clock-slew index `i_c` of the full table.
-
-    Per grid point two sessions of one DUT copy each:
-      * the set-up run: the walk's steps up to the state just before the closing edge (step
+class _ConstraintBench:
+    """The decks of one setup or hold measurement (`kind`) of `plan` for data edge `de`
+    (constraint_walk), one DUT copy loaded by `load` on every output:
+      * the set-up deck: the walk's steps up to the state just before the closing edge (step
         ci-1), the clock pin's edges of slew trc, the others' of slew trd (floating nodes of a
         latch keep a charge that depends on them: a fast set-up moved one tos_sff_1 hold by
         5 ps), each step the slower ramp + SETUP_STEP long, the last one + SETTLE_CONSTRAINT;
@@ -985,27 +1002,28 @@ def _constraint(lg: Logic, netlist: Path, corner: str, plan: ConstraintPlan, kin
         only the closing step (clock edge of slew trc, data edge of slew trd at the searched
         offset, LEAD after the start) and the observation steps (fast edges, SETTLE_CONSTRAINT
         apart): the search's transients no longer repeat the set-up steps.
-    The data-clock offset and the step lengths are parameters of the measurement deck. A data
-    slew after the first is searched from the boundary found at the one before (_guess,
-    _bracket), the first from the whole window. Returns the rows measured:
-    out[kind][rise|fall] = {clock-slew index: [value per data slew]} (ns)."""
-    where = f"{lg.cell}/{plan.name}/{kind}/{corner}"
-    out: dict = {"pin": plan.data, "related": plan.clock,
-                 "edge": "rising" if plan.clock_edge > 0 else "falling", "runs": 0}
-    f_settle = 1.6 if corner == "ss" else 1.0
-    trf = q(ramp(FAST_SLEW))
-    qt = trf + q(SETTLE_CONSTRAINT * f_settle)     # quiet time after a fast edge (TQ)
-    lead = q(LEAD)
-    for de in edges:
-        n = "r" if de > 0 else "f"
+    at(clock slew, data slew) is a context manager giving (f, far): f(offset) -> _observe's
+    dict for a data edge `offset` s after the clock's 50 % point (negative: before), judged
+    against the reference run at `far` (data far from the clock on the passing side), which
+    at() runs and checks first."""
+
+    def __init__(self, lg: Logic, netlist: Path, corner: str, plan: ConstraintPlan, kind: str, de: int,
+                 load: float):
+        self.lg, self.plan, self.kind = lg, plan, kind
+        self.n = n = "r" if de > 0 else "f"
+        self.where = where = f"{lg.cell}/{plan.name}/{kind}/{'rise' if de > 0 else 'fall'}/{corner}"
+        self.f_settle = 1.6 if corner == "ss" else 1.0
+        self.trf = trf = q(ramp(FAST_SLEW))
+        self.qt = qt = trf + q(SETTLE_CONSTRAINT * self.f_settle)     # quiet time after a fast edge (TQ)
+        self.lead = q(LEAD)
         steps, ci, obs, final, first = constraint_walk(lg, plan, de, kind)
-        # ---- set-up deck: steps 0 .. ci-1, step k from k*st_n
+        self.ci = ci
         pre = _Deck(lg.cell, netlist, corner, lg)
         pre.params.update({f"st_{n}": 0, f"trc_{n}": 0, f"trd_{n}": 0})
         pre.copy(n, {p: _pwl_at([x.env[p] for x in steps[:ci]], [f"{k}*st_{n}" for k in range(ci)],
                                 f"trc_{n}" if p == plan.clock else f"trd_{n}") for p in lg.inputs},
                  {o: load for o in lg.outputs})
-        pre_text = pre.text_deck()
+        self.pre_text = pre.text_deck()
         # ---- measurement deck: step 0 = step ci-1 (settled), 1 = the closing step, then observation
         ms = steps[ci - 1:]
         dk = _Deck(lg.cell, netlist, corner, lg)
@@ -1019,62 +1037,88 @@ def _constraint(lg: Logic, netlist: Path, corner: str, plan: ConstraintPlan, kin
             else:
                 pw[p] = _pwl_at(lv, mstarts, "trf", None, {1: f"trc_{n}"} if p == plan.clock else None)
         dk.copy(n, pw, {o: load for o in lg.outputs})
-        meas_text = dk.text_deck()
-        vdd = dk.vdd
-        c = {"name": n, "ci": 1, "obs": obs, "final": final, "first": first - ci + 1, "n_steps": len(ms)}
+        self.meas_text = dk.text_deck()
+        self.vdd = dk.vdd
+        self.c = {"name": n, "ci": 1, "obs": obs, "final": final, "first": first - ci + 1, "n_steps": len(ms)}
+        self.runs = 0
+
+    def window(self, sc: float, sd: float) -> int:
+        """|data - clock offset| searched (TQ)."""
+        return max(q(ramp(sc)), q(ramp(sd))) + q(1e-9)
+
+    @contextmanager
+    def at(self, sc: float, sd: float):
+        lg, plan, kind, n, c, ci = self.lg, self.plan, self.kind, self.n, self.c, self.ci
+        trc, trd = q(ramp(sc)), q(ramp(sd))
+        window = self.window(sc, sd)
+        st = max(trc, trd) + q(SETUP_STEP * self.f_settle)
+        # the state before the closing step is as old as in a walk that leaves room for the
+        # whole window: step ci-1 lasts window + trd + ramp + SETTLE before the clock edge
+        # (a node of tos_lat2p_1 still drifts there: 2.4 ns instead moved a hold by 2 ps)
+        t_end = (ci - 1) * st + window + trd + max(trc, trd) + q(SETTLE * self.f_settle) - self.lead
+        ends = [(k + 1) * st for k in range(ci - 1)] + [t_end]
+        where = self.where
+        state = _set_up(self.pre_text, n, lg, {f"st_{n}": st, f"trc_{n}": trc, f"trd_{n}": trd}, ends,
+                        f"{where}/set-up (slews {sc}/{sd} ns)")
+        with _session(self.meas_text + _ic_lines(state), where) as s:
+
+            def run(dt):
+                dq = q(dt)
+                c0 = self.lead + max(0, -(dq + trc // 2 - trd // 2))   # the data ramp may lead the clock
+                w2 = max(trc, dq + (trc + trd) // 2 + 1) + self.qt
+                s.alterparams({f"c0_{n}": c0, f"w2_{n}": w2, f"trc_{n}": trc, f"trd_{n}": trd, f"dt_{n}": dq})
+                c["starts"] = [0.0, c0 * TQ] + [(c0 + w2 + k * self.qt) * TQ for k in range(c["n_steps"] - 1)]
+                stop = math.ceil((c["starts"][-1] + 0.1e-9) / 1e-9) * 1e-9   # whole ns
+                self.runs += 1
+                return s.run_tran(1e-12, stop, what=f"run {self.runs}", max_step=TMAX_CONSTRAINT)
+            # setup: early data passes, late fails; hold: early revert fails, late passes
+            far = (-window if kind == "setup" else window) * TQ
+            r0 = run(far)
+            ref = _observe(r0, c, plan, self.vdd, kind, None, where)
+            moving = _moving(r0, n, [(c["starts"][-1], "the end")])
+            if moving:
+                raise TosError(where, f"not settled at the end (slews {sc}/{sd} ns): " + "; ".join(moving[:4]))
+            if not ref["ok"]:
+                raise TosError(where, f"reference run fails (slews {sc}/{sd} ns): {ref['why']}")
+            if abs((ref["t_data"] - ref["t_clk"]) - q(far) * TQ) > 2e-12:
+                raise TosError(where, f"data-clock offset {ref['t_data'] - ref['t_clk']:.4g} s "
+                                      f"is not the set {q(far) * TQ:.4g} s")
+
+            def f(x):
+                return _observe(run(x), c, plan, self.vdd, kind, ref, where)
+            yield f, far
+
+
+def _constraint(lg: Logic, netlist: Path, corner: str, plan: ConstraintPlan, kind: str, slews_c: list[float],
+                slews_d: list[float], load: float, log=None, edges: tuple[int, ...] = (1, -1),
+                i_c: int = 0) -> dict:
+    """Setup or hold (`kind`) of `plan` on the slews_c x slews_d grid for the data `edges`
+    (+1 rise, -1 fall); slews_c[0] is clock-slew index `i_c` of the full table. Per grid point
+    a set-up run and a measurement session (_ConstraintBench). A data slew after the first is
+    searched from the boundary found at the one before (_guess, _bracket), the first from the
+    whole window. Returns the rows measured:
+    out[kind][rise|fall] = {clock-slew index: [value per data slew]} (ns)."""
+    out: dict = {"pin": plan.data, "related": plan.clock,
+                 "edge": "rising" if plan.clock_edge > 0 else "falling", "runs": 0}
+    for de in edges:
+        b = _ConstraintBench(lg, netlist, corner, plan, kind, de, load)
         tab = np.zeros((len(slews_c), len(slews_d)))
         for i, sc in enumerate(slews_c):
             found = []    # (data ramp, boundary) of the data slews before (s)
             for j, sd in enumerate(slews_d):
-                trc, trd = q(ramp(sc)), q(ramp(sd))
-                window = max(trc, trd) + q(1e-9)        # |data - clock offset| searched (TQ)
-                st = max(trc, trd) + q(SETUP_STEP * f_settle)
-                # the state before the closing step is as old as in a walk that leaves room for the
-                # whole window: step ci-1 lasts window + trd + ramp + SETTLE before the clock edge
-                # (a node of tos_lat2p_1 still drifts there: 2.4 ns instead moved a hold by 2 ps)
-                t_end = (ci - 1) * st + window + trd + max(trc, trd) + q(SETTLE * f_settle) - lead
-                ends = [(k + 1) * st for k in range(ci - 1)] + [t_end]
-                state = _set_up(pre_text, n, lg, {f"st_{n}": st, f"trc_{n}": trc, f"trd_{n}": trd}, ends,
-                                f"{where}/set-up (slews {sc}/{sd} ns)")
-                text = meas_text + _ic_lines(state)
-                with _session(text, where) as s:
-
-                    def run(dt, c=c, n=n, trc=trc, trd=trd, s=s):
-                        dq = q(dt)
-                        c0 = lead + max(0, -(dq + trc // 2 - trd // 2))   # the data ramp may lead the clock
-                        w2 = max(trc, dq + (trc + trd) // 2 + 1) + qt
-                        s.alterparams({f"c0_{n}": c0, f"w2_{n}": w2, f"trc_{n}": trc, f"trd_{n}": trd,
-                                       f"dt_{n}": dq})
-                        c["starts"] = [0.0, c0 * TQ] + [(c0 + w2 + k * qt) * TQ for k in range(c["n_steps"] - 1)]
-                        stop = math.ceil((c["starts"][-1] + 0.1e-9) / 1e-9) * 1e-9   # whole ns
-                        out["runs"] += 1
-                        return s.run_tran(1e-12, stop, what=f"run {out['runs']}", max_step=TMAX_CONSTRAINT)
-                    # setup: early data passes, late fails; hold: early revert fails, late passes
-                    far = (-window if kind == "setup" else window) * TQ
-                    r0 = run(far)
-                    ref = _observe(r0, c, plan, vdd, kind, None, where)
-                    moving = _moving(r0, n, [(c["starts"][-1], "the end")])
-                    if moving:
-                        raise TosError(where, f"not settled at the end (slews {sc}/{sd} ns): " + "; ".join(moving[:4]))
-                    if not ref["ok"]:
-                        raise TosError(where, f"reference run fails (data {'rise' if de > 0 else 'fall'}, "
-                                              f"slews {sc}/{sd} ns): {ref['why']}")
-                    if abs((ref["t_data"] - ref["t_clk"]) - q(far) * TQ) > 2e-12:
-                        raise TosError(where, f"data-clock offset {ref['t_data'] - ref['t_clk']:.4g} s "
-                                              f"is not the set {q(far) * TQ:.4g} s")
-
-                    def f(x, c=c, run=run, ref=ref):
-                        return _observe(run(x), c, plan, vdd, kind, ref, where)
+                trd = q(ramp(sd))
+                with b.at(sc, sd) as (f, far):
                     good, bad = _bracket(f, far, -far, _guess(found, trd * TQ))
                     if bad is None:
-                        raise TosError(where, f"passes even with the data edge {-far * 1e9:.3g} ns from the "
-                                              f"clock (slews {sc}/{sd} ns): no boundary in the searched window")
+                        raise TosError(b.where, f"passes even with the data edge {-far * 1e9:.3g} ns from the "
+                                                f"clock (slews {sc}/{sd} ns): no boundary in the searched window")
                     good = _search(f, good, bad, BISECT_RES)
                 found.append((trd * TQ, good))
                 # offset of the last passing run (50 % data - 50 % clock, quantized by TQ);
                 # setup: data before clock is positive; hold: data after clock is positive
                 dt = q(good) * TQ
                 tab[i, j] = (-dt if kind == "setup" else dt) * 1e9
+        out["runs"] += b.runs
         out.setdefault(kind, {})["rise" if de > 0 else "fall"] = {i_c + i: row for i, row in enumerate(tab.tolist())}
     if log:
         log(f"{lg.cell} {corner}: {kind} {plan.data} vs {plan.clock}: {out['runs']} runs")
@@ -1160,15 +1204,16 @@ def _observe(r, c, plan, vdd, kind, ref, where) -> dict:
             else:
                 before = [x[0] for x in xd if x[0] < t_x] + ([t_clk] if t_clk < t_x else [])
                 trig = max(before) if before else t_clk
+                res["trigger"] = "clock" if trig == t_clk else "data"
             res["d_ref"] = t_x - trig
         return res
     if not ok_final or not immediate or ref.get("d_ref") is None:
         return res   # value-only check: no margin figure ("m" absent)
-    if kind == "setup":   # margin m: <= 0 passes
-        trig = t_data if ref["trigger"] == "data" else t_clk
-        res["m"] = None if t_x is None else (t_x - trig) / ref["d_ref"] - (1 + PUSHOUT)
-    else:
-        res["m"] = None if t_x is None else (t_x - ref["t_x"]) / ref["d_ref"] - PUSHOUT
+    # margin m (<= 0 passes): the crossing's delay from the reference's trigger edge in this run,
+    # against the reference's. Never the crossing's absolute time: the clock edge itself moves
+    # when the data ramp leads it (c0), and a moved clock is no push-out.
+    trig = t_data if ref["trigger"] == "data" else t_clk
+    res["m"] = None if t_x is None else (t_x - trig) / ref["d_ref"] - (1 + PUSHOUT)
     if res["m"] is None or res["m"] > 0:
         res["ok"], res["why"] = False, "push-out"
     return res
@@ -1261,17 +1306,16 @@ def pulse_plans(lg: Logic) -> list[PulsePlan]:
     return list(plans.values())
 
 
-def pulse_walk(lg: Logic, plan: PulsePlan):
-    """Steps of a min_pulse_width measurement: set-up steps, the pulse step (the clock at
-    plan.level; its length is the pulse width), then vectors until an output shows whether the
-    pulse took effect. Returns (steps, pulse step index, observed output, its value when the
-    pulse took effect)."""
-    where = f"{lg.cell}/{plan.name}"
+def _pulse_candidates(lg: Logic, plan: PulsePlan):
+    """Every state from which a pulse of plan.clock shows at an output, with what the pulse
+    writes: [(variant, cost, k, pulse vector, vector after, (sequence, output, value))],
+    variant = the state elements the pulse leaves different from no pulse and the values it
+    writes into them ('PH1=0'), cost = set-up steps + observation steps."""
     w = _Walker(lg, plan.mode)
     envs, cur = _init(lg)
     cur = w.start(cur)
     prev = w.reach(cur)
-    best = None
+    out = []
     for k in sorted(prev, key=lambda k: (len(w.path(prev, k)), repr(k))):
         env = w.env(k)
         if env[plan.clock] == plan.level or None in k[1]:
@@ -1279,20 +1323,39 @@ def pulse_walk(lg: Logic, plan: PulsePlan):
         pv = {**env, plan.clock: plan.level}
         if pv not in w.vecs:
             continue
-        k_pulse = w.apply(w.apply(k, pv), env)
-        if k_pulse == w.apply(k, env):
+        k_pulse, k_none = w.apply(w.apply(k, pv), env), w.apply(k, env)
+        if k_pulse == k_none:
             continue
-        d = _distinguish(w, k_pulse, w.apply(k, env), w.vecs)
+        d = _distinguish(w, k_pulse, k_none, w.vecs)
         if d is None:
             continue
-        cost = len(w.path(prev, k)) + len(d[0])
-        if best is None or cost < best[0]:
-            best = (cost, k, pv, env, d)
-        if len(w.path(prev, k)) > (best[0] if best else 10 ** 9):
-            break
-    if best is None:
-        raise TosError(where, "no state in which a pulse shows at an output")
-    _, k, pv, env, (seq, obs, val) = best
+        sp, sn = w.st(k_pulse), w.st(k_none)
+        variant = ",".join(f"{s}={sp[s]}" for s in w.snames if sp[s] != sn[s])
+        out.append((variant, len(w.path(prev, k)) + len(d[0]), k, pv, env, d))
+    return w, envs, cur, prev, out
+
+
+def pulse_variants(lg: Logic, plan: PulsePlan) -> list[str]:
+    """What a pulse of plan.clock can write, one name per distinct effect ('PH1=0', 'PH1=1'):
+    a pulse that writes a 0 can need much longer than one that writes a 1 (measured on
+    tos_sff_1's CLK: 0.26 against 0.14-0.16 ns), so each is measured and the Liberty takes
+    the widest."""
+    return sorted({c[0] for c in _pulse_candidates(lg, plan)[4]})
+
+
+def pulse_walk(lg: Logic, plan: PulsePlan, variant: str):
+    """Steps of a min_pulse_width measurement of one variant (pulse_variants): set-up steps,
+    the pulse step (the clock at plan.level; its length is the pulse width), then vectors
+    until an output shows whether the pulse took effect, on the cheapest walk that writes what
+    the variant names. Returns (steps, pulse step index, observed output, its value when the
+    pulse took effect)."""
+    where = f"{lg.cell}/{plan.name}"
+    w, envs, cur, prev, cands = _pulse_candidates(lg, plan)
+    mine = [c for c in cands if c[0] == variant]
+    if not mine:
+        raise TosError(where, f"no state in which a pulse writes {variant} and shows at an output "
+                              f"(variants: {', '.join(sorted({c[0] for c in cands})) or 'none'})")
+    _, _, k, pv, env, (seq, obs, val) = min(mine, key=lambda c: (c[1], repr(c[2])))
     steps = [Step(e) for e in envs] + [Step(w.env(kk)) for kk in [cur] + w.path(prev, k)]
     pi = len(steps)
     steps.append(Step(pv, plan.clock, 1 if plan.level else -1, label="pulse"))
@@ -1302,57 +1365,73 @@ def pulse_walk(lg: Logic, plan: PulsePlan):
     return steps, pi, obs, val
 
 
-def _pulse(lg: Logic, netlist: Path, corner: str, plan: PulsePlan, slews: list[float], load: float,
-           log=None) -> dict:
-    """min_pulse_width of plan.clock at plan.level for each clock slew: the narrowest pulse
-    (50 % to 50 %) after which the observed output ends at the value of a full-width pulse
-    (value criterion, searched to BISECT_RES), never below the full ramp (a narrower pulse does not
-    reach the rail; the kit's tables show the same floor). Per clock slew a set-up run (the
-    walk's steps before the pulse, every edge of that slew, one step = ramp + SETTLE) and a
-    measurement deck that starts in its settled state (.ic, as _constraint) and holds the pulse
-    (LEAD after the start) and the steps after it (ramp + SETTLE_CONSTRAINT each); one DUT copy."""
-    where = f"{lg.cell}/{plan.name}/{corner}"
-    f_settle = 1.6 if corner == "ss" else 1.0
-    steps, pi, obs, val = pulse_walk(lg, plan)
-    n = "p"
-    pre = _Deck(lg.cell, netlist, corner, lg)
-    pre.params.update(per_p=0, tr_p=0)
-    pre.copy(n, {p: _pwl_at([s_.env[p] for s_ in steps[:pi]], [f"{k}*per_p" for k in range(pi)], "tr_p")
-                 for p in lg.inputs}, {o: load for o in lg.outputs})
-    pre_text = pre.text_deck()
-    # measurement: step 0 = step pi-1 (settled), 1 = the pulse (from LEAD, pw long), then per each
-    ms = steps[pi - 1:]
-    dk = _Deck(lg.cell, netlist, corner, lg)
-    lead = q(LEAD)
-    starts = ["0", str(lead)] + [f"{lead}+pw_p+{k}*qp_p" for k in range(len(ms) - 2)]
-    dk.params.update(qp_p=0, pw_p=0, tr_p=0)
-    dk.copy(n, {p: _pwl_at([s_.env[p] for s_ in ms], starts, "tr_p") for p in lg.inputs},
-            {o: load for o in lg.outputs})
-    meas_text = dk.text_deck()
-    vdd = dk.vdd
-    out, runs = [], 0
-    for sl in slews:
-        tr = ramp(sl)
-        per = q(tr + SETTLE * f_settle)
-        # the set-up ends LEAD before the pulse of a walk of per-long steps
-        state = _set_up(pre_text, n, lg, {"per_p": per, "tr_p": q(tr)},
-                        [k * per for k in range(1, pi)] + [pi * per - lead], f"{where}/set-up (slew {sl} ns)")
-        qp = q(tr + SETTLE_CONSTRAINT * f_settle)     # the steps after the pulse
-        with _session(meas_text + _ic_lines(state), where) as s:
-            s.alterparams({"qp_p": qp, "tr_p": q(tr)})
-            wide = tr + 2e-9 * f_settle
+class _PulseBench:
+    """The decks of one min_pulse_width variant: a set-up deck (the walk's steps before the
+    pulse, every edge of the clock slew, one step = ramp + SETTLE) and a measurement deck that
+    starts in its settled state (.ic, as _constraint) and holds the pulse (LEAD after the
+    start) and the steps after it (ramp + SETTLE_CONSTRAINT each); one DUT copy.
+    at(slew) is a context manager giving ok(pulse width in s) -> the pulse took effect."""
 
-            def ok(pw, qp=qp, s=s):
-                nonlocal runs
+    def __init__(self, lg: Logic, netlist: Path, corner: str, plan: PulsePlan, variant: str, load: float):
+        self.lg, self.plan, self.variant = lg, plan, variant
+        self.where = f"{lg.cell}/{plan.name}:{variant}/{corner}"
+        self.f_settle = 1.6 if corner == "ss" else 1.0
+        self.steps, self.pi, self.obs, self.val = pulse_walk(lg, plan, variant)
+        steps, pi, n = self.steps, self.pi, "p"
+        pre = _Deck(lg.cell, netlist, corner, lg)
+        pre.params.update(per_p=0, tr_p=0)
+        pre.copy(n, {p: _pwl_at([s_.env[p] for s_ in steps[:pi]], [f"{k}*per_p" for k in range(pi)], "tr_p")
+                     for p in lg.inputs}, {o: load for o in lg.outputs})
+        self.pre_text = pre.text_deck()
+        # measurement: step 0 = step pi-1 (settled), 1 = the pulse (from LEAD, pw long), then per each
+        self.ms = steps[pi - 1:]
+        dk = _Deck(lg.cell, netlist, corner, lg)
+        self.lead = lead = q(LEAD)
+        starts = ["0", str(lead)] + [f"{lead}+pw_p+{k}*qp_p" for k in range(len(self.ms) - 2)]
+        dk.params.update(qp_p=0, pw_p=0, tr_p=0)
+        dk.copy(n, {p: _pwl_at([s_.env[p] for s_ in self.ms], starts, "tr_p") for p in lg.inputs},
+                {o: load for o in lg.outputs})
+        self.meas_text = dk.text_deck()
+        self.vdd = dk.vdd
+        self.runs = 0
+
+    @contextmanager
+    def at(self, slew: float):
+        n, tr, lead, pi = "p", ramp(slew), self.lead, self.pi
+        per = q(tr + SETTLE * self.f_settle)
+        # the set-up ends LEAD before the pulse of a walk of per-long steps
+        state = _set_up(self.pre_text, n, self.lg, {"per_p": per, "tr_p": q(tr)},
+                        [k * per for k in range(1, pi)] + [pi * per - lead], f"{self.where}/set-up (slew {slew} ns)")
+        qp = q(tr + SETTLE_CONSTRAINT * self.f_settle)     # the steps after the pulse
+        with _session(self.meas_text + _ic_lines(state), self.where) as s:
+            s.alterparams({"qp_p": qp, "tr_p": q(tr)})
+
+            def ok(pw):
                 s.alterparams({"pw_p": q(pw)})
-                t_end = (lead + q(pw) + (len(ms) - 2) * qp) * TQ
+                t_end = (lead + q(pw) + (len(self.ms) - 2) * qp) * TQ
                 r = s.run_tran(1e-12, _stop(t_end + 0.1e-9), what=f"pulse {pw * 1e12:.0f} ps",
                                max_step=TMAX_CONSTRAINT)
-                runs += 1
-                y = float(np.interp(t_end - 1e-12, r["time"], r[f"{n}_{obs.lower()}"]))
-                return (y > 0.8 * vdd) if val else (y < 0.2 * vdd)
+                self.runs += 1
+                y = float(np.interp(t_end - 1e-12, r["time"], r[f"{n}_{self.obs.lower()}"]))
+                return (y > 0.8 * self.vdd) if self.val else (y < 0.2 * self.vdd)
+            yield ok
+
+
+def _pulse(lg: Logic, netlist: Path, corner: str, plan: PulsePlan, variant: str, slews: list[float],
+           load: float, log=None) -> dict:
+    """min_pulse_width of plan.clock at plan.level, for the pulse that writes `variant`
+    (pulse_variants), for each clock slew: the narrowest pulse (50 % to 50 %) after which the
+    observed output ends at the value of a full-width pulse (value criterion, searched to
+    BISECT_RES), never below the full ramp (a narrower pulse does not reach the rail; the kit's
+    tables show the same floor). The Liberty takes the widest variant (_pulses)."""
+    b = _PulseBench(lg, netlist, corner, plan, variant, load)
+    out = []
+    for sl in slews:
+        tr = ramp(sl)
+        with b.at(sl) as ok:
+            wide = tr + 2e-9 * b.f_settle
             if not ok(wide):
-                raise TosError(where, f"a {wide * 1e9:.3g} ns pulse (slew {sl} ns) does not take effect at {obs}")
+                raise TosError(b.where, f"a {wide * 1e9:.3g} ns pulse (slew {sl} ns) does not take effect at {b.obs}")
             if ok(tr):
                 out.append(tr * 1e9)
                 continue
@@ -1365,8 +1444,10 @@ def _pulse(lg: Logic, netlist: Path, corner: str, plan: PulsePlan, slews: list[f
                     bad = mid
             out.append(q(good) * TQ * 1e9)
     if log:
-        log(f"{lg.cell} {corner}: min pulse width {plan.clock} {'high' if plan.level else 'low'}: {runs} runs")
-    return {"pin": plan.clock, "level": plan.level, "values": out, "runs": runs, "observed": obs}
+        log(f"{lg.cell} {corner}: min pulse width {plan.clock} {'high' if plan.level else 'low'} "
+            f"writing {variant}: {b.runs} runs")
+    return {"pin": plan.clock, "level": plan.level, "variant": variant, "values": out, "runs": b.runs,
+            "observed": b.obs}
 
 
 def _set_up(deck_text: str, n: str, lg: Logic, params: dict, ends: list[int], where: str) -> dict:
@@ -1418,6 +1499,110 @@ def walk_levels(cell: str, netlist: Path, corner: str, load: float = 0.005, per:
     return out
 
 
+# ================================================================ one shipped entry, simulated again
+def part_load(loads: dict[str, list[float]]) -> float:
+    """The output load of the constraint and min_pulse_width parts (pF): the smallest of the
+    load indices. The push-out criterion is relative to the clock-to-output delay, which is
+    shortest there, so the constraint is largest there (tos_sff_1's D setup fall at tt,
+    0.01/0.01 ns: 0.0905 ns at 0.5 fF, 0.0825 ns at 9 fF, the middle of the index)."""
+    return min(v[0] for v in loads.values())
+
+
+def check_constraint(cell: str, netlist: Path, corner: str, pin: str, related: str, timing_type: str,
+                     table: str, slew_c: float, slew_d: float, value: float, load: float) -> dict:
+    """Simulate one setup/hold entry at its value (ns) with the benches that measured it:
+    the reference run (data far on the passing side) and one run with the data edge at
+    `value` (setup: before the clock, hold: after it). {'ok', 'why', 'observed', 'runs'}:
+    ok when the captured value is right and its crossing is within the push-out."""
+    lg = load_logic(cell)
+    where = f"{cell}/{pin} {timing_type} {related}"
+    try:
+        kind, edge = timing_type.split("_")
+        de = {"rise_constraint": 1, "fall_constraint": -1}[table]
+    except (ValueError, KeyError):
+        raise TosError(where, f"not a setup/hold entry: {timing_type} {table}") from None
+    plans = [p for p in constraint_plans(lg) if p.data == pin and p.clock == related
+             and (p.clock_edge > 0) == (edge == "rising") and kind in ("setup", "hold")]
+    if not plans:
+        raise TosError(where, "the cell has no such setup/hold check")
+    b = _ConstraintBench(lg, netlist, corner, plans[0], kind, de, load)
+    with b.at(slew_c, slew_d) as (f, _):
+        r = f((-value if kind == "setup" else value) * 1e-9)
+    return {"ok": r["ok"], "why": r["why"], "observed": b.c["obs"], "runs": b.runs}
+
+
+def check_pulse(cell: str, netlist: Path, corner: str, pin: str, level: int, slew: float, width: float,
+                load: float) -> dict[str, bool]:
+    """Simulate a pulse of `pin` at `level`, `width` ns wide (50 % to 50 %), in every variant
+    (pulse_variants: what it writes): {variant: the pulse took effect}."""
+    lg = load_logic(cell)
+    plans = [p for p in pulse_plans(lg) if p.clock == pin and p.level == level]
+    if not plans:
+        raise TosError(f"{cell}/{pin}", f"no min_pulse_width check of a {'high' if level else 'low'} pulse")
+    out = {}
+    for v in pulse_variants(lg, plans[0]):
+        b = _PulseBench(lg, netlist, corner, plans[0], v, load)
+        with b.at(slew) as ok:
+            out[v] = ok(width * 1e-9)
+    return out
+
+
+def pin_walk(lg: Logic, pin: str) -> list[Step]:
+    """Steps that toggle `pin` up and down once in every pin_state reachable in a mode that
+    leaves the pin free (the nearest such state next)."""
+    envs, cur = _init(lg)
+    steps = [Step(e) for e in envs]
+    seen = set()
+    for mode in lg.modes:
+        if pin in lg.modes[mode]:
+            continue
+        w = _Walker(lg, mode)
+        cur = w.start(cur)
+        steps.append(Step(w.env(cur), label=f"mode {mode}"))
+        while True:
+            pr = w.reach(cur)   # insertion order is BFS order: the first match is the nearest
+            k = next((k for k in pr if pin_state(lg, pin, w.env(k)) not in seen
+                      and {**w.env(k), pin: 1 - w.env(k)[pin]} in w.vecs), None)
+            if k is None:
+                break
+            env = w.env(k)
+            seen.add(pin_state(lg, pin, env))
+            steps += [Step(w.env(kk)) for kk in w.path(pr, k)]
+            env2 = {**env, pin: 1 - env[pin]}
+            steps.append(Step(env2, pin, 1 if env2[pin] else -1, label=f"{pin} in {pin_state(lg, pin, env)}"))
+            steps.append(Step(env, pin, 1 if env[pin] else -1, label=f"{pin} back"))
+            cur = w.apply(w.apply(k, env2), env)
+    if not seen:
+        raise TosError(f"{lg.cell}/{pin}", "no mode leaves the pin free")
+    return steps
+
+
+def pin_charges(cell: str, netlist: Path, corner: str, pin: str, slew: float, load: float) -> list[dict]:
+    """The pin's capacitance in each of its states (pin_walk, one DUT copy, every output loaded
+    by `load`): charge its ideal source delivers over the edge's step / VDD (pF).
+    [{'state': pin_state, 'env': input levels before the toggle, 'rise': C, 'fall': C}]."""
+    lg = load_logic(cell)
+    steps = pin_walk(lg, pin)
+    dk = _Deck(cell, netlist, corner, lg)
+    per = q(ramp(slew) + SETTLE * (1.6 if corner == "ss" else 1.0))
+    dk.params.update(per_c=per, tr_c=q(ramp(slew)))
+    dk.copy("c", {p: _pwl([s_.env[p] for s_ in steps], "0", "per_c", "tr_c") for p in lg.inputs},
+            {o: load for o in lg.outputs})
+    with _session(dk.text_deck(), f"{cell}/{pin} capacitance/{corner}") as s:
+        r = s.run_tran(2e-12, _stop(len(steps) * per * TQ + 1e-10), what="pin walk", max_step=TMAX_TIMING)
+    out = []
+    for k, st in enumerate(steps):
+        if st.pin != pin:
+            continue
+        c = abs(_integral(r["time"], r[f"vc_{pin.lower()}#branch"], k * per * TQ, (k + 1) * per * TQ)) / dk.vdd
+        if st.label.endswith("back"):
+            out[-1]["rise" if st.edge > 0 else "fall"] = c * 1e12
+        else:
+            out.append({"state": pin_state(lg, pin, steps[k - 1].env), "env": dict(steps[k - 1].env),
+                        "rise" if st.edge > 0 else "fall": c * 1e12})
+    return out
+
+
 # ================================================================ one cell
 def parts(lg: Logic, n_slews: int, n_vio: int = 3) -> list[str]:
     """Names of the independent parts of a characterization (each one session): one timing
@@ -1427,7 +1612,7 @@ def parts(lg: Logic, n_slews: int, n_vio: int = 3) -> list[str]:
     return ([f"timing:{i}" for i in range(n_slews)] + ["leakage"]
             + [f"{p.name}:{k}:{e}:{i}" for p in constraint_plans(lg) for k in ("setup", "hold")
                for e in ("rise", "fall") for i in range(n_vio)]
-            + [p.name for p in pulse_plans(lg)])
+            + [f"{p.name}:{v}" for p in pulse_plans(lg) for v in pulse_variants(lg, p)])
 
 
 def run_part(cell: str, netlist: Path, corner: str, part: str, slews: list[float],
@@ -1438,12 +1623,12 @@ def run_part(cell: str, netlist: Path, corner: str, part: str, slews: list[float
         return {"timing": _timing(lg, netlist, corner, slews, loads, int(part.split(":")[1]), log)}
     if part == "leakage":
         return _leakage(lg, netlist, corner, log)
-    mid = {o: v[len(v) // 2] for o, v in loads.items()}   # outputs loaded at the middle of their index
+    load = part_load(loads)
     if part.startswith("mpw:"):
-        pp = {p.name: p for p in pulse_plans(lg)}
+        pp = {f"{p.name}:{v}": (p, v) for p in pulse_plans(lg) for v in pulse_variants(lg, p)}
         if part not in pp:
             raise TosError(f"{cell}/characterize", f"unknown part '{part}' (known: {', '.join(pp)})")
-        return {"pulse": _pulse(lg, netlist, corner, pp[part], vio, max(mid.values()), log)}
+        return {"pulse": _pulse(lg, netlist, corner, *pp[part], vio, load, log)}
     plans = {p.name: p for p in constraint_plans(lg)}
     f = part.split(":")
     name = ":".join(f[:4])
@@ -1453,7 +1638,7 @@ def run_part(cell: str, netlist: Path, corner: str, part: str, slews: list[float
                        f"unknown part '{part}' (known: {', '.join(parts(lg, len(slews), len(vio)))})")
     kind, de, i_c = f[4], 1 if f[5] == "rise" else -1, int(f[6])
     return {"constraint": _constraint(lg, netlist, corner, plans[name], kind, [vio[i_c]], vio,
-                                      max(mid.values()), log, edges=(de,), i_c=i_c)}
+                                      load, log, edges=(de,), i_c=i_c)}
 
 
 def merge(cell: str, corner: str, netlist: Path, source: str, slews, loads, vio, results: list[dict],
@@ -1481,13 +1666,29 @@ def merge(cell: str, corner: str, netlist: Path, source: str, slews, loads, vio,
 
 
 def _pulses(ps: list[dict], lg: Logic, where: str) -> dict:
-    """{clock pin: {'high': [..], 'low': [..]}} (ns per clock slew); every plan measured once."""
-    out: dict = {}
+    """{clock pin: {'high': [..], 'low': [..]}} (ns per clock slew): per clock slew the widest
+    of the plan's variants (what the pulse writes); a plan measured in part, or a variant
+    measured twice, is an error (a table of the easier variant alone is optimistic)."""
+    got: dict = {}
     for p in ps:
-        lv = "high" if p["level"] else "low"
-        if lv in out.setdefault(p["pin"], {}):
-            raise TosError(where, f"min pulse width {p['pin']} {lv} measured twice")
-        out[p["pin"]][lv] = p["values"]
+        key = (p["pin"], p["level"])
+        if p["variant"] in got.setdefault(key, {}):
+            raise TosError(where, f"min pulse width {p['pin']} {'high' if p['level'] else 'low'} "
+                                  f"writing {p['variant']} measured twice")
+        got[key][p["variant"]] = p["values"]
+    out: dict = {}
+    for plan in pulse_plans(lg):
+        key = (plan.clock, plan.level)
+        if key not in got:
+            continue
+        missing = sorted(set(pulse_variants(lg, plan)) - set(got[key]))
+        if missing:
+            raise TosError(where, f"min pulse width {plan.clock} {'high' if plan.level else 'low'}: "
+                                  f"variants not measured: {', '.join(missing)}")
+        vals = list(got.pop(key).values())
+        out.setdefault(plan.clock, {})["high" if plan.level else "low"] = [max(v) for v in zip(*vals)]
+    if got:
+        raise TosError(where, f"min pulse width of no plan of the cell: {sorted(got)}")
     return out
 
 
@@ -1514,6 +1715,14 @@ def _pairs(cons: list[dict], n_vio: int, where: str) -> list[dict]:
             if missing:
                 raise TosError(where, f"{e['pin']} vs {e['related']}: {kind} rows missing: {', '.join(missing)}")
             e[kind] = {nm: [rows[(kind, nm, i)] for i in range(n_vio)] for nm in ("rise", "fall")}
+        # one data edge, two boundaries: captured when it comes `setup` before the clock, not
+        # disturbing when it comes `hold` after it; a window of negative width is no circuit's
+        for nm in ("rise", "fall"):
+            for i, (rs, rh) in enumerate(zip(e["setup"][nm], e["hold"][nm])):
+                for j, (su, ho) in enumerate(zip(rs, rh)):
+                    if su + ho < 0:
+                        raise TosError(where, f"{e['pin']} vs {e['related']} ({e['edge']}), data {nm}, "
+                                              f"slews {i}/{j}: setup {su:.4f} + hold {ho:.4f} ns < 0")
     return list(out.values())
 
 
