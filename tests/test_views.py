@@ -280,17 +280,34 @@ def test_flop_clk_to_q_and_setup_match_direct(cell):
     tr = VIO[0] * 1e-9 / 0.6
     tc = 4e-9
     clk = f"pwl(0 0 1n 0 {1e-9 + tr:.6g} {vdd} 2n {vdd} {2e-9 + tr:.6g} 0 {tc:.6g} 0 {tc + tr:.6g} {vdd})"
-    d = f"pwl(0 0 {{td}} 0 {{td+{tr:.6g}}} {vdd})"
     load = C.part_load({"Q": LOADS})     # the constraint parts' load
-    deck = _sff_deck(net, VIO[0], VIO[0], load, d, clk) + "\n.param td=3n\n"
-    with Session(deck, f"{cell}/direct setup", timeout=900) as s:
-        def run(setup):   # data 50 % this long before clock 50 %
-            s.alterparam("td", tc - setup)
+    d = f"pwl(0 0 {{td}} 0 {{td+{tr:.6g}}} {vdd})"
+    setup = _direct_boundary(_sff_deck(net, VIO[0], VIO[0], load, d, clk) + "\n.param td=3n\n",
+                             f"{cell}/direct setup", lambda x: ("td", tc - x), tc, vdd)
+    con = next(c for c in rec["constraints"] if c["pin"] == "D" and c["related"] == "CLK")
+    assert con["setup"]["rise"][0][0] == pytest.approx(setup * 1e9, rel=0.15)
+    # hold of a falling D (the Liberty's hold fall_constraint: D falls after the clock edge
+    # that must capture its 1): D rises at 2.5 ns, Q 0 before the clock edge at tc, D falls
+    # `hold` after it
+    d = f"pwl(0 0 2.5n 0 {2.5e-9 + tr:.6g} {vdd} {{tf}} {vdd} {{tf+{tr:.6g}}} 0)"
+    hold = _direct_boundary(_sff_deck(net, VIO[0], VIO[0], load, d, clk) + "\n.param tf=5n\n",
+                            f"{cell}/direct hold", lambda x: ("tf", tc + x), tc, vdd)
+    assert con["hold"]["fall"][0][0] == pytest.approx(hold * 1e9, abs=max(0.005, 0.15 * abs(hold * 1e9)))
+
+
+def _direct_boundary(deck: str, name: str, param, tc: float, vdd: float) -> float:
+    """Own bisection of a data edge's offset x (s; +1 ns passes, -0.5 ns must fail) in a direct
+    deck whose parameter param(x) = (name, value) places the edge around a clock edge at tc
+    (Q 0 before it, 1 captured): pass = Q high 2.5 ns after tc and crossing at most 10 % later
+    after the clock than with x = 1 ns. Returns the last passing offset."""
+    with Session(deck, name, timeout=900) as s:
+        def run(x):
+            s.alterparam(*param(x))
             r = s.run_tran(1e-12, 7e-9, max_step=2e-12)
             t, q = r["time"], r["q"]
             tq = _cross(t, q, vdd / 2, tc - 1e-9, 7e-9, last=True)
             tck = _cross(t, r["clk"], vdd / 2, tc - 1e-12, 7e-9)
-            return q[-1] > 0.8 * vdd, (None if tq is None else tq - tck)
+            return float(np.interp(tc + 2.5e-9, t, q)) > 0.8 * vdd, (None if tq is None else tq - tck)
         ok, ref = run(1e-9)
         assert ok and ref and ref > 0
         good, bad = 1e-9, -0.5e-9
@@ -302,33 +319,7 @@ def test_flop_clk_to_q_and_setup_match_direct(cell):
                 good = mid
             else:
                 bad = mid
-    con = next(c for c in rec["constraints"] if c["pin"] == "D" and c["related"] == "CLK")
-    assert con["setup"]["rise"][0][0] == pytest.approx(good * 1e9, rel=0.15)
-    # hold of a falling D (the Liberty's hold fall_constraint: D falls after the clock edge
-    # that must capture its 1): D rises at 2.5 ns, Q 0 before the clock edge at tc, D falls
-    # th after it; pass = Q ends high and crosses at most 10 % later than with D 1 ns late
-    d = f"pwl(0 0 2.5n 0 {2.5e-9 + tr:.6g} {vdd} {{tf}} {vdd} {{tf+{tr:.6g}}} 0)"
-    deck = _sff_deck(net, VIO[0], VIO[0], load, d, clk) + "\n.param tf=5n\n"
-    with Session(deck, f"{cell}/direct hold", timeout=900) as s:
-        def run_h(hold):   # data 50 % this long after clock 50 %
-            s.alterparam("tf", tc + hold)
-            r = s.run_tran(1e-12, 7e-9, max_step=2e-12)
-            t, q = r["time"], r["q"]
-            tq = _cross(t, q, vdd / 2, tc - 1e-9, 7e-9, last=True)
-            tck = _cross(t, r["clk"], vdd / 2, tc - 1e-12, 7e-9)
-            return float(np.interp(tc + 2.5e-9, t, q)) > 0.8 * vdd, (None if tq is None else tq - tck)
-        ok, ref = run_h(1e-9)
-        assert ok and ref and ref > 0
-        good, bad = 1e-9, -0.5e-9
-        assert not run_h(bad)[0]
-        while good - bad > 1e-12:
-            mid = (good + bad) / 2
-            ok, dq = run_h(mid)
-            if ok and dq is not None and dq <= 1.1 * ref:
-                good = mid
-            else:
-                bad = mid
-    assert con["hold"]["fall"][0][0] == pytest.approx(good * 1e9, abs=max(0.005, 0.15 * abs(good * 1e9)))
+    return good
 
 
 # ---------------------------------------------------------------- Liberty + OpenSTA
