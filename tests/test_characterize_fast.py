@@ -166,9 +166,7 @@ def test_latch_constraint_row_equals_shipped_liberty(latch_rc, corner, kind, edg
               and t.attrs["related_pin"].strip('"') == "C1")
     want = tg.table(f"{edge}_constraint")[row]
     kit = libflow.kit_facts()
-    lg = C.load_logic(cell)
-    mc = {o: libflow.max_capacitance(cell, o, kit)[0] for o in lg.outputs}
-    loads = {o: libflow.load_index(kit["first_load"], mc[o]) for o in lg.outputs}
+    loads = libflow.cell_loads(cell, kit)[2]
     part = f"constraint:D1:C1:falling:{kind}:{edge}:{row}"
     got = C.run_part(cell, net, corner, part, kit["slews"], loads, kit["vio"])["constraint"][kind][edge][row]
     assert np.max(np.abs(np.array(got) - np.array(want))) <= RES * 1e9 + 1e-6, (got, want)

@@ -111,10 +111,7 @@ def _rc(cell: str) -> Path:
 
 def _part_load(cell: str) -> float:
     """The load the characterization's constraint and pulse parts use (the load index as libflow builds it)."""
-    kit = libflow.kit_facts()
-    lg = C.load_logic(cell)
-    loads = {o: libflow.load_index(kit["first_load"], libflow.max_capacitance(cell, o, kit)[0]) for o in lg.outputs}
-    return C.part_load(loads)
+    return C.part_load(libflow.cell_loads(cell, libflow.kit_facts())[2])
 
 
 def bench_verdict(cell: str, corner: str, entry: dict, point: dict, value: float) -> tuple[bool, str]:

@@ -166,6 +166,15 @@ def load_index(first: float, max_cap: float, n: int = N_LOADS) -> list[float]:
     return [round(first * (max_cap / first) ** (k / (n - 1)), 10) for k in range(n)]
 
 
+def cell_loads(cell: str, kit: dict, n_loads: int = N_LOADS) -> tuple[dict, dict, dict]:
+    """(max_capacitance, the kit pins it came from, load index) per output pin of `cell`:
+    what the characterization measures the cell's tables at."""
+    mc, refs = {}, {}
+    for o in C.load_logic(cell).outputs:
+        mc[o], refs[o] = max_capacitance(cell, o, kit)
+    return mc, refs, {o: load_index(kit["first_load"], mc[o], n_loads) for o in mc}
+
+
 # ---------------------------------------------------------------- netlists
 def layout_digest(cell: str, layout_dir: Path = flow.LAYOUT_DIR) -> str:
     """'library/layout/<cell>.py sha1 <12 hex>': names the layout a Liberty cell was measured on
@@ -265,10 +274,7 @@ def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int 
         setup = {}
         for cell in cells:
             lg = C.load_logic(cell)
-            mc, refs = {}, {}
-            for o in lg.outputs:
-                mc[o], refs[o] = max_capacitance(cell, o, kit)
-            loads = {o: load_index(kit["first_load"], mc[o], n_loads) for o in lg.outputs}
+            mc, refs, loads = cell_loads(cell, kit, n_loads)
             setup[cell] = (lg, mc, refs, loads, C.parts(lg, len(slews), len(vio)))
             print(f"[lib] {cell}: {nets[cell]['source']}; max_capacitance "
                   + ", ".join(f"{o} {mc[o]:.4g} pF ({len(refs[o])} kit pins alike)" for o in mc), flush=True)

@@ -95,6 +95,11 @@ SEARCH_SLOPE = -0.2             # guessed boundary shift per unit of data ramp (
 SUPPLY = {"power": "vdd", "nwell": "vdd", "ground": "0", "pwell": "0"}
 
 
+def settle_factor(corner: str) -> float:
+    """Quiet times are this much longer at the slow corner."""
+    return 1.6 if corner == "ss" else 1.0
+
+
 # ================================================================ logic model
 def _ev(node, env):
     """Three-valued value (0, 1, None = unknown) of an _Expr tree."""
@@ -619,11 +624,10 @@ def constraint_walk(lg: Logic, plan: ConstraintPlan, data_edge: int, kind: str):
     for plen, rk, k0, v_close in sorted(cands):
         # two histories: the latch captured `new` or kept `old`
         k_new_open = w.apply(k0, {**w.env(k0), plan.data: new})
-        if kind == "hold":
-            k_cap_new = w.apply(k_new_open, {**v_close, plan.data: new})
-            k_cap_old = w.apply(w.apply(k_new_open, w.env(k0)), {**v_close, plan.data: old})  # reverted in time
+        k_cap_new = w.apply(k_new_open, {**v_close, plan.data: new})
+        if kind == "hold":   # reverted in time
+            k_cap_old = w.apply(w.apply(k_new_open, w.env(k0)), {**v_close, plan.data: old})
         else:
-            k_cap_new = w.apply(k_new_open, {**v_close, plan.data: new})
             k_cap_old = w.apply(k0, {**v_close, plan.data: old})
         k_cap_new = w.apply(k_cap_new, {**v_close, plan.data: final_data})
         k_cap_old = w.apply(k_cap_old, {**v_close, plan.data: final_data})
@@ -819,7 +823,7 @@ def _session(deck: str, name: str) -> Session:
 def _settle0(corner: str, loads: dict[str, list[float]]) -> float:
     """First guess of the quiet time after a ramp: grows with the largest load (pF)."""
     base = SETTLE + 25e-9 * max(max(v) for v in loads.values())
-    return base * (1.6 if corner == "ss" else 1.0)
+    return base * settle_factor(corner)
 
 
 def _timing(lg: Logic, netlist: Path, corner: str, slews: list[float], loads: dict[str, list[float]],
@@ -1012,8 +1016,8 @@ class _ConstraintBench:
         self.lg, self.plan, self.kind = lg, plan, kind
         self.n = n = "r" if de > 0 else "f"
         self.where = where = f"{lg.cell}/{plan.name}/{kind}/{'rise' if de > 0 else 'fall'}/{corner}"
-        self.f_settle = 1.6 if corner == "ss" else 1.0
-        self.trf = trf = q(ramp(FAST_SLEW))
+        self.f_settle = settle_factor(corner)
+        trf = q(ramp(FAST_SLEW))
         self.qt = qt = trf + q(SETTLE_CONSTRAINT * self.f_settle)     # quiet time after a fast edge (TQ)
         self.lead = q(LEAD)
         steps, ci, obs, final, first = constraint_walk(lg, plan, de, kind)
@@ -1042,15 +1046,11 @@ class _ConstraintBench:
         self.c = {"name": n, "ci": 1, "obs": obs, "final": final, "first": first - ci + 1, "n_steps": len(ms)}
         self.runs = 0
 
-    def window(self, sc: float, sd: float) -> int:
-        """|data - clock offset| searched (TQ)."""
-        return max(q(ramp(sc)), q(ramp(sd))) + q(1e-9)
-
     @contextmanager
     def at(self, sc: float, sd: float):
         lg, plan, kind, n, c, ci = self.lg, self.plan, self.kind, self.n, self.c, self.ci
         trc, trd = q(ramp(sc)), q(ramp(sd))
-        window = self.window(sc, sd)
+        window = max(trc, trd) + q(1e-9)        # |data - clock offset| searched (TQ)
         st = max(trc, trd) + q(SETUP_STEP * self.f_settle)
         # the state before the closing step is as old as in a walk that leaves room for the
         # whole window: step ci-1 lasts window + trd + ramp + SETTLE before the clock edge
@@ -1375,7 +1375,7 @@ class _PulseBench:
     def __init__(self, lg: Logic, netlist: Path, corner: str, plan: PulsePlan, variant: str, load: float):
         self.lg, self.plan, self.variant = lg, plan, variant
         self.where = f"{lg.cell}/{plan.name}:{variant}/{corner}"
-        self.f_settle = 1.6 if corner == "ss" else 1.0
+        self.f_settle = settle_factor(corner)
         self.steps, self.pi, self.obs, self.val = pulse_walk(lg, plan, variant)
         steps, pi, n = self.steps, self.pi, "p"
         pre = _Deck(lg.cell, netlist, corner, lg)
@@ -1519,10 +1519,13 @@ def check_constraint(cell: str, netlist: Path, corner: str, pin: str, related: s
     try:
         kind, edge = timing_type.split("_")
         de = {"rise_constraint": 1, "fall_constraint": -1}[table]
+        clock_edge = {"rising": 1, "falling": -1}[edge]
+        if kind not in ("setup", "hold"):
+            raise ValueError(kind)
     except (ValueError, KeyError):
         raise TosError(where, f"not a setup/hold entry: {timing_type} {table}") from None
     plans = [p for p in constraint_plans(lg) if p.data == pin and p.clock == related
-             and (p.clock_edge > 0) == (edge == "rising") and kind in ("setup", "hold")]
+             and p.clock_edge == clock_edge]
     if not plans:
         raise TosError(where, "the cell has no such setup/hold check")
     b = _ConstraintBench(lg, netlist, corner, plans[0], kind, de, load)
@@ -1584,7 +1587,7 @@ def pin_charges(cell: str, netlist: Path, corner: str, pin: str, slew: float, lo
     lg = load_logic(cell)
     steps = pin_walk(lg, pin)
     dk = _Deck(cell, netlist, corner, lg)
-    per = q(ramp(slew) + SETTLE * (1.6 if corner == "ss" else 1.0))
+    per = q(ramp(slew) + SETTLE * settle_factor(corner))
     dk.params.update(per_c=per, tr_c=q(ramp(slew)))
     dk.copy("c", {p: _pwl([s_.env[p] for s_ in steps], "0", "per_c", "tr_c") for p in lg.inputs},
             {o: load for o in lg.outputs})

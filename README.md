@@ -73,7 +73,7 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
 | cell | layout | sign-off |
 |---|---|---|
 | tos_cel2i_1/_2, tos_maj3_1/_2, tos_lat2p_1 | generated, committed in `library/layout/` | all checks pass (`library/reports/signoff.md`) |
-| tos_sff_1 | `cells/tos_sff_1/placement.yaml` (from `chains.yaml` by `make order CELL=tos_sff_1 SEED=32`), generated, committed in `library/layout/`: 59 sites, 27.14 x 2.72 = 73.82 um^2 (fits between ORFS taps; `sdfxtp_1`: 21 sites, 26.28 um^2) | all checks pass (`library/reports/signoff.md`), planted D/SI faults caught. Liberty measured at tt and ss on its extracted R+C netlist (`libflow lib --corner tt --corner ss -j 7`, every cell: 224 parts, 25 min 55 s wall on 7 workers with a test run beside them, 10,661 CPU-seconds); at tt (0.01 ns slews, 0.5 fF): CLK to Q 0.153 ns rise / 0.234 ns fall, D setup 0.126 / 0.090 ns, D hold 0.011 / 0.012 ns (D rising / falling at the clock edge), CLK high min pulse width 0.251 ns (writing a 0; a 1 needs 0.140), SI capacitance 7.3 fF (SCA = 1; 1.5 fF with SCA = 0); in `tos.v`, datasheet |
+| tos_sff_1 | `cells/tos_sff_1/placement.yaml` (from `chains.yaml` by `make order CELL=tos_sff_1 SEED=32`), generated, committed in `library/layout/`: 59 sites, 27.14 x 2.72 = 73.82 um^2 (fits between ORFS taps; `sdfxtp_1`: 21 sites, 26.28 um^2) | all checks pass (`library/reports/signoff.md`), planted D/SI faults caught. Liberty measured at tt and ss on its extracted R+C netlist (`libflow lib --corner tt --corner ss -j 8`, every cell: 224 parts, 16 min 20 s wall on 8 workers of an otherwise idle machine, 7,664 CPU-seconds); at tt (0.01 ns slews, 0.5 fF): CLK to Q 0.153 ns rise / 0.234 ns fall, D setup 0.126 / 0.090 ns, D hold 0.011 / 0.012 ns (D rising / falling at the clock edge), CLK high min pulse width 0.251 ns (writing a 0; a 1 needs 0.140), SI capacitance 7.3 fF (SCA = 1; 1.5 fF with SCA = 0); in `tos.v`, datasheet |
 | tos_ecff_1/_2 | final netlist: 76 transistors, 99 / 117 drawn (a device wider than a row's finger in fingers NAME, NAME_2 ...); widths from a search on the CDL (D-to-Q on the sizer's bench at tt and ss, under the energy, economy-saving and C-element Qcrit targets), tos_ecff_2 = the C-element x2 and the path before it x1.3. `cells/<cell>/chains.yaml` composed from the CDL by `python -m tolerant_sizer.gen.ecff_chains CELL --out cells/CELL/chains.yaml` (fingers read from the CDL; 29 / 30 runs), ordered by `make order` (SEED=1 / 4, the lowest wall overflow of seeds 1-8: 10 / 7, span 895 / 1031, 20 / 20 breaks; the committed tos_sff_1 order: 0), checked and installed as `placement.draft.yaml` by `python -m tolerant_sizer.gen.draft CELL --install` | **the drafts do not route**: the generator's router does not converge (1052 s / 1185 s on the installed orders), so this netlist has no draft layout, site count or LVS yet; `make density` lists both under 'Did not build' and `make compare` cannot build tos_ecff_1 (comparison.md still holds the previous netlist's rows). Previous netlist (8b1a77e, 76 devices, no fingers): 85 / 85 sites, route, LVS match, OpenROAD pin access clean; a sky130hd row has 59 free sites between taps (`tapcell -distance 14`), so the EC flops were too wide already (issue 16). Circuit on the CDL (issue 15; `make circuit`, `library/reports/circuit.md`): D-to-Q 1.133 / 1.133 x tos_sff_1's at tt / ss (target 1.10: **not met**; the previous sizes 1.195 / 1.235, the old netlist 2.49 x at tt), tos_ecff_2 no slower than _1 (0.99 / 0.96 x), energy per cycle 2.34 / 2.38 x tos_sff_1's, hold time 0 ps (the old netlist's race: 70 / 120 ps), normal, test, 3-cell chain and economy benches pass, 76 transistors; `make harden` (`library/reports/hardening.md`): the C-element node (Q) Qcrit 5.2 x Q0 at tt and ss, Q held in every latch strike up to 20 x Q0, economy mode saves 50.2-51.0 % (sizer bench) and 50.3 % (activity bench) with 0 scan-net transitions |
 
 A cell enters the registry (and so every check and `make` target) when `cells/<cell>/placement.yaml` exists.
