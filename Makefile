@@ -15,10 +15,13 @@ LIB_CORNERS  = tt ss                  # the corners the library ships (tech/corn
 LIB_FILES    = $(LIBRARY)/liberty/tos__tt_025C_1v80.lib $(LIBRARY)/liberty/tos__ss_100C_1v60.lib
 VERILOG      = $(LIBRARY)/verilog/tos.v
 DATASHEETS   = $(CELLS:%=$(LIBRARY)/datasheets/%.pdf)
-# what the Liberty depends on: cells, layouts, corners, the simulation and the writer
+# what the Liberty depends on: cells, layouts, the code (sim, extraction, writer), corners, and the
+# shipped files themselves (a hand-edited Liberty or record is written anew from the records)
+RECORDS      = $(wildcard $(LIBRARY)/liberty/records/*/*.json)
 LIB_DEPS     = $(wildcard cells/*/cell.yaml cells/*/*.cdl cells/*/placement.yaml $(LIBRARY)/layout/*.py) \
-               tech/corners.yaml $(wildcard src/tolerant_sizer/sim/*.py) src/tolerant_sizer/libflow.py \
-               src/tolerant_sizer/views/liberty.py
+               $(SRC) $(wildcard $(LIB_FILES)) $(RECORDS)
+# the writers leave a file that would not change untouched (its time too), so make goes by stamps
+STAMPS       = $(BUILD)/stamps
 
 # ---------------------------------------------------------------- user knobs
 CELL   ?=             # one cell (make signoff CELL=tos_maj3_1); empty: every cell
@@ -74,23 +77,27 @@ LIB_AT = $(if $(filter command line environment,$(origin CORNER)),$(strip $(CORN
 lib: $(STAMP) ## Liberty from ngspice on the extracted R+C netlists -> library/liberty/tos__<corner>.lib (tt and ss; CORNER=ff for one)
 	$(PY) -m tolerant_sizer.libflow lib $(addprefix --corner ,$(LIB_AT)) -j $(JOBS)
 
-# one run for both shipped corners: one process pool packs the cores better than two runs
-$(LIB_FILES) &: $(LIB_DEPS) | $(STAMP)
+# one run for both shipped corners: one process pool packs the cores better than two runs; a
+# (cell, corner) whose committed record has the current inputs' key is kept, not re-measured
+$(STAMPS)/lib: $(LIB_DEPS) | $(STAMP)
 	$(PY) -m tolerant_sizer.libflow lib $(addprefix --corner ,$(LIB_CORNERS)) -j $(JOBS)
+	@mkdir -p $(@D) && touch $@
 
-libs: $(LIB_FILES) ## the shipped Liberty files, only when a cell, layout or the characterization changed
+libs: $(STAMPS)/lib ## the shipped Liberty files and their records, only when a cell, layout or the code changed
 
-$(VERILOG): $(LIB_FILES) $(wildcard cells/*/cell.yaml) src/tolerant_sizer/views/verilog.py
+$(STAMPS)/verilog: $(STAMPS)/lib $(wildcard $(VERILOG) cells/*/cell.yaml) src/tolerant_sizer/views/verilog.py | $(STAMP)
 	$(PY) -m tolerant_sizer.libflow verilog
+	@mkdir -p $(@D) && touch $@
 
-verilog: $(VERILOG) ## library/verilog/tos.v: models (USE_POWER_PINS variant), specify from the tt Liberty
+verilog: $(STAMPS)/verilog ## library/verilog/tos.v: models (USE_POWER_PINS variant), specify from the tt Liberty
 
 # every page from one process (matplotlib and klayout load once)
-$(DATASHEETS) &: $(LIB_FILES) $(wildcard $(LIBRARY)/layout/*.py $(LIBRARY)/reports/hardening.md) \
-                 src/tolerant_sizer/views/datasheet.py
+$(STAMPS)/datasheets: $(STAMPS)/lib $(wildcard $(DATASHEETS) $(LIBRARY)/layout/*.py $(LIBRARY)/reports/hardening.md) \
+                      src/tolerant_sizer/views/datasheet.py | $(STAMP)
 	$(PY) -m tolerant_sizer.libflow datasheets
+	@mkdir -p $(@D) && touch $@
 
-datasheets: $(DATASHEETS) ## library/datasheets/<cell>.pdf, one page per cell (tt and ss)
+datasheets: $(STAMPS)/datasheets ## library/datasheets/<cell>.pdf, one page per cell (tt and ss)
 
 bench-lib: $(STAMP) ## wall time and ngspice sessions of a full tt + ss characterization -> library/reports/bench_lib.md
 	$(PY) -m tolerant_sizer.libflow --bench -j $(JOBS)

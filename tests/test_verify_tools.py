@@ -1,6 +1,7 @@
 """Magic/netgen sign-off modules, checked on the kit's own inv_1 (read from the kit GDS at run time)."""
 from __future__ import annotations
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -122,6 +123,32 @@ def test_magic_failure_raises():
     with pytest.raises(TosError, match="nocell/drc: Magic failed"):
         magic.run_magic("drc", {"GDS": "missing.gds", "TOP": "nocell", "REPORT": "r.txt"},
                         BUILD / "magic_fail", "nocell", "drc")
+
+
+def _extracted(cell: str, gds: Path, work: Path) -> dict[str, bytes]:
+    """The files of one R+C extraction (the .ext's timestamp line dropped)."""
+    magic.extract_rc(gds, cell, work)
+    out = {n: (work / n).read_bytes() for n in (f"{cell}.rc.spice", f"r/{cell}.res.ext", f"r/{cell}.spice")}
+    out["c.ext"] = re.sub(rb"(?m)^timestamp .*$", b"", (work / "c" / f"{cell}.ext").read_bytes())
+    return out
+
+
+def test_extraction_is_the_same_in_any_folder_and_environment(monkeypatch, tmp_path):
+    """Magic's extract writes its coupling caps in hash order and extresist sorts by pointer address:
+    run as it comes, every run's .ext had another order and one tos_sff_1 R+C netlist in three
+    other capacitances. Run as magic.magic_command runs it, two extractions from folders of other
+    path lengths, called from other folders with other environments, give the same bytes."""
+    from tolerant_sizer import flow
+    cell = "tos_maj3_1"
+    gds = flow.write_gds(cell, out=tmp_path / f"{cell}.gds")
+    first = _extracted(cell, gds, BUILD / "same_bytes" / "a")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("HOME", str(tmp_path))
+    monkeypatch.setenv("TMPDIR", str(tmp_path))
+    monkeypatch.setenv("TOS_FILLER", "x" * 4000)
+    monkeypatch.setenv("PATH", "/usr/local/sbin:" + os.environ["PATH"])
+    second = _extracted(cell, gds, BUILD / "same_bytes" / ("b" * 40) / "deeper" / "still")
+    assert [n for n in first if first[n] != second[n]] == []
 
 
 # ------------------------------------------------------------------ LVS

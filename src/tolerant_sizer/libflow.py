@@ -16,6 +16,16 @@ a cell's max_capacitance is the median over the kit's output pins whose output s
 pfet and nfet width on the pin) is within 5 % of ours; its load index runs geometrically in
 7 points from the kit's first load index value up to that max_capacitance (as the kit's do).
 
+Records. Each (cell, corner) is measured into a record (sim/characterize.merge: every number at
+full precision) and the Liberty is written from the records alone. The records are committed
+beside the Liberty (library/liberty/records/<corner>/<cell>.json), each with the key of what it
+was measured from (record_key: the netlist's bytes, the cell's definition, the simulation code,
+the corner, the models ngspice loads, the kit facts, the indices; content only, so a clean clone
+computes the same key). A run keeps a record whose key is the current one and measures the rest;
+tests/test_regenerated.py fails when a committed record's key is not the current one, when the
+shipped Liberty is not byte for byte what its records give, and when a re-simulated arc of a
+cell differs from its record.
+
 A run that names cells writes a library of those cells only, into build/lib/partial/; with
 --merge it puts their groups into the shipped files instead (views.liberty.merge_liberty): a
 named cell's group is replaced or added, every other cell's group stays byte for byte, and only
@@ -46,6 +56,8 @@ from .errors import TosError
 from .sim import characterize as C
 
 LIB_DIR = flow.LIBRARY / "liberty"
+SHIPPED = ("tt", "ss")  # the corners the library ships (tech/corners.yaml names them)
+RECORDS = "records"    # <Liberty folder>/records/<corner>/<cell>.json: what a Liberty is written from
 VERILOG = flow.LIBRARY / "verilog" / "tos.v"
 DATASHEETS = flow.LIBRARY / "datasheets"
 REPORTS = flow.LIBRARY / "reports"
@@ -55,8 +67,12 @@ STAGE_TOL = 0.05      # output stages "alike" within 5 % in pfet and nfet width
 N_LOADS = 7
 
 
-def liberty_path(corner: str) -> Path:
-    return LIB_DIR / f"tos__{tech.CORNERS[corner]['liberty']}.lib"
+def liberty_path(corner: str, lib_dir: Path = LIB_DIR) -> Path:
+    return Path(lib_dir) / f"tos__{tech.CORNERS[corner]['liberty']}.lib"
+
+
+def record_path(cell: str, corner: str, lib_dir: Path = LIB_DIR) -> Path:
+    return Path(lib_dir) / RECORDS / corner / f"{cell}.json"
 
 
 
@@ -183,13 +199,15 @@ def layout_digest(cell: str, layout_dir: Path = flow.LAYOUT_DIR) -> str:
     return f"library/layout/{cell}.py sha1 {hashlib.sha1(src.read_bytes()).hexdigest()[:12]}"
 
 
-def netlist_for(cell: str) -> dict:
-    """{'netlist', 'source', 'width', 'area'}: extracted R+C if the cell has a layout, else the CDL."""
+def netlist_for(cell: str, work: Path = WORK) -> dict:
+    """{'netlist', 'source', 'width', 'area'}: extracted R+C if the cell has a layout, else the CDL
+    (`work`: where the GDS and extraction go; another folder, e.g. a test worker's, gives the same
+    netlist)."""
     if (flow.LAYOUT_DIR / f"{cell}.py").is_file():
         from .verify import magic
         from .views.lef import read_cell
-        gds = flow.write_gds(cell)
-        rc = magic.extract_rc(gds, cell, WORK / "rc" / cell)
+        gds = flow.write_gds(cell, out=None if work == WORK else Path(work) / "gds" / f"{cell}.gds")
+        rc = magic.extract_rc(gds, cell, Path(work) / "rc" / cell)
         cs = read_cell(gds, cell)
         width = round(cs.outline.width() * cs.dbu, 3)
         return {"netlist": str(rc), "width": width, "area": round(width * tech.CELL_H, 4),
@@ -205,15 +223,98 @@ def lib_cells() -> list[str]:
     return flow.cells()
 
 
+def kit_digest(kit: dict) -> str:
+    """Digest of the kit facts' content (not of the kit files' times or paths)."""
+    facts = {k: v for k, v in kit.items() if k not in ("key", "liberty")}
+    return hashlib.sha1(json.dumps(facts, sort_keys=True).encode()).hexdigest()[:16]
+
+
 def record_key(cell: str, corner: str, net: dict, kit: dict, slews, loads, vio) -> str:
-    """Digest of everything a (cell, corner) record is measured from."""
+    """Digest of everything a (cell, corner) record is measured from: the netlist's bytes, the
+    cell's definition, the simulation code (sim/*.py), the corners, the models ngspice loads for
+    the netlist's devices, the kit facts and the indices. Content only: no path or file time."""
+    from .sim.models import trimmed_models
+    netlist = Path(net["netlist"])
+    devices = set(re.findall(r"sky130_fd_pr__\w+", netlist.read_text()))
     h = hashlib.sha1()
     sim = sorted((Path(C.__file__).parent).glob("*.py"))
-    for p in [Path(net["netlist"]), flow.CELLS_DIR / cell / "cell.yaml", *sim, tech.ROOT / "tech" / "corners.yaml"]:
+    for p in [netlist, flow.CELLS_DIR / cell / "cell.yaml", *sim, tech.ROOT / "tech" / "corners.yaml",
+              trimmed_models(corner, devices)]:
         h.update(p.read_bytes())
-    h.update(json.dumps([corner, net["area"], net["width"], net["source"], kit["key"], slews, loads, vio],
+    h.update(json.dumps([corner, net["area"], net["width"], net["source"], kit_digest(kit), slews, loads, vio],
                         sort_keys=True).encode())
     return h.hexdigest()[:16]
+
+
+def current_keys(cells: list[str], corners: list[str], nets: dict, kit: dict, n_loads: int = N_LOADS,
+                 slews=None, vio=None) -> dict:
+    """{(cell, corner): record_key} of the cells' current inputs (`nets`: netlist_for of each)."""
+    slews, vio = slews or kit["slews"], vio or kit["vio"]
+    return {(cell, corner): record_key(cell, corner, nets[cell], kit, slews, cell_loads(cell, kit, n_loads)[2], vio)
+            for corner in corners for cell in cells}
+
+
+def read_record(cell: str, corner: str, lib_dir: Path = LIB_DIR) -> dict:
+    f = record_path(cell, corner, lib_dir)
+    if not f.is_file():
+        raise TosError(str(f), f"no record of {cell} at {corner}: run 'make lib'")
+    try:
+        return json.loads(f.read_text())
+    except ValueError as e:
+        raise TosError(str(f), f"not a record: {e}") from e
+
+
+def stale_records(cell: str, corners, net: dict, lib_dir: Path = LIB_DIR) -> list[str]:
+    """Why the records of `cell` in lib_dir are not what its current inputs give (`net`: its
+    netlist_for); empty when every record's key is the current one."""
+    keys = current_keys([cell], list(corners), {cell: net}, kit_facts())
+    out = []
+    for corner in corners:
+        key = read_record(cell, corner, lib_dir).get("key")
+        if key != keys[(cell, corner)]:
+            out.append(f"{record_path(cell, corner, lib_dir)}: measured from inputs {key}, the current "
+                       f"inputs are {keys[(cell, corner)]} (a cell, its layout, the extraction, the "
+                       f"simulation code, the models or the kit changed): run 'make lib'")
+    return out
+
+
+def record_text(rec: dict) -> str:
+    """A record as committed: keys sorted, the netlist named relative to the repository."""
+    net = Path(rec["netlist"])
+    if net.is_absolute() and net.is_relative_to(flow.ROOT):
+        rec = {**rec, "netlist": str(net.relative_to(flow.ROOT))}
+    return json.dumps(rec, indent=1, sort_keys=True) + "\n"
+
+
+def liberty_of(records: list[dict], corner: str, kit: dict) -> str:
+    """The Liberty text of `records` (one per cell) at `corner`: the records are all it holds."""
+    from .views.liberty import liberty_text
+    notes = [f"{r['cell']}: {r['source']}" for r in records]
+    return liberty_text(records, {**tech.CORNERS[corner], "name": corner}, kit, notes)
+
+
+def regenerated(corner: str, lib_dir: Path = LIB_DIR) -> str:
+    """The Liberty of `corner` written anew from the records in lib_dir (every registry cell's)."""
+    return liberty_of([read_record(c, corner, lib_dir) for c in lib_cells()], corner, kit_facts())
+
+
+def text_differences(shipped: str, fresh: str, limit: int = 8) -> list[str]:
+    """Lines where two Liberty (or other view) texts differ, each with its line number and the cell
+    group it is in; the count of differing lines last. Empty when they are equal."""
+    if shipped == fresh:
+        return []
+    a, b = shipped.splitlines(), fresh.splitlines()
+    out, cell, n = [], "header", 0
+    for k in range(max(len(a), len(b))):
+        x = a[k] if k < len(a) else "<none>"
+        y = b[k] if k < len(b) else "<none>"
+        m = re.match(r'\s*cell \("([^"]+)"\)', y)
+        cell = m.group(1) if m else cell
+        if x != y:
+            n += 1
+            if len(out) < limit:
+                out.append(f"line {k + 1} ({cell}): shipped {x.strip()[:90]!r}, regenerated {y.strip()[:90]!r}")
+    return out + [f"{n} line(s) differ ({len(a)} shipped, {len(b)} regenerated)"]
 
 
 # ---------------------------------------------------------------- parallel characterization
@@ -248,9 +349,9 @@ def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int 
     """Characterize `cells` at `corners` and write one Liberty per corner. Returns statistics
     (wall time, sessions, per-part times, paths).
 
-    reuse: a (cell, corner) whose record in build/lib/<corner>/<cell>.json was measured from the
-    same inputs (record_key: netlist, cell definition, simulation code, kit facts, indices) is
-    taken as it is; the benchmark passes reuse=False.
+    reuse: a (cell, corner) whose record (out_dir's or the shipped one, record_path) was measured
+    from the same inputs (record_key) is taken as it is; the benchmark passes reuse=False.
+    Records go to out_dir/records/<corner>/ with the Liberty files.
     merge: put the cells' groups into the libraries already in out_dir (merge_into) instead of
     writing libraries of `cells` only; checked before any simulation, written only when every
     corner merges."""
@@ -282,12 +383,14 @@ def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int 
                 for corner in corners for cell in cells}
         kept = {}
         for (cell, corner), key in keys.items():
-            f = WORK / corner / f"{cell}.json"
-            if reuse and f.is_file():
-                rec = json.loads(f.read_text())
+            if not reuse:
+                continue
+            for f in dict.fromkeys([record_path(cell, corner, out_dir), record_path(cell, corner)]):
+                rec = json.loads(f.read_text()) if f.is_file() else {}
                 if rec.get("key") == key:
                     kept[(cell, corner)] = rec
                     print(f"[lib] {corner} {cell}: inputs unchanged, record {f} kept", flush=True)
+                    break
         tasks = [(cell, corner, part, nets[cell]["netlist"], slews, setup[cell][3], vio)
                  for corner in corners for cell in cells for part in setup[cell][4] if (cell, corner) not in kept]
         # longest first (the pool then ends within about one part of the ideal time)
@@ -303,7 +406,9 @@ def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int 
             sessions += ns
             times.append((dt, cell, corner, part))
             print(f"[lib] {k}/{len(tasks)} {corner} {cell} {part}: {dt:.1f} s", flush=True)
-    paths, texts = {}, {}
+    if not cells:
+        raise TosError(str(out_dir), "no cells to write")
+    paths, texts, records = {}, {}, {}
     for corner in corners:
         recs = []
         for cell in cells:
@@ -316,16 +421,22 @@ def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int 
                           results[(cell, corner)], n["area"], n["width"], mc, kit["default_max_transition"])
             rec["max_cap_refs"] = refs
             rec["key"] = keys[(cell, corner)]
-            recs.append(rec)
-            _write_atomic(WORK / corner / f"{cell}.json", json.dumps(rec, indent=1))
-        from .views.liberty import liberty_text
-        if not recs:
-            raise TosError(str(out_dir), "no cells to write")
-        notes = [f"{r['cell']}: {r['source']}" for r in recs]
-        out = Path(out_dir) / f"tos__{tech.CORNERS[corner]['liberty']}.lib"
-        text = liberty_text(recs, {**tech.CORNERS[corner], "name": corner}, kit, notes)
+            recs.append(json.loads(record_text(rec)))   # as committed (the writer sees what a re-read gives)
+        for r in recs:
+            records[record_path(r["cell"], corner, out_dir)] = record_text(r)
+        out = liberty_path(corner, out_dir)
+        text = liberty_of(recs, corner, kit)
         texts[corner] = (out, merge_into(out, text, cells) if merge else text)
-    for corner, (out, text) in texts.items():   # every corner built (and merged) before any is written
+    # every corner built (and merged) before anything is written; records before the Liberty
+    for f, text in records.items():
+        _write_atomic(f, text)
+    if not merge:   # a run of every cell: records of cells that left the registry go
+        for corner in corners:
+            for f in sorted((Path(out_dir) / RECORDS / corner).glob("*.json")):
+                if f.stem not in cells:
+                    f.unlink()
+                    print(f"[lib] {corner}: {f} removed (not a cell of this run)", flush=True)
+    for corner, (out, text) in texts.items():
         paths[corner] = _write_atomic(out, text)
         print(f"[lib] {corner}: {paths[corner]}{' (merged: ' + ', '.join(cells) + ')' if merge else ''}", flush=True)
     return {"wall": time.monotonic() - t_start, "sessions": sessions, "times": sorted(times, reverse=True),
@@ -388,7 +499,7 @@ def write_verilog(out: Path = VERILOG, cells: list[str] | None = None) -> Path:
 
 def write_datasheets(out_dir: Path = DATASHEETS, cells: list[str] | None = None) -> list[Path]:
     from .views.datasheet import write_datasheet
-    libs = {c: liberty_path(c) for c in ("tt", "ss")}
+    libs = {c: liberty_path(c) for c in SHIPPED}
     for c, p in libs.items():
         if not p.is_file():
             raise TosError(str(p), f"no {c} Liberty: run 'make lib' first")
@@ -439,10 +550,10 @@ def main(argv=None) -> int:
             ap.error("--merge goes with 'lib --cell C' only")
         out_dir = LIB_DIR if (not a.cell or a.library or a.merge) else WORK / "partial"
         if a.bench:
-            st = build_liberty(["tt", "ss"], a.cell, a.j, out_dir=out_dir, reuse=False)
+            st = build_liberty(list(SHIPPED), a.cell, a.j, out_dir=out_dir, reuse=False)
             print(f"[bench] report: {bench_report(st)}")   # it names the cells measured
         elif a.step == "lib":
-            build_liberty(a.corner or ["tt", "ss"], a.cell, a.j, out_dir=out_dir, merge=a.merge)
+            build_liberty(a.corner or list(SHIPPED), a.cell, a.j, out_dir=out_dir, merge=a.merge)
         elif a.step == "verilog":
             print(f"[verilog] {write_verilog(cells=a.cell)}")
         elif a.step == "datasheets":

@@ -6,7 +6,10 @@ goes to <step>.log there. A crash, a timeout or a missing result raises TosError
 from __future__ import annotations
 
 import os
+import platform
 import re
+import shutil
+import tempfile
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -41,21 +44,60 @@ def _check_name(cell: str, step: str) -> None:
         raise TosError(f"{cell}/{step}", "cell name must be letters, digits and underscores")
 
 
+# Magic runs in a fresh folder /tmp/tos_magic_<8 characters>: a path of one length whatever the
+# caller's folder (its length moves Magic's memory layout; TMPDIR is not read for the same reason)
+SCRATCH = Path("/tmp")
+
+
+def magic_command(script: str, where: str) -> tuple[list[str], dict[str, str]]:
+    """The command and the whole environment Magic runs with.
+
+    Magic 8.3's extraction is not the same from run to run: extract writes its coupling caps in
+    hash order and extresist sorts devices by pointer address (Magic issues 538, 551), so the
+    node capacitances of an R+C netlist move in their 6th digit with the address layout of the
+    run (tos_sff_1: one run in three differed). So Magic runs with address randomization off
+    (setarch -R), in a folder whose path has one length (SCRATCH) and with arguments and an
+    environment that do not depend on the caller (its folder, HOME, PATH or other variables):
+    every run on this machine then lays memory out the same way and extracts the same bytes
+    (tests/test_verify_tools.py)."""
+    env = {"PATH": os.defpath, "HOME": str(SCRATCH), "LC_ALL": "C",
+           "PDK_ROOT": str(tech.pdk_root().parent), "PDK": tech.pdk_root().name}
+    cmd = [tool.need("setarch", where), platform.machine(), "-R", tool.need("magic", where), "-dnull",
+           "-noconsole", "-rcfile", str(tech.magicrc()), script]
+    return cmd, env
+
+
 def run_magic(template: str, values: dict[str, str], workdir: Path, cell: str, step: str,
               timeout: float = TIMEOUT) -> str:
-    """Fill tcl/<template>.tcl, run it in `workdir`, return Magic's output (also in <step>.log)."""
+    """Fill tcl/<template>.tcl and run it; return Magic's output (also in <step>.log).
+
+    The run is in a fresh SCRATCH folder (see magic_command): the file named by values["GDS"]
+    (relative to workdir, or absolute) is copied in, and every file Magic writes is moved to
+    `workdir` afterwards, the Tcl script too."""
     where = f"{cell}/{step}"
     workdir.mkdir(parents=True, exist_ok=True)
     script = (TCL_DIR / f"{template}.tcl").read_text()
-    for key, val in values.items():
-        script = script.replace("{{" + key + "}}", _tcl_word(val, where))
-    if "{{" in script:
-        raise TosError(where, f"template {template}.tcl has an unfilled placeholder")
-    tcl = workdir / f"{step}.tcl"
-    tcl.write_text(script)
-    log = workdir / f"{step}.log"
-    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(tech.magicrc()), tcl.name]
-    proc = tool.run(cmd, workdir, where, timeout, log, name="Magic")
+    scratch = Path(tempfile.mkdtemp(prefix="tos_magic_", dir=SCRATCH))
+    try:
+        vals = dict(values)
+        src = workdir / values["GDS"] if "GDS" in values else None
+        if src is not None and src.is_file():    # a missing one: Magic's own failure says so
+            shutil.copyfile(src, scratch / src.name)
+            vals["GDS"] = src.name
+        for key, val in vals.items():
+            script = script.replace("{{" + key + "}}", _tcl_word(val, where))
+        if "{{" in script:
+            raise TosError(where, f"template {template}.tcl has an unfilled placeholder")
+        tcl = scratch / f"{step}.tcl"
+        tcl.write_text(script)
+        log = workdir / f"{step}.log"
+        cmd, env = magic_command(tcl.name, where)
+        proc = tool.run(cmd, scratch, where, timeout, log, name="Magic", env=env)
+        for f in sorted(scratch.iterdir()):
+            if src is None or f.name != src.name:
+                shutil.move(f, workdir / f.name)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
     if proc.returncode != 0 or "TOS_DONE" not in proc.stdout:
         raise tool.failure(where, "Magic", proc, log)
     return proc.stdout

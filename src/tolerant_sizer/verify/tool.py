@@ -29,6 +29,7 @@ INSTALL: dict[str, str] = {
     "vvp": "Icarus Verilog, which brings vvp (this image provides /usr/local/bin/vvp, 13.0; or Debian "
            "package iverilog)",
     "make": "GNU make (Debian package make)",
+    "setarch": "util-linux (Debian package util-linux), which brings setarch",
     "klayout": "KLayout (this image provides /usr/local/bin/klayout, 0.30.8; or Debian package klayout)",
 }
 
@@ -53,14 +54,16 @@ def require(*binaries: str) -> dict[str, str]:
 
 
 def run(cmd: list[str], cwd: Path, where: str, timeout: float, log: Path | None = None,
-        name: str | None = None) -> subprocess.CompletedProcess:
+        name: str | None = None, env: dict[str, str] | None = None) -> subprocess.CompletedProcess:
     """Run `cmd` in `cwd` (no stdin, stderr into stdout, text); write its output to `log` when
     given (also what it printed before a time-out). A binary not on PATH or a run past `timeout`
-    seconds is a TosError naming `where` and the tool."""
+    seconds is a TosError naming `where` and the tool. `env`: the tool's whole environment
+    (default: this process's)."""
     tool = name or cmd[0]
     try:
         proc = subprocess.run(cmd, cwd=cwd, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, errors="replace", timeout=timeout)
+                              stderr=subprocess.STDOUT, text=True, errors="replace", timeout=timeout,
+                              env=env)
     except FileNotFoundError as e:
         raise TosError(where, f"{cmd[0]} is not on PATH: install {install_hint(cmd[0])}") from e
     except subprocess.TimeoutExpired as e:

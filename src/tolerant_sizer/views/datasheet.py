@@ -7,7 +7,7 @@ are at one point of each table (verilog.spec_value: the point of the Verilog vie
 """
 from __future__ import annotations
 
-import os
+import io
 import re
 import tempfile
 from pathlib import Path
@@ -15,6 +15,7 @@ from pathlib import Path
 import yaml
 
 from .. import ROOT, tech
+from ..atomic import write_bytes_atomic
 from ..errors import TosError
 from ..sim.characterize import expr_text, load_logic
 from .liberty import read_liberty
@@ -318,17 +319,14 @@ def _page(cell, libs, gds, out, desc, lg, corners, vdd, plt) -> Path:
     fig.text(0.06, 0.015, "Measured by tolerant_sizer (ngspice on "
              + ("the extracted R+C netlist" if gds is not None else "the CDL netlist")
              + "); corners: " + ", ".join(f"{k} {libs[k].args[0]}" for k in corners), fontsize=6)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=out.name + ".", suffix=".pdf")
-    os.close(fd)
+    buf = io.BytesIO()
     try:
-        fig.savefig(tmp, format="pdf", metadata={"Title": f"{cell} datasheet", "Creator": "tolerant_sizer"})
-        os.replace(tmp, out)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
+        # no CreationDate: the same Liberty and layout give the same bytes
+        fig.savefig(buf, format="pdf", metadata={"Title": f"{cell} datasheet", "Creator": "tolerant_sizer",
+                                                 "CreationDate": None})
     finally:
         plt.close(fig)
+    write_bytes_atomic(out, buf.getvalue())
     return out
 
 

@@ -20,7 +20,7 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
 | `cells/<cell>/` | `<cell>.cdl` (hand-written netlist, X devices, full kit model names), `placement.yaml` (column order of the two rows), `cell.yaml` (ports and function) | the designer |
 | `tech/` | SKY130 layer map, rule values (named as in the rule manual), grid, tracks, cell frame, corners | the designer, once |
 | `src/tolerant_sizer/` | `gen/` (CDL reader, placement, router, packing, gdsfactory emitter), `verify/` (magic, netgen, openroad, our pin-access checker, abutment), `sim/` (ngspice session, trimmed models, function and mode benches, characterization), `views/` (LEF, Liberty, Verilog, datasheet), `libflow.py` (library views over all cores), `blockgen.py` and `block.py` (the block of issue 8: structural top, SDC, ORFS config, test bench; the run and its checks, with `verify/orfs.py`, `verify/sta.py`, `verify/icarus.py`) | code |
-| `library/` | `layout/<cell>.py` (sized layout as gdsfactory source), `lef/tos.lef`, `liberty/tos__<corner>.lib`, `verilog/tos.v`, `datasheets/<cell>.pdf`, `reports/` (`signoff.md`, `bench_lib.md`, ...) | the tool, committed |
+| `library/` | `layout/<cell>.py` (sized layout as gdsfactory source), `lef/tos.lef`, `liberty/tos__<corner>.lib` with the measurement records it is written from (`liberty/records/<corner>/<cell>.json`), `verilog/tos.v`, `datasheets/<cell>.pdf`, `reports/` (`signoff.md`, `bench_lib.md`, ...) | the tool, committed |
 | `blocks/<design>/` | a real design for ORFS (issue 8): `design.yaml` (state bits, ports, our extra cell instances, clock, flow and bench settings), the logic (`logic.v`) and behavioural reference (`rtl.v`, `kat_tb.v` known answers), `config.mk.in` and `constraint.sdc.in` templates; `blocks/block.mk` the make fragment (`FLOP`, `REF_FLOP`, `BLOCK`, `BLOCK_CORES`) | the designer |
 | `build/` | GDS, extraction, logs (git-ignored) | the tool |
 
@@ -34,7 +34,7 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
 | `make gds` | `library/layout/<cell>.py` -> `build/gds/<cell>.gds` |
 | `make lef` | `build/lef/<cell>.lef`, `library/lef/tos.lef` |
 | `make signoff [CELL=..]` | Magic full DRC between kit taps, netgen LVS, pin access (ours and OpenROAD's, R0 and MX rows), abutment DRC, truth table on the extracted R+C netlist at tt and ss -> `library/reports/signoff.md`; exits non-zero if any cell fails |
-| `make lib [CORNER=..]` | Liberty from ngspice on the extracted R+C netlists (models loaded once per session, parts spread over cores): the kit's templates and indices read from its Liberty at run time, pin caps (the largest over the states of the latch ports a pin feeds), delays, transitions, setup/hold (search on the 10 % push-out of the output's delay, the walk chosen so the output changes; rise/fall = the data pin's edge at the clock, so a hold rise_constraint is a data pin rising after a 0 was captured; outputs at the smallest load, where the push-out is strictest; setup + hold of one edge never negative), min_pulse_width (the widest of the pulses that write a 0 and a 1), internal power, leakage per state, ff/latch/statetable groups, pg_pins -> `library/liberty/tos__tt_025C_1v80.lib`, `tos__ss_100C_1v60.lib` (CORNER=ff etc.: that corner only). A (cell, corner) whose inputs did not change keeps its record (`build/lib/`). `python -m tolerant_sizer.libflow lib --cell C --merge`: only C measured, its groups put into the shipped files; every other cell's group kept byte for byte, refused unless its recorded layout sha1 is the current layout and the result holds exactly the registry's cells (without `--merge` a run naming cells writes `build/lib/partial/`) |
+| `make lib [CORNER=..]` | Liberty from ngspice on the extracted R+C netlists (models loaded once per session, parts spread over cores): the kit's templates and indices read from its Liberty at run time, pin caps (the largest over the states of the latch ports a pin feeds), delays, transitions, setup/hold (search on the 10 % push-out of the output's delay, the walk chosen so the output changes; rise/fall = the data pin's edge at the clock, so a hold rise_constraint is a data pin rising after a 0 was captured; outputs at the smallest load, where the push-out is strictest; setup + hold of one edge never negative), min_pulse_width (the widest of the pulses that write a 0 and a 1), internal power, leakage per state, ff/latch/statetable groups, pg_pins -> `library/liberty/tos__tt_025C_1v80.lib`, `tos__ss_100C_1v60.lib` (CORNER=ff etc.: that corner only). Each (cell, corner) is measured into a record (every number at full precision, committed in `library/liberty/records/<corner>/<cell>.json`) with the key of what it was measured from (the netlist's bytes, `cell.yaml`, the simulation code `sim/*.py`, the corners, the models ngspice loads, the kit facts, the indices); the Liberty is written from the records alone. A record whose key is the current inputs' is kept, the rest re-measured: so `make` on a clean clone keeps every record and writes the same files, and `rm -r library/liberty/records && make lib` re-measures everything (then `git diff library/` shows what the sources give today). `python -m tolerant_sizer.libflow lib --cell C --merge`: only C measured, its groups put into the shipped files; every other cell's group kept byte for byte, refused unless its recorded layout sha1 is the current layout and the result holds exactly the registry's cells (without `--merge` a run naming cells writes `build/lib/partial/`) |
 | `make verilog` | `library/verilog/tos.v`: models from cell.yaml, `USE_POWER_PINS` variant, specify from the tt Liberty |
 | `make datasheets` | `library/datasheets/<cell>.pdf`, one page per cell (tt and ss) |
 | `make bench-lib` | full characterization at tt and ss, timed: wall time, ngspice sessions -> `library/reports/bench_lib.md` |
@@ -45,7 +45,7 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
 | `make block-route` | the block to detailed route only (what `tests/test_block.py` runs in `make test`) |
 | `make unmet` | the unmet list: every row of `brief.yaml` the tree does not meet, one line each (what, why: the measured figure against its target or "not built", and the deciding check), then the count. Computed on every call from the registry, the shipped views, the tables of `library/reports/*.md` (never their prose) and the tests marked `@pytest.mark.brief(KEY)` (pytest's collection); `.ci/run` prints it after the tests on every run. An unmet row does not fail it (exit 2 only when the list cannot be computed) |
 | `make release` | refused while `make unmet` lists a row; then `make test`, then `library/` packed reproducibly into `build/release/` |
-| `make test` | pytest: the same checks per cell (one parametrised test per check), planted-fault tests, bad-input tests, views (reduced tables, OpenSTA, Icarus vs SPICE, datasheet pages), and the shipped Liberty against the known answers of `../shared/cases/c-lib-constraints/cases.yaml` (`tests/test_lib_cases.py`: each entry against its bound, and the characterization's own bench run at the shipped value; the same bench must fail the optimistic values of `tests/cases/lib_optimistic.yaml`) |
+| `make test` | pytest: the same checks per cell (one parametrised test per check), planted-fault tests, bad-input tests, views (reduced tables, OpenSTA, Icarus vs SPICE, datasheet pages), the shipped views against their regeneration (`tests/test_regenerated.py`: each Liberty byte for byte what its committed records give, every record's key the one today's inputs give, one timing part of every cell (every arc at the first input slew, every load) re-simulated at tt and its leakage part at ss, each equal to its record number for number, `tos.v`, the datasheets and `tos.lef` written anew equal to the shipped files; damaged copies fail), and the shipped Liberty against the known answers of `../shared/cases/c-lib-constraints/cases.yaml` (`tests/test_lib_cases.py`: each entry against its bound, and the characterization's own bench run at the shipped value; the same bench must fail the optimistic values of `tests/cases/lib_optimistic.yaml`) |
 
 ## How a cell is made
 
@@ -73,10 +73,22 @@ tap and inverter cells as neighbours in checks. Nothing of the kit's is copied i
 | cell | layout | sign-off |
 |---|---|---|
 | tos_cel2i_1/_2, tos_maj3_1/_2, tos_lat2p_1 | generated, committed in `library/layout/` | all checks pass (`library/reports/signoff.md`) |
-| tos_sff_1 | `cells/tos_sff_1/placement.yaml` (from `chains.yaml` by `make order CELL=tos_sff_1 SEED=32`), generated, committed in `library/layout/`: 59 sites, 27.14 x 2.72 = 73.82 um^2 (fits between ORFS taps; `sdfxtp_1`: 21 sites, 26.28 um^2) | all checks pass (`library/reports/signoff.md`), planted D/SI faults caught. Liberty measured at tt and ss on its extracted R+C netlist (`libflow lib --corner tt --corner ss -j 8`, every cell: 224 parts, 16 min 20 s wall on 8 workers of an otherwise idle machine, 7,664 CPU-seconds); at tt (0.01 ns slews, 0.5 fF): CLK to Q 0.153 ns rise / 0.234 ns fall, D setup 0.126 / 0.090 ns, D hold 0.011 / 0.012 ns (D rising / falling at the clock edge), CLK high min pulse width 0.251 ns (writing a 0; a 1 needs 0.140), SI capacitance 7.3 fF (SCA = 1; 1.5 fF with SCA = 0); in `tos.v`, datasheet |
+| tos_sff_1 | `cells/tos_sff_1/placement.yaml` (from `chains.yaml` by `make order CELL=tos_sff_1 SEED=32`), generated, committed in `library/layout/`: 59 sites, 27.14 x 2.72 = 73.82 um^2 (fits between ORFS taps; `sdfxtp_1`: 21 sites, 26.28 um^2) | all checks pass (`library/reports/signoff.md`), planted D/SI faults caught. Liberty measured at tt and ss on its extracted R+C netlist (`make libs JOBS=8` with no record kept, every cell: 224 parts, 18 min 38 s wall on 8 workers, 8,196 CPU-seconds, a one-core job beside it for the first 7 minutes; the Liberty files came out byte for byte the ones of the run before); at tt (0.01 ns slews, 0.5 fF): CLK to Q 0.153 ns rise / 0.234 ns fall, D setup 0.126 / 0.090 ns, D hold 0.011 / 0.012 ns (D rising / falling at the clock edge), CLK high min pulse width 0.251 ns (writing a 0; a 1 needs 0.140), SI capacitance 7.3 fF (SCA = 1; 1.5 fF with SCA = 0); in `tos.v`, datasheet |
 | tos_ecff_1/_2 | final netlist: 76 transistors, 99 / 117 drawn (a device wider than a row's finger in fingers NAME, NAME_2 ...); widths from a search on the CDL (D-to-Q on the sizer's bench at tt and ss, under the energy, economy-saving and C-element Qcrit targets), tos_ecff_2 = the C-element x2 and the path before it x1.3. `cells/<cell>/chains.yaml` composed from the CDL by `python -m tolerant_sizer.gen.ecff_chains CELL --out cells/CELL/chains.yaml` (fingers read from the CDL; 29 / 30 runs), ordered by `make order` (SEED=1 / 4, the lowest wall overflow of seeds 1-8: 10 / 7, span 895 / 1031, 20 / 20 breaks; the committed tos_sff_1 order: 0), checked and installed as `placement.draft.yaml` by `python -m tolerant_sizer.gen.draft CELL --install` | **the drafts do not route**: the generator's router does not converge (1052 s / 1185 s on the installed orders), so this netlist has no draft layout, site count or LVS yet; `make density` lists both under 'Did not build' and `make compare` cannot build tos_ecff_1 (comparison.md still holds the previous netlist's rows). Previous netlist (8b1a77e, 76 devices, no fingers): 85 / 85 sites, route, LVS match, OpenROAD pin access clean; a sky130hd row has 59 free sites between taps (`tapcell -distance 14`), so the EC flops were too wide already (issue 16). Circuit on the CDL (issue 15; `make circuit`, `library/reports/circuit.md`): D-to-Q 1.133 / 1.133 x tos_sff_1's at tt / ss (target 1.10: **not met**; the previous sizes 1.195 / 1.235, the old netlist 2.49 x at tt), tos_ecff_2 no slower than _1 (0.99 / 0.96 x), energy per cycle 2.34 / 2.38 x tos_sff_1's, hold time 0 ps (the old netlist's race: 70 / 120 ps), normal, test, 3-cell chain and economy benches pass, 76 transistors; `make harden` (`library/reports/hardening.md`): the C-element node (Q) Qcrit 5.2 x Q0 at tt and ss, Q held in every latch strike up to 20 x Q0, economy mode saves 50.2-51.0 % (sizer bench) and 50.3 % (activity bench) with 0 scan-net transitions |
 
 A cell enters the registry (and so every check and `make` target) when `cells/<cell>/placement.yaml` exists.
+
+The shipped views are what the sources give: `make` on a clean clone keeps every committed record
+(their keys are the current inputs'), writes the Liberty, `tos.v`, the datasheets and `tos.lef`
+anew, and leaves `library/` as committed; `tests/test_regenerated.py` fails on any difference. Magic
+8.3's extraction is not reproducible as it comes: extract writes its coupling caps in hash order and
+extresist sorts devices by pointer address (upstream Magic issues 538 and 551), so one tos_sff_1 R+C
+netlist in three differed in the 6th digit of some capacitances, and so did every table measured on
+it. `verify/magic.py` runs Magic with address randomization off, in a folder path of one length and
+with an environment of its own, which gives the same bytes on every run on this machine
+(`tests/test_verify_tools.py`). Another machine, kernel or Magic build may lay memory out otherwise
+and extract other last digits: the records' keys then differ, and `make lib` re-measures (about
+8,000 CPU-seconds).
 
 The block of issue 8 (`make block`, `library/reports/block.md`) runs today with the reference scan flop
 `tos_sff_1` as a stand-in for every flop: the error-correcting `tos_ecff_1`/`_2` do not fit a row yet, so
