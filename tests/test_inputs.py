@@ -1,9 +1,14 @@
 """Bad input gets a clear error naming the file and line (or the cell and step); nothing is half-written."""
 from __future__ import annotations
 
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
-from tolerant_sizer import flow
+from tolerant_sizer import ROOT, flow, tech
 from tolerant_sizer.errors import TosError
 from tolerant_sizer.gen.cdl import parse_cdl
 from tolerant_sizer.gen.placement import load_placement
@@ -101,3 +106,42 @@ def test_failed_generation_writes_nothing(tmp_path, monkeypatch):
         flow.write_layout_source("tos_maj3_1", sizes=bad_sizes, out_dir=out)
     assert target.read_text() == "# previous good layout\n"
     assert sorted(p.name for p in out.iterdir()) == ["tos_maj3_1.py"]
+
+
+# ---------------------------------------------------------------- the kit: $PDK_ROOT/$PDK
+# command lines that need the kit: each must stop with an error naming the missing kit folder
+# before it measures or writes anything (the made-up kit name: nokit)
+KIT_COMMANDS = {
+    "signoff": ["tolerant_sizer", "signoff", "--cell", "tos_maj3_1", "-j", "1"],
+    "liberty": ["tolerant_sizer.libflow", "lib", "--cell", "tos_maj3_1", "--corner", "tt", "-j", "1"],
+    "harden": ["tolerant_sizer.harden", "-j", "1"],
+}
+
+
+@pytest.mark.parametrize("name", sorted(KIT_COMMANDS))
+def test_wrong_kit_name_is_a_clear_error(name):
+    before = {p: p.read_bytes() for p in sorted(flow.LIBRARY.rglob("*")) if p.is_file()}
+    env = {**os.environ, "PDK": "nokit"}
+    r = subprocess.run([sys.executable, "-m", *KIT_COMMANDS[name]], cwd=ROOT, env=env,
+                       stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    kit = f"{os.environ['PDK_ROOT']}/nokit"
+    assert r.returncode == 2, (r.returncode, r.stdout[-500:], r.stderr[-500:])
+    assert f"no kit {kit}" in r.stderr and "PDK=nokit" in r.stderr, r.stderr[-500:]
+    assert "PASS" not in r.stdout
+    after = {p: p.read_bytes() for p in sorted(flow.LIBRARY.rglob("*")) if p.is_file()}
+    assert after == before, "library/ changed"
+
+
+def test_kit_comes_from_pdk_root_and_pdk(monkeypatch):
+    root, pdk = os.environ["PDK_ROOT"], os.environ["PDK"]
+    assert tech.pdk_root() == Path(root) / pdk and tech.magicrc().name == f"{pdk}.magicrc"
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(TosError, match=rf"no kit {root}/nokit"):
+        tech.pdk_root()
+    monkeypatch.delenv("PDK")
+    with pytest.raises(TosError, match="PDK is not set"):
+        tech.pdk_root()
+    monkeypatch.setenv("PDK", pdk)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(TosError, match="PDK_ROOT is not set"):
+        tech.pdk_root()

@@ -129,7 +129,7 @@ def test_abutment_second_opinion_klayout(variant):
     comp = WORK / "klayout" / "abut.gds"
     top = abut.compose_abutment(gds, CELL, comp)
     rdb = comp.with_suffix(".lyrdb")
-    deck = tech.pdk_root() / "libs.tech/klayout/drc/sky130A_mr.drc"
+    deck = tech.pdk_root() / f"libs.tech/klayout/drc/{tech.pdk_name()}_mr.drc"
     proc = subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={comp.resolve()}", "-rd", f"top_cell={top}",
                            "-rd", f"report={rdb.resolve()}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"],
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)

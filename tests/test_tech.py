@@ -8,7 +8,7 @@ from tolerant_sizer.gen.maze import li1_bands, m1_levels
 
 
 def test_layer_numbers_match_the_kit():
-    lyp = (tech.pdk_root() / "libs.tech/klayout/tech/sky130A.lyp").read_text()
+    lyp = (tech.pdk_root() / f"libs.tech/klayout/tech/{tech.pdk_name()}.lyp").read_text()
     kit = {m.group(1): (int(m.group(2)), int(m.group(3)))
            for m in re.finditer(r"<name>(\S+) - (\d+)/(\d+)</name>", lyp)}
     for name, ld in vars(tech.LAYER).items():
@@ -63,7 +63,7 @@ def test_vt_layers_are_checked_against_the_kit():
     same numbers."""
     assert tech.LAYER.lvtn == (125, 44) and tech.KIT_LAYER_NAME["lvtn"] == "lvtn.drawing"
     assert tech.LAYER.hvtp == (78, 44) and tech.KIT_LAYER_NAME["hvtp"] == "hvtp.drawing"
-    text = (tech.pdk_root() / "libs.tech/magic/sky130A.tech").read_text()
+    text = (tech.pdk_root() / f"libs.tech/magic/{tech.pdk_name()}.tech").read_text()
     for name, magic in (("lvtn", "LVTN"), ("hvtp", "HVTP")):
         m = re.search(rf"^\s*calma\s+{magic}\s+(\d+)\s+(\d+)\s*$", text, re.M)
         assert m and (int(m.group(1)), int(m.group(2))) == getattr(tech.LAYER, name), name
@@ -81,7 +81,7 @@ def _magic_rule(text: str, tag: str) -> float:
 def test_vt_rules_match_magic():
     """Magic's full DRC checks the threshold layers on the devices it derives, as sums of the
     manual's rules: those sums must come out of tech/rules.yaml, and so must the lvtn it writes."""
-    text = (tech.pdk_root() / "libs.tech/magic/sky130A.tech").read_text()
+    text = (tech.pdk_root() / f"libs.tech/magic/{tech.pdk_name()}.tech").read_text()
     lv, hv, r = tech.rules.lvtn, tech.rules.hvtp, tech.rules
     assert _magic_rule(text, "lvtn.3a") == round(lv.gate_encl + lv.gate_space, 4)
     assert _magic_rule(text, "lvtn.3b") == round(lv.gate_encl + lv.gate_space_sd, 4)

@@ -78,14 +78,22 @@ def met1_tracks(lo: float, hi: float, axis: str = "x") -> list[float]:
 
 
 def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    pdk = os.environ.get("PDK_NAME_OVERRIDE") or "sky130A"
+    """The kit's folder: $PDK_ROOT/$PDK (README.md). A variable not set, or no folder there, is an
+    error naming both."""
+    root, pdk = os.environ.get("PDK_ROOT"), os.environ.get("PDK")
     if not root:
         raise TosError("environment", "PDK_ROOT is not set (expected the open_pdks install, e.g. /opt/pdk)")
+    if not pdk:
+        raise TosError("environment", f"PDK is not set (the kit's folder under PDK_ROOT={root})")
     p = Path(root) / pdk
     if not p.is_dir():
-        raise TosError("environment", f"{p} does not exist")
+        raise TosError("environment", f"no kit {p}: $PDK_ROOT/$PDK (PDK_ROOT={root}, PDK={pdk}) is not a folder")
     return p
+
+
+def pdk_name() -> str:
+    """The kit's name ($PDK): the kit names its set-up files after it."""
+    return pdk_root().name
 
 
 def kit_gds() -> Path:
@@ -105,11 +113,11 @@ def kit_spice() -> Path:
 
 
 def magicrc() -> Path:
-    return pdk_root() / "libs.tech/magic/sky130A.magicrc"
+    return pdk_root() / f"libs.tech/magic/{pdk_name()}.magicrc"
 
 
 def netgen_setup() -> Path:
-    return pdk_root() / "libs.tech/netgen/sky130A_setup.tcl"
+    return pdk_root() / f"libs.tech/netgen/{pdk_name()}_setup.tcl"
 
 
 def combined_models() -> Path:

@@ -6,11 +6,21 @@ make        # set up (.venv with the pinned Python deps), generate the cells, GD
 make test   # every sign-off check on every cell, and tests that the checks catch planted faults
 ```
 
-Error-correcting (BISER) flip-flop cells for `sky130_fd_sc_hd` rows: two flops joined by an
-inverting C-element, the scan half reused. Layouts come from our own generator, sizes from an
-extraction-in-the-loop sizer (planned). Tools used where they lie: Magic 8.3 and netgen with the
-kit's set-up under `$PDK_ROOT/$PDK/libs.tech`, ngspice 45 (libngspice), OpenROAD, and the kit's
-tap and inverter cells as neighbours in checks. Nothing of the kit's is copied into this repo.
+The goal: error-correcting (BISER) flip-flop cells for `sky130_fd_sc_hd` rows, two flops joined by an
+inverting C-element, the scan half reused. Not all of it is built; `make unmet` lists what is not.
+
+Shipped in `library/` today (layout source, LEF, Liberty at tt and ss, Verilog, datasheet; sign-off in
+`library/reports/signoff.md`): `tos_cel2i_1`, `tos_cel2i_2`, `tos_maj3_1`, `tos_maj3_2`, `tos_lat2p_1`, `tos_sff_1`.
+
+Not built yet (no view in `library/`): `tos_ecff_1`, `tos_ecff_2`, the error-correcting flops
+themselves. Their netlists are simulated on the hand-written CDL (`make circuit`, `make harden`), but
+their layouts do not route. The shipped cells' sizes are the ones written in their CDL: the
+extraction-in-the-loop sizer (`make size`) has sized none of them (no sizing log).
+
+Layouts come from our own generator. Tools used where they lie: Magic 8.3 and netgen with the kit's
+set-up under `$PDK_ROOT/$PDK/libs.tech` (both variables are read; one not set, or no folder there, is
+an error naming it), ngspice 45 (libngspice), OpenROAD, and the kit's tap and inverter cells as
+neighbours in checks. Nothing of the kit's is copied into this repo.
 
 ## Layout of the repository
 
@@ -93,7 +103,7 @@ and extract other last digits: the records' keys then differ, and `make lib` re-
 The block of issue 8 (`make block`, `library/reports/block.md`) runs today with the reference scan flop
 `tos_sff_1` as a stand-in for every flop: the error-correcting `tos_ecff_1`/`_2` do not fit a row yet, so
 they are not library cells. The pipeline takes the flop as a parameter (`make block FLOP=tos_ecff_1` once it
-is; its economy mode is then simulated too, from its cell.yaml). Issue 8 stays open until then. With the
+is; its economy mode is then simulated too, from its cell.yaml). With the
 stand-in every check passes: detailed route 0 violations and `#stdCellPinNoAp` 0, Magic full DRC of the
 final GDS 0 (it found 2 mcon.2 errors until `tos.lef` declared our cells' mcon cuts as obstructions: a
 router via had landed beside the mcon inside a pin of `tos_maj3_1`), LVS match, STA tt and ss, the
