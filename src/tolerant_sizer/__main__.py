@@ -5,7 +5,7 @@ import argparse
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
-from . import flow
+from . import flow, tech
 from .errors import TosError
 
 
@@ -38,6 +38,8 @@ def main(argv=None) -> int:
         if a.step == "cells":
             print("\n".join(names))
             return 0
+        if a.step == "signoff":
+            tech.pdk_root()       # every sign-off step runs a tool with the kit: a wrong kit stops here
         fn = {"layout": _layout, "gds": _gds, "lef": _lef, "signoff": _signoff}[a.step]
         with ProcessPoolExecutor(max_workers=a.j or None) as ex:
             results = {}
