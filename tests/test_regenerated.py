@@ -47,6 +47,7 @@ def _copy_library(dst: Path) -> Path:
 
 
 # ---------------------------------------------------------------- Liberty = its records
+@pytest.mark.views("library/liberty/*")
 @pytest.mark.parametrize("corner", [pytest.param(c, marks=pytest.mark.brief("liberty_regenerated", subject=c))
                                     for c in libflow.SHIPPED])
 def test_liberty_is_written_from_its_records(corner):
@@ -57,6 +58,7 @@ def test_liberty_is_written_from_its_records(corner):
     assert have == sorted(REG), f"records of {corner}: {have}, the registry: {sorted(REG)}"
 
 
+@pytest.mark.views("library/liberty/records/*", "library/layout/*")
 @pytest.mark.parametrize("cell", REG)
 def test_records_measured_from_current_inputs(cell):
     stale = libflow.stale_records(cell, libflow.SHIPPED, _net(cell))
@@ -160,12 +162,14 @@ def test_record_key_follows_every_input(tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------- Verilog, datasheets, LEF
+@pytest.mark.views("library/verilog/*", "library/liberty/*")
 def test_verilog_is_written_from_the_shipped_liberty(tmp_path):
     out = libflow.write_verilog(tmp_path / "tos.v")
     diff = libflow.text_differences(libflow.VERILOG.read_text(), out.read_text())
     assert not diff, f"{libflow.VERILOG} is not what the tt Liberty gives: " + "; ".join(diff)
 
 
+@pytest.mark.views("library/datasheets/*", "library/liberty/*", "library/layout/*")
 @pytest.mark.parametrize("cell", REG)
 def test_datasheet_is_written_from_the_shipped_liberty(cell, tmp_path):
     shipped = libflow.DATASHEETS / f"{cell}.pdf"
@@ -174,6 +178,7 @@ def test_datasheet_is_written_from_the_shipped_liberty(cell, tmp_path):
         f"{shipped} is not what the shipped Liberty and layout give: run 'make datasheets'"
 
 
+@pytest.mark.views("library/lef/*", "library/layout/*")
 @pytest.mark.brief("lef_regenerated")
 def test_lef_is_written_from_the_layout_sources(tmp_path):
     lefs = [flow.write_lef(c, flow.write_gds(c, out=tmp_path / f"{c}.gds"), tmp_path / f"{c}.lef") for c in REG]

@@ -469,24 +469,28 @@ def _parse_vvp(out: str) -> dict[int, dict[str, str]]:
 
 @pytest.fixture(scope="module")
 def tos_v():
-    """tos.v written from the committed tt Liberty into build/ (the writer under test)."""
-    lib = libflow.liberty_path("tt")
-    assert lib.is_file(), f"{lib} missing: run 'make lib'"
-    return verilog.write_verilog(LIBCELLS, lib, WORK / "verilog" / "tos.v")
+    """The shipped library/verilog/tos.v: what a user loads is what is simulated
+    (tests/test_regenerated.py checks that it is what the writer makes of the tt Liberty)."""
+    assert libflow.VERILOG.is_file(), f"{libflow.VERILOG} missing: run 'make verilog'"
+    return libflow.VERILOG
 
 
+@pytest.mark.views("library/verilog/*")
+@pytest.mark.parametrize("corner", libflow.SHIPPED)
 @pytest.mark.parametrize("cell", [c for c in COMB if c in LIBCELLS])
-def test_verilog_matches_spice_function_bench(cell, tos_v):
+def test_verilog_matches_spice_function_bench(cell, corner, tos_v):
+    """The shipped model against the function bench on the extracted R+C netlist, at each
+    shipped corner: every vector's output level."""
     rc = _rc(cell)
-    fr = check_function(cell, rc, "tt")
-    vdd = float(tech.CORNERS["tt"]["vdd"])
+    fr = check_function(cell, rc, corner)
+    vdd = float(tech.CORNERS[corner]["vdd"])
     spice = {}
     for v in fr.vectors:
         spice[v.index] = {o: ("1" if lo > 0.8 * vdd else "0" if hi < 0.2 * vdd else "x")
                           for o, (lo, hi) in v.seen.items()}
     vecs = [v.inputs for v in fr.vectors]
     for power in (False, True):
-        got = _parse_vvp(_iverilog(_testbench(cell, vecs, power), tos_v, f"{cell}_{int(power)}",
+        got = _parse_vvp(_iverilog(_testbench(cell, vecs, power), tos_v, f"{cell}_{corner}_{int(power)}",
                                    ["USE_POWER_PINS"] if power else []))
         assert len(got) == len(vecs)
         bad = [(k, spice[k], got[k]) for k in spice if spice[k] != got[k]]
@@ -528,13 +532,14 @@ def _replay_tb(cell: str, trace: dict, power: bool) -> tuple[str, list[tuple[int
     return "\n".join(lines), samples
 
 
-def _replay(cell: str, net: Path, vfile: Path, tag: str):
-    """Each single-instance mode bench of the cell in SPICE (it must pass), then the same events
-    on the Verilog model, with and without power pins: every sample must equal SPICE's level."""
+def _replay(cell: str, net: Path, vfile: Path, tag: str, corner: str = "tt"):
+    """Each single-instance mode bench of the cell in SPICE at `corner` (it must pass), then the
+    same events on the Verilog model, with and without power pins: every sample must equal
+    SPICE's level."""
     benches = [b for b in flow.function_checks(cell) if b != "chain"]
     assert benches
     for b in benches:
-        r = flow.run_function_check(b, cell, net, "tt")
+        r = flow.run_function_check(b, cell, net, corner)
         assert r.ok, r.failures[:3]
         for power in (False, True):
             tb, samples = _replay_tb(cell, r.trace, power)
@@ -549,10 +554,13 @@ def _replay(cell: str, net: Path, vfile: Path, tag: str):
             assert not bad, f"{cell} {b}: (check, sample, step, SPICE, Verilog) differ: {bad[:5]}"
 
 
+@pytest.mark.views("library/verilog/*")
+@pytest.mark.parametrize("corner", libflow.SHIPPED)
 @pytest.mark.parametrize("cell", [c for c in SEQ if c in LIBCELLS])
-def test_verilog_matches_spice_mode_benches(cell, tos_v):
-    """Sequential registry cells: their mode benches on the extracted R+C netlist vs Icarus."""
-    _replay(cell, _rc(cell), tos_v, cell)
+def test_verilog_matches_spice_mode_benches(cell, corner, tos_v):
+    """Sequential registry cells: their mode benches on the extracted R+C netlist at each
+    shipped corner vs the shipped model in Icarus."""
+    _replay(cell, _rc(cell), tos_v, f"{cell}_{corner}", corner)
 
 
 @pytest.mark.parametrize("cell", PENDING)
@@ -612,6 +620,7 @@ def _says_what_is_missing(cell: str, text: bytes) -> None:
             assert b"not yet measured for " + cell.encode() in text
 
 
+@pytest.mark.views("library/*")
 def test_library_covers_registry():
     """Every registry cell is in both shipped Liberty files, in tos.v and has a datasheet
     (a cell that just entered the registry fails here until `make` has characterized it)."""
