@@ -299,8 +299,8 @@ def regenerated(corner: str, lib_dir: Path = LIB_DIR) -> str:
 
 
 def text_differences(shipped: str, fresh: str, limit: int = 8) -> list[str]:
-    """Lines where two Liberty (or other view) texts differ, each with its line number and the cell
-    group it is in; the count of differing lines last. Empty when they are equal."""
+    """Lines where two texts of a view (Liberty, LEF, Verilog) differ, each with its line number and
+    the cell it is in; the count of differing lines last. Empty when they are equal."""
     if shipped == fresh:
         return []
     a, b = shipped.splitlines(), fresh.splitlines()
@@ -308,8 +308,8 @@ def text_differences(shipped: str, fresh: str, limit: int = 8) -> list[str]:
     for k in range(max(len(a), len(b))):
         x = a[k] if k < len(a) else "<none>"
         y = b[k] if k < len(b) else "<none>"
-        m = re.match(r'\s*cell \("([^"]+)"\)', y)
-        cell = m.group(1) if m else cell
+        m = re.match(r'\s*(?:cell \("([^"]+)"\)|MACRO (\S+)|module (\w+))', y)   # Liberty, LEF, Verilog
+        cell = next(g for g in m.groups() if g) if m else cell
         if x != y:
             n += 1
             if len(out) < limit:
@@ -360,6 +360,8 @@ def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int 
     kit = kit_facts()
     check_conventions(kit)
     cells = cells or lib_cells()
+    if not cells:
+        raise TosError(str(out_dir), "no cells to write")
     slews = slews or kit["slews"]
     vio = vio or kit["vio"]
     for c in corners:
@@ -406,8 +408,6 @@ def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int 
             sessions += ns
             times.append((dt, cell, corner, part))
             print(f"[lib] {k}/{len(tasks)} {corner} {cell} {part}: {dt:.1f} s", flush=True)
-    if not cells:
-        raise TosError(str(out_dir), "no cells to write")
     paths, texts, records = {}, {}, {}
     for corner in corners:
         recs = []
