@@ -56,10 +56,6 @@ def _views_run(tree: Path, paths: list[str]) -> subprocess.CompletedProcess:
 
 
 # ---------------------------------------------------------------- applying a patch
-def _touched(patch: str) -> list[str]:
-    return sorted(set(re.findall(r"^\+\+\+ b/(\S+)$", patch, re.M)))
-
-
 def _file_patches(patch: str) -> dict[str, str]:
     """The patch split per file: {path: its 'diff --git' section}."""
     parts = re.split(r"(?m)^(?=diff --git )", patch)
@@ -82,7 +78,7 @@ def _git_apply(tree: Path, patch: str, *opts: str) -> subprocess.CompletedProces
 def _groups(lines: list[str]) -> list[tuple]:
     """For every line of a Liberty text, the path of groups it is in: each group named by its
     header and the attributes that tell same-named groups apart (related_pin, timing_type, when)."""
-    parent, header, attrs, start, end = [], [], [], [], []
+    parent, header, attrs, start = [], [], [], []
     stack: list[int] = []
     of_line = []
     for k, ln in enumerate(lines):
@@ -93,11 +89,10 @@ def _groups(lines: list[str]) -> list[tuple]:
             header.append(s[:-1].strip())
             attrs.append({})
             start.append(k)
-            end.append(None)
             stack.append(len(header) - 1)
             of_line[k] = stack[-1]
         elif s == "}" and stack:
-            end[stack.pop()] = k
+            stack.pop()
         elif stack:
             m = re.match(r'(related_pin|timing_type|when)\s*:\s*"?([^";]*)"?\s*;', s)
             if m:
@@ -173,7 +168,7 @@ def apply_damage(tree: Path, patch_file: Path) -> list[str]:
         target = tree / path
         target.write_text(rebase_liberty(base.stdout, old.read_text(), target.read_text(), f"{patch_file.name}:{path}"))
         shutil.rmtree(tree / "_base")
-    return _touched(text)
+    return sorted(_file_patches(text))
 
 
 # ---------------------------------------------------------------- the runs

@@ -54,7 +54,7 @@ def test_liberty_is_written_from_its_records(corner):
     shipped = libflow.liberty_path(corner)
     diff = libflow.text_differences(shipped.read_text(), libflow.regenerated(corner))
     assert not diff, f"{shipped} is not what its records give: " + "; ".join(diff)
-    have = sorted(f.stem for f in libflow.record_path("x", corner).parent.glob("*.json"))
+    have = sorted(f.stem for f in libflow.records_dir(corner).glob("*.json"))
     assert have == sorted(REG), f"records of {corner}: {have}, the registry: {sorted(REG)}"
 
 

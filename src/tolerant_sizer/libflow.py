@@ -71,8 +71,12 @@ def liberty_path(corner: str, lib_dir: Path = LIB_DIR) -> Path:
     return Path(lib_dir) / f"tos__{tech.CORNERS[corner]['liberty']}.lib"
 
 
+def records_dir(corner: str, lib_dir: Path = LIB_DIR) -> Path:
+    return Path(lib_dir) / RECORDS / corner
+
+
 def record_path(cell: str, corner: str, lib_dir: Path = LIB_DIR) -> Path:
-    return Path(lib_dir) / RECORDS / corner / f"{cell}.json"
+    return records_dir(corner, lib_dir) / f"{cell}.json"
 
 
 
@@ -246,14 +250,6 @@ def record_key(cell: str, corner: str, net: dict, kit: dict, slews, loads, vio) 
     return h.hexdigest()[:16]
 
 
-def current_keys(cells: list[str], corners: list[str], nets: dict, kit: dict, n_loads: int = N_LOADS,
-                 slews=None, vio=None) -> dict:
-    """{(cell, corner): record_key} of the cells' current inputs (`nets`: netlist_for of each)."""
-    slews, vio = slews or kit["slews"], vio or kit["vio"]
-    return {(cell, corner): record_key(cell, corner, nets[cell], kit, slews, cell_loads(cell, kit, n_loads)[2], vio)
-            for corner in corners for cell in cells}
-
-
 def read_record(cell: str, corner: str, lib_dir: Path = LIB_DIR) -> dict:
     f = record_path(cell, corner, lib_dir)
     if not f.is_file():
@@ -267,13 +263,15 @@ def read_record(cell: str, corner: str, lib_dir: Path = LIB_DIR) -> dict:
 def stale_records(cell: str, corners, net: dict, lib_dir: Path = LIB_DIR) -> list[str]:
     """Why the records of `cell` in lib_dir are not what its current inputs give (`net`: its
     netlist_for); empty when every record's key is the current one."""
-    keys = current_keys([cell], list(corners), {cell: net}, kit_facts())
+    kit = kit_facts()
+    loads = cell_loads(cell, kit)[2]
     out = []
     for corner in corners:
         key = read_record(cell, corner, lib_dir).get("key")
-        if key != keys[(cell, corner)]:
+        want = record_key(cell, corner, net, kit, kit["slews"], loads, kit["vio"])
+        if key != want:
             out.append(f"{record_path(cell, corner, lib_dir)}: measured from inputs {key}, the current "
-                       f"inputs are {keys[(cell, corner)]} (a cell, its layout, the extraction, the "
+                       f"inputs are {want} (a cell, its layout, the extraction, the "
                        f"simulation code, the models or the kit changed): run 'make lib'")
     return out
 
@@ -432,7 +430,7 @@ def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int 
         _write_atomic(f, text)
     if not merge:   # a run of every cell: records of cells that left the registry go
         for corner in corners:
-            for f in sorted((Path(out_dir) / RECORDS / corner).glob("*.json")):
+            for f in sorted(records_dir(corner, out_dir).glob("*.json")):
                 if f.stem not in cells:
                     f.unlink()
                     print(f"[lib] {corner}: {f} removed (not a cell of this run)", flush=True)

@@ -60,8 +60,8 @@ def magic_command(script: str, where: str) -> tuple[list[str], dict[str, str]]:
     environment that do not depend on the caller (its folder, HOME, PATH or other variables):
     every run on this machine then lays memory out the same way and extracts the same bytes
     (tests/test_verify_tools.py)."""
-    env = {"PATH": os.defpath, "HOME": str(SCRATCH), "LC_ALL": "C",
-           "PDK_ROOT": str(tech.pdk_root().parent), "PDK": tech.pdk_root().name}
+    kit = tech.pdk_root()
+    env = {"PATH": os.defpath, "HOME": str(SCRATCH), "LC_ALL": "C", "PDK_ROOT": str(kit.parent), "PDK": kit.name}
     cmd = [tool.need("setarch", where), platform.machine(), "-R", tool.need("magic", where), "-dnull",
            "-noconsole", "-rcfile", str(tech.magicrc()), script]
     return cmd, env
