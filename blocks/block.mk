@@ -5,14 +5,15 @@
 FLOP        ?= tos_sff_1
 REF_FLOP    ?= sky130_fd_sc_hd__sdfxtp_1
 BLOCK       ?= lfsr_crc
-BLOCK_CORES ?= 3
+BLOCK_CORES ?= 3      # NUM_CORES of each ORFS run
+BLOCK_JOBS  ?= 2      # utilisation points run at a time by make block
 
 BLOCK_ARGS = --design $(strip $(BLOCK)) --flop $(strip $(FLOP)) --cores $(strip $(BLOCK_CORES))
 
-.PHONY: block block-route
+.PHONY: block block-check
 
-block: $(STAMP) ## block to final GDS: route, Magic DRC, netgen LVS, OpenSTA tt+ss, gate-level sim, area vs REF_FLOP -> library/reports/block.md
-	$(PY) -m tolerant_sizer.block all $(BLOCK_ARGS) --ref-flop $(strip $(REF_FLOP))
+block: $(STAMP) ## the utilisation sweep (blocks/$(BLOCK)/design.yaml): at each point ORFS to the final GDS, route, Magic DRC, netgen LVS, OpenSTA tt+ss; at the highest that closes, planted faults, gate-level sim, area vs REF_FLOP -> library/reports/block.md
+	$(PY) -m tolerant_sizer.block all $(BLOCK_ARGS) --jobs $(strip $(BLOCK_JOBS)) --ref-flop $(strip $(REF_FLOP))
 
-block-route: $(STAMP) ## the block through ORFS to detailed route only (0 violations, #stdCellPinNoAp = 0), as tests/test_block.py runs it
-	$(PY) -m tolerant_sizer.block route $(BLOCK_ARGS)
+block-check: $(STAMP) ## the block at the highest closing utilisation that library/reports/block.md reports, every check of it (what tests/test_block.py runs in make test)
+	$(PY) -m tolerant_sizer.block check $(BLOCK_ARGS)

@@ -1,9 +1,11 @@
 """Issue 8's block (blocks/lfsr_crc): the reference's known answers, the generated top's scan
-chain, the gate-level bench catching planted faults, and the CI-sized flow: ORFS to detailed
-route with the library's flop, 0 violations, #stdCellPinNoAp = 0, no DRT-0073.
+chain, the gate-level bench catching planted faults, the design using every registry cell, and
+the CI-sized flow: the block at the highest closing utilisation that library/reports/block.md
+reports, through ORFS to the final GDS, with detailed route, Magic full DRC and netgen LVS of the
+merged GDS, OpenSTA at tt and ss and the gate-level run, each with a planted fault it must catch.
 
 Nothing here is skipped: a missing tool or view fails the test and says what is missing.
-`make block` runs the whole pipeline (final GDS, DRC, LVS, STA, gate-level simulation, area).
+`make block` runs the utilisation sweep that finds that utilisation.
 """
 from __future__ import annotations
 
@@ -146,20 +148,96 @@ def test_bench_catches_a_wrong_data_pin(tmp_path):
     assert not r.ok and r.modes["normal"][1] > 0, r.modes
 
 
+# ---------------------------------------------------------------- the design and its sweep
+def test_the_block_instantiates_every_registry_cell():
+    des, flop = blockgen.load_design(DESIGN), blockgen.load_flop(block.DEFAULT_FLOP)
+    missing = sorted(set(flow.cells()) - set(block.our_cells(des, flop)))
+    assert not missing, f"blocks/{DESIGN}/design.yaml instantiates no {missing}"
+
+
+@pytest.mark.parametrize("sweep, addon, match", [
+    ({"from": 40, "to": 30, "step": 5}, 0.2, "need 0 < from <= to < 100"),
+    ({"from": 40, "to": 100, "step": 5}, 0.2, "need 0 < from <= to < 100"),
+    ({"from": 40, "to": 60, "step": 0}, 0.2, "utilisation_sweep"),
+    ({"from": 40, "to": 60}, 0.2, "utilisation_sweep"),
+    ({"from": 40, "to": 60, "step": 5}, 1.0, "place_density_lb_addon"),
+    ({"from": 40, "to": 60, "step": 5}, None, "place_density_lb_addon"),
+])
+def test_a_bad_sweep_is_refused_naming_the_file(tmp_path, sweep, addon, match):
+    import shutil
+    import yaml
+    d = tmp_path / DESIGN
+    shutil.copytree(BLOCK_DIR, d)
+    y = yaml.safe_load((d / "design.yaml").read_text())
+    y["flow"] = {"utilisation_sweep": sweep, **({} if addon is None else {"place_density_lb_addon": addon})}
+    (d / "design.yaml").write_text(yaml.safe_dump(y))
+    with pytest.raises(TosError, match=match) as e:
+        blockgen.load_design(DESIGN, tmp_path)
+    assert "design.yaml" in str(e.value)
+
+
+@pytest.mark.parametrize("net, match", [("1'b0", "cannot be tied"), ("clk", "must drive an output bit")])
+def test_an_output_pin_on_a_constant_or_the_clock_is_refused(tmp_path, net, match):
+    import shutil
+    import yaml
+    d = tmp_path / DESIGN
+    shutil.copytree(BLOCK_DIR, d)
+    y = yaml.safe_load((d / "design.yaml").read_text())
+    y["cells"][0]["pins"]["X"] = net
+    (d / "design.yaml").write_text(yaml.safe_dump(y))
+    with pytest.raises(TosError, match=match):
+        blockgen.load_design(DESIGN, tmp_path)
+
+
+def test_the_reported_utilisation_is_read_from_the_report(tmp_path):
+    pts = blockgen.load_design(DESIGN).utilisations()
+    assert pts[0] <= block.reported_utilisation() <= pts[-1]
+    bad = tmp_path / "block.md"
+    bad.write_text("# Block\n\n| CORE_UTILIZATION (%) | closes |\n|---|---|\n| 40 | yes |\n")
+    with pytest.raises(TosError, match="no 'highest closing'"):
+        block.reported_utilisation(bad)
+
+
 # ---------------------------------------------------------------- the CI-sized flow
-def test_block_routes_clean_with_the_library_flop():
-    tool.require("make", "yosys", "openroad", "klayout")
+def test_block_closes_at_the_reported_utilisation():
+    """The block at the highest closing utilisation that library/reports/block.md reports: ORFS to
+    the final GDS; detailed route (0 violations, #stdCellPinNoAp 0, no DRT-0073), Magic full DRC and
+    netgen LVS of the merged GDS, OpenSTA at tt and ss, the gate-level run against the RTL, each
+    must pass, and the planted DRC, LVS, timing and netlist faults must each be caught. Each
+    registry cell is placed as often as the design instantiates it."""
+    tool.require("make", "yosys", "openroad", "klayout", "magic", "netgen", "sta", "iverilog", "vvp")
     if not os.environ.get("FLOW_HOME"):
         pytest.fail("FLOW_HOME is not set: the block test needs OpenROAD-flow-scripts")
-    cores = min(3, os.cpu_count() or 1)
     try:
-        b, r = block.run_route(DESIGN, FLOP, WORK / FLOP, cores)
+        p, extra = block.run_check(DESIGN, FLOP, orfs.MAX_CORES, WORK / FLOP)
     except TosError as e:
         pytest.fail(str(e))
-    assert not r.drt_0073, f"DRT-0073 in {r.log}"
-    assert r.no_ap == 0, f"#stdCellPinNoAp = {r.no_ap} ({r.log})"
-    assert r.violations == 0, f"{r.violations} detailed-route violations ({r.log})"
-    assert r.drc_report_markers == 0
-    # the routed design holds one library flop per state bit
-    p = orfs.placement(b.flow_run.results() / "5_route.odb", b.workdir / "test_area")
-    assert p.masters.get(FLOP, (0, 0))[0] == b.design.n, sorted(p.masters)
+    faults = [f"{k}: {block._verdict(p.out.get(k))}" for k in block.CLOSING if not (p.out.get(k) and p.out[k].ok)]
+    faults += [f"{k}: {block._verdict(o)}" + (f" ({o.value.detail})" if hasattr(o.value, "detail") else "")
+               for k, o in extra.items() if not o.ok]
+    assert set(extra) >= {"drc_control", "lvs_control", "sta_control", "sim", "sim_control"}, sorted(extra)
+    assert not faults, f"at {p.utilisation} %: " + "; ".join(faults)
+    des = blockgen.load_design(DESIGN)
+    want = {FLOP: des.n}
+    for c in des.cells:
+        want[c["cell"]] = want.get(c["cell"], 0) + 1
+    masters = p.out["area"].value.masters
+    assert {c: masters.get(c, (0, 0))[0] for c in want} == want
+
+
+@pytest.mark.parametrize("best, closes, row", [
+    (80, {75: "yes", 80: "yes", 85: "no"}, False),
+    (75, {75: "yes", 80: "yes", 85: "no"}, True),      # not the highest that closes
+    (85, {75: "yes", 80: "yes", 85: "no"}, True),      # a point that does not close
+    (None, {75: "yes"}, True),                         # no 'highest closing' row
+])
+def test_the_unmet_row_holds_the_sweep_to_its_highest_closing_point(tmp_path, best, closes, row):
+    from tolerant_sizer import unmet as U
+    (tmp_path / "library/reports").mkdir(parents=True)
+    text = "## Utilisation sweep\n\n| CORE_UTILIZATION (%) | closes |\n|---|---|\n"
+    text += "".join(f"| {u} | {c} |\n" for u, c in closes.items()) + "\n"
+    if best is not None:
+        text += f"| highest closing CORE_UTILIZATION (%) | core area (um^2) |\n|---|---|\n| {best} | 1.0 |\n"
+    (tmp_path / "library/reports/block.md").write_text(text)
+    got = U.block_utilisation(U.Repo(tmp_path), "library/reports/block.md")
+    assert bool(got) == row, got

@@ -7,8 +7,8 @@ module kat_tb;
     reg clk = 1'b0, rst = 1'b0, en = 1'b0, din = 1'b0;
     wire [15:0] dout;
     wire [3:0] vote;
-    wire [1:0] agree_n;
-    lfsr_crc_rtl rtl (.clk(clk), .rst(rst), .en(en), .din(din), .dout(dout), .vote(vote), .agree_n(agree_n));
+    wire [1:0] agree_n, lq;
+    lfsr_crc_rtl rtl (.clk(clk), .rst(rst), .en(en), .din(din), .dout(dout), .vote(vote), .agree_n(agree_n), .lq(lq));
     reg [8*9-1:0] msg = "123456789";
     integer i, errors = 0;
     reg [15:0] expect_out;
@@ -30,6 +30,9 @@ module kat_tb;
         if (vote !== ((rtl.q[3:0] & rtl.q[19:16]) | (rtl.q[3:0] & rtl.q[35:32]) | (rtl.q[19:16] & rtl.q[35:32]))) begin
             $display("KAT_FAIL vote %b", vote); errors = errors + 1;
         end
+        if (lq !== {rtl.q[55], rtl.q[52]}) begin $display("KAT_FAIL lq %b (q[55] %b q[52] %b)", lq, rtl.q[55], rtl.q[52]); errors = errors + 1; end
+        #2 rtl.q[52] = ~rtl.q[52]; rtl.q[55] = ~rtl.q[55]; #1;   // clock low: the latches hold
+        if (lq !== {~rtl.q[55], ~rtl.q[52]}) begin $display("KAT_FAIL lq %b not held", lq); errors = errors + 1; end
         rst = 1'b1; step; rst = 1'b0; en = 1'b1;
         step;
         for (i = 1; i < 65535 && rtl.q[15:0] !== 16'hACE1; i = i + 1) step;

@@ -1,7 +1,9 @@
 // lfsr_crc_rtl: behavioural reference of the block, against which the routed netlist is
 // simulated. The state is a plain register (no scan: a test bench loads it directly);
 // vote[k] is the majority of lfsr[k], crc[k], cnt[k]; agree_n[k] is an inverting C-element of
-// dout[k] and its duplicate q[64 + k]: !dout[k] while the two agree, held while they differ.
+// dout[k] and its duplicate q[64 + k]: !dout[k] while the two agree, held while they differ;
+// lq[0] is a latch of q[52] and lq[1] of q[55], transparent while clk is high (two-port latches,
+// one through each port: the other port's clock is tied low).
 `default_nettype none
 module lfsr_crc_rtl (
     input  wire        clk,
@@ -10,7 +12,8 @@ module lfsr_crc_rtl (
     input  wire        din,
     output wire [15:0] dout,
     output wire [3:0]  vote,
-    output reg  [1:0]  agree_n
+    output reg  [1:0]  agree_n,
+    output reg  [1:0]  lq
 );
     reg  [65:0] q;
     wire [65:0] d;
@@ -30,5 +33,8 @@ module lfsr_crc_rtl (
                     agree_n[k] = ~q[48 + k];
         end
     endgenerate
+    initial lq = 2'bxx;
+    always @(clk or q[52]) if (clk) lq[0] = q[52];
+    always @(clk or q[55]) if (clk) lq[1] = q[55];
 endmodule
 `default_nettype wire

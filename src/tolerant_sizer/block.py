@@ -1,19 +1,23 @@
 """A real block through ORFS with the library's cells (issue 8), and every check on the result.
 
     python -m tolerant_sizer.block all   [--design lfsr_crc] [--flop tos_sff_1]
-                                         [--ref-flop sky130_fd_sc_hd__sdfxtp_1] [--cores 3]
-    python -m tolerant_sizer.block route [--design ..] [--flop ..] [--workdir DIR]   # flow to detailed route
+                                         [--ref-flop sky130_fd_sc_hd__sdfxtp_1] [--cores 3] [--jobs 2]
+    python -m tolerant_sizer.block check [--design ..] [--flop ..] [--workdir DIR]
 
-`all`: the block with FLOP through ORFS (sky130hd) to a routed final GDS; detailed-route
-violations, #stdCellPinNoAp and DRT-0073 from the route log; Magic full DRC of the final GDS;
-netgen LVS of Magic's extraction against the flow's powered netlist (the kit's SPICE, our CDL);
-OpenSTA at tt and ss with our Liberty and the flow's parasitics; a gate-level Icarus run of the
-routed netlist with our Verilog models in the flop's modes (cells/<flop>/cell.yaml) against the
-RTL; the same design built with the kit's REF_FLOP for area and flop share. Report:
-library/reports/block.md. Exit 1 when any check fails (the report says which), 2 on a tool error.
+`all`: the utilisation sweep of the design (design.yaml flow.utilisation_sweep). At each
+CORE_UTILIZATION the block goes through ORFS (sky130hd) to a routed final GDS, and closes when
+(CLOSING) detailed route has no violation, no #stdCellPinNoAp and no DRT-0073, Magic's full DRC of
+the final GDS is clean, netgen LVS of Magic's extraction matches the flow's powered netlist (the
+kit's SPICE, our CDL), and OpenSTA at tt and ss with our Liberty and the flow's parasitics is
+clean. At the highest utilisation that closes: planted DRC, LVS, timing and netlist faults that the
+checks must catch, a gate-level Icarus run of the routed netlist with our Verilog models in the
+flop's modes (cells/<flop>/cell.yaml) against the RTL, and the same design with the kit's REF_FLOP
+for area. Report: library/reports/block.md. Exit 1 when no point closes or a check there fails, 2
+on a tool error.
+`check`: the block at the highest closing utilisation the report gives, every check of `all` there.
 
-Work folders: build/block/<design>/<flop>/ (ORFS's results, logs and reports there; our cells'
-GDS built from library/layout/ into gds/ there). Nothing of ORFS's or the kit's is copied.
+Work folders: build/block/<design>/<flop>/u<utilisation>/ (ORFS's results, logs and reports there;
+our cells' GDS built from library/layout/ into gds/ there). Nothing of ORFS's or the kit's is copied.
 """
 from __future__ import annotations
 
@@ -101,13 +105,15 @@ class Build:
     top_v: Path
     sdc: Path
     gds: list[Path]
+    utilisation: int
     tb: Path | None = None
     times: dict[str, float] = field(default_factory=dict)
     flow_run: orfs.FlowRun | None = None
 
 
-def prepare(des: blockgen.Design, flop: blockgen.Flop, workdir: Path) -> Build:
-    """Structural top, SDC, ORFS config, our cells' GDS (from library/layout/) and the test bench."""
+def prepare(des: blockgen.Design, flop: blockgen.Flop, workdir: Path, utilisation: int) -> Build:
+    """Structural top, SDC, ORFS config at CORE_UTILIZATION `utilisation` (%), our cells' GDS (from
+    library/layout/) and the test bench."""
     cells = our_cells(des, flop)
     require(cells, ["lef", "liberty_tt"], flop)
     if not flop.ours:
@@ -125,10 +131,10 @@ def prepare(des: blockgen.Design, flop: blockgen.Flop, workdir: Path) -> Build:
         "TOP": des.top, "VERILOG_FILES": f"{top_v} {des.logic_file.resolve()}", "SDC_FILE": sdc,
         "ADDITIONAL_LEFS": LEF, "ADDITIONAL_LIBS": LIBERTY["tt"], "ADDITIONAL_GDS": " ".join(map(str, gds)),
         "DONT_USE_CELLS": " ".join(dont_use(flop)),
-        "CORE_UTILIZATION": des.flow.get("core_utilization", 35), "PLACE_DENSITY": des.flow.get("place_density", 0.55)})
+        "CORE_UTILIZATION": utilisation, "PLACE_DENSITY_LB_ADDON": des.place_density_lb_addon})
     config = workdir / "config.mk"
     config.write_text(cfg)
-    b = Build(des, flop, workdir, config, top_v, sdc, gds)
+    b = Build(des, flop, workdir, config, top_v, sdc, gds, utilisation)
     if flop.ours:
         b.tb = workdir / "tb.v"
         b.tb.write_text(blockgen.testbench(des, flop, sim_modes(flop)))
@@ -301,6 +307,29 @@ def check_sta(b: Build, corner: str):
                        spef if spef.is_file() else None, b.workdir / "signoff" / "sta")
 
 
+def sta_control(b: Build) -> Control:
+    """The flow's SDC with the clock period cut to half the one the flops need at tt (flop to flop):
+    OpenSTA must report negative setup slack."""
+    from .verify import sta
+    res = b.flow_run.results()
+    sdc = (res / "6_final.sdc").read_text()
+    base = check_sta(b, "tt")
+    if base.r2r_min_period_ns is None:
+        raise TosError(b.design.top, "no flop-to-flop path for the STA control")
+    period = round(base.r2r_min_period_ns / 2, 3)
+    planted, n = re.subn(r"^(create_clock .*-period )(\S+)", lambda m: m.group(1) + f"{period:g}", sdc, flags=re.M)
+    if n != 1:
+        raise TosError(str(res / "6_final.sdc"), f"{n} create_clock lines with -period: cannot plant the STA control")
+    work = b.workdir / "signoff" / "sta_control"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "planted.sdc").write_text(planted)
+    spef = res / "6_final.spef"
+    r = sta.run_sta("tt", [kit_lib("tt"), LIBERTY["tt"]], res / "6_final.v", b.design.top, work / "planted.sdc",
+                    spef if spef.is_file() else None, work)
+    return Control(f"clock period {period:g} ns (half the {base.r2r_min_period_ns:.3f} ns the flops need at tt)",
+                   r.period_ns == period and r.setup_ws < 0, f"setup WNS {_f(r.setup_ws)} ns, TNS {_f(r.setup_tns)} ns")
+
+
 def check_sim(b: Build):
     from .verify import icarus
     if b.tb is None:
@@ -357,9 +386,9 @@ class Outcome:
     seconds: float = 0.0
 
 
-def _step(out: dict, name: str, fn, okf=lambda v: bool(getattr(v, "ok", True))):
+def _step(out: dict, name: str, fn, okf=lambda v: bool(getattr(v, "ok", True)), tag: str = "block"):
     t0 = time.monotonic()
-    print(f"[block] {name} ...", flush=True)
+    print(f"[{tag}] {name} ...", flush=True)
     try:
         v = fn()
         o = Outcome(name, bool(okf(v)), v, seconds=time.monotonic() - t0)
@@ -369,48 +398,161 @@ def _step(out: dict, name: str, fn, okf=lambda v: bool(getattr(v, "ok", True))):
         o = Outcome(name, None, None, f"{type(e).__name__}: {e}\n{traceback.format_exc()}", time.monotonic() - t0)
     out[name] = o
     state = "ok" if o.ok else ("FAIL" if o.ok is False else "ERROR")
-    print(f"[block] {name}: {state} ({o.seconds:.0f} s){' ' + o.error.splitlines()[0] if o.error else ''}", flush=True)
+    print(f"[{tag}] {name}: {state} ({o.seconds:.0f} s){' ' + o.error.splitlines()[0] if o.error else ''}", flush=True)
     return o
 
 
-def run_all(design: str, flop_name: str, ref_name: str, cores: int, report: Path = REPORT) -> int:
+# A utilisation closes when each of these passes: ORFS to the final GDS, detailed route clean with
+# every pin accessed, Magic full DRC and netgen LVS of the merged GDS, OpenSTA clean at each corner.
+CLOSING = ("flow", "route", "drc", "lvs", *(f"sta_{c}" for c in flow.SHIPPED_CORNERS))
+
+
+@dataclass
+class Point:
+    """The block at one CORE_UTILIZATION, with the outcome of each step."""
+    utilisation: int
+    out: dict[str, Outcome]
+    build: Build | None
+
+    @property
+    def closes(self) -> bool:
+        return all(self.out.get(k) is not None and self.out[k].ok for k in CLOSING)
+
+    def first_fault(self) -> str:
+        """The first closing step that did not pass, and how ('' when it closes)."""
+        for k in CLOSING:
+            o = self.out.get(k)
+            if o is None or not o.ok:
+                return f"{k}: {_verdict(o)}"
+        return ""
+
+
+def check_point(design: str, flop_name: str, utilisation: int, cores: int, workdir: Path | None = None) -> Point:
+    """The block with the flop at CORE_UTILIZATION `utilisation` through ORFS to its final GDS, and
+    the checks that decide whether it closes (CLOSING), plus its area."""
+    des, flop = blockgen.load_design(design), blockgen.load_flop(flop_name)
+    workdir = workdir or WORK / des.name / flop.cell / f"u{utilisation}"
+    out: dict[str, Outcome] = {}
+    tag = f"block {flop.cell} u{utilisation}"
+    b = _step(out, "prepare", lambda: prepare(des, flop, workdir, utilisation), tag=tag).value
+    fr = b and _step(out, "flow", lambda: run_flow(b, "finish", cores), tag=tag).value
+    if fr:
+        _step(out, "route", lambda: orfs.route_result(fr), tag=tag)
+        _step(out, "drc", lambda: check_drc(b), tag=tag)
+        _step(out, "lvs", lambda: check_lvs(b), tag=tag)
+        for c in flow.SHIPPED_CORNERS:
+            _step(out, f"sta_{c}", lambda c=c: check_sta(b, c), lambda r: r.clean, tag=tag)
+        _step(out, "area", lambda: area(b), lambda a: True, tag=tag)
+    return Point(utilisation, out, b)
+
+
+def extra_checks(p: Point) -> dict[str, Outcome]:
+    """On a routed point: the planted faults that DRC, LVS, STA and the gate-level bench must each
+    catch, the gate-level run of the routed netlist against the RTL, and the LEF cut audit."""
+    b, out = p.build, {}
+    tag = f"block {b.flop.cell} u{p.utilisation}"
+    _step(out, "lef_cuts", lambda: lef_cut_audit(b), lambda a: True, tag=tag)   # a diagnosis, not a check
+    _step(out, "drc_control", lambda: drc_control(b), tag=tag)
+    if p.out.get("lvs") and p.out["lvs"].value is not None:
+        _step(out, "lvs_control", lambda: lvs_control(b, b.workdir / "signoff" / "lvs"), tag=tag)
+    _step(out, "sta_control", lambda: sta_control(b), tag=tag)
+    _step(out, "sim", lambda: check_sim(b), tag=tag)
+    if out["sim"].value is not None:
+        _step(out, "sim_control", lambda: sim_control(b), tag=tag)
+    return out
+
+
+def check_points(design: str, flop_name: str, utilisations: list[int], cores: int, jobs: int) -> list[Point]:
+    """check_point at each utilisation, `jobs` at a time (each ORFS run on `cores`)."""
+    from concurrent.futures import ProcessPoolExecutor
+    from itertools import repeat
+    if not utilisations:
+        return []
+    with ProcessPoolExecutor(max(1, min(jobs, len(utilisations)))) as ex:
+        return list(ex.map(check_point, repeat(design), repeat(flop_name), utilisations, repeat(cores)))
+
+
+def highest_closing(points: list[Point]) -> Point | None:
+    ok = [p for p in points if p.closes]
+    return max(ok, key=lambda p: p.utilisation) if ok else None
+
+
+def next_up(points: list[Point], best: Point) -> Point | None:
+    above = [p for p in points if p.utilisation > best.utilisation]
+    return min(above, key=lambda p: p.utilisation) if above else None
+
+
+def sweep(design: str, flop_name: str, cores: int, jobs: int) -> list[Point]:
+    """The design's sweep (from, from + step, ... to), then every 1 % between its highest closing
+    point and the next point up: the points run, lowest first."""
+    points = check_points(design, flop_name, blockgen.load_design(design).utilisations(), cores, jobs)
+    best = highest_closing(points)
+    up = best and next_up(points, best)
+    if up:
+        points += check_points(design, flop_name, list(range(best.utilisation + 1, up.utilisation)), cores, jobs)
+    return sorted(points, key=lambda p: p.utilisation)
+
+
+def run_all(design: str, flop_name: str, ref_name: str, cores: int, jobs: int, report: Path = REPORT) -> int:
+    """The sweep; at its highest closing utilisation the extra checks, and the same design with the
+    kit's flop for area. Exit 0 when a utilisation closes and every check there passes."""
     t_all = time.monotonic()
     des = blockgen.load_design(design)
     flop, ref = blockgen.load_flop(flop_name), blockgen.load_flop(ref_name)
-    out: dict[str, Outcome] = {}
-    main = _step(out, "prepare", lambda: prepare(des, flop, WORK / design / flop.cell)).value
-    if main:
-        fr = _step(out, "flow", lambda: run_flow(main, "finish", cores)).value
-        if fr:
-            _step(out, "route", lambda: orfs.route_result(fr))
-            _step(out, "drc", lambda: check_drc(main))
-            _step(out, "lef_cuts", lambda: lef_cut_audit(main), lambda a: True)   # a diagnosis, not a check
-            _step(out, "lvs", lambda: check_lvs(main))
-            _step(out, "drc_control", lambda: drc_control(main))
-            if out["lvs"].value is not None:
-                _step(out, "lvs_control", lambda: lvs_control(main, main.workdir / "signoff" / "lvs"))
-            _step(out, "sta_tt", lambda: check_sta(main, "tt"), lambda r: r.met)
-            _step(out, "sta_ss", lambda: check_sta(main, "ss"), lambda r: r.met)
-            _step(out, "sim", lambda: check_sim(main))
-            if out["sim"].value is not None:
-                _step(out, "sim_control", lambda: sim_control(main))
-            _step(out, "area", lambda: area(main), lambda a: True)
-    rb = _step(out, "ref_prepare", lambda: prepare(des, ref, WORK / design / ref.cell)).value
-    if rb:
-        rr = _step(out, "ref_flow", lambda: run_flow(rb, "finish", cores)).value
-        if rr:
-            _step(out, "ref_route", lambda: orfs.route_result(rr))
-            _step(out, "ref_sta_tt", lambda: check_sta(rb, "tt"), lambda r: r.met)
-            _step(out, "ref_area", lambda: area(rb), lambda a: True)
+    points = sweep(design, flop_name, cores, jobs)
+    best = highest_closing(points)
+    extra, refs = {}, []
+    if best:
+        extra = extra_checks(best)
+        refs = reference_points(design, ref_name, best.utilisation, cores)
+    refp = refs[-1] if refs else None
     wall = time.monotonic() - t_all
-    path = write_report(des, flop, ref, main, rb, out, wall, cores, report)
+    path = write_report(des, flop, ref, points, best, extra, refs, wall, cores, jobs, report)
     print(f"[block] report: {path} ({wall:.0f} s)")
-    bad = [o for o in out.values() if not o.ok]
+    if best is None:
+        print(f"[block] no utilisation of {des.utilisations()} closes", file=sys.stderr)
+        return 1
+    bad = [o for o in extra.values() if not o.ok]
+    if refp and not refp.closes:
+        print(f"[block] {ref.cell} closes at no point up to {best.utilisation} %: {refp.first_fault()}", file=sys.stderr)
     for o in bad:
         print(f"[block] {o.name}: {'FAIL' if o.ok is False else 'ERROR ' + o.error.splitlines()[0]}", file=sys.stderr)
     if any(o.ok is None for o in bad):
         return 2
-    return 1 if bad else 0
+    return 1 if bad or (refp and not refp.closes) else 0
+
+
+def reference_points(design: str, ref_name: str, utilisation: int, cores: int) -> list[Point]:
+    """The design with the kit's flop at `utilisation`, then at each lower point of the sweep until
+    one closes: the points run, the last the one compared."""
+    below = [u for u in blockgen.load_design(design).utilisations() if u < utilisation]
+    out = []
+    for u in [utilisation, *sorted(below, reverse=True)]:
+        out.append(check_point(design, ref_name, u, cores))
+        if out[-1].closes:
+            break
+    return out
+
+
+def reported_utilisation(report: Path = REPORT) -> int:
+    """The highest closing CORE_UTILIZATION that the block report gives."""
+    from .unmet import md_tables, number
+    try:
+        text = report.read_text()
+    except OSError as e:
+        raise TosError(str(report), f"cannot read the block report: {e} (make block)") from e
+    for t in md_tables(text):
+        c = t.col("highest closing")
+        if c and t.rows and number(t.rows[0][c]) is not None:
+            return int(number(t.rows[0][c]))
+    raise TosError(str(report), "no 'highest closing' utilisation in it (make block)")
+
+
+def run_check(design: str, flop_name: str, cores: int, workdir: Path | None = None) -> tuple[Point, dict]:
+    """The CI-sized run: the block at the reported highest closing utilisation, every closing check
+    and the extra checks."""
+    p = check_point(design, flop_name, reported_utilisation(), cores, workdir)
+    return p, (extra_checks(p) if p.out.get("flow") and p.out["flow"].ok else {})
 
 
 # ---------------------------------------------------------------- report
@@ -419,10 +561,12 @@ def _f(x, nd=3) -> str:
 
 
 def _verdict(o: Outcome | None) -> str:
+    """PASS, FAIL, not run, or ERROR with the tool's own error line where it gave one."""
     if o is None:
         return "not run"
     if o.ok is None:
-        return "ERROR: " + o.error.splitlines()[0]
+        tool_err = re.search(r"^\[ERROR [A-Z]+-\d+\].*$", o.error, re.M)
+        return "ERROR: " + (tool_err.group(0).strip() if tool_err else o.error.splitlines()[0])
     return "PASS" if o.ok else "FAIL"
 
 
@@ -439,29 +583,16 @@ def _lvs_figures(r) -> str:
     return out + " (layout / netlist)"
 
 
-def write_report(des, flop, ref, main: Build | None, rb: Build | None, out: dict, wall: float, cores: int,
-                 path: Path) -> Path:
+def _sta_figures(r) -> str:
+    return (f"period {r.period_ns:g} ns: setup WNS {_f(r.setup_ws)} ns (TNS {_f(r.setup_tns)}; 0 where a latch borrows "
+            f"time), hold WNS {_f(r.hold_ws)} ns (TNS {_f(r.hold_tns)}); flop-to-flop worst setup slack {_f(r.r2r_ws)} ns "
+            f"({r.r2r_path}), so a {_f(r.r2r_min_period_ns)} ns period for those; slew/cap violations "
+            f"{r.slew_violations}/{r.cap_violations}; unannotated drivers {r.unannotated} (partly: {r.partial})")
+
+
+def _check_rows(out: dict[str, Outcome], flop) -> list[str]:
     g = out.get
-    L = [f"# Block {des.name} through ORFS (sky130hd) with the library's cells", "",
-         f"Written by `make block` (tolerant_sizer.block); design in `blocks/{des.name}/`, work in "
-         f"`build/block/{des.name}/` (not committed).", ""]
-    if flop.cell == "tos_sff_1":
-        L += ["**Stand-in flop.** Every flop of this block is `tos_sff_1`, the reference scan flop (the paper's MSFF), "
-              "not an error-correcting `tos_ecff_1`/`_2`: the EC flops do not fit a sky130hd row between the flow's "
-              "taps yet (85 sites against 59; README status), so they are not library cells. The pipeline takes the "
-              "flop as a parameter (`make block FLOP=tos_ecff_1` once it is in the registry, with its economy mode "
-              "from its cell.yaml). Issue 8 stays open until the block runs with the EC flops.", ""]
-    n_ctl = ", ".join(flop.port(p) for p in flop.controls)
-    L += ["## Design", "",
-          f"- {des.n} flops (`{flop.cell}`, pins and modes from `{flop.source}`), scan chain si -> ff_0 -> ... -> "
-          f"ff_{des.n - 1} -> so (SO -> SI), scan controls {n_ctl} as top-level inputs",
-          f"- logic `{des.logic_file.name}` (LFSR, CRC-16/CCITT, counter, output register; left to synthesis), "
-          f"our cells: " + ", ".join(f"{c['name']} ({c['cell']})" for c in des.cells),
-          f"- clock period {des.period_ns:g} ns (`constraint.sdc.in`; scan controls held at the flop's normal-mode values)",
-          f"- ORFS: core utilization {des.flow.get('core_utilization')} %, place density {des.flow.get('place_density')}, "
-          f"our LEF, tt Liberty and GDS (built from `library/layout/` at run time) added; kit tap cells as the flow "
-          f"places them", ""]
-    L += ["## Checks", "", "| check | result | figures |", "|---|---|---|"]
+    L = []
     o = g("route")
     if o and o.value:
         r = o.value
@@ -486,26 +617,19 @@ def write_report(des, flop, ref, main: Build | None, rb: Build | None, out: dict
     o = g("lvs")
     L.append(f"| netgen LVS: Magic extraction vs the flow's powered netlist (kit SPICE, our CDL) | {_verdict(o)} | "
              f"{_lvs_figures(o.value) if o and o.value else ''} |")
+    for c in flow.SHIPPED_CORNERS:
+        o = g(f"sta_{c}")
+        L.append(f"| OpenSTA {c} ({KIT_LIB[c]} + {LIBERTY[c].name}, 6_final.spef) | {_verdict(o)} | "
+                 f"{_sta_figures(o.value) if o and o.value else ''} |")
     for key, what in (("drc_control", "planted DRC fault caught"), ("lvs_control", "planted LVS fault caught"),
+                      ("sta_control", "planted timing fault caught by OpenSTA"),
                       ("sim_control", "planted netlist fault caught by the gate-level bench")):
         o = g(key)
         L.append(f"| {what} | {_verdict(o)} | {o.value.what}: {o.value.detail} |" if o and o.value else
                  f"| {what} | {_verdict(o)} | |")
-    for c in ("tt", "ss"):
-        o = g(f"sta_{c}")
-        if o and o.value:
-            r = o.value
-            L.append(f"| OpenSTA {c} ({KIT_LIB[c]} + {LIBERTY[c].name}, 6_final.spef) | {_verdict(o)} | period "
-                     f"{r.period_ns:g} ns: setup WNS {_f(r.setup_ws)} ns (TNS {_f(r.setup_tns)}), hold WNS "
-                     f"{_f(r.hold_ws)} ns (TNS {_f(r.hold_tns)}); period - setup WNS {_f(r.min_period_ns)} ns; register-to-register "
-                     f"worst setup slack {_f(r.r2r_ws)} ns ({r.r2r_path}), so a {_f(r.r2r_min_period_ns)} ns period for those; "
-                     f"slew/cap violations {r.slew_violations}/{r.cap_violations}; unannotated drivers {r.unannotated} |")
-        else:
-            L.append(f"| OpenSTA {c} | {_verdict(o)} | |")
     o = g("sim")
     if o and o.value:
-        r = o.value
-        figs = "; ".join(f"{m}: {c} checks, {e} mismatches" for m, (c, e) in r.modes.items())
+        figs = "; ".join(f"{m}: {c} checks, {e} mismatches" for m, (c, e) in o.value.modes.items())
         L.append(f"| Icarus gate-level, routed netlist vs RTL | {_verdict(o)} | {figs} |")
     else:
         L.append(f"| Icarus gate-level, routed netlist vs RTL | {_verdict(o)} | |")
@@ -513,15 +637,82 @@ def write_report(des, flop, ref, main: Build | None, rb: Build | None, out: dict
     if missing:
         L.append(f"| modes not simulated | - | {', '.join(missing)}: `{flop.cell}` has no such mode "
                  f"(its cell.yaml lists {', '.join(flop.modes)}) |")
+    return L
+
+
+def _density(p: Point) -> str:
+    fr = p.build.flow_run if p.build else None
+    d = orfs.place_density(fr) if fr else None
+    return _f(d) if d is not None else "-"
+
+
+def write_report(des, flop, ref, points: list[Point], best: Point | None, extra: dict[str, Outcome],
+                 refs: list[Point], wall: float, cores: int, jobs: int, path: Path) -> Path:
+    refp = refs[-1] if refs else None
+    L = [f"# Block {des.name} through ORFS (sky130hd) with the library's cells", "",
+         f"Written by `make block` (tolerant_sizer.block); design in `blocks/{des.name}/`, work in "
+         f"`build/block/{des.name}/` (not committed).", ""]
+    if flop.cell == "tos_sff_1":
+        L += ["**Stand-in flop.** Every flop of this block is `tos_sff_1`, the reference scan flop (the paper's MSFF), "
+              "not an error-correcting `tos_ecff_1`/`_2`: the EC flops do not fit a sky130hd row between the flow's "
+              "taps yet (README status), so they are not library cells. The pipeline takes the "
+              "flop as a parameter (`make block FLOP=tos_ecff_1` once it is in the registry, with its economy mode "
+              "from its cell.yaml).", ""]
+    n_ctl = ", ".join(flop.port(p) for p in flop.controls)
+    pts = des.utilisations()
+    L += ["## Design", "",
+          f"- {des.n} flops (`{flop.cell}`, pins and modes from `{flop.source}`), scan chain si -> ff_0 -> ... -> "
+          f"ff_{des.n - 1} -> so (SO -> SI), scan controls {n_ctl} as top-level inputs",
+          f"- logic `{des.logic_file.name}` (LFSR, CRC-16/CCITT, counter, output register; left to synthesis), "
+          f"our cells: " + ", ".join(f"{c['name']} ({c['cell']})" for c in des.cells),
+          f"- clock period {des.period_ns:g} ns (`constraint.sdc.in`; scan controls held at the flop's normal-mode values)",
+          f"- ORFS: CORE_UTILIZATION swept from {pts[0]} to {pts[-1]} % in steps of {des.flow['utilisation_sweep']['step']}, "
+          f"then every 1 % between the highest point that closes and the next one up, "
+          f"PLACE_DENSITY_LB_ADDON {des.place_density_lb_addon:g}; our LEF, tt Liberty and GDS (built from "
+          f"`library/layout/` at run time) added; kit tap cells as the flow places them", ""]
+    L += ["## Utilisation sweep", "",
+          "A utilisation closes when ORFS reaches the final GDS, detailed route has 0 violations and 0 pins without "
+          "access, Magic full DRC and netgen LVS of the merged GDS pass, and OpenSTA at "
+          + " and ".join(flow.SHIPPED_CORNERS) + " meets setup and hold with no slew or capacitance violation and every "
+          "driver annotated.", "",
+          "| CORE_UTILIZATION (%) | placement density | core area (um^2) | detailed route | Magic DRC | LVS | "
+          + " | ".join(f"STA {c}" for c in flow.SHIPPED_CORNERS) + " | closes |",
+          "|---|---|---|---|---|---|" + "---|" * len(flow.SHIPPED_CORNERS) + "---|"]
+    for p in points:
+        a = p.out.get("area")
+        core = f"{a.value.core:.1f}" if a and a.value else "-"
+        cells = [_verdict(p.out.get(k)) for k in ("route", "drc", "lvs", *(f"sta_{c}" for c in flow.SHIPPED_CORNERS))]
+        if p.out.get("flow") and not p.out["flow"].ok:
+            cells = [f"flow {_verdict(p.out['flow'])}"] + ["not run"] * (len(cells) - 1)
+        L.append(f"| {p.utilisation} | {_density(p)} | {core} | " + " | ".join(c.replace("|", "/") for c in cells)
+                 + f" | {'yes' if p.closes else 'no'} |")
     L.append("")
-    if g("sta_tt") and g("sta_tt").value:
-        L += ["Critical setup path (tt): `" + g("sta_tt").value.critical + "`; "
-              + ("ss: `" + g("sta_ss").value.critical + "`" if g("sta_ss") and g("sta_ss").value else ""), ""]
-    a, ra = (g("area").value if g("area") else None), (g("ref_area").value if g("ref_area") else None)
+    if best:
+        up = next_up(points, best)
+        nxt = (f"{up.utilisation} %: {up.first_fault()}".replace("|", "/") if up else
+               f"none: {best.utilisation} % is the sweep's top, a higher one was not tried")
+        a = best.out["area"].value
+        L += ["| highest closing CORE_UTILIZATION (%) | core area (um^2) | cell area, taps/fill/decap excluded (um^2) "
+              "| the next point up |", "|---|---|---|---|",
+              f"| {best.utilisation} | {a.core:.1f} | {a.cells:.1f} | {nxt} |", ""]
+    else:
+        L += [f"No utilisation of the sweep closes.", ""]
+    L += ["## Checks", ""]
+    if best:
+        L += [f"At the highest closing utilisation, {best.utilisation} %.", "",
+              "| check | result | figures |", "|---|---|---|"] + _check_rows({**best.out, **extra}, flop)
+        sta_tt = best.out.get("sta_tt")
+        if sta_tt and sta_tt.value:
+            L += ["", "Critical setup path (tt): `" + sta_tt.value.critical + "`"]
+    L.append("")
+    a = best.out["area"].value if best else None
+    ra = refp.out["area"].value if refp and refp.out.get("area") and refp.out["area"].value else None
     L += ["## Area against the same design with the kit's scan flop", "",
+          f"`{flop.cell}` at CORE_UTILIZATION {best.utilisation if best else '-'} %, `{ref.cell}` at "
+          f"{refp.utilisation if refp else '-'} % (the highest point of the sweep up to ours where it closes).", "",
           f"| | `{flop.cell}` | `{ref.cell}` |", "|---|---|---|"]
 
-    def row(name, fn, nd=1):
+    def row(name, fn):
         L.append(f"| {name} | {fn(a) if a else '-'} | {fn(ra) if ra else '-'} |")
     row("die area (um^2)", lambda x: f"{x.die:.1f}")
     row("core area (um^2)", lambda x: f"{x.core:.1f}")
@@ -529,60 +720,61 @@ def write_report(des, flop, ref, main: Build | None, rb: Build | None, out: dict
     row("flops", lambda x: f"{x.n_flops} x {x.flops / x.n_flops:.2f} = {x.flops:.1f} um^2")
     row("flop share of the cell area", lambda x: f"{100 * x.flops / x.cells:.1f} %")
     row("flop share of the core area", lambda x: f"{100 * x.flops / x.core:.1f} %")
-    row("our maj3/cel2i cells (um^2)", lambda x: f"{x.ours:.1f}")
+    row("our other cells (um^2)", lambda x: f"{x.ours:.1f}")
     row("tap cells (um^2)", lambda x: f"{x.taps:.1f}")
     row("instances (all)", lambda x: f"{sum(n for n, _ in x.masters.values())}")
     if a and ra:
         L += ["", f"Cell area ratio {a.cells / ra.cells:.2f}x, core area ratio {a.core / ra.core:.2f}x "
-              f"(same logic, same utilization target; the flop alone {a.flops / a.n_flops:.2f} against "
+              f"(same logic; utilisation {best.utilisation} against {refp.utilisation} %; the flop alone {a.flops / a.n_flops:.2f} against "
               f"{ra.flops / ra.n_flops:.2f} um^2)."]
-    o = g("ref_route")
-    rs = g("ref_sta_tt")
-    L += ["", f"Reference build: detailed route {_verdict(o)}"
-          + (f" (violations {o.value.violations}, #stdCellPinNoAp {o.value.no_ap})" if o and o.value else "")
-          + (f"; OpenSTA tt setup WNS {_f(rs.value.setup_ws)} ns, hold WNS {_f(rs.value.hold_ws)} ns, "
-             f"register-to-register worst setup slack {_f(rs.value.r2r_ws)} ns ({rs.value.r2r_path})"
-             if rs and rs.value else "") + ".", ""]
-    L += ["## Wall time", "", "| step | seconds |", "|---|---|"]
-    L += [f"| {k} | {v.seconds:.0f} |" for k, v in out.items()]
-    L += [f"| all | {wall:.0f} |", "", f"ORFS ran with NUM_CORES={cores} on a {os.cpu_count()}-core machine shared with "
-          f"other work (load average at the end {os.getloadavg()[0]:.1f}); the other steps are single-threaded."]
-    errs = [o for o in out.values() if o.ok is None]
+    if refp:
+        rs = refp.out.get("sta_tt")
+        L += ["", "Reference build: " + "; ".join(f"at {r.utilisation} % "
+                                                  + ("closes" if r.closes else f"does not close ({r.first_fault()})")
+                                                  for r in refs)
+              + (f"; OpenSTA tt flop-to-flop worst setup slack {_f(rs.value.r2r_ws)} ns ({rs.value.r2r_path}), "
+                 f"hold WNS {_f(rs.value.hold_ws)} ns" if rs and rs.value else "") + "."]
+    L += ["", "## Wall time", "", "| run | seconds |", "|---|---|"]
+    L += [f"| {flop.cell} at {p.utilisation} % (flow and closing checks) | {sum(o.seconds for o in p.out.values()):.0f} |"
+          for p in points]
+    if best:
+        L.append(f"| extra checks at {best.utilisation} % | {sum(o.seconds for o in extra.values()):.0f} |")
+    L += [f"| {ref.cell} at {r.utilisation} % | {sum(o.seconds for o in r.out.values()):.0f} |" for r in refs]
+    L += [f"| all | {wall:.0f} |", "", f"{jobs} sweep points at a time, each ORFS run with NUM_CORES={cores}, on a "
+          f"{os.cpu_count()}-core machine; the other steps are single-threaded."]
+    errs = [(f"{p.utilisation} %", o) for p in ([best] if best else []) for o in p.out.values() if o.ok is None]
+    errs += [("extra", o) for o in extra.values() if o.ok is None]
+    errs += [(f"{ref.cell}", o) for o in (refp.out.values() if refp else []) if o.ok is None]
     if errs:
-        L += ["", "## Errors", ""] + [f"- {o.name}: {o.error.splitlines()[0]}" for o in errs]
+        L += ["", "## Errors", ""] + [f"- {w} {o.name}: {o.error.splitlines()[0]}" for w, o in errs]
     L.append("")
     from .atomic import write_text_atomic
     return write_text_atomic(path, "\n".join(L))
 
 
-def run_route(design: str, flop_name: str, workdir: Path, cores: int) -> tuple[Build, orfs.RouteResult]:
-    """The CI-sized run: the block through ORFS to detailed route, and the route log's figures."""
-    des = blockgen.load_design(design)
-    flop = blockgen.load_flop(flop_name)
-    b = prepare(des, flop, workdir)
-    fr = run_flow(b, "route", cores)
-    return b, orfs.route_result(fr)
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="tolerant_sizer.block")
-    ap.add_argument("step", choices=["all", "route"])
+    ap.add_argument("step", choices=["all", "check"])
     ap.add_argument("--design", default=DEFAULT_DESIGN)
     ap.add_argument("--flop", default=DEFAULT_FLOP)
     ap.add_argument("--ref-flop", default=DEFAULT_REF)
-    ap.add_argument("--cores", type=int, default=orfs.MAX_CORES)
-    ap.add_argument("--workdir", type=Path, help="route: work folder (default build/block/<design>/<flop>)")
+    ap.add_argument("--cores", type=int, default=orfs.MAX_CORES, help="NUM_CORES of each ORFS run")
+    ap.add_argument("--jobs", type=int, default=2, help="all: sweep points run at a time")
+    ap.add_argument("--workdir", type=Path, help="check: work folder (default build/block/<design>/<flop>/u<N>)")
     a = ap.parse_args(argv)
     try:
         if a.step == "all":
-            return run_all(a.design, a.flop, a.ref_flop, a.cores)
-        b, r = run_route(a.design, a.flop, a.workdir or WORK / a.design / a.flop, a.cores)
-        print(f"[block] route: violations={r.violations} #stdCellPinNoAp={r.no_ap} DRT-0073={'yes' if r.drt_0073 else 'no'} "
-              f"({b.times['ORFS to route']:.0f} s)")
-        return 0 if r.ok else 1
+            return run_all(a.design, a.flop, a.ref_flop, a.cores, a.jobs)
+        p, extra = run_check(a.design, a.flop, a.cores, a.workdir)
     except TosError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
+    bad = [o for o in [*(p.out.get(k) or Outcome(k, None, error="not run") for k in CLOSING), *extra.values()]
+           if not o.ok]
+    for o in bad:
+        print(f"[block] {o.name}: {_verdict(o)}", file=sys.stderr)
+    print(f"[block] at {p.utilisation} %: {'every check passes' if not bad else f'{len(bad)} checks fail'}")
+    return 2 if any(o.ok is None for o in bad) else (1 if bad else 0)
 
 
 if __name__ == "__main__":

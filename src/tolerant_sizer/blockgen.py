@@ -111,6 +111,15 @@ class Design:
     def cell_masters(self) -> list[str]:
         return sorted({c["cell"] for c in self.cells})
 
+    def utilisations(self) -> list[int]:
+        """The CORE_UTILIZATION points (%) of the sweep, lowest first."""
+        s = self.flow["utilisation_sweep"]
+        return list(range(int(s["from"]), int(s["to"]) + 1, int(s["step"])))
+
+    @property
+    def place_density_lb_addon(self) -> float:
+        return float(self.flow["place_density_lb_addon"])
+
 
 def load_design(name: str, blocks_dir: Path = BLOCKS_DIR) -> Design:
     d_dir = Path(blocks_dir) / name
@@ -135,6 +144,15 @@ def load_design(name: str, blocks_dir: Path = BLOCKS_DIR) -> Design:
             raise TosError(str(path), f"{f} does not exist")
     if des.n < 2:
         raise TosError(str(path), "state_bits must be at least 2")
+    try:
+        pts, addon = des.utilisations(), des.place_density_lb_addon
+    except (KeyError, TypeError, ValueError) as e:
+        raise TosError(str(path), f"flow needs utilisation_sweep {{from, to, step}} (integers, %) and "
+                       f"place_density_lb_addon: {e}") from e
+    if not pts or not all(0 < u < 100 for u in pts) or int(des.flow["utilisation_sweep"]["step"]) < 1:
+        raise TosError(str(path), f"utilisation_sweep {des.flow['utilisation_sweep']}: need 0 < from <= to < 100, step >= 1")
+    if not 0 <= addon < 1:
+        raise TosError(str(path), f"place_density_lb_addon {addon}: need 0 <= it < 1")
     names = [des.clock_port, *des.inputs, *des.outputs]
     if len(set(names)) != len(names) or {"si", "so", "q", "d"} & set(names):
         raise TosError(str(path), f"port names must be distinct and not si, so, q, d: {names}")
@@ -154,14 +172,21 @@ def load_design(name: str, blocks_dir: Path = BLOCKS_DIR) -> Design:
     return des
 
 
+_CONST = ("1'b0", "1'b1")
+
+
 def _check_net(des: Design, net: str, direction: str, where: str) -> None:
+    if net in _CONST:
+        if direction == "OUTPUT":
+            raise TosError(where, f"an output pin cannot be tied to {net}")
+        return
     m = _NET.match(net)
     if not m:
-        raise TosError(where, f"net {net!r} is not name or name[bit]")
+        raise TosError(where, f"net {net!r} is not name, name[bit], 1'b0 or 1'b1")
     base, bit = m.group(1), m.group(2)
-    width = {"q": des.n, **des.outputs}.get(base, 1 if base in des.inputs else None)
+    width = {"q": des.n, **des.outputs}.get(base, 1 if base in (*des.inputs, des.clock_port) else None)
     if width is None:
-        raise TosError(where, f"net {net!r}: no such signal (q, inputs, outputs)")
+        raise TosError(where, f"net {net!r}: no such signal (q, inputs, the clock, outputs)")
     if bit is not None and int(bit) >= width:
         raise TosError(where, f"net {net!r}: bit out of range (width {width})")
     if direction == "OUTPUT" and base not in des.outputs:
@@ -251,6 +276,8 @@ def sdc_text(des: Design, flop: Flop) -> str:
 # ---------------------------------------------------------------- gate-level test bench
 def _rtl_expr(des: Design, net: str) -> str:
     """A top-level net as the test bench sees it in the reference."""
+    if net in _CONST:
+        return net
     base, bit = _NET.match(net).group(1), _NET.match(net).group(2)
     sel = f"[{bit}]" if bit is not None else ""
     if base == "q":

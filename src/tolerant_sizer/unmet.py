@@ -457,11 +457,17 @@ def block_uses_registry(repo: Repo, report: str):
 
 @check
 def block_utilisation(repo: Repo, report: str):
-    for t in repo.tables(report) or []:
-        c = t.col("highest closing")
-        if c and any(number(r[c]) is not None for r in t.rows):
-            return []
-    return [("sweep", f"not measured: {report} has no table with a 'highest closing' utilisation (make block-sweep)")]
+    """The report's highest closing utilisation is the highest of its sweep table's points that close."""
+    tables = repo.tables(report) or []
+    best = next((t for t in tables if t.col("highest closing")), None)
+    sweep = next((t for t in tables if t.col("CORE_UTILIZATION") and t.col("closes")), None)
+    if best is None or sweep is None or not best.rows:
+        return [("sweep", f"not measured: {report} has no utilisation sweep with a 'highest closing' row (make block)")]
+    u, cu, cc = number(best.rows[0][best.col("highest closing")]), sweep.col("CORE_UTILIZATION"), sweep.col("closes")
+    closing = [number(r[cu]) for r in sweep.rows if r[cc] == "yes"]
+    if u is None or not closing or u != max(closing):
+        return [("sweep", f"{report}: highest closing {u} is not the highest closing point of its sweep ({closing})")]
+    return []
 
 
 @check

@@ -124,6 +124,13 @@ def route_result(run: FlowRun) -> RouteResult:
                        drc_report_markers=markers, log=log)
 
 
+def place_density(run: FlowRun) -> float | None:
+    """The placement density global placement used (its log; None when it did not say)."""
+    log = run.logs() / "3_3_place_gp.log"
+    m = log.is_file() and re.search(r"^Placement density is ([0-9.]+)", log.read_text(errors="replace"), re.M)
+    return float(m.group(1)) if m else None
+
+
 # ---------------------------------------------------------------- OpenROAD on a result database
 def openroad_query(script: str, workdir: Path, name: str, timeout: float = 600) -> str:
     """Run an OpenROAD Tcl script; returns its output (also in <workdir>/<name>.log)."""

@@ -23,12 +23,13 @@ class StaResult:
     hold_ws: float
     hold_tns: float
     endpoints: int             # timing endpoints checked (setup)
-    unannotated: int           # drivers without parasitics, CTS dummy loads (clkload*, no net) not counted
-    dummy_loads: int           # unannotated clkload* drivers (their outputs drive nothing)
+    unannotated: int           # drivers without parasitics; output pins the netlist leaves unconnected not counted
+    dummy_loads: int           # unannotated output pins that drive no net (CTS dummy loads, a tie cell's unused side)
+    partial: int               # drivers with parasitics to some of their loads only
     slew_violations: int
     cap_violations: int
     critical: str              # "startpoint -> endpoint" of the worst setup path
-    r2r_ws: float | None       # worst setup slack of register-to-register paths (no I/O constraint in it)
+    r2r_ws: float | None       # worst setup slack of flop-to-flop paths (no I/O constraint, no latch in it)
     r2r_path: str
     paths: Path
     log: Path
@@ -46,6 +47,21 @@ class StaResult:
     @property
     def met(self) -> bool:
         return self.setup_ws >= 0 and self.hold_ws >= 0
+
+    @property
+    def clean(self) -> bool:
+        """Setup and hold met, no slew or capacitance violation, every driver's parasitics read."""
+        return self.met and self.slew_violations == 0 and self.cap_violations == 0 and self.unannotated == 0
+
+
+def _drives_nothing(netlist: str, pin: str) -> bool:
+    """Whether the instance pin 'inst/PIN' is left out of (or empty in) the instance's port list."""
+    inst, _, name = pin.rpartition("/")
+    m = re.search(rf"^\s*\S+\s+{re.escape(inst)}\s*\((.*?)\);", netlist, re.M | re.S)
+    if not m:
+        return False
+    c = re.search(rf"\.{re.escape(name)}\s*\(([^)]*)\)", m.group(1))
+    return c is None or not c.group(1).strip()
 
 
 def _tcl_path(p: Path) -> str:
@@ -76,7 +92,10 @@ def run_sta(corner: str, libs: list[Path], netlist: Path, top: str, sdc: Path, s
         'puts "TOS_SETUP_TNS [total_negative_slack -max]"',
         'puts "TOS_HOLD_WS [worst_slack -min]"',
         'puts "TOS_HOLD_TNS [total_negative_slack -min]"',
-        "set r2r [find_timing_paths -path_delay max -from [all_registers -clock_pins] -to [all_registers -data_pins]]",
+        # flop to flop: a latch that borrows time has setup slack 0 by definition, so the worst slack
+        # alone says nothing of the period the flops need
+        "set r2r [find_timing_paths -path_delay max -from [all_registers -edge_triggered -clock_pins]"
+        " -to [all_registers -edge_triggered -data_pins]]",
         'if {[llength $r2r]} { puts "TOS_R2R_WS [get_property [lindex $r2r 0] slack]" }',
         'foreach p $r2r { puts "TOS_R2R_PATH [get_full_name [get_property $p startpoint]] -> [get_full_name [get_property $p endpoint]]" }',
         'puts "TOS_ENDPOINTS [llength [all_registers -data_pins]] [llength [all_outputs]]"',
@@ -113,10 +132,12 @@ def run_sta(corner: str, libs: list[Path], netlist: Path, top: str, sdc: Path, s
         names = m.group(2).split()
         if len(names) != int(m.group(1)):
             raise TosError(where, f"unreadable unannotated-driver list (log {log})")
-        dummies = sum(1 for n in names if re.match(r"^clkload\d+/", n))
+        nl = Path(netlist).read_text(errors="replace")
+        dummies = sum(1 for n in names if _drives_nothing(nl, n))
         unann = len(names) - dummies
     elif spef:
         raise TosError(where, f"no parasitic annotation report (log {log})")
+    part = re.search(r"^Found (\d+) partially unannotated drivers\.", text, re.M)
     crit = re.search(r"^TOS_CRITICAL (.*)$", text, re.M)
     r2r = re.search(r"^TOS_R2R_WS (\S+)", text, re.M)
     r2p = re.search(r"^TOS_R2R_PATH (.*)$", text, re.M)
@@ -132,6 +153,7 @@ def run_sta(corner: str, libs: list[Path], netlist: Path, top: str, sdc: Path, s
     return StaResult(corner=corner, period_ns=num("PERIOD"), setup_ws=num("SETUP_WS"), setup_tns=num("SETUP_TNS"),
                      hold_ws=num("HOLD_WS"), hold_tns=num("HOLD_TNS"),
                      endpoints=int(ep.group(1)) + int(ep.group(2)) if ep else 0, unannotated=unann, dummy_loads=dummies,
+                     partial=int(part.group(1)) if part else 0,
                      slew_violations=sect["slew"], cap_violations=sect["cap"],
                      critical=crit.group(1).strip() if crit else "",
                      r2r_ws=float(r2r.group(1)) if r2r else None, r2r_path=r2p.group(1).strip() if r2p else "",

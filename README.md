@@ -31,7 +31,7 @@ neighbours in checks. Nothing of the kit's is copied into this repo.
 | `tech/` | SKY130 layer map, rule values (named as in the rule manual), grid, tracks, cell frame, corners | the designer, once |
 | `src/tolerant_sizer/` | `gen/` (CDL reader, placement, router, packing, gdsfactory emitter), `verify/` (magic, netgen, openroad, our pin-access checker, abutment), `sim/` (ngspice session, trimmed models, function and mode benches, characterization), `views/` (LEF, Liberty, Verilog, datasheet), `libflow.py` (library views over all cores), `blockgen.py` and `block.py` (the block of issue 8: structural top, SDC, ORFS config, test bench; the run and its checks, with `verify/orfs.py`, `verify/sta.py`, `verify/icarus.py`) | code |
 | `library/` | `layout/<cell>.py` (sized layout as gdsfactory source), `lef/tos.lef`, `liberty/tos__<corner>.lib` with the measurement records it is written from (`liberty/records/<corner>/<cell>.json`), `verilog/tos.v`, `datasheets/<cell>.pdf`, `reports/` (`signoff.md`, `bench_lib.md`, ...) | the tool, committed |
-| `blocks/<design>/` | a real design for ORFS (issue 8): `design.yaml` (state bits, ports, our extra cell instances, clock, flow and bench settings), the logic (`logic.v`) and behavioural reference (`rtl.v`, `kat_tb.v` known answers), `config.mk.in` and `constraint.sdc.in` templates; `blocks/block.mk` the make fragment (`FLOP`, `REF_FLOP`, `BLOCK`, `BLOCK_CORES`) | the designer |
+| `blocks/<design>/` | a real design for ORFS (issue 8): `design.yaml` (state bits, ports, our extra cell instances, clock, flow and bench settings), the logic (`logic.v`) and behavioural reference (`rtl.v`, `kat_tb.v` known answers), `config.mk.in` and `constraint.sdc.in` templates; `blocks/block.mk` the make fragment (`FLOP`, `REF_FLOP`, `BLOCK`, `BLOCK_CORES`, `BLOCK_JOBS`) | the designer |
 | `build/` | GDS, extraction, logs (git-ignored) | the tool |
 
 ## Targets
@@ -51,8 +51,8 @@ neighbours in checks. Nothing of the kit's is copied into this repo.
 | `make compare` | `tos_ecff_1` and `tos_sff_1` against the kit's `sdfxtp_1`, `maj3_1` and TMR (3 x `sdfxtp_1` voting in `maj3_1`) on the sizer's bench: D-to-Q, energy per cycle at activity 0.25 (cell and input drivers), leakage (a DC operating point per state), area; each row from our extracted R+C layout or CDL, the kit's SPICE (no parasitics) or its GDS extracted R+C (LVS-checked), at tt and ss, at most two ngspice processes -> `library/reports/comparison.md` |
 | `make harden` | charge injection on `tos_sff_1` and `tos_ecff_1` (like with like: both extracted R+C when both have a layout, else both hand-written CDL): Qcrit of every storage net of `tos_sff_1` (Q0 = the smallest), `tos_ecff_1` struck at 1, 2, 5, 10, 20 x Q0 on every storage net of PH2, PH1, LA, LB (both CLK phases, both polarities), the C-element's node (the Q pin) and keeper node; economy mode against normal mode on the sizer's and an activity bench, with the scan half's transitions; each of issue 15's targets (brief.yaml's `harden` section: C-element node Qcrit >= 5 x Q0, Q held at 20 x Q0, economy saving >= 50 % with 0 transitions) with a computed verdict, exit 1 on a FAIL -> `library/reports/hardening.md` |
 | `make circuit` | issue 15: `tos_ecff_1`/`_2` against `tos_sff_1` on their hand-written CDL at tt and ss, each figure with its target (brief.yaml's `circuit` section) and a computed PASS/FAIL: D-to-Q (the sizer's bench as `make compare` runs it, SI = 0, the period doubled for a flop not settled half a period after the edge), energy per cycle at activity 0.25 (the cell's own; cell + input drivers beside it), ecff_2 no slower than ecff_1, hold time (`hold_sweep`/`check_hold`, limit `tos_sff_1`'s + the margin), the normal, test, 3-cell scan-chain and economy mode benches, transistors per cell (fingers `NAME`, `NAME_2` ... one device); one ngspice per job over `JOBS` workers; no report when a bench cannot run (the error names cell, corner and bench), exit 1 on a FAIL -> `library/reports/circuit.md` |
-| `make block [FLOP=..]` | the block `blocks/lfsr_crc` (66 scan flops of cell `FLOP`, chain stitched SO -> SI, plus `tos_maj3_1`/`tos_cel2i_1` instances) through ORFS sky130hd with our LEF, tt Liberty and GDS (built into `build/` at run time) to a routed final GDS; detailed-route violations, `#stdCellPinNoAp`, DRT-0073; Magic full DRC of the final GDS; netgen LVS of its extraction against the flow's powered netlist (kit SPICE, our CDL); planted DRC, LVS and netlist faults caught; OpenSTA tt and ss; Icarus gate-level run of the routed netlist with `tos.v` in the flop's modes against the RTL; area and flop share against the same design with `REF_FLOP` (sky130_fd_sc_hd__sdfxtp_1) -> `library/reports/block.md`. `FLOP` defaults to the stand-in `tos_sff_1` |
-| `make block-route` | the block to detailed route only (what `tests/test_block.py` runs in `make test`) |
+| `make block [FLOP=..]` | the block `blocks/lfsr_crc` (66 scan flops of cell `FLOP`, chain stitched SO -> SI, and instances of every other registry cell: `tos_maj3_1`/`_2`, `tos_cel2i_1`/`_2`, two `tos_lat2p_1` clocked through each port) through ORFS sky130hd with our LEF, tt Liberty and GDS (built into `build/` at run time), at each CORE_UTILIZATION of the design's sweep (`BLOCK_JOBS` points at a time, `BLOCK_CORES` each). A point closes when detailed route has 0 violations, 0 `#stdCellPinNoAp` and no DRT-0073, Magic full DRC of the final GDS is clean, netgen LVS of its extraction matches the flow's powered netlist (kit SPICE, our CDL) and OpenSTA at tt and ss is clean. At the highest point that closes: planted DRC, LVS, timing and netlist faults caught, Icarus gate-level run of the routed netlist with `tos.v` in the flop's modes against the RTL, area and flop share against the same design with `REF_FLOP` (sky130_fd_sc_hd__sdfxtp_1) -> `library/reports/block.md` (the sweep table and the highest closing utilisation). `FLOP` defaults to the stand-in `tos_sff_1` |
+| `make block-check` | the block at the highest closing utilisation that `library/reports/block.md` reports, every check of `make block` there (what `tests/test_block.py` runs in `make test`) |
 | `make unmet` | the unmet list: every row of `brief.yaml` the tree does not meet, one line each (what, why: the measured figure against its target or "not built", and the deciding check), then the count. Computed on every call from the registry, the shipped views, the tables of `library/reports/*.md` (never their prose) and the tests marked `@pytest.mark.brief(KEY)` (pytest's collection); `.ci/run` prints it after the tests on every run. An unmet row does not fail it (exit 2 only when the list cannot be computed) |
 | `make release` | refused while `make unmet` lists a row; then `make test`, then `library/` packed reproducibly into `build/release/` |
 | `make test` | pytest: the same checks per cell (one parametrised test per check), planted-fault tests, bad-input tests, views (reduced tables, OpenSTA, the shipped `tos.v` in Icarus against the mode and function benches on the extracted R+C netlist at tt and ss, datasheet pages), the shipped views against their regeneration (`tests/test_regenerated.py`: each Liberty byte for byte what its committed records give, every record's key the one today's inputs give, one timing part of every cell (every arc at the first input slew, every load) re-simulated at tt and its leakage part at ss, each equal to its record number for number, `tos.v`, the datasheets and `tos.lef` written anew equal to the shipped files; damaged copies fail), the damaged views of `../shared/cases/c-damaged-views/` (`tests/test_damaged_views.py`: each patch applied alone to a copy of the tree, whose tests marked `views` for the files it touches must fail, while an undamaged copy passes all of them; a Liberty patch made against an older tree is re-based: the numbers it changes, found by their group in the file it was made from, changed by the same factor in today's file; any other patch that does not apply fails. The views tests compare and simulate the shipped files; they do not re-run the characterization, so a record and its Liberty changed alike in a part that `test_regenerated.py` does not re-simulate pass them), and the shipped Liberty against the known answers of `../shared/cases/c-lib-constraints/cases.yaml` (`tests/test_lib_cases.py`: each entry against its bound, and the characterization's own bench run at the shipped value; the same bench must fail the optimistic values of `tests/cases/lib_optimistic.yaml`) |
@@ -103,8 +103,16 @@ and extract other last digits: the records' keys then differ, and `make lib` re-
 The block of issue 8 (`make block`, `library/reports/block.md`) runs today with the reference scan flop
 `tos_sff_1` as a stand-in for every flop: the error-correcting `tos_ecff_1`/`_2` do not fit a row yet, so
 they are not library cells. The pipeline takes the flop as a parameter (`make block FLOP=tos_ecff_1` once it
-is; its economy mode is then simulated too, from its cell.yaml). With the
-stand-in every check passes: detailed route 0 violations and `#stdCellPinNoAp` 0, Magic full DRC of the
-final GDS 0 (it found 2 mcon.2 errors until `tos.lef` declared our cells' mcon cuts as obstructions: a
-router via had landed beside the mcon inside a pin of `tos_maj3_1`), LVS match, STA tt and ss, the
-gate-level run against the RTL.
+is; its economy mode is then simulated too, from its cell.yaml). The block instantiates every registry cell
+(66 `tos_sff_1`, 2 each of `tos_maj3_1`/`_2`, one each of `tos_cel2i_1`/`_2`, 2 `tos_lat2p_1` whose second
+port's clock is tied low through a kit tie cell). Its utilisation sweep (50 to 90 % by 5, then by 1 % above the
+highest that closed: 1159 s with 3 points at a time on 8 cores) closes at every point up to 87 %: detailed
+route 0 violations and `#stdCellPinNoAp` 0, Magic full DRC of the final GDS 0, LVS match, OpenSTA tt and ss
+clean (a latch borrowing time has setup slack 0), and at 87 % the gate-level run against the RTL and the
+planted DRC, LVS, timing and netlist faults caught. At 88 % ORFS's detailed placement fails (DPL-0036), at
+89 and 90 % its density check (FLW-0024: the lower bound with the flow's placement padding plus
+`PLACE_DENSITY_LB_ADDON` 0.2 exceeds 1); the sweep holds that addon and the platform's padding fixed, so 87 %
+is the highest with those. The kit-flop build closes at 80 % and not at 85 or 87 % (FLW-0024), so the area
+comparison is 87 % against 80 %. `make test` runs the block at the reported highest closing utilisation with
+every one of these checks (`make block-check`; about 4 min with 3 ORFS threads); earlier Magic found 2
+mcon.2 errors in the final GDS until `tos.lef` declared our cells' mcon cuts as obstructions.
