@@ -7,7 +7,6 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -124,20 +123,14 @@ def test_abutment_second_opinion_klayout(variant):
     """Magic checks lvtn and hvtp only through the devices it derives; the kit's KLayout deck checks
     the drawn layers (lvtn.1a, lvtn.2, hvtp.1, hvtp.2): nothing on the abutment composite."""
     require("magic", "netgen", "klayout")    # missing: the test fails, naming what to install
-    from tolerant_sizer.verify import abut
+    from tolerant_sizer.verify import abut, klayout_deck
     _, _, gds = variant
     comp = WORK / "klayout" / "abut.gds"
     top = abut.compose_abutment(gds, CELL, comp)
-    rdb = comp.with_suffix(".lyrdb")
-    deck = tech.pdk_root() / f"libs.tech/klayout/drc/{tech.pdk_name()}_mr.drc"
-    proc = subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={comp.resolve()}", "-rd", f"top_cell={top}",
-                           "-rd", f"report={rdb.resolve()}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"],
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
-    assert proc.returncode == 0 and rdb.is_file(), proc.stdout[-2000:]
-    text = rdb.read_text()
-    assert re.search(r"<name>'?lvtn\.2'?</name>", text), "the deck ran without its lvtn rules"
-    items = re.findall(r"<item>.*?<category>'?([^<']*)'?</category>", text, re.S)
-    assert not items, f"KLayout: {sorted(set(items))} ({rdb})"
+    r = klayout_deck.run_deck(comp, top, WORK / "klayout")
+    assert "lvtn.2" in klayout_deck.deck_rules(klayout_deck.deck_path())["FEOL"]
+    assert not r.not_run, f"sections that did not run: {r.not_run} ({r.log})"
+    assert r.count == 0, f"KLayout: {r.items} ({r.report})"
 
 
 def test_wide_lvt_pfet_refused():

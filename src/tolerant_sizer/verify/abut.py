@@ -162,6 +162,34 @@ def compose_abutment(gds: Path, cell: str, out_gds: Path) -> str:
     return _write_only(lay, top, out_gds)
 
 
+def compose_array(gds: dict[str, Path], out_gds: Path, name: str = "tos_abutment_array") -> str:
+    """Every cell of `gds` (cell -> its GDS) beside every one, itself included: for each ordered
+    pair (A, B) a row tap | A | B | tap and a row tap | A | B(MY) | tap, so each cell's right edge
+    meets each cell's left and right edge; the rows alternate R0 and MX, so each row shares its
+    rails, wells and implants with the next. Returns the top cell's name."""
+    lay = db.Layout()
+    cells = {}
+    for c, path in sorted(gds.items()):
+        src = read_cell(path, c, "abutment array")
+        if lay.cells() == 0:
+            lay.dbu = src.dbu
+        cells[c] = copy_cell(lay, src, c)
+    tap = copy_kit_cell(lay, TAP)
+    h = outline(tap).height()
+    for c, cell in cells.items():
+        if abs(outline(cell).height() - h) > lay.dbu / 2:
+            raise TosError(f"{c}/abutment array", f"cell height {outline(cell).height()} differs from the kit's {h}")
+    top = lay.create_cell(name)
+    rows = [[(tap, False), (cells[a], False), (cells[b], my), (tap, False)]
+            for a in cells for b in cells for my in (False, True)]
+    for k, items in enumerate(rows):
+        if k % 2 == 0:
+            _row(top, items, k * h, False)
+        else:
+            _row(top, items, (k + 1) * h, True)
+    return _write_only(lay, top, out_gds)
+
+
 def flat_copy(gds: Path, cell: str, out_gds: Path, step: str) -> str:
     """`cell` alone, flattened, written to `out_gds` under its own name (input for Magic)."""
     lay = read_cell(gds, cell, step)

@@ -55,7 +55,7 @@ neighbours in checks. Nothing of the kit's is copied into this repo.
 | `make block-check` | the block at the highest closing utilisation that `library/reports/block.md` reports, every check of `make block` there (what `tests/test_block.py` runs in `make test`) |
 | `make unmet` | the unmet list: every row of `brief.yaml` the tree does not meet, one line each (what, why: the measured figure against its target or "not built", and the deciding check), then the count. Computed on every call from the registry, the shipped views, the tables of `library/reports/*.md` (never their prose) and the tests marked `@pytest.mark.brief(KEY)` (pytest's collection); `.ci/run` prints it after the tests on every run. An unmet row does not fail it (exit 2 only when the list cannot be computed) |
 | `make release` | refused while `make unmet` lists a row; then `make test`, then `library/` packed reproducibly into `build/release/` |
-| `make test` | pytest: the same checks per cell (one parametrised test per check), planted-fault tests, bad-input tests, views (reduced tables, OpenSTA, the shipped `tos.v` in Icarus against the mode and function benches on the extracted R+C netlist at tt and ss, datasheet pages), the shipped views against their regeneration (`tests/test_regenerated.py`: each Liberty byte for byte what its committed records give, every record's key the one today's inputs give, one timing part of every cell (every arc at the first input slew, every load) re-simulated at tt and its leakage part at ss, each equal to its record number for number, `tos.v`, the datasheets and `tos.lef` written anew equal to the shipped files; damaged copies fail), the damaged views of `../shared/cases/c-damaged-views/` (`tests/test_damaged_views.py`: each patch applied alone to a copy of the tree, whose tests marked `views` for the files it touches must fail, while an undamaged copy passes all of them; a Liberty patch made against an older tree is re-based: the numbers it changes, found by their group in the file it was made from, changed by the same factor in today's file; any other patch that does not apply fails. The views tests compare and simulate the shipped files; they do not re-run the characterization, so a record and its Liberty changed alike in a part that `test_regenerated.py` does not re-simulate pass them), and the shipped Liberty against the known answers of `../shared/cases/c-lib-constraints/cases.yaml` (`tests/test_lib_cases.py`: each entry against its bound, and the characterization's own bench run at the shipped value; the same bench must fail the optimistic values of `tests/cases/lib_optimistic.yaml`) |
+| `make test` | pytest: the same checks per cell (one parametrised test per check), among them the kit's KLayout deck (`<kit>_mr.drc` with FEOL, BEOL and OFFGRID on; a section whose banner is missing from the log or one of whose rules, read from the deck, is missing from the report fails) on each cell between kit taps and on the abutment array (every cell beside every cell and its mirror, rows alternating R0 and MX), and an XOR of diff, poly and met1 against every kit cell of the same frame in R0, MX, MY and R180 (`tests/test_klayout.py`, with a rule just past its limit and at it, a section left off, a garbled GDS, a kit cell copied or mirrored under another name), planted-fault tests, bad-input tests, views (reduced tables, OpenSTA, the shipped `tos.v` in Icarus against the mode and function benches on the extracted R+C netlist at tt and ss, datasheet pages), the shipped views against their regeneration (`tests/test_regenerated.py`: each Liberty byte for byte what its committed records give, every record's key the one today's inputs give, one timing part of every cell (every arc at the first input slew, every load) re-simulated at tt and its leakage part at ss, each equal to its record number for number, `tos.v`, the datasheets and `tos.lef` written anew equal to the shipped files; damaged copies fail), the damaged views of `../shared/cases/c-damaged-views/` (`tests/test_damaged_views.py`: each patch applied alone to a copy of the tree, whose tests marked `views` for the files it touches must fail, while an undamaged copy passes all of them; a Liberty patch made against an older tree is re-based: the numbers it changes, found by their group in the file it was made from, changed by the same factor in today's file; any other patch that does not apply fails. The views tests compare and simulate the shipped files; they do not re-run the characterization, so a record and its Liberty changed alike in a part that `test_regenerated.py` does not re-simulate pass them), and the shipped Liberty against the known answers of `../shared/cases/c-lib-constraints/cases.yaml` (`tests/test_lib_cases.py`: each entry against its bound, and the characterization's own bench run at the shipped value; the same bench must fail the optimistic values of `tests/cases/lib_optimistic.yaml`) |
 
 ## How a cell is made
 
