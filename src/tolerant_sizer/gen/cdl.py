@@ -29,6 +29,12 @@ SPECIAL = "sky130_fd_pr__special_nfet_01v8"
 POWER = ("VGND", "VNB", "VPB", "VPWR")
 
 
+def port_order(ports) -> list[str]:
+    """The order of a cell's ports wherever a position means something: its CDL's .subckt line
+    (a netlist instantiates the cell through it by position) and the PINs of its LEF macro. By name."""
+    return sorted(ports)
+
+
 @dataclass
 class Device:
     name: str

@@ -28,6 +28,40 @@ class LvsResult:
     property_errors: bool
     summary: str
     report: Path
+    port_order: str = ""       # how the CDL's .subckt port order differs from the layout's ('' when it does not)
+
+
+def subckt_ports(path: Path, cell: str) -> list[str]:
+    """The ports of `.subckt cell` in a SPICE/CDL file, in order (continuation lines joined)."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as e:
+        raise TosError(str(path), f"cannot read: {e}") from e
+    for n, ln in enumerate(lines):
+        tok = ln.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+            k = n + 1
+            while k < len(lines) and lines[k].startswith("+"):
+                tok += lines[k][1:].split()
+                k += 1
+            return [t for t in tok[2:] if "=" not in t]
+    raise TosError(str(path), f"no .subckt {cell}")
+
+
+def port_order_difference(layout_spice: Path, cdl: Path, cell: str) -> str:
+    """'' when the CDL's .subckt line lists the layout's ports in the cell's port order (by name,
+    as its LEF macro lists its pins; gen.cdl.port_order), else what differs. The extracted
+    netlist's own order is Magic's label order, so only its port names are taken."""
+    from ..gen.cdl import port_order
+    want = port_order(subckt_ports(layout_spice, cell))
+    have = subckt_ports(cdl, cell)
+    if have == want:
+        return ""
+    if sorted(have) != want:
+        return f"CDL ports {' '.join(have)} are not the layout's {' '.join(want)}"
+    k = next(i for i, (a, b) in enumerate(zip(have, want)) if a != b)
+    return (f"CDL .subckt port order {' '.join(have)} differs from the layout's {' '.join(want)}: "
+            f"position {k + 1} is {have[k]}, the layout's is {want[k]}")
 
 
 def lvs(layout_spice: Path, cdl: Path, cell: str, workdir: Path, timeout: float = TIMEOUT) -> LvsResult:
@@ -49,7 +83,11 @@ def lvs(layout_spice: Path, cdl: Path, cell: str, workdir: Path, timeout: float 
            str(tech.netgen_setup()), part.name]
     log = workdir / "lvs.log"
     proc = tool.run(cmd, workdir, where, timeout, log)
-    return _finish(proc, part, report, where, log, need_done=True)
+    r = _finish(proc, part, report, where, log, need_done=True)
+    order = port_order_difference(layout_spice, cdl, cell)
+    if order:
+        r.ok, r.port_order, r.summary = False, order, f"{r.summary}; {order}"
+    return r
 
 
 def _finish(proc, part: Path, report: Path, where: str, log: Path, need_done: bool) -> LvsResult:

@@ -15,6 +15,7 @@ import klayout.db as kdb
 
 from .. import tech
 from ..errors import TosError
+from ..gen.cdl import port_order
 
 POWER_NAMES = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
 
@@ -177,8 +178,9 @@ def macro_text(cs: CellShapes, directions: dict[str, str]) -> str:
                 L.extend("        " + r for r in _rects(reg, dbu, f"{cell}/pin {name}"))
         L.extend(["    END", f"  END {name}"])
 
-    entries = [(n, "sig") for n in cs.pins] + [(n, "rail") for n in cs.rails] + [(n, "body") for n in cs.bodies]
-    for name, kind in sorted(entries):
+    kinds = {**{n: "sig" for n in cs.pins}, **{n: "rail" for n in cs.rails}, **{n: "body" for n in cs.bodies}}
+    for name in port_order(kinds):
+        kind = kinds[name]
         if kind == "sig":
             d = directions[name].upper()
             if d not in ("INPUT", "OUTPUT", "INOUT"):

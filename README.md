@@ -43,7 +43,7 @@ neighbours in checks. Nothing of the kit's is copied into this repo.
 | `make density` | each cell's width as drawn, with li1 spacing ignored, and at its placement's device floor (all wiring spacing ignored), against the free run between taps computed from ORFS's `platforms/sky130hd/tapcell.tcl` -> `library/reports/density.md` |
 | `make gds` | `library/layout/<cell>.py` -> `build/gds/<cell>.gds` |
 | `make lef` | `build/lef/<cell>.lef`, `library/lef/tos.lef` |
-| `make signoff [CELL=..]` | Magic full DRC between kit taps, netgen LVS, pin access (ours and OpenROAD's, R0 and MX rows), abutment DRC, truth table on the extracted R+C netlist at tt and ss -> `library/reports/signoff.md`; exits non-zero if any cell fails |
+| `make signoff [CELL=..]` | Magic full DRC between kit taps, netgen LVS (a pass: "Circuits match uniquely", no property error, and the CDL's `.subckt` line listing the ports in the cell's order, by name as `tos.lef` lists its pins, since netgen matches ports by name and a netlist instantiates the cell by position), pin access (ours and OpenROAD's, R0 and MX rows), abutment DRC, truth table on the extracted R+C netlist at tt and ss -> `library/reports/signoff.md`; exits non-zero if any cell fails |
 | `make lib [CORNER=..]` | Liberty from ngspice on the extracted R+C netlists (models loaded once per session, parts spread over cores): the kit's templates and indices read from its Liberty at run time, pin caps (the largest over the states of the latch ports a pin feeds), delays, transitions, setup/hold (search on the 10 % push-out of the output's delay, the walk chosen so the output changes; rise/fall = the data pin's edge at the clock, so a hold rise_constraint is a data pin rising after a 0 was captured; outputs at the smallest load, where the push-out is strictest; setup + hold of one edge never negative), min_pulse_width (the widest of the pulses that write a 0 and a 1), internal power, leakage per state, ff/latch/statetable groups, pg_pins -> `library/liberty/tos__tt_025C_1v80.lib`, `tos__ss_100C_1v60.lib` (CORNER=ff etc.: that corner only). Each (cell, corner) is measured into a record (every number at full precision, committed in `library/liberty/records/<corner>/<cell>.json`) with the key of what it was measured from (the netlist's bytes, `cell.yaml`, the simulation code `sim/*.py`, the corners, the models ngspice loads, the kit facts, the indices); the Liberty is written from the records alone. A record whose key is the current inputs' is kept, the rest re-measured: so `make` on a clean clone keeps every record and writes the same files, and `rm -r library/liberty/records && make lib` re-measures everything (then `git diff library/` shows what the sources give today). `python -m tolerant_sizer.libflow lib --cell C --merge`: only C measured, its groups put into the shipped files; every other cell's group kept byte for byte, refused unless its recorded layout sha1 is the current layout and the result holds exactly the registry's cells (without `--merge` a run naming cells writes `build/lib/partial/`) |
 | `make verilog` | `library/verilog/tos.v`: models from cell.yaml, `USE_POWER_PINS` variant, specify from the tt Liberty |
 | `make datasheets` | `library/datasheets/<cell>.pdf`, one page per cell (tt and ss) |
@@ -55,7 +55,7 @@ neighbours in checks. Nothing of the kit's is copied into this repo.
 | `make block-check` | the block at the highest closing utilisation that `library/reports/block.md` reports, every check of `make block` there (what `tests/test_block.py` runs in `make test`) |
 | `make unmet` | the unmet list: every row of `brief.yaml` the tree does not meet, one line each (what, why: the measured figure against its target or "not built", and the deciding check), then the count. Computed on every call from the registry, the shipped views, the tables of `library/reports/*.md` (never their prose) and the tests marked `@pytest.mark.brief(KEY)` (pytest's collection); `.ci/run` prints it after the tests on every run. An unmet row does not fail it (exit 2 only when the list cannot be computed) |
 | `make release` | refused while `make unmet` lists a row; then `make test`, then `library/` packed reproducibly into `build/release/` |
-| `make test` | pytest: the same checks per cell (one parametrised test per check), among them the kit's KLayout deck (`<kit>_mr.drc` with FEOL, BEOL and OFFGRID on; a section whose banner is missing from the log or one of whose rules, read from the deck, is missing from the report fails) on each cell between kit taps and on the abutment array (every cell beside every cell and its mirror, rows alternating R0 and MX), and an XOR of diff, poly and met1 against every kit cell of the same frame in R0, MX, MY and R180 (`tests/test_klayout.py`, with a rule just past its limit and at it, a section left off, a garbled GDS, a kit cell copied or mirrored under another name), planted-fault tests, bad-input tests, views (reduced tables, OpenSTA, the shipped `tos.v` in Icarus against the mode and function benches on the extracted R+C netlist at tt and ss, datasheet pages), the shipped views against their regeneration (`tests/test_regenerated.py`: each Liberty byte for byte what its committed records give, every record's key the one today's inputs give, one timing part of every cell (every arc at the first input slew, every load) re-simulated at tt and its leakage part at ss, each equal to its record number for number, `tos.v`, the datasheets and `tos.lef` written anew equal to the shipped files; damaged copies fail), the damaged views of `../shared/cases/c-damaged-views/` (`tests/test_damaged_views.py`: each patch applied alone to a copy of the tree, whose tests marked `views` for the files it touches must fail, while an undamaged copy passes all of them; a Liberty patch made against an older tree is re-based: the numbers it changes, found by their group in the file it was made from, changed by the same factor in today's file; any other patch that does not apply fails. The views tests compare and simulate the shipped files; they do not re-run the characterization, so a record and its Liberty changed alike in a part that `test_regenerated.py` does not re-simulate pass them), and the shipped Liberty against the known answers of `../shared/cases/c-lib-constraints/cases.yaml` (`tests/test_lib_cases.py`: each entry against its bound, and the characterization's own bench run at the shipped value; the same bench must fail the optimistic values of `tests/cases/lib_optimistic.yaml`) |
+| `make test` | pytest: the same checks per cell (one parametrised test per check), among them the kit's KLayout deck (`<kit>_mr.drc` with FEOL, BEOL and OFFGRID on; a section whose banner is missing from the log or one of whose rules, read from the deck, is missing from the report fails) on each cell between kit taps and on the abutment array (every cell beside every cell and its mirror, rows alternating R0 and MX), and an XOR of diff, poly and met1 against every kit cell of the same frame in R0, MX, MY and R180 (`tests/test_klayout.py`, with a rule just past its limit and at it, a section left off, a garbled GDS, a kit cell copied or mirrored under another name), planted-fault tests, bad-input tests, LVS alone against the damaged CDLs of `../shared/cases/c-lvs-damage/` (`tests/test_lvs_damage.py`: each patch applied to a copy of its CDL, the committed layout extracted, the verdict the cases' README gives: W and L just past netgen's 1 % fail, W just within passes, two ports exchanged on the `.subckt` line fail), views (reduced tables, OpenSTA, the shipped `tos.v` in Icarus against the mode and function benches on the extracted R+C netlist at tt and ss, datasheet pages), the shipped views against their regeneration (`tests/test_regenerated.py`: each Liberty byte for byte what its committed records give, every record's key the one today's inputs give, one timing part of every cell (every arc at the first input slew, every load) re-simulated at tt and its leakage part at ss, each equal to its record number for number, `tos.v`, the datasheets and `tos.lef` written anew equal to the shipped files; damaged copies fail), the damaged views of `../shared/cases/c-damaged-views/` (`tests/test_damaged_views.py`: each patch applied alone to a copy of the tree, whose tests marked `views` for the files it touches must fail, while an undamaged copy passes all of them; a Liberty patch made against an older tree is re-based: the numbers it changes, found by their group in the file it was made from, changed by the same factor in today's file; any other patch that does not apply fails. The views tests compare and simulate the shipped files; they do not re-run the characterization, so a record and its Liberty changed alike in a part that `test_regenerated.py` does not re-simulate pass them), and the shipped Liberty against the known answers of `../shared/cases/c-lib-constraints/cases.yaml` (`tests/test_lib_cases.py`: each entry against its bound, and the characterization's own bench run at the shipped value; the same bench must fail the optimistic values of `tests/cases/lib_optimistic.yaml`) |
 
 ## How a cell is made
 
