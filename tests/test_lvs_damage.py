@@ -100,3 +100,20 @@ def test_every_port_order_but_the_cells_fails(tmp_path):
         assert netgen.port_order_difference(spice, cdl, cell), swapped
     r = netgen.lvs(spice, cdl, cell, tmp_path / "lvs")
     assert not r.ok and "position" in r.port_order and "Circuits match uniquely" in r.summary, r.summary
+
+
+@pytest.mark.brief("gate_limit", subject="lvs_width_tolerance")
+@pytest.mark.parametrize("param, factor", [("w", 1.0107), ("w", 0.9893), ("w", 1.0098), ("w", 0.9902),
+                                           ("l", 1.0113), ("l", 0.9887), ("l", 1.0093), ("l", 0.9907)])
+def test_width_and_length_on_each_side_of_the_tolerance(tmp_path, param, factor):
+    """One device's W or L scaled just past netgen's 1 % (either way) fails, just within passes."""
+    cell, dev = "tos_maj3_1", "XMN1"
+    src = flow.cdl_path(cell).read_text()
+    line = next(ln for ln in src.splitlines() if ln.split()[:1] == [dev])
+    m = re.search(rf"\b{param}=(\S+)", line)
+    bad = line.replace(m.group(0), f"{param}={float(m.group(1)) * factor:.6g}")
+    cdl = tmp_path / f"{cell}.cdl"
+    cdl.write_text(src.replace(line, bad))
+    r = _lvs(cell, cdl, tmp_path)
+    want = "fail" if abs(factor - 1) > 0.01 else "pass"
+    assert ("pass" if r.ok else "fail") == want, f"{param} x {factor}: {r.summary}"
