@@ -95,6 +95,66 @@ def test_placement_wrong_diffusion_neighbour(tmp_path):
         load_placement(p, sub)
 
 
+def _to_lvt(line: str, l: float | None = None) -> str:
+    """A CDL device line on the kit's lvt model of its kind, at least the library's lvt length."""
+    tok = line.split()
+    tok[5] = tok[5].replace("pfet_01v8_hvt", "pfet_01v8_lvt").replace("nfet_01v8", "nfet_01v8_lvt")
+    length = max(float(tok[7][2:]), 0.35) if l is None else l
+    return " ".join(tok[:7] + [f"l={length:g}"])
+
+
+# (cell, device, inside a C-element stack): the stacks are the ones the cell's definition names
+LVT_PLACES = [
+    ("tos_maj3_1", "XMP2", False),      # a pull-up of the majority gate (no C-element in maj3)
+    ("tos_cel2i_1", "XMPK2", False),    # the keeper, from the C-element's node straight to VPWR
+    ("tos_cel2i_1", "XMPO", False),     # the output inverter
+    ("tos_cel2i_1", "XMNK1", False),    # the keeper's inverter
+    ("tos_ecff_1", "XMNK2", False),     # the gated keeper's stack (entered through the keeper node)
+    ("tos_ecff_1", "XMPCK", False),     # the clock inverter
+    ("tos_cel2i_1", "XMPA", True),      # the C-element's p stack, rail side
+    ("tos_cel2i_1", "XMNB", True),      # its n stack, node side
+    ("tos_ecff_1", "XMPC1", True),      # O1 at the node
+    ("tos_ecff_1", "XMPCT", True),      # the TEST bypass beside O2, rail side
+    ("tos_ecff_1", "XMNC2", True),
+]
+
+
+@pytest.mark.parametrize("cell, dev, inside", LVT_PLACES, ids=[f"{c}-{d}" for c, d, _ in LVT_PLACES])
+def test_lvt_only_in_the_celement_stacks(tmp_path, cell, dev, inside):
+    """The brief's invariant: pull-ups on pfet_01v8_hvt, lvt only in C-element stacks."""
+    text = flow.cdl_path(cell).read_text()
+    line = next(ln for ln in text.splitlines() if ln.split()[:1] == [dev])
+    bad = text.replace(line, _to_lvt(line))
+    p = tmp_path / f"{cell}.cdl"
+    p.write_text(bad)
+    if inside:
+        assert parse_cdl(p, cell).devices[dev].model.endswith("_lvt")
+        return
+    with pytest.raises(TosError, match=rf"{cell}.cdl:{_line_of(bad, _to_lvt(line))}: {dev}: .*_lvt outside "
+                                       rf"the C-element stacks that .*cells/{cell}/cell.yaml names"):
+        parse_cdl(p, cell)
+
+
+def test_lvt_pull_up_refused_by_the_layout_command(tmp_path, monkeypatch):
+    """The issue's input: tos_maj3_1's line 10 on pfet_01v8_lvt (w=0.64 l=0.35): the layout
+    command stops naming file and line, and the layout source already written stays as it was."""
+    cell = "tos_maj3_1"
+    text = flow.cdl_path(cell).read_text()
+    line = text.splitlines()[9]
+    assert line.startswith("XMP2 ")
+    bad = tmp_path / "cells" / cell / f"{cell}.cdl"
+    bad.parent.mkdir(parents=True)
+    bad.write_text(text.replace(line, "XMP2 p1 B VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.64 l=0.35"))
+    (bad.parent / "cell.yaml").write_text((flow.cell_dir(cell) / "cell.yaml").read_text())
+    monkeypatch.setattr(flow, "cdl_path", lambda c: bad)
+    out = tmp_path / "layout"
+    out.mkdir()
+    (out / f"{cell}.py").write_text("# previous good layout\n")
+    with pytest.raises(TosError, match=rf"{cell}.cdl:10: XMP2: sky130_fd_pr__pfet_01v8_lvt outside the C-element stacks"):
+        flow.write_layout_source(cell, out_dir=out)
+    assert (out / f"{cell}.py").read_text() == "# previous good layout\n"
+
+
 def test_failed_generation_writes_nothing(tmp_path, monkeypatch):
     """A generator error leaves the existing layout source untouched."""
     out = tmp_path / "layout"

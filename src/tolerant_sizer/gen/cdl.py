@@ -8,6 +8,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import yaml
+
 from ..errors import TosError
 from ..tech import check_grid, rules
 
@@ -203,3 +205,82 @@ def _check(sub: Subckt) -> None:
     for dv in sub.devices.values():
         if dv.kind == "p" and dv.model not in ("sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8_lvt"):
             raise TosError(f"{sub.path}:{dv.line}", f"{dv.name}: pull-ups must be pfet_01v8_hvt")
+    lvt = [dv for dv in sub.devices.values() if dv.model in LVT]
+    if lvt:
+        defn, src = cell_definition(sub)
+        stacks = celement_stacks(sub, defn)
+        for dv in lvt:
+            if dv.name not in stacks:
+                raise TosError(f"{sub.path}:{dv.line}",
+                               f"{dv.name}: {dv.model} outside the C-element stacks that {src} names "
+                               f"({', '.join(sorted(stacks)) or 'none'}): lvt devices are allowed only there")
+
+
+def cell_definition(sub: Subckt) -> tuple[dict, str]:
+    """The cell's definition (cell.yaml) beside its CDL, else the registry's of that name; and where
+    it was read. No definition: an empty one."""
+    from .. import ROOT
+    for p in ([sub.path.parent / "cell.yaml"] if sub.path else []) + [ROOT / "cells" / sub.name / "cell.yaml"]:
+        if p.is_file():
+            try:
+                return yaml.safe_load(p.read_text()) or {}, str(p)
+            except yaml.YAMLError as e:
+                raise TosError(str(p), f"cannot read {sub.name}'s definition: {e}") from e
+    return {}, f"no cell.yaml of {sub.name}"
+
+
+def celement_stacks(sub: Subckt, definition: dict) -> set[str]:
+    """The devices of the C-element stacks that a cell's definition names: the series networks
+    (two or more devices) from a C-element's node through nets inside the cell to a rail, each
+    entered through a device gated by one of the C-element's inputs. A `celement` output names
+    its inputs; its node is the net where the n and p devices they gate meet. A sequential cell
+    names its C-element as internal C: [node, keeper node]; there the inputs are every gate but
+    the keeper node (the keeper's devices, straight to a rail or stacked, are not the C-element's)."""
+    nodes: dict[str, object] = {}        # node -> which gates enter its stacks
+    for spec in (definition.get("outputs") or {}).values():
+        if isinstance(spec, dict) and isinstance(spec.get("celement"), dict):
+            ins = frozenset(spec["celement"].get("inputs") or [])
+            kinds: dict[str, set[str]] = {}
+            for dv in sub.devices.values():
+                if dv.g in ins:
+                    for n in (dv.d, dv.s):
+                        kinds.setdefault(n, set()).add(dv.kind)
+            for n, k in kinds.items():
+                if k == {"n", "p"}:
+                    nodes[n] = lambda g, ins=ins: g in ins
+    internal = (definition.get("sequential") or {}).get("internal")
+    c = internal.get("C") if isinstance(internal, dict) else None
+    if c:
+        keeper = str(c[1]) if len(c) > 1 else None
+        nodes[str(c[0])] = lambda g, keeper=keeper: g != keeper
+    ends = set(POWER) | set(sub.ports) | set(nodes)
+    stack: set[str] = set()
+    for node, enters in nodes.items():
+        for dv in sub.devices.values():
+            for a, b in ((dv.d, dv.s), (dv.s, dv.d)):
+                if a == node and b not in ends and enters(dv.g):
+                    below = _to_rails(sub, b, ends)
+                    if below:
+                        stack |= {dv.name} | below
+    return stack
+
+
+def _to_rails(sub: Subckt, net: str, ends: set[str]) -> set[str]:
+    """The devices on channel paths from the inner net `net` down to a rail (VPWR, VGND) through
+    inner nets only; empty when no such path reaches a rail."""
+    found, seen, todo = set(), {net}, [net]
+    reached = False
+    while todo:
+        m = todo.pop()
+        for dv in sub.devices.values():
+            for a, b in ((dv.d, dv.s), (dv.s, dv.d)):
+                if a != m:
+                    continue
+                if b in ("VPWR", "VGND"):
+                    found.add(dv.name)
+                    reached = True
+                elif b not in ends and b not in seen:
+                    found.add(dv.name)
+                    seen.add(b)
+                    todo.append(b)
+    return found if reached else set()

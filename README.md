@@ -61,7 +61,11 @@ neighbours in checks. Nothing of the kit's is copied into this repo.
 
 1. `cells/<cell>/<cell>.cdl` is read (`gen/cdl.py`): only kit devices the library allows, widths
    on the 5 nm grid and above difftap.2 (nfets down to 0.36 um are `special_nfet_01v8`, which is
-   what Magic extracts under `areaid.standardc`), bodies on VPB/VNB. Errors name file and line.
+   what Magic extracts under `areaid.standardc`), bodies on VPB/VNB, pull-ups on `pfet_01v8_hvt`,
+   `nfet_01v8_lvt`/`pfet_01v8_lvt` (L >= 0.35 um) only in the C-element stacks that the cell's
+   `cell.yaml` names (a `celement` output's inputs, or a sequential cell's `internal: C` node and
+   keeper node: the series networks from the node to a rail entered through an input's device;
+   keepers and inverters are not stacks). Errors name file and line.
 2. `placement.yaml` gives the left-to-right order of items in the nfet and pfet rows (devices,
    contacts, `~` shared diffusion, `|` break, `=` diffusion under the other row's gate); it is
    checked against the CDL. A column may hold an n and a p gate of different nets (a *split*
