@@ -19,7 +19,8 @@ INV = "sky130_fd_sc_hd__inv_1"
 _kit_cache: db.Layout | None = None
 
 
-def _kit() -> db.Layout:
+def kit_layout() -> db.Layout:
+    """The kit's standard-cell GDS, read once per process."""
     global _kit_cache
     if _kit_cache is None:
         path = tech.kit_gds()
@@ -54,9 +55,9 @@ def copy_cell(dst: db.Layout, src: db.Layout, name: str) -> db.Cell:
 
 
 def copy_kit_cell(dst: db.Layout, name: str) -> db.Cell:
-    if not _kit().has_cell(name):
+    if not kit_layout().has_cell(name):
         raise TosError(str(tech.kit_gds()), f"kit GDS has no cell {name}")
-    return copy_cell(dst, _kit(), name)
+    return copy_cell(dst, kit_layout(), name)
 
 
 def outline(cell: db.Cell) -> db.DBox:

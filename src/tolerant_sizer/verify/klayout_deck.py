@@ -125,7 +125,7 @@ def run_deck(gds: Path, top: str, workdir: Path, sections: tuple[str, ...] = tup
 _ORIENT = {"R0": (0, False), "MX": (0, True), "MY": (2, True), "R180": (2, False)}
 
 
-def _layers(cell, where: str) -> tuple[tuple[int, int], dict[str, object]]:
+def _layers(cell) -> tuple[tuple[int, int], dict[str, object]]:
     """The cell's frame (width, height in dbu) and its XOR layers merged, moved so the frame's
     lower-left corner is the origin."""
     import klayout.db as db
@@ -145,14 +145,14 @@ def equal_kit_cells(gds: Path, cell: str) -> list[tuple[str, str]]:
     `cell`'s in that orientation. An unreadable GDS, a missing cell, or a cell with nothing on one
     of the layers is a TosError."""
     import klayout.db as db
-    from .abut import _kit, read_cell
+    from .abut import kit_layout, read_cell
     where = f"{cell}/xor"
     lay = read_cell(gds, cell, "xor")
-    (w, h), ours = _layers(lay.cell(cell), where)
+    (w, h), ours = _layers(lay.cell(cell))
     empty = [n for n, r in ours.items() if r.is_empty()]
     if empty:
         raise TosError(where, f"{gds}: {cell} has nothing on {', '.join(empty)}: no cell to compare")
-    kit = _kit()
+    kit = kit_layout()
     if abs(kit.dbu - lay.dbu) > 1e-12:
         raise TosError(where, f"database unit {lay.dbu} differs from the kit's {kit.dbu}")
     equal = []
@@ -160,7 +160,7 @@ def equal_kit_cells(gds: Path, cell: str) -> list[tuple[str, str]]:
         if not kc.name.startswith("sky130_fd_sc_"):
             continue
         try:
-            (kw, kh), theirs = _layers(kc, where)
+            (kw, kh), theirs = _layers(kc)
         except TosError:        # a kit cell without an outline is no cell of a row
             continue
         if (kw, kh) != (w, h):
