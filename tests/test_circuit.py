@@ -42,7 +42,7 @@ def test_fingers_count_once(tmp_path):
 @pytest.mark.parametrize("bad", [f"XMN_2 Y VPWR VGND VNB {N} w=0.5 l=0.15",     # another gate
                                  f"XMN_2 Y A VPWR VNB {N} w=0.5 l=0.15",        # another source
                                  f"XMN_2 Y A VGND VNB {N} w=0.5 l=0.3",         # another length
-                                 f"XMN_2 Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35"])
+                                 f"XMN_2 Y A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15"])  # another model
 def test_a_device_named_as_a_finger_that_is_not_one_is_refused(tmp_path, bad):
     p = _cdl(tmp_path, [f"XMN Y A VGND VNB {N} w=0.5 l=0.15", bad, f"XMP Y A VPWR VPB {P} w=1.0 l=0.15"])
     with pytest.raises(TosError, match=r"inv\.cdl:3: XMN_2 is named as a finger of XMN but is not one"):

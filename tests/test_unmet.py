@@ -207,6 +207,7 @@ def test_prose_edits_change_nothing(tree):
 def test_suite_rows_follow_the_tests_that_exist(tree):
     reg = flow.cells()
     coll = dict(collected())
+    coll.pop("klayout_drc", None)
     assert "klayout_drc:tests" in rows(tree, coll)
     coll["klayout_drc"] = reg + ["abutment_array"]
     assert not [k for k in rows(tree, coll) if k.startswith("klayout_drc:")]
