@@ -155,6 +155,17 @@ def test_the_block_instantiates_every_registry_cell():
     assert not missing, f"blocks/{DESIGN}/design.yaml instantiates no {missing}"
 
 
+def _design_copy(tmp_path: Path, edit) -> None:
+    """blocks/<DESIGN> copied under tmp_path, its design.yaml changed by edit(the parsed yaml)."""
+    import shutil
+    import yaml
+    d = tmp_path / DESIGN
+    shutil.copytree(BLOCK_DIR, d)
+    y = yaml.safe_load((d / "design.yaml").read_text())
+    edit(y)
+    (d / "design.yaml").write_text(yaml.safe_dump(y))
+
+
 @pytest.mark.parametrize("sweep, addon, match", [
     ({"from": 40, "to": 30, "step": 5}, 0.2, "need 0 < from <= to < 100"),
     ({"from": 40, "to": 100, "step": 5}, 0.2, "need 0 < from <= to < 100"),
@@ -164,13 +175,9 @@ def test_the_block_instantiates_every_registry_cell():
     ({"from": 40, "to": 60, "step": 5}, None, "place_density_lb_addon"),
 ])
 def test_a_bad_sweep_is_refused_naming_the_file(tmp_path, sweep, addon, match):
-    import shutil
-    import yaml
-    d = tmp_path / DESIGN
-    shutil.copytree(BLOCK_DIR, d)
-    y = yaml.safe_load((d / "design.yaml").read_text())
-    y["flow"] = {"utilisation_sweep": sweep, **({} if addon is None else {"place_density_lb_addon": addon})}
-    (d / "design.yaml").write_text(yaml.safe_dump(y))
+    def edit(y):
+        y["flow"] = {"utilisation_sweep": sweep, **({} if addon is None else {"place_density_lb_addon": addon})}
+    _design_copy(tmp_path, edit)
     with pytest.raises(TosError, match=match) as e:
         blockgen.load_design(DESIGN, tmp_path)
     assert "design.yaml" in str(e.value)
@@ -178,13 +185,7 @@ def test_a_bad_sweep_is_refused_naming_the_file(tmp_path, sweep, addon, match):
 
 @pytest.mark.parametrize("net, match", [("1'b0", "cannot be tied"), ("clk", "must drive an output bit")])
 def test_an_output_pin_on_a_constant_or_the_clock_is_refused(tmp_path, net, match):
-    import shutil
-    import yaml
-    d = tmp_path / DESIGN
-    shutil.copytree(BLOCK_DIR, d)
-    y = yaml.safe_load((d / "design.yaml").read_text())
-    y["cells"][0]["pins"]["X"] = net
-    (d / "design.yaml").write_text(yaml.safe_dump(y))
+    _design_copy(tmp_path, lambda y: y["cells"][0]["pins"].update(X=net))
     with pytest.raises(TosError, match=match):
         blockgen.load_design(DESIGN, tmp_path)
 
@@ -212,9 +213,8 @@ def test_block_closes_at_the_reported_utilisation():
         p, extra = block.run_check(DESIGN, FLOP, orfs.MAX_CORES, WORK / FLOP)
     except TosError as e:
         pytest.fail(str(e))
-    faults = [f"{k}: {block._verdict(p.out.get(k))}" for k in block.CLOSING if not (p.out.get(k) and p.out[k].ok)]
-    faults += [f"{k}: {block._verdict(o)}" + (f" ({o.value.detail})" if hasattr(o.value, "detail") else "")
-               for k, o in extra.items() if not o.ok]
+    faults = [f"{o.name}: {block._verdict(o)}" + (f" ({o.value.detail})" if hasattr(o.value, "detail") else "")
+              for o in block.faults(p, extra)]
     assert set(extra) >= {"drc_control", "lvs_control", "sta_control", "sim", "sim_control"}, sorted(extra)
     assert not faults, f"at {p.utilisation} %: " + "; ".join(faults)
     des = blockgen.load_design(DESIGN)

@@ -149,8 +149,7 @@ def test_deck_rules_follow_the_deck(tmp_path):
 # ---------------------------------------------------------------- the XOR's gates
 def _kit_copy(work: Path, name: str, edit=None, mirror: bool = False) -> Path:
     """The kit cell KIT under the name `name` in a GDS of its own (build/ only), optionally edited."""
-    lay = db.Layout()
-    lay.read(str(tech.kit_gds()))
+    lay = abut.kit_layout()
     out = db.Layout()
     out.dbu = lay.dbu
     src = out.create_cell("src")

@@ -87,7 +87,7 @@ def test_every_port_order_but_the_cells_fails(tmp_path):
     """Any two ports of tos_maj3_1's .subckt line exchanged (devices unchanged) fails LVS."""
     cell = "tos_maj3_1"
     src = flow.cdl_path(cell).read_text()
-    ports = netgen.subckt_ports(flow.cdl_path(cell), cell)
+    ports = magic.read_subckt(flow.cdl_path(cell), cell, "test")[1]
     spice = magic.extract_lvs(flow.write_gds(cell, out=tmp_path / f"{cell}.gds"), cell, tmp_path / "ext")
     line = next(ln for ln in src.splitlines() if ln.startswith(f".subckt {cell} "))
     for i in range(len(ports)):

@@ -220,8 +220,8 @@ def test_rc_keeps_c_only_totals(inv_rc):
 
 def test_rc_has_resistors_and_lvs_port_order(inv_rc):
     rc, _, lvs = inv_rc
-    _, ports_rc, body = magic._read_subckt(rc, INV, "test")
-    _, ports_lvs, _ = magic._read_subckt(lvs, INV, "test")
+    _, ports_rc, body = magic.read_subckt(rc, INV, "test")
+    _, ports_lvs, _ = magic.read_subckt(lvs, INV, "test")
     assert ports_rc == ports_lvs
     assert sum(1 for t in body if t[0].upper().startswith("R")) > 0
     assert sum(1 for t in body if t[0].upper().startswith("X")) == 2
@@ -231,7 +231,7 @@ def test_rc_netlist_loads_in_ngspice(inv_rc):
     """The inverter's output is high with A low and low with A high."""
     require("ngspice")
     rc, _, _ = inv_rc
-    _, ports, _ = magic._read_subckt(rc, INV, "test")
+    _, ports, _ = magic.read_subckt(rc, INV, "test")
     work = rc.parent
     conn = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd", "A": "a", "Y": "y"}
     deck = "\n".join([

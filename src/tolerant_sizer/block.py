@@ -27,7 +27,7 @@ import re
 import sys
 import time
 import traceback
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, blockgen, flow, tech
@@ -107,7 +107,6 @@ class Build:
     gds: list[Path]
     utilisation: int
     tb: Path | None = None
-    times: dict[str, float] = field(default_factory=dict)
     flow_run: orfs.FlowRun | None = None
 
 
@@ -147,9 +146,7 @@ def sim_modes(flop: blockgen.Flop) -> list[str]:
 
 
 def run_flow(b: Build, target: str, cores: int) -> orfs.FlowRun:
-    t0 = time.monotonic()
     b.flow_run = orfs.run_flow(b.config, b.workdir, b.design.top, target, cores)
-    b.times[f"ORFS to {target}"] = time.monotonic() - t0
     return b.flow_run
 
 
@@ -298,22 +295,22 @@ def lvs_control(b: Build, lvs_work: Path) -> Control:
     return Control(f"D nets of ff_20 and ff_21 swapped in the powered netlist", not r.ok, r.summary)
 
 
-def check_sta(b: Build, corner: str):
+def check_sta(b: Build, corner: str, sdc: Path | None = None, workdir: Path | None = None):
+    """OpenSTA on the routed netlist with the kit's and our Liberty at `corner`, the flow's
+    parasitics and its final SDC (or `sdc`)."""
     from .verify import sta
     res = b.flow_run.results()
     spef = res / "6_final.spef"
-    ours = [LIBERTY[corner]]
-    return sta.run_sta(corner, [kit_lib(corner), *ours], res / "6_final.v", b.design.top, res / "6_final.sdc",
-                       spef if spef.is_file() else None, b.workdir / "signoff" / "sta")
+    return sta.run_sta(corner, [kit_lib(corner), LIBERTY[corner]], res / "6_final.v", b.design.top,
+                       sdc or res / "6_final.sdc", spef if spef.is_file() else None,
+                       workdir or b.workdir / "signoff" / "sta")
 
 
-def sta_control(b: Build) -> Control:
-    """The flow's SDC with the clock period cut to half the one the flops need at tt (flop to flop):
-    OpenSTA must report negative setup slack."""
-    from .verify import sta
+def sta_control(b: Build, base) -> Control:
+    """The flow's SDC with the clock period cut to half the one the flops need at tt (flop to flop,
+    `base`: the block's STA result at tt): OpenSTA must report negative setup slack."""
     res = b.flow_run.results()
     sdc = (res / "6_final.sdc").read_text()
-    base = check_sta(b, "tt")
     if base.r2r_min_period_ns is None:
         raise TosError(b.design.top, "no flop-to-flop path for the STA control")
     period = round(base.r2r_min_period_ns / 2, 3)
@@ -323,9 +320,7 @@ def sta_control(b: Build) -> Control:
     work = b.workdir / "signoff" / "sta_control"
     work.mkdir(parents=True, exist_ok=True)
     (work / "planted.sdc").write_text(planted)
-    spef = res / "6_final.spef"
-    r = sta.run_sta("tt", [kit_lib("tt"), LIBERTY["tt"]], res / "6_final.v", b.design.top, work / "planted.sdc",
-                    spef if spef.is_file() else None, work)
+    r = check_sta(b, "tt", work / "planted.sdc", work)
     return Control(f"clock period {period:g} ns (half the {base.r2r_min_period_ns:.3f} ns the flops need at tt)",
                    r.period_ns == period and r.setup_ws < 0, f"setup WNS {_f(r.setup_ws)} ns, TNS {_f(r.setup_tns)} ns")
 
@@ -455,7 +450,8 @@ def extra_checks(p: Point) -> dict[str, Outcome]:
     _step(out, "drc_control", lambda: drc_control(b), tag=tag)
     if p.out.get("lvs") and p.out["lvs"].value is not None:
         _step(out, "lvs_control", lambda: lvs_control(b, b.workdir / "signoff" / "lvs"), tag=tag)
-    _step(out, "sta_control", lambda: sta_control(b), tag=tag)
+    if p.out.get("sta_tt") and p.out["sta_tt"].value is not None:
+        _step(out, "sta_control", lambda: sta_control(b, p.out["sta_tt"].value), tag=tag)
     _step(out, "sim", lambda: check_sim(b), tag=tag)
     if out["sim"].value is not None:
         _step(out, "sim_control", lambda: sim_control(b), tag=tag)
@@ -520,6 +516,13 @@ def run_all(design: str, flop_name: str, ref_name: str, cores: int, jobs: int, r
     if any(o.ok is None for o in bad):
         return 2
     return 1 if bad or (refp and not refp.closes) else 0
+
+
+def faults(p: Point, extra: dict[str, Outcome]) -> list[Outcome]:
+    """The closing steps and extra checks of a point that did not pass (a closing step that did not
+    run counts, as an error)."""
+    return [o for o in [*(p.out.get(k) or Outcome(k, None, error="not run") for k in CLOSING), *extra.values()]
+            if not o.ok]
 
 
 def reference_points(design: str, ref_name: str, utilisation: int, cores: int) -> list[Point]:
@@ -769,8 +772,7 @@ def main(argv=None) -> int:
     except TosError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    bad = [o for o in [*(p.out.get(k) or Outcome(k, None, error="not run") for k in CLOSING), *extra.values()]
-           if not o.ok]
+    bad = faults(p, extra)
     for o in bad:
         print(f"[block] {o.name}: {_verdict(o)}", file=sys.stderr)
     print(f"[block] at {p.utilisation} %: {'every check passes' if not bad else f'{len(bad)} checks fail'}")

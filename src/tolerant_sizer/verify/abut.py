@@ -103,6 +103,24 @@ def _row(top: db.Cell, items: list[tuple[db.Cell, bool]], y: float, flip: bool) 
         x += w
 
 
+def _row_height(tap: db.Cell, cells: list[db.Cell], step: str) -> float:
+    """The kit's row height (the tap's); a cell of another height is an error naming it and `step`."""
+    h = outline(tap).height()
+    for c in cells:
+        if abs(outline(c).height() - h) > c.layout().dbu / 2:
+            raise TosError(f"{c.name}/{step}", f"cell height {outline(c).height()} differs from the kit's {h}")
+    return h
+
+
+def _stack(top: db.Cell, rows: dict[int, list[tuple[db.Cell, bool]]], h: float) -> None:
+    """Row k at [k h, (k+1) h]: even rows R0, odd rows MX, so each shares its rails with both neighbours."""
+    for k, items in rows.items():
+        if k % 2 == 0:
+            _row(top, items, k * h, False)
+        else:
+            _row(top, items, (k + 1) * h, True)
+
+
 def compose_between_taps(gds: Path, cell: str, out_gds: Path) -> str:
     """`cell` with a kit tap cell abutting each side, flattened into one top cell. Returns its name."""
     lay = read_cell(gds, cell, "drc")
@@ -147,19 +165,12 @@ def compose_abutment(gds: Path, cell: str, out_gds: Path) -> str:
     dut = lay.cell(cell)
     tap = copy_kit_cell(lay, TAP)
     inv = copy_kit_cell(lay, INV)
-    box = outline(dut)
-    if abs(outline(tap).height() - box.height()) > lay.dbu / 2:
-        raise TosError(f"{cell}/abutment", f"cell height {box.height()} differs from the kit's {outline(tap).height()}")
-    h = box.height()
+    h = _row_height(tap, [dut], "abutment")
     C, M, T, I = (dut, False), (dut, True), (tap, False), (inv, False)
     W, W1 = [T, C, T, M, T], [T, I, C, T, M, T]
     rows = {-1: W1, 0: [T, I, C, C, T], 1: W1, 2: W, 3: [T, C, M, I, T], 4: W, 5: [T, M, C, I, T], 6: W}
     top = lay.create_cell(f"{cell}__abut")
-    for k, items in rows.items():
-        if k % 2 == 0:
-            _row(top, items, k * h, False)          # R0: [k h, (k+1) h]
-        else:
-            _row(top, items, (k + 1) * h, True)     # MX: [k h, (k+1) h], rails shared with both neighbours
+    _stack(top, rows, h)
     return _write_only(lay, top, out_gds)
 
 
@@ -176,18 +187,11 @@ def compose_array(gds: dict[str, Path], out_gds: Path, name: str = "tos_abutment
             lay.dbu = src.dbu
         cells[c] = copy_cell(lay, src, c)
     tap = copy_kit_cell(lay, TAP)
-    h = outline(tap).height()
-    for c, cell in cells.items():
-        if abs(outline(cell).height() - h) > lay.dbu / 2:
-            raise TosError(f"{c}/abutment array", f"cell height {outline(cell).height()} differs from the kit's {h}")
+    h = _row_height(tap, list(cells.values()), "abutment array")
     top = lay.create_cell(name)
     rows = [[(tap, False), (cells[a], False), (cells[b], my), (tap, False)]
             for a in cells for b in cells for my in (False, True)]
-    for k, items in enumerate(rows):
-        if k % 2 == 0:
-            _row(top, items, k * h, False)
-        else:
-            _row(top, items, (k + 1) * h, True)
+    _stack(top, dict(enumerate(rows)), h)
     return _write_only(lay, top, out_gds)
 
 

@@ -12,6 +12,7 @@ three layers XOR to nothing is returned. The kit's GDS is read at run time; noth
 """
 from __future__ import annotations
 
+import functools
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -20,7 +21,6 @@ from .. import tech
 from ..errors import TosError
 from . import tool
 
-TIMEOUT = 600
 SECTIONS = {"feol": ("FEOL", "FEOL section"), "beol": ("BEOL", "BEOL section"),
             "offgrid": ("OFFGRID", "OFFGRID-ANGLES section")}
 # switches of the deck that a run with feol, beol and offgrid on has on (its defaults)
@@ -35,7 +35,8 @@ def deck_path() -> Path:
     return p
 
 
-def deck_rules(deck: Path) -> dict[str, set[str]]:
+@functools.lru_cache(maxsize=None)
+def deck_rules(deck: Path) -> dict[str, frozenset[str]]:
     """Section (FEOL, BEOL, OFFGRID) -> the rule names the deck outputs in it when that section is
     on and the deck's other switches keep their defaults."""
     try:
@@ -65,7 +66,7 @@ def deck_rules(deck: Path) -> dict[str, set[str]]:
     for s, rules in out.items():
         if not rules:
             raise TosError(str(deck), f"no rule found in its {s} section: the deck is not the one this reader knows")
-    return out
+    return {s: frozenset(r) for s, r in out.items()}
 
 
 @dataclass
@@ -99,10 +100,9 @@ def run_deck(gds: Path, top: str, workdir: Path, sections: tuple[str, ...] = tup
     rdb.unlink(missing_ok=True)
     cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"top_cell={top}",
            "-rd", f"report={rdb}", "-rd", "thr=1", *[a for s in SECTIONS for a in ("-rd", f"{s}={int(s in sections)}")]]
-    proc = tool.run(cmd, workdir, where, TIMEOUT, log, name="klayout")
+    proc = tool.run(cmd, workdir, where, None, log, name="klayout")    # the deck ends: no limit in seconds
     if proc.returncode != 0 or not rdb.is_file():
-        tail = "\n".join(proc.stdout.splitlines()[-15:])
-        raise TosError(where, f"klayout failed (exit {proc.returncode}, log {log}):\n{tail}")
+        raise tool.failure(where, "klayout", proc, log)
     text = rdb.read_text(errors="replace")
     if not re.search(rf"<top-cell>'?{re.escape(top)}'?</top-cell>", text):
         raise TosError(where, f"the report {rdb} is not of cell {top}: is {top} in {gds}?")

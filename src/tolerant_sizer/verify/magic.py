@@ -180,7 +180,7 @@ def extract_block(gds: Path, top: str, workdir: Path, timeout: float = TIMEOUT) 
     run_magic("extract_block", {"GDS": str(Path(gds).resolve()), "TOP": top, "OUT": part.name},
               workdir, top, "extract_block", timeout)
     out = _finish(part, workdir / f"{top}.spice", top, "extract_block")
-    _read_subckt(out, top, "extract_block")
+    read_subckt(out, top, "extract_block")
     return out
 
 
@@ -192,7 +192,7 @@ def _extract(template: str, gds: Path, cell: str, workdir: Path, step: str) -> P
     part.unlink(missing_ok=True)
     run_magic(template, {"GDS": f"{cell}.gds", "TOP": cell, "OUT": part.name}, workdir, cell, step)
     out = _finish(part, workdir / f"{cell}.spice", cell, step)
-    _read_subckt(out, cell, step)  # fails if the cell's subcircuit is missing
+    read_subckt(out, cell, step)  # fails if the cell's subcircuit is missing
     return out
 
 
@@ -215,9 +215,9 @@ def extract_rc(gds: Path, cell: str, workdir: Path) -> Path:
     lvs = extract_lvs(gds, cell, workdir / "lvs")
     c_net = _extract("extract_c", gds, cell, workdir / "c", "extract_c")
     r_net = _extract("extract_r", gds, cell, workdir / "r", "extract_r")
-    _, ports, _ = _read_subckt(lvs, cell, step)
-    _, c_ports, c_lines = _read_subckt(c_net, cell, step)
-    _, r_ports, r_lines = _read_subckt(r_net, cell, step)
+    _, ports, _ = read_subckt(lvs, cell, step)
+    _, c_ports, c_lines = read_subckt(c_net, cell, step)
+    _, r_ports, r_lines = read_subckt(r_net, cell, step)
     if not (set(ports) == set(c_ports) == set(r_ports)):
         raise TosError(f"{cell}/{step}", f"ports differ: LVS {ports}, C-only {c_ports}, R {r_ports}")
 
@@ -296,7 +296,7 @@ def _nodes(toks: list[str]) -> list[str]:
     return toks[1:3]
 
 
-def _read_subckt(path: Path, cell: str, step: str) -> tuple[str, list[str], list[list[str]]]:
+def read_subckt(path: Path, cell: str, step: str) -> tuple[str, list[str], list[list[str]]]:
     """(name, ports, element lines as words) of subcircuit `cell` in `path`."""
     logical: list[str] = []
     for raw in path.read_text().splitlines():
@@ -328,7 +328,7 @@ def net_caps(spice_path: Path) -> dict[str, float]:
         cell = text[text.index(next(t for t in text if t.lower() == ".subckt")) + 1]
     except (StopIteration, IndexError) as e:
         raise TosError(str(spice_path), "no .subckt") from e
-    _, _, body = _read_subckt(spice_path, cell, "net_caps")
+    _, _, body = read_subckt(spice_path, cell, "net_caps")
     total: dict[str, float] = defaultdict(float)
     for toks in body:
         if toks[0][0].upper() != "C":

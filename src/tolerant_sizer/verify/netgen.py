@@ -31,30 +31,14 @@ class LvsResult:
     port_order: str = ""       # how the CDL's .subckt port order differs from the layout's ('' when it does not)
 
 
-def subckt_ports(path: Path, cell: str) -> list[str]:
-    """The ports of `.subckt cell` in a SPICE/CDL file, in order (continuation lines joined)."""
-    try:
-        lines = Path(path).read_text(errors="replace").splitlines()
-    except OSError as e:
-        raise TosError(str(path), f"cannot read: {e}") from e
-    for n, ln in enumerate(lines):
-        tok = ln.split()
-        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
-            k = n + 1
-            while k < len(lines) and lines[k].startswith("+"):
-                tok += lines[k][1:].split()
-                k += 1
-            return [t for t in tok[2:] if "=" not in t]
-    raise TosError(str(path), f"no .subckt {cell}")
-
-
 def port_order_difference(layout_spice: Path, cdl: Path, cell: str) -> str:
     """'' when the CDL's .subckt line lists the layout's ports in the cell's port order (by name,
     as its LEF macro lists its pins; gen.cdl.port_order), else what differs. The extracted
     netlist's own order is Magic's label order, so only its port names are taken."""
     from ..gen.cdl import port_order
-    want = port_order(subckt_ports(layout_spice, cell))
-    have = subckt_ports(cdl, cell)
+    from .magic import read_subckt
+    want = port_order(read_subckt(Path(layout_spice), cell, "lvs")[1])
+    have = read_subckt(Path(cdl), cell, "lvs")[1]
     if have == want:
         return ""
     if sorted(have) != want:

@@ -53,12 +53,12 @@ def require(*binaries: str) -> dict[str, str]:
     return {b: need(b, "test needs") for b in binaries}
 
 
-def run(cmd: list[str], cwd: Path, where: str, timeout: float, log: Path | None = None,
+def run(cmd: list[str], cwd: Path, where: str, timeout: float | None, log: Path | None = None,
         name: str | None = None, env: dict[str, str] | None = None) -> subprocess.CompletedProcess:
     """Run `cmd` in `cwd` (no stdin, stderr into stdout, text); write its output to `log` when
     given (also what it printed before a time-out). A binary not on PATH or a run past `timeout`
-    seconds is a TosError naming `where` and the tool. `env`: the tool's whole environment
-    (default: this process's)."""
+    seconds (None: no limit) is a TosError naming `where` and the tool. `env`: the tool's whole
+    environment (default: this process's)."""
     tool = name or cmd[0]
     try:
         proc = subprocess.run(cmd, cwd=cwd, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
