@@ -110,7 +110,9 @@ def test_restart_from_set_up_state_continues_the_run():
                    for p in lg.inputs}, {"Q": 0.009})
     text = pre.text_deck()
     t_end = 3 * per
-    state = C._set_up(text, "a", lg, {"per": per}, [t_end], "restart test")
+    steps = [C.Step(v) for v in levels]
+    vdd = pre.vdd
+    state = C._set_up(text, "a", lg, steps, vdd, {"per": per}, [per, 2 * per, t_end], "restart test")
     assert any(k.startswith("xa.") for k in state) and "a_q" in state and "a_c1" not in state
     with N.Session(text, "continued") as s:
         s.alterparams({"per": per})
@@ -124,7 +126,68 @@ def test_restart_from_set_up_state_continues_the_run():
     assert dev < 0.5e-3, dev
     # and a state that is not one: the restart is taken from a moving copy -> an error
     with pytest.raises(TosError, match="not settle"):
-        C._set_up(text, "a", lg, {"per": per}, [per + C.q(30e-12)], "moving test")
+        C._set_up(text, "a", lg, steps[:2], vdd, {"per": per}, [per, per + C.q(30e-12)], "moving test")
+
+
+def test_closing_clock_edges_come_first_then_opening_ones_then_data():
+    """tos_sff_1's scan latches in one step: SCB falls (LB closes), SCA rises (LA opens) and SI
+    changes. The model keeps LB's old value; in time that is SCB's edge, then SCA's, then SI's."""
+    lg = C.load_logic("tos_sff_1")
+    base = {"CAPTURE": 0, "CLK": 0, "D": 0, "SCA": 0, "SCB": 1, "SI": 0, "UPDATE": 0}
+    steps = [C.Step(base), C.Step({**base, "SCB": 0, "SCA": 1, "SI": 1}), C.Step({**base, "SCB": 0, "SCA": 1, "SI": 0})]
+    order, depth = C.clock_first(lg, steps, lambda p: f"tr_{p.lower()}")
+    assert order["SCB"] == {} and order["SCA"] == {1: "tr_scb"} and order["SI"] == {1: "tr_scb+tr_sca"}
+    assert depth == 3
+    assert all(v == {} for p, v in order.items() if p not in ("SCA", "SI"))    # step 2 moves no clock
+
+
+@pytest.mark.parametrize("cell", ["tos_sff_1", "tos_lat2p_1"])
+def test_the_measured_cycle_follows_a_cycle_with_the_data_held(cell):
+    """Every setup/hold walk enters the measured clock cycle after one whole cycle with the data
+    pin at the old value (issue 47: the stacks' inner nodes keep the data's history): the clock
+    closes and opens again with the data pin unchanged, and nothing else moves."""
+    lg = C.load_logic(cell)
+    for plan in C.constraint_plans(lg):
+        for kind in ("setup", "hold"):
+            for de in (1, -1):
+                steps, ci, *_ = C.constraint_walk(lg, plan, de, kind)
+                held = [k for k, st in enumerate(steps) if st.label.startswith("data held")]
+                assert held == [ci - 2, ci - 1] if kind == "setup" else [ci - 3, ci - 2], (plan.name, kind, de)
+                a, b, c = (steps[k].env for k in (held[0] - 1, held[0], held[1]))
+                assert a[plan.data] == b[plan.data] == c[plan.data]
+                assert {p for p in lg.inputs if a[p] != b[p]} == {plan.clock} and c == a, (plan.name, kind, de)
+
+
+def test_a_step_with_clock_and_data_edges_runs_as_the_model_or_fails():
+    """A walk step that closes a latch and changes its data (issue 47): the model keeps the old
+    value. With both edges at the step's start a slow clock (1.5 ns) lets the new data in; the
+    set-up run then ends with an output the model does not give, and _set_up says so instead of
+    handing on a state the walk was not chosen for. clock_first starts the data edge when the
+    clock's ramp has ended, and the same steps give the model's outputs."""
+    lg = C.load_logic("tos_lat2p_1")
+    net = _latch_net()
+    # C1 open with D1 = 1 (Q = 1); C1 falls while D1 falls: the model holds Q = 1
+    levels = [{"C1": 1, "C2": 0, "D1": 0, "D2": 0}, {"C1": 1, "C2": 0, "D1": 1, "D2": 0},
+              {"C1": 0, "C2": 0, "D1": 0, "D2": 0}]
+    steps = [C.Step(v) for v in levels]
+    assert [m["Q"] for m in C.model_outputs(lg, steps)] == [0, 1, 1]
+    order, depth = C.clock_first(lg, steps, lambda p: "trc" if p in lg.clocks else "trd")
+    assert order == {"C1": {}, "C2": {}, "D1": {2: "trc"}, "D2": {}} and depth == 2
+    per = C.q(6e-9)
+    ends = [per * (k + 1) for k in range(3)]
+    params = {"per": per, "trc": C.q(C.ramp(1.5)), "trd": C.q(C.ramp(0.01))}
+    for first in (False, True):
+        pre = C._Deck("tos_lat2p_1", net, "tt", lg)
+        pre.params.update(per=0, trc=0, trd=0)
+        pre.copy("a", {p: C._pwl_at([v[p] for v in levels], [f"{k}*per" for k in range(3)],
+                                    "trc" if p in lg.clocks else "trd", order[p] if first else None)
+                       for p in lg.inputs}, {"Q": 0.0005})
+        if first:
+            state = C._set_up(pre.text_deck(), "a", lg, steps, pre.vdd, params, ends, "clock first")
+            assert state["a_q"] > 0.98 * pre.vdd
+        else:
+            with pytest.raises(TosError, match="model's outputs.*Q=0"):
+                C._set_up(pre.text_deck(), "a", lg, steps, pre.vdd, params, ends, "race")
 
 
 # ---------------------------------------------------------------- the shipped tables, again

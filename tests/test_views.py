@@ -14,6 +14,7 @@ import os
 import re
 import subprocess
 import zlib
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -228,7 +229,7 @@ def test_latch_constraints_and_pulse_width(tmp_path):
     assert re.search(r"C1 -> C1\s+width", out), out
 
 
-def _sff_deck(net: Path, slew_c: float, slew_d: float, load: float, events_d: str, events_c: str):
+def _sff_deck(net: Path, load: float, events_d: str, events_c: str, corner: str = "tt"):
     """A direct deck of tos_sff_1 in normal mode (independent of characterize's machinery)."""
     cell = "tos_sff_1"
     text = net.read_text()
@@ -237,8 +238,9 @@ def _sff_deck(net: Path, slew_c: float, slew_d: float, load: float, events_d: st
     nodes = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "D": "d", "CLK": "clk",
              "Q": "q", "SO": "so", "SI": "0"}
     nodes.update({p: ("vdd" if v else "0") for p, v in static.items()})
-    return "\n".join([f"* direct {cell}", deck_header("tt", set(re.findall(r"sky130_fd_pr__\w+", text))), text,
-                      "Vdd vdd 0 {vdd}", f"Vd d 0 {events_d}", f"Vc clk 0 {events_c}",
+    # KLU: the sparse solver only (the same time points, 3x faster on the R+C netlist)
+    return "\n".join([f"* direct {cell}", deck_header(corner, set(re.findall(r"sky130_fd_pr__\w+", text))), text,
+                      ".options klu", "Vdd vdd 0 {vdd}", f"Vd d 0 {events_d}", f"Vc clk 0 {events_c}",
                       f"Cq q 0 {load * 1e-12:.6g}", f"Cso so 0 {load * 1e-12:.6g}",
                       f"X1 {' '.join(nodes[p] for p in ports)} {cell}"])
 
@@ -265,7 +267,7 @@ def test_flop_clk_to_q_and_setup_match_direct(cell):
     d = f"pwl(0 0 2.5n 0 2.51n {vdd} 7n {vdd} 7.01n 0)"
     # 2 ps steps (the tool notes: 1 ps moves a flop's delay by under 0.5 ps at 4x the time);
     # the timeout is a hang guard for a loaded machine, not a figure
-    with Session(_sff_deck(net, SLEWS[1], 0.01, LOADS[1], d, clk), f"{cell}/direct clk-q", timeout=900) as s:
+    with Session(_sff_deck(net, LOADS[1], d, clk), f"{cell}/direct clk-q", timeout=900) as s:
         r = s.run_tran(1e-12, 12e-9, max_step=2e-12)
     t = r["time"]
     rise = _cross(t, r["q"], vdd / 2, 4e-9, 6e-9) - _cross(t, r["clk"], vdd / 2, 4e-9, 6e-9)
@@ -282,7 +284,7 @@ def test_flop_clk_to_q_and_setup_match_direct(cell):
     clk = f"pwl(0 0 1n 0 {1e-9 + tr:.6g} {vdd} 2n {vdd} {2e-9 + tr:.6g} 0 {tc:.6g} 0 {tc + tr:.6g} {vdd})"
     load = C.part_load({"Q": LOADS})     # the constraint parts' load
     d = f"pwl(0 0 {{td}} 0 {{td+{tr:.6g}}} {vdd})"
-    setup = _direct_boundary(_sff_deck(net, VIO[0], VIO[0], load, d, clk) + "\n.param td=3n\n",
+    setup = _direct_boundary(_sff_deck(net, load, d, clk) + "\n.param td=3n\n",
                              f"{cell}/direct setup", lambda x: ("td", tc - x), tc, vdd)
     con = next(c for c in rec["constraints"] if c["pin"] == "D" and c["related"] == "CLK")
     assert con["setup"]["rise"][0][0] == pytest.approx(setup * 1e9, rel=0.15)
@@ -290,7 +292,7 @@ def test_flop_clk_to_q_and_setup_match_direct(cell):
     # that must capture its 1): D rises at 2.5 ns, Q 0 before the clock edge at tc, D falls
     # `hold` after it
     d = f"pwl(0 0 2.5n 0 {2.5e-9 + tr:.6g} {vdd} {{tf}} {vdd} {{tf+{tr:.6g}}} 0)"
-    hold = _direct_boundary(_sff_deck(net, VIO[0], VIO[0], load, d, clk) + "\n.param tf=5n\n",
+    hold = _direct_boundary(_sff_deck(net, load, d, clk) + "\n.param tf=5n\n",
                             f"{cell}/direct hold", lambda x: ("tf", tc + x), tc, vdd)
     assert con["hold"]["fall"][0][0] == pytest.approx(hold * 1e9, abs=max(0.005, 0.15 * abs(hold * 1e9)))
 
@@ -320,6 +322,89 @@ def _direct_boundary(deck: str, name: str, param, tc: float, vdd: float) -> floa
             else:
                 bad = mid
     return good
+
+
+DIRECT_TMAX = 5e-12      # time step of the direct constraint bench: push-out within 0.3 % of 2 ps runs
+#                          at tos_sff_1's hold boundary (measured; 10 ps is 1.2 % off)
+DIRECT_TOL = (2e-3, 0.05)  # ns, relative: a shipped constraint within the larger of the two of the boundary
+
+
+@contextmanager
+def _direct_constraint(net: Path, corner: str, kind: str, edge: str, slew_c: float, slew_d: float, load: float):
+    """Own bench of one tos_sff_1 setup or hold entry (independent of characterize: own decks,
+    no walk, no .ic restart), returning passes(x): x ns is the entry's value (setup: the data's
+    50 % point x before the clock's, hold: x after it). CLK captures the old value at 0.5 ns and
+    falls at 3.5 ns; the measured edge rises at 10 ns. Setup: D goes old -> new x before it. Hold:
+    D goes to new at 6.5 ns and back to old x after it. Passes: Q ends at the new value and its
+    crossing comes at most 10 % (the Liberty's violation_delay_degrade_pct) later after the
+    clock's 50 % point than with the data edge 3.5 ns on the passing side (whose Q must show the
+    old value before the edge)."""
+    vdd = float(tech.CORNERS[corner]["vdd"])
+    trc, trd = slew_c * 1e-9 / 0.6, slew_d * 1e-9 / 0.6
+    new = (1 if edge == "rise" else 0) if kind == "setup" else (0 if edge == "rise" else 1)
+    old, tc = 1 - new, 10e-9
+    c50 = tc + trc / 2
+    clk = (f"pwl(0 0 0.5n 0 {0.5e-9 + trc:.6g} {vdd} 3.5n {vdd} {3.5e-9 + trc:.6g} 0 "
+           f"{tc:.6g} 0 {tc + trc:.6g} {vdd})")
+    lv = {0: "0", 1: f"{vdd}"}
+    if kind == "setup":
+        d = f"pwl(0 {lv[old]} {{{c50 - trd / 2:.6g}-x}} {lv[old]} {{{c50 + trd / 2:.6g}-x}} {lv[new]})"
+    else:
+        d = (f"pwl(0 {lv[old]} 6.5n {lv[old]} {6.5e-9 + trd:.6g} {lv[new]} "
+             f"{{{c50 - trd / 2:.6g}+x}} {lv[new]} {{{c50 + trd / 2:.6g}+x}} {lv[old]})")
+    stop = tc + trc + trd + 5.5e-9
+    with Session(_sff_deck(net, load, d, clk, corner) + "\n.param x=3.5n\n", f"tos_sff_1/direct {kind} {edge}",
+                 timeout=900) as s:
+
+        def run(x):
+            """(Q before the edge, Q at the end, its last crossing after the clock's) for x s."""
+            s.alterparam("x", x)
+            r = s.run_tran(1e-12, stop, max_step=DIRECT_TMAX)
+            t, y = r["time"], r["q"]
+            tq = _cross(t, y, vdd / 2, tc, stop, last=True)
+            return (float(np.interp(tc, t, y)), float(np.interp(stop - 1e-12, t, y)),
+                    None if tq is None else tq - _cross(t, r["clk"], vdd / 2, tc, stop))
+
+        def ends_new(y):
+            return y > 0.8 * vdd if new else y < 0.2 * vdd
+        before, end, ref = run(3.5e-9)
+        assert abs(before - old * vdd) < 0.02 * vdd and ends_new(end) and ref, \
+            f"direct {kind} {edge} ({corner}): the reference run fails (Q {before:.3f} V before, {end:.3f} V after)"
+
+        def passes(x_ns):
+            _, end, dq = run(x_ns * 1e-9)
+            return ends_new(end) and dq is not None and dq <= 1.1 * ref
+        yield passes
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("kind,edge", [pytest.param(k, e, marks=pytest.mark.brief("liberty_entry", subject=f"{k}_rising_data_{e}"))
+                                       for k, e in (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))])
+def test_flop_constraint_at_slow_clock_matches_direct(corner, kind, edge):
+    """Issue 47: tos_sff_1's shipped setup and hold at the slowest clock and the fastest data slew
+    of the tables (where a slow clock edge meets a fast data edge), at both shipped corners,
+    against _direct_constraint: the value moved by the tolerance to the safe side (later revert,
+    earlier data) must pass there and moved to the unsafe side must fail. An optimistic value, a
+    factor of 2, a swapped edge (rise for fall) or sense (setup for hold) fails."""
+    cell = "tos_sff_1"
+    p = libflow.liberty_path(corner)
+    assert p.is_file(), f"{p} is missing"
+    lib = liberty.read_liberty(p)
+    pin = next(g for g in lib.one("cell", cell).find("pin") if g.args == ["D"])
+    tg = [t for t in pin.find("timing") if t.attrs.get("timing_type") == f"{kind}_rising"
+          and t.attrs.get("related_pin") == "CLK"]
+    assert len(tg) == 1, f"{p}: {cell}/D has {len(tg)} {kind}_rising groups related to CLK"
+    table = f"{edge}_constraint"
+    clock_slews, data_slews = tg[0].index(table, 1), tg[0].index(table, 2)
+    value = float(tg[0].table(table)[-1][0])       # the slowest clock, the fastest data
+    tol = max(DIRECT_TOL[0], DIRECT_TOL[1] * abs(value))
+    load = C.part_load(libflow.cell_loads(cell, libflow.kit_facts())[2])
+    with _direct_constraint(_rc(cell), corner, kind, edge, clock_slews[-1], data_slews[0], load) as passes:
+        safe, unsafe = passes(value + tol), passes(value - tol)
+    where = (f"{cell} D {kind}_rising {table} at CLK slew {clock_slews[-1]} ns, D slew {data_slews[0]} ns "
+             f"({corner}): shipped {value:.4f} ns")
+    assert safe, f"{where}: the direct bench fails at {value + tol:.4f} ns (the shipped value is optimistic)"
+    assert not unsafe, f"{where}: the direct bench passes at {value - tol:.4f} ns (the shipped value is too large)"
 
 
 # ---------------------------------------------------------------- Liberty + OpenSTA

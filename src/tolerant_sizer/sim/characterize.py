@@ -587,7 +587,11 @@ def constraint_walk(lg: Logic, plan: ConstraintPlan, data_edge: int, kind: str):
     a latch's at the data edge): only then does the push-out criterion judge a crossing time;
     an output that keeps its value is judged on the value alone, which misses a capture that
     is right but late (measured: tos_sff_1's D setup fall 0.002 ns on the value, 0.09 ns with
-    the push-out).
+    the push-out). From that state the clock closes and opens once more with the data pin held
+    at the old value, so the cell enters the measured cycle with the data stable over the whole
+    cycle before it: the charge left on the stacks' inner nodes depends on the data pin's
+    history (measured: tos_sff_1's D setup fall at a 1.5 ns clock slew, ss, came out 5-7 ps
+    shorter after a walk that toggled D while CLK was high than with D held).
 
     Returns (steps, closing step index, observed output, expected final value of it,
     index of the step in which the observed output first differs between the two captures).
@@ -621,7 +625,9 @@ def constraint_walk(lg: Logic, plan: ConstraintPlan, data_edge: int, kind: str):
     final_data = old if kind == "hold" else new
     vecs = [v for v in w.vecs if v[plan.data] == final_data]
     best = None
-    for plen, rk, k0, v_close in sorted(cands):
+    for plen, rk, k_path, v_close in sorted(cands):
+        # one clock cycle with the data pin held at `old` before the measured one (see above)
+        k0 = w.apply(w.apply(k_path, v_close), w.env(k_path))
         # two histories: the latch captured `new` or kept `old`
         k_new_open = w.apply(k0, {**w.env(k0), plan.data: new})
         k_cap_new = w.apply(k_new_open, {**v_close, plan.data: new})
@@ -638,13 +644,14 @@ def constraint_walk(lg: Logic, plan: ConstraintPlan, data_edge: int, kind: str):
         before = w.outs(k_new_open if kind == "hold" else k0)[obs]
         rank = (len(seq) > 0, before == final, plen, rk)
         if best is None or rank < best[0]:
-            best = (rank, k0, v_close, k_new_open, seq, obs, final)
+            best = (rank, k_path, k0, v_close, k_new_open, seq, obs, final)
         if rank[:2] == (False, False):
             break     # immediate and toggling, on the shortest walk that has one
     if best is None:
         raise TosError(where, "no vector sequence shows the captured value at an output")
-    _, k0, v_close, k_new_open, seq, obs, final = best
-    steps = [Step(e) for e in envs] + [Step(w.env(kk)) for kk in [cur] + w.path(prev, k0)]
+    _, k_path, k0, v_close, k_new_open, seq, obs, final = best
+    steps = [Step(e) for e in envs] + [Step(w.env(kk)) for kk in [cur] + w.path(prev, k_path)]
+    steps += [Step(v_close, label="data held: the clock closes"), Step(w.env(k0), label="data held: it opens")]
     if kind == "hold":
         steps.append(Step(w.env(k_new_open), label="data new"))
     close_idx = len(steps)
@@ -787,6 +794,49 @@ def _pwl_at(levels: list[int], starts: list[str], tr: str, offsets: dict[int, st
     return "pwl(" + "\n+ ".join(" ".join(pts[i:i + 3]) for i in range(0, len(pts), 3)) + ")"
 
 
+def clock_first(lg: Logic, steps: list[Step], ramp_of, skip: tuple[int, ...] = ()) -> tuple[dict[str, dict[int, str]], int]:
+    """The order of the edges in each step that changes a clock pin (Logic.clocks): first the
+    clock edges that close a latch (an enable going 1 -> 0 with that pin alone changed), then the
+    other clock edges, then every other pin's edge, each group starting when the one before has
+    ended (ramp_of(pin) -> the parameter of its ramp). The model settles a step with all its new
+    levels at once, so a latch that closes in it keeps its old data and one that opens takes the
+    new data; edges at the same instant race instead (measured: tos_sff_1's constraint set-up at
+    a 1.5 ns clock slew with D falling as CLK rose captured the new 0 where the model keeps 1,
+    and every hold measured after it was judged on a Q that never toggled; SCB falling slowly as
+    SCA rose let LA's old SI through LB). Steps in `skip` keep their own offsets.
+    Returns (per input pin the offsets of its edges, parameter expressions in TQ; the most ramps
+    one after another in a step: a step must last that many ramps plus its settling time)."""
+    clocks = set(lg.clocks)
+    latches = [en for s, prs in lg.states.items() if lg.state_kind[s] == "latch" for en, _ in prs]
+    out: dict[str, dict[int, str]] = {p: {} for p in lg.inputs}
+    depth = 1
+    for k in range(1, len(steps)):
+        if k in skip:
+            continue
+        before = steps[k - 1].env
+        moved = [p for p in lg.inputs if steps[k].env[p] != before[p]]
+        if not any(p in clocks for p in moved):
+            continue
+
+        def closes(c):
+            return any(_ev(en, before) == 1 and _ev(en, {**before, c: steps[k].env[c]}) == 0 for en in latches)
+        tiers = [[c for c in moved if c in clocks and closes(c)], [c for c in moved if c in clocks and not closes(c)],
+                 [p for p in moved if p not in clocks]]
+        off, n = "", 0
+        for tier in (t for t in tiers if t):
+            for p in tier:
+                if off:
+                    out[p][k] = off
+            ramps = sorted({ramp_of(p) for p in tier})
+            m = ramps[0]
+            for r in ramps[1:]:
+                m = f"max({m},{r})"
+            off = f"{off}+{m}" if off else m
+            n += 1
+        depth = max(depth, n)
+    return out, depth
+
+
 TQ = 1e-13                      # time quantum of the PWL parameters (s)
 
 
@@ -838,7 +888,9 @@ def _timing(lg: Logic, netlist: Path, corner: str, slews: list[float], loads: di
     vdd = dk.vdd
     tr = q(ramp(slews[i_slew]))
     dk.params.update(ton_t=0, per_t=q(10e-9), tr_t=tr)
-    pw_t = {p: _pwl([s.env[p] for s in steps], "ton_t", "per_t", "tr_t") for p in lg.inputs}
+    starts = [f"ton_t+{k}*per_t" for k in range(len(steps))]
+    order, depth = clock_first(lg, steps, lambda p: "tr_t")
+    pw_t = {p: _pwl_at([s.env[p] for s in steps], starts, "tr_t", order[p]) for p in lg.inputs}
     for j in range(nload):
         dk.copy(f"t{j}", pw_t, {o: loads[o][j] for o in lg.outputs})
     clocks = set(lg.clocks)
@@ -846,17 +898,19 @@ def _timing(lg: Logic, netlist: Path, corner: str, slews: list[float], loads: di
     runs = 0
     with _session(dk.text_deck(), where) as s:
         for _ in range(4):
-            per_q = tr + q(settle)
+            per_q = depth * tr + q(settle)     # a step's edges one after another (clock_first)
             per = per_q * TQ
             s.alterparams({"per_t": per_q})
             r = s.run_tran(2e-12, _stop(len(steps) * per + per), what="arcs", max_step=TMAX_TIMING)
             runs += 1
-            short = _settled(r, steps, lg, nload, per, vdd)
+            short = off_model(r, [f"t{j}" for j in range(nload)], steps,
+                              [(k + 1) * per for k in range(len(steps))], lg, vdd)
             if not short:
                 break
             settle *= 1.5
         else:
-            raise TosError(where, f"outputs do not settle within {per * 1e9:.3g} ns: {short[:3]}")
+            raise TosError(where, f"outputs not at the model's levels at the end of {per * 1e9:.3g} ns "
+                                  f"steps: {short[:3]}")
     t = r["time"]
     arcs: dict = {}
     pin_q = {(p, e): [] for p in lg.inputs for e in (1, -1)}
@@ -900,10 +954,16 @@ def _leakage(lg: Logic, netlist: Path, corner: str, log=None) -> dict:
     dk = _Deck(lg.cell, netlist, corner, lg, OPTIONS_LEAK)
     vdd = dk.vdd
     dk.params.update(ton_l=0, per_l=q(HOLD_LEAK), tr_l=q(100e-12))
-    dk.copy("l", {p: _pwl([e[p] for e, _ in leak], "ton_l", "per_l", "tr_l") for p in lg.inputs}, {})
+    steps = [Step(e, label=when or "") for e, when in leak]
+    order, _ = clock_first(lg, steps, lambda p: "tr_l")     # 100 ps ramps in 10 ms steps
+    dk.copy("l", {p: _pwl_at([e[p] for e, _ in leak], [f"ton_l+{k}*per_l" for k in range(len(leak))], "tr_l",
+                             order[p]) for p in lg.inputs}, {})
     with _session(dk.text_deck(), where) as s:
         r = s.run_tran(1e-9, _stop(len(leak) * HOLD_LEAK + HOLD_LEAK / 10), what="states",
                        max_step=HOLD_LEAK / 50)
+    wrong = off_model(r, ["l"], steps, [(k + 1) * HOLD_LEAK for k in range(len(leak))], lg, vdd)
+    if wrong:
+        raise TosError(where, "the states held are not the model's: " + "; ".join(wrong[:4]))
     t, i_l = r["time"], -r["vs_l#branch"]
     out = []
     for k, (_, when) in enumerate(leak):
@@ -973,22 +1033,23 @@ def model_outputs(lg: Logic, steps: list[Step]) -> list[dict]:
     return out
 
 
-def _settled(r, steps, lg, nload, per, vdd) -> list[str]:
-    """Vectors at whose end an output the model knows is not within SETTLE_TOL of a rail
-    (empty: all fine). An output the model does not know yet (before the walk has set the
-    state) may sit anywhere, even at a metastable DC point."""
+def off_model(r, copies: list[str], steps: list[Step], ends: list[float], lg: Logic, vdd: float) -> list[str]:
+    """Step ends (s; ends[k] closes steps[k]) at which an output the model knows is not within
+    SETTLE_TOL of VDD of the model's rail, in any DUT copy (empty: the run is the model's
+    walk). An output the model does not know yet (before the walk has set the state) may sit
+    anywhere, even at a metastable DC point. An output at the other rail is a walk the circuit
+    did not take (a race of two edges), not one that needs more time."""
     t = r["time"]
     bad = []
     known = model_outputs(lg, steps)
-    for k in range(len(steps)):
-        te = (k + 1) * per - 1e-12
-        for j in range(nload):
+    for k, te in enumerate(ends):
+        for n in copies:
             for o in lg.outputs:
                 if known[k][o] is None:
                     continue
-                v = float(np.interp(te, t, r[f"t{j}_{o.lower()}"]))
-                if min(v, vdd - v) > SETTLE_TOL * vdd:
-                    bad.append(f"step {k} load {j} {o}={v:.3f} V")
+                v = float(np.interp(te - 1e-12, t, r[f"{n}_{o.lower()}"]))
+                if abs(v - known[k][o] * vdd) > SETTLE_TOL * vdd:
+                    bad.append(f"{n} step {k} ({steps[k].label or 'set-up'}) {o}={v:.3f} V, model {known[k][o]}")
     return bad
 
 
@@ -1024,8 +1085,13 @@ class _ConstraintBench:
         self.ci = ci
         pre = _Deck(lg.cell, netlist, corner, lg)
         pre.params.update({f"st_{n}": 0, f"trc_{n}": 0, f"trd_{n}": 0})
-        pre.copy(n, {p: _pwl_at([x.env[p] for x in steps[:ci]], [f"{k}*st_{n}" for k in range(ci)],
-                                f"trc_{n}" if p == plan.clock else f"trd_{n}") for p in lg.inputs},
+        self.pre_steps = steps[:ci]
+
+        def tr_of(p):
+            return f"trc_{n}" if p == plan.clock else f"trd_{n}"
+        order, self.depth = clock_first(lg, self.pre_steps, tr_of)
+        pre.copy(n, {p: _pwl_at([x.env[p] for x in self.pre_steps], [f"{k}*st_{n}" for k in range(ci)],
+                                tr_of(p), order[p]) for p in lg.inputs},
                  {o: load for o in lg.outputs})
         self.pre_text = pre.text_deck()
         # ---- measurement deck: step 0 = step ci-1 (settled), 1 = the closing step, then observation
@@ -1034,12 +1100,14 @@ class _ConstraintBench:
         mstarts = ["0", f"c0_{n}"] + [f"c0_{n}+w2_{n}+{k * qt}" for k in range(len(ms) - 2)]
         dk.params.update({f"c0_{n}": 0, f"w2_{n}": 0, f"trc_{n}": 0, f"trd_{n}": 0, f"dt_{n}": 0, "trf": trf})
         pw = {}
+        order, _ = clock_first(lg, ms, lambda p: "trf", skip=(1,))     # fast edges, SETTLE_CONSTRAINT apart
         for p in lg.inputs:
             lv = [x.env[p] for x in ms]
             if p == plan.data:   # clock 50 % at the closing step's start + trc/2, data 50 % at that + dt
-                pw[p] = _pwl_at(lv, mstarts, "trf", {1: f"dt_{n}+trc_{n}/2-trd_{n}/2"}, {1: f"trd_{n}"})
+                pw[p] = _pwl_at(lv, mstarts, "trf", {**order[p], 1: f"dt_{n}+trc_{n}/2-trd_{n}/2"},
+                                {1: f"trd_{n}"})
             else:
-                pw[p] = _pwl_at(lv, mstarts, "trf", None, {1: f"trc_{n}"} if p == plan.clock else None)
+                pw[p] = _pwl_at(lv, mstarts, "trf", order[p], {1: f"trc_{n}"} if p == plan.clock else None)
         dk.copy(n, pw, {o: load for o in lg.outputs})
         self.meas_text = dk.text_deck()
         self.vdd = dk.vdd
@@ -1051,15 +1119,16 @@ class _ConstraintBench:
         lg, plan, kind, n, c, ci = self.lg, self.plan, self.kind, self.n, self.c, self.ci
         trc, trd = q(ramp(sc)), q(ramp(sd))
         window = max(trc, trd) + q(1e-9)        # |data - clock offset| searched (TQ)
-        st = max(trc, trd) + q(SETUP_STEP * self.f_settle)
+        # a step's edges may follow one another (clock_first)
+        st = self.depth * max(trc, trd) + q(SETUP_STEP * self.f_settle)
         # the state before the closing step is as old as in a walk that leaves room for the
         # whole window: step ci-1 lasts window + trd + ramp + SETTLE before the clock edge
         # (a node of tos_lat2p_1 still drifts there: 2.4 ns instead moved a hold by 2 ps)
         t_end = (ci - 1) * st + window + trd + max(trc, trd) + q(SETTLE * self.f_settle) - self.lead
         ends = [(k + 1) * st for k in range(ci - 1)] + [t_end]
         where = self.where
-        state = _set_up(self.pre_text, n, lg, {f"st_{n}": st, f"trc_{n}": trc, f"trd_{n}": trd}, ends,
-                        f"{where}/set-up (slews {sc}/{sd} ns)")
+        state = _set_up(self.pre_text, n, lg, self.pre_steps, self.vdd, {f"st_{n}": st, f"trc_{n}": trc, f"trd_{n}": trd},
+                        ends, f"{where}/set-up (slews {sc}/{sd} ns)")
         with _session(self.meas_text + _ic_lines(state), where) as s:
 
             def run(dt):
@@ -1380,8 +1449,9 @@ class _PulseBench:
         steps, pi, n = self.steps, self.pi, "p"
         pre = _Deck(lg.cell, netlist, corner, lg)
         pre.params.update(per_p=0, tr_p=0)
-        pre.copy(n, {p: _pwl_at([s_.env[p] for s_ in steps[:pi]], [f"{k}*per_p" for k in range(pi)], "tr_p")
-                     for p in lg.inputs}, {o: load for o in lg.outputs})
+        order, self.depth = clock_first(lg, steps[:pi], lambda p: "tr_p")
+        pre.copy(n, {p: _pwl_at([s_.env[p] for s_ in steps[:pi]], [f"{k}*per_p" for k in range(pi)], "tr_p",
+                                order[p]) for p in lg.inputs}, {o: load for o in lg.outputs})
         self.pre_text = pre.text_deck()
         # measurement: step 0 = step pi-1 (settled), 1 = the pulse (from LEAD, pw long), then per each
         self.ms = steps[pi - 1:]
@@ -1389,7 +1459,9 @@ class _PulseBench:
         self.lead = lead = q(LEAD)
         starts = ["0", str(lead)] + [f"{lead}+pw_p+{k}*qp_p" for k in range(len(self.ms) - 2)]
         dk.params.update(qp_p=0, pw_p=0, tr_p=0)
-        dk.copy(n, {p: _pwl_at([s_.env[p] for s_ in self.ms], starts, "tr_p") for p in lg.inputs},
+        order, depth = clock_first(lg, self.ms, lambda p: "tr_p", skip=(1,))
+        self.depth = max(self.depth, depth)
+        dk.copy(n, {p: _pwl_at([s_.env[p] for s_ in self.ms], starts, "tr_p", order[p]) for p in lg.inputs},
                 {o: load for o in lg.outputs})
         self.meas_text = dk.text_deck()
         self.vdd = dk.vdd
@@ -1398,11 +1470,11 @@ class _PulseBench:
     @contextmanager
     def at(self, slew: float):
         n, tr, lead, pi = "p", ramp(slew), self.lead, self.pi
-        per = q(tr + SETTLE * self.f_settle)
+        per = self.depth * q(tr) + q(SETTLE * self.f_settle)     # a step's edges one after another (clock_first)
         # the set-up ends LEAD before the pulse of a walk of per-long steps
-        state = _set_up(self.pre_text, n, self.lg, {"per_p": per, "tr_p": q(tr)},
+        state = _set_up(self.pre_text, n, self.lg, self.steps[:pi], self.vdd, {"per_p": per, "tr_p": q(tr)},
                         [k * per for k in range(1, pi)] + [pi * per - lead], f"{self.where}/set-up (slew {slew} ns)")
-        qp = q(tr + SETTLE_CONSTRAINT * self.f_settle)     # the steps after the pulse
+        qp = self.depth * q(tr) + q(SETTLE_CONSTRAINT * self.f_settle)     # the steps after the pulse
         with _session(self.meas_text + _ic_lines(state), self.where) as s:
             s.alterparams({"qp_p": qp, "tr_p": q(tr)})
 
@@ -1450,17 +1522,23 @@ def _pulse(lg: Logic, netlist: Path, corner: str, plan: PulsePlan, variant: str,
             "observed": b.obs}
 
 
-def _set_up(deck_text: str, n: str, lg: Logic, params: dict, ends: list[int], where: str) -> dict:
-    """Run a set-up deck (DUT copy `n`, steps ending at `ends`, TQ) once and return the node
+def _set_up(deck_text: str, n: str, lg: Logic, steps: list[Step], vdd: float, params: dict, ends: list[int],
+            where: str) -> dict:
+    """Run a set-up deck (DUT copy `n`, `steps` ending at `ends`, TQ) once and return the node
     voltages of the copy at the last end (not its driven inputs and supply), where the copy
     must be settled (_moving; a step before may end with a slow node still moving, e.g.
-    tos_sff_1's UPDATE pull-up at tt, as in a walk run as one transient)."""
+    tos_sff_1's UPDATE pull-up at tt, as in a walk run as one transient) and every step must
+    have ended with the outputs the model gives (off_model): the state measured from is the
+    one the walk was chosen for."""
     with _session(deck_text, where) as s:
         s.alterparams(params)
         r = s.run_tran(1e-12, ends[-1] * TQ, what="set-up", max_step=TMAX_CONSTRAINT)
     moving = _moving(r, n, [(ends[-1] * TQ, "the end of the set-up")])
     if moving:
         raise TosError(where, "set-up steps do not settle: " + "; ".join(moving[:4]))
+    wrong = off_model(r, [n], steps, [e * TQ for e in ends], lg, vdd)
+    if wrong:
+        raise TosError(where, "set-up steps do not give the model's outputs: " + "; ".join(wrong[:4]))
     driven = {f"{n}_{p.lower()}" for p in lg.inputs} | {f"{n}_vdd"}
     return {k: float(np.interp(ends[-1] * TQ, r["time"], v)) for k, v in r.items()
             if k.startswith((f"x{n}.", f"{n}_")) and "#" not in k and k not in driven}
@@ -1587,12 +1665,18 @@ def pin_charges(cell: str, netlist: Path, corner: str, pin: str, slew: float, lo
     lg = load_logic(cell)
     steps = pin_walk(lg, pin)
     dk = _Deck(cell, netlist, corner, lg)
-    per = q(ramp(slew) + SETTLE * settle_factor(corner))
+    order, depth = clock_first(lg, steps, lambda p: "tr_c")
+    per = depth * q(ramp(slew)) + q(SETTLE * settle_factor(corner))    # a step's edges one after another
     dk.params.update(per_c=per, tr_c=q(ramp(slew)))
-    dk.copy("c", {p: _pwl([s_.env[p] for s_ in steps], "0", "per_c", "tr_c") for p in lg.inputs},
+    dk.copy("c", {p: _pwl_at([s_.env[p] for s_ in steps], [f"{k}*per_c" for k in range(len(steps))], "tr_c",
+                             order[p]) for p in lg.inputs},
             {o: load for o in lg.outputs})
-    with _session(dk.text_deck(), f"{cell}/{pin} capacitance/{corner}") as s:
+    where = f"{cell}/{pin} capacitance/{corner}"
+    with _session(dk.text_deck(), where) as s:
         r = s.run_tran(2e-12, _stop(len(steps) * per * TQ + 1e-10), what="pin walk", max_step=TMAX_TIMING)
+    wrong = off_model(r, ["c"], steps, [(k + 1) * per * TQ for k in range(len(steps))], lg, dk.vdd)
+    if wrong:
+        raise TosError(where, "the walk's outputs are not the model's: " + "; ".join(wrong[:4]))
     out = []
     for k, st in enumerate(steps):
         if st.pin != pin:
