@@ -12,7 +12,7 @@ BLOCK_ARGS = --design $(strip $(BLOCK)) --flop $(strip $(FLOP)) --cores $(strip 
 
 .PHONY: block block-check
 
-block: $(STAMP) ## the utilisation sweep (blocks/$(BLOCK)/design.yaml): at each point ORFS to the final GDS, route, Magic DRC, netgen LVS, OpenSTA tt+ss; at the highest that closes, planted faults, gate-level sim, area vs REF_FLOP -> library/reports/block.md
+block: $(STAMP) ## the utilisation sweep (blocks/$(BLOCK)/design.yaml): at each point ORFS to the final GDS (metal drawn under its top-level pins), route, Magic DRC, the kit's KLayout deck, netgen LVS, OpenSTA tt+ss; at the highest that closes, planted faults, gate-level sim, area vs REF_FLOP -> library/reports/block.md
 	$(PY) -m tolerant_sizer.block all $(BLOCK_ARGS) --jobs $(strip $(BLOCK_JOBS)) --ref-flop $(strip $(REF_FLOP))
 
 block-check: $(STAMP) ## the block at the highest closing utilisation that library/reports/block.md reports, every check of it (what tests/test_block.py runs in make test)

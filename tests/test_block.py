@@ -199,13 +199,41 @@ def test_the_reported_utilisation_is_read_from_the_report(tmp_path):
         block.reported_utilisation(bad)
 
 
+def test_pin_metal_closes_the_m3_island_of_issue_48(tmp_path):
+    """Issue 48's place, alone: a via2 on a short met3 route stub beside a top-level pin that ORFS's
+    GDS merge drew on the pin purpose only. The kit's KLayout deck reports m3.6 (the mask's met3 is
+    the stub); with draw_pin_metal's metal under the pin it reports nothing, and a second call finds
+    nothing to add and leaves the file untouched."""
+    import klayout.db as kdb
+    from tolerant_sizer import tech
+    from tolerant_sizer.verify import klayout_deck
+    lay = kdb.Layout()
+    lay.dbu = 0.001
+    top = lay.create_cell("pins")
+    L = tech.LAYER
+    for layer, box in ((L.met3_pin, (0.175, 0, 0.975, 0.33)), (L.met3, (0, 0, 0.38, 0.33)),
+                       (L.via2, (0.09, 0.065, 0.29, 0.265)), (L.met2, (0.005, 0.025, 0.375, 0.305))):
+        top.shapes(lay.layer(*layer)).insert(kdb.DBox(*box))
+    gds = tmp_path / "pins.gds"
+    lay.write(str(gds))
+    before = klayout_deck.run_deck(gds, "pins", tmp_path / "before")
+    assert before.items == {"m3.6": 1} and not before.not_run, (before.items, before.not_run)
+    assert block.draw_pin_metal(gds, "pins") == 1
+    after = klayout_deck.run_deck(gds, "pins", tmp_path / "after")
+    assert after.ok, (after.items, after.not_run)
+    t = gds.stat().st_mtime_ns
+    assert block.draw_pin_metal(gds, "pins") == 0 and gds.stat().st_mtime_ns == t
+
+
 # ---------------------------------------------------------------- the CI-sized flow
 def test_block_closes_at_the_reported_utilisation():
     """The block at the highest closing utilisation that library/reports/block.md reports: ORFS to
-    the final GDS; detailed route (0 violations, #stdCellPinNoAp 0, no DRT-0073), Magic full DRC and
-    netgen LVS of the merged GDS, OpenSTA at tt and ss, the gate-level run against the RTL, each
-    must pass, and the planted DRC, LVS, timing and netlist faults must each be caught. Each
-    registry cell is placed as often as the design instantiates it."""
+    the final GDS; detailed route (0 violations, #stdCellPinNoAp 0, no DRT-0073), Magic full DRC, the
+    kit's KLayout deck (any violation fails) and netgen LVS of the merged GDS, OpenSTA at tt and ss,
+    the gate-level run against the RTL, each must pass, and the planted DRC, LVS, timing and netlist
+    faults must each be caught, as must a met3 square a grid step under m3.6's area while one a
+    grid step over it passes (issue 48). Each registry cell is placed as often as the design
+    instantiates it."""
     tool.require("make", "yosys", "openroad", "klayout", "magic", "netgen", "sta", "iverilog", "vvp")
     if not os.environ.get("FLOW_HOME"):
         pytest.fail("FLOW_HOME is not set: the block test needs OpenROAD-flow-scripts")
@@ -215,7 +243,8 @@ def test_block_closes_at_the_reported_utilisation():
         pytest.fail(str(e))
     faults = [f"{o.name}: {block._verdict(o)}" + (f" ({o.value.detail})" if hasattr(o.value, "detail") else "")
               for o in block.faults(p, extra)]
-    assert set(extra) >= {"drc_control", "lvs_control", "sta_control", "sim", "sim_control"}, sorted(extra)
+    assert set(extra) >= {"drc_control", "klayout_control", "lvs_control", "sta_control", "sim", "sim_control"}, \
+        sorted(extra)
     assert not faults, f"at {p.utilisation} %: " + "; ".join(faults)
     des = blockgen.load_design(DESIGN)
     want = {FLOP: des.n}

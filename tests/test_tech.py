@@ -98,3 +98,19 @@ def test_vt_rules_match_magic():
     assert int(re.search(r"grow\s+(\d+)", block).group(1)) / 1000 == hv.gate_encl
     assert [int(v) / 1000 for v in re.search(r"bridge\s+(\d+)\s+(\d+)", block).groups()] == [hv.space, hv.width]
     assert int(re.search(r"close\s+(\d+)", block).group(1)) / 1e6 == hv.min_area
+
+
+def test_met3_rules_are_the_kit_decks():
+    """tech/rules.yaml's met3 values (the block's routes and top-level pins) are the ones the kit's
+    KLayout deck checks: m3.1 width, m3.2 space, m3.6 area."""
+    from tolerant_sizer.verify import klayout_deck
+    text = klayout_deck.deck_path().read_text()
+    got = {}
+    for rule, pat in (("m3.1", r"m3\.width\(([\d.]+)[^)]*\)\.output\(\"m3\.1\""),
+                      ("m3.2", r"m3\.space\(([\d.]+)[^)]*\)\.output\(\"m3\.2\""),
+                      ("m3.6", r"m3\.with_area\(0\.\.([\d.]+)\)\.output\(\"m3\.6\"")):
+        m = re.search(pat, text)
+        assert m, f"{klayout_deck.deck_path()}: no {rule} rule"
+        got[rule] = float(m.group(1))
+    r = tech.rules.met3
+    assert (r.width, r.space, r.min_area) == (got["m3.1"], got["m3.2"], got["m3.6"]), got

@@ -7,10 +7,11 @@
 `all`: the utilisation sweep of the design (design.yaml flow.utilisation_sweep). At each
 CORE_UTILIZATION the block goes through ORFS (sky130hd) to a routed final GDS, and closes when
 (CLOSING) detailed route has no violation, no #stdCellPinNoAp and no DRT-0073, Magic's full DRC of
-the final GDS is clean, netgen LVS of Magic's extraction matches the flow's powered netlist (the
+the final GDS is clean, the kit's KLayout deck reports no violation on it (the final GDS with metal
+drawn under each top-level pin: draw_pin_metal), netgen LVS of Magic's extraction matches the flow's powered netlist (the
 kit's SPICE, our CDL), and OpenSTA at tt and ss with our Liberty and the flow's parasitics is
-clean. At the highest utilisation that closes: planted DRC, LVS, timing and netlist faults that the
-checks must catch, a gate-level Icarus run of the routed netlist with our Verilog models in the
+clean. At the highest utilisation that closes: planted DRC (Magic; KLayout's m3.6 just past its
+limit), LVS, timing and netlist faults that the checks must catch, a gate-level Icarus run of the routed netlist with our Verilog models in the
 flop's modes (cells/<flop>/cell.yaml) against the RTL, and the same design with the kit's REF_FLOP
 for area. Report: library/reports/block.md. Exit 1 when no point closes or a check there fails, 2
 on a tool error.
@@ -147,7 +148,42 @@ def sim_modes(flop: blockgen.Flop) -> list[str]:
 
 def run_flow(b: Build, target: str, cores: int) -> orfs.FlowRun:
     b.flow_run = orfs.run_flow(b.config, b.workdir, b.design.top, target, cores)
+    if target == "finish":
+        draw_pin_metal(final_gds(b), b.design.top)
     return b.flow_run
+
+
+PIN_METALS = ("li1", "met1", "met2", "met3", "met4", "met5")   # tech.LAYER names: <m> drawing, <m>_pin
+
+
+def draw_pin_metal(gds: Path, top: str) -> int:
+    """Metal under the top cell's pins: ORFS's GDS merge writes a top-level (DEF) pin on the pin
+    purpose only (met3.pin, 70/16), and the kit's KLayout deck, like the mask, takes metal from the
+    drawing purpose (70/20) alone (Magic's tech reads both into metal): a via landing on a short route
+    stub beside the pin was a met3 island under m3.6's area (issue 48). Each pin shape not already
+    covered is drawn on its metal's drawing layer; the GDS is rewritten only when one was added.
+    Returns the number of shapes added."""
+    import klayout.db as kdb
+    lay = kdb.Layout()
+    lay.read(str(gds))
+    cell = lay.cell(top)
+    if cell is None:
+        raise TosError(str(gds), f"no top cell {top}")
+    added = 0
+    for m in PIN_METALS:
+        pin = lay.find_layer(*getattr(tech.LAYER, f"{m}_pin"))
+        if pin is None:
+            continue
+        drawn = lay.layer(*getattr(tech.LAYER, m))
+        missing = kdb.Region(cell.shapes(pin)) - kdb.Region(cell.begin_shapes_rec(drawn))
+        if not missing.is_empty():
+            cell.shapes(drawn).insert(missing)
+            added += missing.count()
+    if added:
+        part = gds.with_name(gds.name + ".part.gds")
+        lay.write(str(part))
+        part.replace(gds)
+    return added
 
 
 def final_gds(b: Build) -> Path:
@@ -179,6 +215,67 @@ def check_drc(b: Build) -> BlockDrc:
             for (x0, y0, x1, y1) in boxes:
                 located.append((rule, (x0, y0, x1, y1), p.at((x0 + x1) / 2, (y0 + y1) / 2)))
     return BlockDrc(r.count, located, r.report)
+
+
+def check_klayout(b: Build):
+    """The kit's KLayout deck (FEOL, BEOL, OFFGRID) on the final GDS: a DeckResult, ok when no rule
+    is broken and every section ran."""
+    from .verify import klayout_deck
+    return klayout_deck.run_deck(final_gds(b), b.design.top, b.workdir / "signoff" / "klayout",
+                                 where=f"{b.design.top}/klayout drc")
+
+
+def _clear_spot(lay, top, layer: tuple[int, int], size: float, keep: float) -> tuple[float, float]:
+    """Lower-left corner (um) of a size x size box inside the top cell's outline whose surroundings
+    `keep` um wide hold no shape of `layer`: the lowest, then leftmost such place."""
+    import klayout.db as kdb
+    cell = lay.cell(top)
+    li = lay.find_layer(*layer)
+    used = kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li))
+    dbu = lay.dbu
+    margin, half = int(round(keep / dbu)), int(round(size / dbu)) // 2 + 1
+    # where the box's centre may go: the outline and the used shapes' surroundings, less half the box
+    free = (kdb.Region(cell.bbox()).sized(-margin) - used.sized(margin)).sized(-half)
+    spots = sorted((b.bottom, b.left) for b in (p.bbox() for p in free.decompose_convex().each()))
+    if not spots:
+        raise TosError(top, f"no place {keep} um clear of layer {layer} for a planted shape")
+    y, x = spots[0]
+    return tech.snap(x * dbu - size / 2 + tech.MFG), tech.snap(y * dbu - size / 2 + tech.MFG)
+
+
+def klayout_control(b: Build, base) -> Control:
+    """Two met3 squares planted, apart, in a clear part of the final GDS: one a grid step under
+    m3.6's minimum area, one a grid step over it. The kit's deck must report exactly one violation
+    more than on the clean GDS (`base`), and that one an m3.6."""
+    import math
+    import klayout.db as kdb
+    from .verify import klayout_deck
+    work = b.workdir / "signoff" / "klayout_control"
+    work.mkdir(parents=True, exist_ok=True)
+    g, r3 = tech.MFG, tech.rules.met3
+    side = math.sqrt(r3.min_area)
+    under = math.floor(side / g) * g            # under*under < min_area
+    over = (math.floor(side / g) + 1) * g        # over*over >= min_area
+    if not (under * under < r3.min_area <= over * over and under >= r3.width):
+        raise TosError(b.design.top, f"cannot make met3 squares around m3.6's {r3.min_area} um^2")
+    lay = kdb.Layout()
+    lay.read(str(final_gds(b)))
+    x, y = _clear_spot(lay, b.design.top, tech.LAYER.met3, 2 * over + 2 * r3.space, 2 * r3.space)
+    li = lay.layer(*tech.LAYER.met3)
+    top = lay.cell(b.design.top)
+    top.shapes(li).insert(kdb.DBox(x, y, x + under, y + under))
+    x2 = x + over + 2 * r3.space
+    top.shapes(li).insert(kdb.DBox(x2, y, x2 + over, y + over))
+    planted = work / f"{b.design.top}.planted.gds"
+    lay.write(str(planted))
+    r = klayout_deck.run_deck(planted, b.design.top, work, where=f"{b.design.top}/klayout control")
+    added = {k: v - base.items.get(k, 0) for k, v in r.items.items() if v != base.items.get(k, 0)}
+    caught = added == {"m3.6": 1} and not r.not_run
+    return Control(f"met3 squares {under:.3f} um (under m3.6's {r3.min_area} um^2) and {over:.3f} um (over) "
+                   f"at ({x:.2f}, {y:.2f})", caught,
+                   f"{r.count} violations, {base.count} on the clean GDS; added: "
+                   + (", ".join(f"{k} {v:+d}" for k, v in sorted(added.items())) or "none")
+                   + ("; sections not run: " + "; ".join(r.not_run) if r.not_run else ""))
 
 
 def lef_cut_audit(b: Build) -> dict[str, tuple[int, int]]:
@@ -398,8 +495,9 @@ def _step(out: dict, name: str, fn, okf=lambda v: bool(getattr(v, "ok", True)), 
 
 
 # A utilisation closes when each of these passes: ORFS to the final GDS, detailed route clean with
-# every pin accessed, Magic full DRC and netgen LVS of the merged GDS, OpenSTA clean at each corner.
-CLOSING = ("flow", "route", "drc", "lvs", *(f"sta_{c}" for c in flow.SHIPPED_CORNERS))
+# every pin accessed, Magic full DRC, the kit's KLayout deck and netgen LVS of the merged GDS,
+# OpenSTA clean at each corner.
+CLOSING = ("flow", "route", "drc", "klayout", "lvs", *(f"sta_{c}" for c in flow.SHIPPED_CORNERS))
 
 
 @dataclass
@@ -434,6 +532,7 @@ def check_point(design: str, flop_name: str, utilisation: int, cores: int, workd
     if fr:
         _step(out, "route", lambda: orfs.route_result(fr), tag=tag)
         _step(out, "drc", lambda: check_drc(b), tag=tag)
+        _step(out, "klayout", lambda: check_klayout(b), tag=tag)
         _step(out, "lvs", lambda: check_lvs(b), tag=tag)
         for c in flow.SHIPPED_CORNERS:
             _step(out, f"sta_{c}", lambda c=c: check_sta(b, c), lambda r: r.clean, tag=tag)
@@ -448,6 +547,8 @@ def extra_checks(p: Point) -> dict[str, Outcome]:
     tag = f"block {b.flop.cell} u{p.utilisation}"
     _step(out, "lef_cuts", lambda: lef_cut_audit(b), lambda a: True, tag=tag)   # a diagnosis, not a check
     _step(out, "drc_control", lambda: drc_control(b), tag=tag)
+    if p.out.get("klayout") and p.out["klayout"].value is not None:
+        _step(out, "klayout_control", lambda: klayout_control(b, p.out["klayout"].value), tag=tag)
     if p.out.get("lvs") and p.out["lvs"].value is not None:
         _step(out, "lvs_control", lambda: lvs_control(b, b.workdir / "signoff" / "lvs"), tag=tag)
     if p.out.get("sta_tt") and p.out["sta_tt"].value is not None:
@@ -613,6 +714,14 @@ def _check_rows(out: dict[str, Outcome], flop) -> list[str]:
                  f"{': ' + where if where else ''} |")
     else:
         L.append(f"| Magic full DRC, final GDS | {_verdict(o)} | |")
+    o = g("klayout")
+    if o and o.value:
+        broken = ", ".join(f"{k} {v}" for k, v in sorted(o.value.items.items()))
+        L.append(f"| the kit's KLayout deck (FEOL, BEOL, OFFGRID), final GDS | {_verdict(o)} | {o.value.count} "
+                 f"violations{': ' + broken if broken else ''}"
+                 f"{'; sections not run: ' + '; '.join(o.value.not_run) if o.value.not_run else ''} |")
+    else:
+        L.append(f"| the kit's KLayout deck, final GDS | {_verdict(o)} | |")
     o = g("lef_cuts")
     if o and o.value:
         L.append(f"| diagnosis: our cells' mcon cuts that tos.lef declares (the router sees only those) | - | "
@@ -624,7 +733,9 @@ def _check_rows(out: dict[str, Outcome], flop) -> list[str]:
         o = g(f"sta_{c}")
         L.append(f"| OpenSTA {c} ({KIT_LIB[c]} + {LIBERTY[c].name}, 6_final.spef) | {_verdict(o)} | "
                  f"{_sta_figures(o.value) if o and o.value else ''} |")
-    for key, what in (("drc_control", "planted DRC fault caught"), ("lvs_control", "planted LVS fault caught"),
+    for key, what in (("drc_control", "planted DRC fault caught"),
+                      ("klayout_control", "planted m3.6 fault caught by the KLayout deck"),
+                      ("lvs_control", "planted LVS fault caught"),
                       ("sta_control", "planted timing fault caught by OpenSTA"),
                       ("sim_control", "planted netlist fault caught by the gate-level bench")):
         o = g(key)
