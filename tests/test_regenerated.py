@@ -7,9 +7,12 @@ and each record carries the key of the inputs it was measured from (libflow.reco
   shipped file byte for byte;
 - every record was measured from today's inputs: its key is the one the current netlist (extracted
   here, in this worker's folder), cell definition, simulation code, models and kit facts give;
-- the records are what the simulation gives: one timing part of every cell (every arc at the first
-  input slew, every load) is run again at tt, its leakage part at ss, and each must equal its
-  record number for number;
+- every record's numbers are the ones its characterization wrote: the seal it wrote with them
+  (libflow.record_seal) is what the record's content gives, so a number changed afterwards fails even
+  when the Liberty was written anew from the changed record (issue 49);
+- the records are what the simulation gives: two timing parts of every cell (every arc at one input
+  slew, every load: the first slew at tt, the last at ss) and its leakage part at ss are run again,
+  and each must equal its record number for number;
 - Verilog, datasheets and LEF written anew from the shipped Liberty and the layout sources are the
   shipped files byte for byte.
 A damaged copy (a Liberty number, a record number, a record's key, a changed input) must fail.
@@ -65,17 +68,26 @@ def test_records_measured_from_current_inputs(cell):
     assert not stale, "; ".join(stale)
 
 
+# (corner, input slew index) re-simulated for every cell: the first slew at the first shipped corner,
+# the last (the slowest input) at the last shipped corner (issue 49: a damage of ss's slow rows alone)
+RESIM = ((libflow.SHIPPED[0], 0), (libflow.SHIPPED[-1], -1))
+
+
+@pytest.mark.parametrize("corner, i_slew", RESIM, ids=[f"{c}-slew{i}" for c, i in RESIM])
 @pytest.mark.parametrize("cell", REG)
 @pytest.mark.brief("arc_resimulated")
-def test_arcs_resimulated_equal_their_records(cell):
-    """timing:0 (every arc at the first input slew, every load, with its power) run again at tt on
-    the current netlist: every number equals its record's."""
-    corner = libflow.SHIPPED[0]
+def test_arcs_resimulated_equal_their_records(cell, corner, i_slew):
+    """One timing part (every arc at one input slew, every load, with its power) run again on the
+    current netlist: every number equals its record's."""
     lg = C.load_logic(cell)
     rec = libflow.read_record(cell, corner)
-    part = C.run_part(cell, Path(_net(cell)["netlist"]), corner, "timing:0", rec["slews"], rec["loads"], rec["vio"])
+    i = range(len(rec["slews"]))[i_slew]
+    part = C.run_part(cell, Path(_net(cell)["netlist"]), corner, f"timing:{i}", rec["slews"], rec["loads"],
+                      rec["vio"])
     nload = len(next(iter(rec["loads"].values())))
-    fresh = C._assemble(lg, [part["timing"]], rec["slews"][:1], nload, f"{cell}/{corner}/timing:0")["arcs"]
+    # _assemble builds tables of the slews it is given: this part's slew alone, as row 0
+    one = {**part["timing"], "i": 0}
+    fresh = C._assemble(lg, [one], rec["slews"][i:i + 1], nload, f"{cell}/{corner}/timing:{i}")["arcs"]
     shipped = {(a["related"], a["pin"], a["type"]): a for a in rec["arcs"]}
     assert sorted((a["related"], a["pin"], a["type"]) for a in fresh) == sorted(shipped), \
         f"{cell} {corner}: the simulation gives other arcs than the record's"
@@ -87,8 +99,8 @@ def test_arcs_resimulated_equal_their_records(cell):
         assert sorted(tables) == sorted(k for k in r if k.startswith(("cell_", "rise_", "fall_")))
         for k in tables:
             n += len(a[k][0])
-            if a[k][0] != r[k][0]:
-                bad.append(f"{a['related']}->{a['pin']} {k}[0]: record {r[k][0]}, simulated {a[k][0]}")
+            if a[k][0] != r[k][i]:
+                bad.append(f"{a['related']}->{a['pin']} {k}[{i}]: record {r[k][i]}, simulated {a[k][0]}")
     assert n > 0
     assert not bad, f"{cell} {corner}: {len(bad)} re-simulated rows differ from the records: " + "; ".join(bad[:4])
 
@@ -126,11 +138,30 @@ def test_damaged_record_number_is_caught(tmp_path):
     assert diff and "tos_maj3_1" in diff[0], diff
 
 
+def test_record_and_liberty_changed_alike_are_caught(tmp_path):
+    """Issue 49's damage: a record's delays halved and its Liberty written anew from it (the key
+    untouched): the Liberty is what its records give, but the record's seal is not its content's."""
+    cell = "tos_sff_1"
+    lib = _copy_library(tmp_path / "liberty")
+    f = libflow.record_path(cell, "ss", lib)
+    rec = json.loads(f.read_text())
+    arc = next(a for a in rec["arcs"] if a["related"] == "CLK" and "cell_fall" in a)
+    arc["cell_fall"][-1] = [v / 2 for v in arc["cell_fall"][-1]]
+    f.write_text(libflow.record_text(rec))
+    libflow.liberty_path("ss", lib).write_text(libflow.regenerated("ss", lib))
+    assert not libflow.text_differences(libflow.liberty_path("ss", lib).read_text(), libflow.regenerated("ss", lib))
+    stale = libflow.stale_records(cell, libflow.SHIPPED, _net(cell), lib)
+    assert len(stale) == 1 and str(f) in stale[0] and "not what its characterization wrote" in stale[0], stale
+
+
 def test_stale_record_is_caught(tmp_path):
     cell = "tos_cel2i_1"
     lib = _copy_library(tmp_path / "liberty")
     f = libflow.record_path(cell, "tt", lib)
-    f.write_text(f.read_text().replace(json.loads(f.read_text())["key"], "0" * 16))
+    rec = json.loads(f.read_text())
+    rec["key"] = "0" * 16
+    rec["seal"] = libflow.record_seal(rec)     # sealed as if measured so: only the key is stale
+    f.write_text(libflow.record_text(rec))
     stale = libflow.stale_records(cell, libflow.SHIPPED, _net(cell), lib)
     assert len(stale) == 1 and str(f) in stale[0], stale
     f.unlink()

@@ -21,10 +21,11 @@ full precision) and the Liberty is written from the records alone. The records a
 beside the Liberty (library/liberty/records/<corner>/<cell>.json), each with the key of what it
 was measured from (record_key: the netlist's bytes, the cell's definition, the simulation code,
 the corner, the models ngspice loads, the kit facts, the indices; content only, so a clean clone
-computes the same key). A run keeps a record whose key is the current one and measures the rest;
-tests/test_regenerated.py fails when a committed record's key is not the current one, when the
-shipped Liberty is not byte for byte what its records give, and when a re-simulated arc of a
-cell differs from its record.
+computes the same key) and the seal of the numbers it holds (record_seal, written with them). A
+run keeps a record whose key is the current one and whose seal its content gives, and measures the
+rest; tests/test_regenerated.py fails when a committed record's key is not the current one or its
+seal is not what its content gives, when the shipped Liberty is not byte for byte what its records
+give, and when a re-simulated arc of a cell differs from its record.
 
 A run that names cells writes a library of those cells only, into build/lib/partial/; with
 --merge it puts their groups into the shipped files instead (views.liberty.merge_liberty): a
@@ -262,12 +263,15 @@ def read_record(cell: str, corner: str, lib_dir: Path = LIB_DIR) -> dict:
 
 def stale_records(cell: str, corners, net: dict, lib_dir: Path = LIB_DIR) -> list[str]:
     """Why the records of `cell` in lib_dir are not what its current inputs give (`net`: its
-    netlist_for); empty when every record's key is the current one."""
+    netlist_for); empty when every record's key is the current one and its numbers are the ones
+    its characterization wrote (record_seal)."""
     kit = kit_facts()
     loads = cell_loads(cell, kit)[2]
     out = []
     for corner in corners:
-        key = read_record(cell, corner, lib_dir).get("key")
+        rec = read_record(cell, corner, lib_dir)
+        out += unsealed(rec, str(record_path(cell, corner, lib_dir)))
+        key = rec.get("key")
         want = record_key(cell, corner, net, kit, kit["slews"], loads, kit["vio"])
         if key != want:
             out.append(f"{record_path(cell, corner, lib_dir)}: measured from inputs {key}, the current "
@@ -282,6 +286,24 @@ def record_text(rec: dict) -> str:
     if net.is_absolute() and net.is_relative_to(flow.ROOT):
         rec = {**rec, "netlist": str(net.relative_to(flow.ROOT))}
     return json.dumps(rec, indent=1, sort_keys=True) + "\n"
+
+
+def record_seal(rec: dict) -> str:
+    """Digest of a record's content as committed, its seal left out. The characterization writes it
+    into the record with the numbers it measured; a number changed afterwards (by hand, or by a
+    damage that changes the Liberty alike) no longer gives it (issue 49)."""
+    return hashlib.sha1(record_text({k: v for k, v in rec.items() if k != "seal"}).encode()).hexdigest()[:16]
+
+
+def unsealed(rec: dict, where: str) -> list[str]:
+    """Why a record's numbers are not the ones its characterization wrote (empty: they are)."""
+    seal = rec.get("seal")
+    if seal is None:
+        return [f"{where}: no seal (the characterization writes one with the numbers it measures): run 'make lib'"]
+    if seal != record_seal(rec):
+        return [f"{where}: its content is not what its characterization wrote (seal {seal}, content "
+                f"{record_seal(rec)}): a number was changed after the measurement; 'make lib' measures it again"]
+    return []
 
 
 def liberty_of(records: list[dict], corner: str, kit: dict) -> str:
@@ -387,7 +409,7 @@ def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int 
                 continue
             for f in dict.fromkeys([record_path(cell, corner, out_dir), record_path(cell, corner)]):
                 rec = json.loads(f.read_text()) if f.is_file() else {}
-                if rec.get("key") == key:
+                if rec.get("key") == key and not unsealed(rec, str(f)):
                     kept[(cell, corner)] = rec
                     print(f"[lib] {corner} {cell}: inputs unchanged, record {f} kept", flush=True)
                     break
@@ -419,7 +441,9 @@ def build_liberty(corners: list[str], cells: list[str] | None = None, jobs: int 
                           results[(cell, corner)], n["area"], n["width"], mc, kit["default_max_transition"])
             rec["max_cap_refs"] = refs
             rec["key"] = keys[(cell, corner)]
-            recs.append(json.loads(record_text(rec)))   # as committed (the writer sees what a re-read gives)
+            rec = json.loads(record_text(rec))   # as committed (the writer sees what a re-read gives)
+            rec["seal"] = record_seal(rec)
+            recs.append(rec)
         for r in recs:
             records[record_path(r["cell"], corner, out_dir)] = record_text(r)
         out = liberty_path(corner, out_dir)
