@@ -369,14 +369,14 @@ module tos_lat2p_1 (
     assign Q = pwrgood ? Q_int : 1'bx;
 `ifndef FUNCTIONAL
     specify
-        $setup(D1, negedge C1, 0.5104);
+        $setup(D1, negedge C1, 0.5102);
         $hold(negedge C1, D1, 0.0000);
-        $setup(D2, negedge C2, 0.5323);
+        $setup(D2, negedge C2, 0.5345);
         $hold(negedge C2, D2, 0.0000);
-        (posedge C1 => (Q : 1'bx)) = (0.3534, 0.2711);
-        (posedge C2 => (Q : 1'bx)) = (0.3581, 0.2859);
-        (D1 +=> Q) = (0.3059, 0.2563);
-        (D2 +=> Q) = (0.3179, 0.2726);
+        (posedge C1 => (Q : 1'bx)) = (0.3534, 0.2710);
+        (posedge C2 => (Q : 1'bx)) = (0.3580, 0.2860);
+        (D1 +=> Q) = (0.3059, 0.2562);
+        (D2 +=> Q) = (0.3180, 0.2726);
     endspecify
 `endif
 endmodule
@@ -960,13 +960,13 @@ module tos_sff_1 (
     assign SO = pwrgood ? SO_int : 1'bx;
 `ifndef FUNCTIONAL
     specify
-        $setup(D, posedge CLK, 0.5211);
+        $setup(D, posedge CLK, 0.5200);
         $hold(posedge CLK, D, 0.0000);
-        (posedge CLK => (Q : 1'bx)) = (0.2594, 0.3443);
+        (posedge CLK => (Q : 1'bx)) = (0.2594, 0.3444);
         (posedge UPDATE => (Q : 1'bx)) = (0.2741, 0.6203);
-        $setup(SI, negedge SCA, 0.4377);
+        $setup(SI, negedge SCA, 0.4375);
         $hold(negedge SCA, SI, 0.0000);
-        (posedge SCB => (SO : 1'bx)) = (0.2262, 0.3304);
+        (posedge SCB => (SO : 1'bx)) = (0.2262, 0.3301);
     endspecify
 `endif
 endmodule
