@@ -238,9 +238,9 @@ def _on_base(tree: Path, section: str, path: str, where: str) -> tuple[bytes, by
 def apply_damage(tree: Path, patch_file: Path) -> list[str]:
     """Apply every section of `patch_file` to the copy `tree`, as it is, else re-based (see the
     module notes); returns the files it touches. Fails naming a section it cannot apply."""
-    text = patch_file.read_text()
+    parts = sections(patch_file.read_text(), patch_file.name)
     remake = []
-    for path, part in sections(text, patch_file.name):
+    for path, part in parts:
         where = f"{patch_file.name}: the section of {path}"
         r = _git_apply(tree, part)
         if r.returncode == 0:
@@ -266,7 +266,7 @@ def apply_damage(tree: Path, patch_file: Path) -> list[str]:
         if r.returncode != 0:
             raise AssertionError(f"{patch_file.name}: writing the datasheets {', '.join(remake)} in the copy "
                                  f"failed: {r.stderr.strip()[-1000:]}")
-    return [path for path, _ in sections(text, patch_file.name)]
+    return [path for path, _ in parts]
 
 
 def holds_whole_damage(tree: Path, patch_file: Path) -> list[str]:
